@@ -1,0 +1,133 @@
+# ============================================================================
+# yt_buf_x1.tcl  STSCL buffer, Y = A, one level over the tail
+# ============================================================================
+
+namespace eval yt::cell {}
+
+# ============================================================================
+# Drawing
+# ============================================================================
+
+# Draws into the open build cell and returns the cell width and its pins.
+proc yt::cell::yt_buf_x1 {params} {
+    upvar #0 ::yt::template::rule rule
+    set p [dict map {name value} $params {
+        if {[string match *_w $name] || [string match *_l $name] ||
+            $name in {guard_width copy_spacing}} {
+            ::yt::nm $value
+        } else {
+            set value
+        }
+    }]
+
+    set edge    [::yt::nm $::yt::template::active_edge]
+    set ring    [dict get $p guard_width]
+    set gap     300
+    set m1space [::yt::nm $rule(M1.b)]
+    set vbn_y   [::yt::track_center vbn]
+
+    # ------------------------------------------------------------------------
+    # nMOS network: pair M1 (gate A), M2 (gate A_N) and the tail
+    # ------------------------------------------------------------------------
+    set pair_geo [::yt::device_geometry sg13_lv_nmos \
+                      [dict get $params pair_w] [dict get $params pair_l] bottom]
+    set tail_geo [::yt::device_geometry sg13_lv_nmos \
+                      [dict get $params tail_w] [dict get $params tail_l] bottom]
+    set pair_width [lindex [dict get $pair_geo bbox] 2]
+    set tail_width [lindex [dict get $tail_geo bbox] 2]
+
+    # Tail gate contact centred on the VBN track
+    lassign [dict get $tail_geo G] gx1 gy1 gx2 gy2
+    set tail_y [expr {$vbn_y - ($gy1 + $gy2) / 2}]
+
+    # Pair gate pads one track above VBN, so a router reaches A and A_N on Via1
+    lassign [dict get $pair_geo G] gx1 gy1 gx2 gy2
+    set pair_gate_y [expr {$vbn_y + [::yt::nm $::yt::template::track]}]
+    set pair_y [expr {$pair_gate_y - ($gy1 + $gy2) / 2}]
+
+    set x [expr {$edge + $ring + $gap}]
+    set left  [::yt::device sg13_lv_nmos [dict get $params pair_w] \
+                   [dict get $params pair_l] $x $pair_y bottom 0]
+    set x [expr {$x + $pair_width + $gap}]
+    set right [::yt::device sg13_lv_nmos [dict get $params pair_w] \
+                   [dict get $params pair_l] $x $pair_y bottom 1]
+    set x [expr {$x + $pair_width + $gap}]
+    set tail  [::yt::device sg13_lv_nmos [dict get $params tail_w] \
+                   [dict get $params tail_l] $x $tail_y bottom 0]
+    set ring_x2 [expr {$x + $tail_width + $gap + $ring}]
+
+    # Common-source bus above the devices
+    set top_d 0
+    foreach device [list $left $right $tail] {
+        set top_d [expr {max($top_d, [lindex [dict get $device D] 3])}]
+    }
+    set bus_y1 [expr {$top_d + 50 + $m1space}]
+    set bus_y2 [expr {$bus_y1 + [::yt::nm $rule(M1.a)]}]
+    set bus_x1 [lindex [dict get $left S] 0]
+    set bus_x2 [lindex [dict get $tail D] 2]
+    ::yt::rect metal1 [expr {$bus_x1 - 50}] $bus_y1 [expr {$bus_x2 + 50}] $bus_y2
+    foreach terminal [list [dict get $left S] [dict get $right S] [dict get $tail D]] {
+        lassign $terminal a b c d
+        ::yt::rect metal1 [expr {$a - 50}] $b [expr {$c + 50}] $bus_y2
+    }
+
+    # Guard ring, its bottom side under the VSS rail
+    set ring_y2 [expr {$bus_y2 + $m1space + $ring}]
+    ::yt::ptap_ring $edge $edge $ring_x2 $ring_y2 $ring
+
+    # Tail source to the ring
+    lassign [dict get $tail S] a b c d
+    ::yt::rect metal1 $a $b [expr {$ring_x2 - $ring / 2}] $d
+
+    # Tail gate to the VBN track
+    lassign [dict get $tail G] a b c d
+    ::yt::via1 [expr {($a + $c) / 2}] $vbn_y v
+
+    # ------------------------------------------------------------------------
+    # Load islands
+    # ------------------------------------------------------------------------
+    set vdd_y   [::yt::nm [::yt::template::vdd_line]]
+    set rail_top [expr {$vdd_y + [::yt::nm $::yt::template::rail_width] / 2}]
+    set island_gap [::yt::nm $::yt::template::island_space]
+    set nwell_edge [::yt::nm $::yt::template::nwell_edge]
+    set load_w [dict get $params load_w]
+    set load_l [dict get $params load_l]
+
+    set island_width [::yt::island_width $load_w $load_l]
+    set nmos_width [expr {$ring_x2 + $edge}]
+    set island_span [expr {2 * $nwell_edge + 2 * $island_width + $island_gap}]
+    set width [::yt::snap_up [expr {max($nmos_width, $island_span)}] \
+                   [::yt::nm $::yt::template::pitch_x]]
+
+    set load_left  [::yt::load_island $load_w $load_l $nwell_edge 0]
+    set load_right [::yt::load_island $load_w $load_l \
+                        [expr {$width - $nwell_edge - $island_width}] 1]
+
+    # Drains up to the loads on Metal2
+    ::yt::jumper [dict get $left D] [dict get $load_left drain_via]
+    ::yt::jumper [dict get $right D] [dict get $load_right drain_via]
+
+    # Room checks against the template
+    set rail_bottom [expr {$vdd_y - [::yt::nm $::yt::template::rail_width] / 2}]
+    set taller [expr {[lindex [dict get $left bbox] 3] >= [lindex [dict get $tail bbox] 3]
+                      ? "pair_w" : "tail_w"}]
+    ::yt::fit_check $taller [expr {$ring_y2 + $m1space}] $rail_bottom
+    set well_top [::yt::nm [expr {$::yt::template::height - $::yt::template::nwell_edge}]]
+    ::yt::fit_check load_w [lindex [dict get $load_left well] 3] $well_top
+
+    # ------------------------------------------------------------------------
+    # Frame and pins
+    # ------------------------------------------------------------------------
+    ::yt::frame $width
+    set height [::yt::nm $::yt::template::height]
+    set tie [::yt::nm $::yt::template::tie_width]
+    ::yt::tap_strip ptap $edge [expr {$height - $edge - $tie}] \
+                         [expr {$width - $edge}] [expr {$height - $edge}]
+
+    set pins [list]
+    lappend pins [list A   [::yt::pin_pad [dict get $left G]]  input]
+    lappend pins [list A_N [::yt::pin_pad [dict get $right G]] input]
+    lappend pins [list Y   [::yt::column_pad [dict get $right D]] output]
+    lappend pins [list Y_N [::yt::column_pad [dict get $left D]]  output]
+    return [list $width $pins]
+}

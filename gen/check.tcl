@@ -1,0 +1,110 @@
+# ============================================================================
+# check.tcl  Reading and checking of generator parameters
+# ============================================================================
+#
+# Plain Tcl with no Magic command, so that tclsh runs its unit tests.
+
+namespace eval yt::params {
+    variable names {
+        tail_w tail_l pair_w pair_l load_w load_l
+        stack_depth guard_width copy_spacing
+    }
+}
+
+# ============================================================================
+# Reading
+# ============================================================================
+
+proc yt::params::read_file {path} {
+    variable names
+    if {![file readable $path]} {
+        error "params: cannot read file '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set values [dict create]
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+
+        # One name and one value a line
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+(\S+)$} $line -> name value]} {
+            error "params: line $number of '$path' is not 'name value': $line"
+        }
+        if {$name ni $names} {
+            error "params: line $number of '$path' names unknown parameter '$name'"
+        }
+        if {[dict exists $values $name]} {
+            error "params: line $number of '$path' sets parameter '$name' twice"
+        }
+        dict set values $name $value
+    }
+
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "params: parameter '$name' is missing from '$path'"
+        }
+    }
+    return $values
+}
+
+# ============================================================================
+# Checking
+# ============================================================================
+
+proc yt::params::on_grid {value} {
+    set steps [expr {$value / $::yt::template::grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+proc yt::params::need_number {name value} {
+    if {![string is double -strict $value]} {
+        error "parameter $name: '$value' is not a number"
+    }
+}
+
+proc yt::params::need_length {name value floor} {
+    need_number $name $value
+    if {![on_grid $value]} {
+        error "parameter $name: $value um is off the $::yt::template::grid um grid"
+    }
+    if {$value < $floor - 1e-9} {
+        error "parameter $name: $value um is under the minimum of $floor um"
+    }
+}
+
+proc yt::params::check {values} {
+    upvar #0 ::yt::template::rule rule
+
+    # Device widths and lengths
+    foreach device {tail pair load} {
+        need_length ${device}_w [dict get $values ${device}_w] $rule(W.min)
+        need_length ${device}_l [dict get $values ${device}_l] $rule(L.min)
+    }
+
+    # Stack depth
+    set depth [dict get $values stack_depth]
+    if {![string is integer -strict $depth]} {
+        error "parameter stack_depth: '$depth' is not a whole number"
+    }
+    if {$depth < 1} {
+        error "parameter stack_depth: $depth is under the minimum of 1"
+    }
+    if {$depth > $::yt::template::max_levels} {
+        error "parameter stack_depth: $depth levels are deeper than the\
+               template holds ($::yt::template::max_levels)"
+    }
+
+    # Guard ring and copy spacing
+    set ring_floor [expr {$rule(Cnt.a) + 2 * $rule(Cnt.c)}]
+    need_length guard_width [dict get $values guard_width] $ring_floor
+    need_length copy_spacing [dict get $values copy_spacing] \
+        $::yt::template::min_copy_space
+    return $values
+}

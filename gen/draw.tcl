@@ -1,0 +1,427 @@
+# ============================================================================
+# draw.tcl  Magic drawing primitives for yt cells
+# ============================================================================
+#
+# Coordinates are whole nanometres; yt::nm converts micrometres to them.
+
+namespace eval yt {
+    variable scratch ""
+    variable device_cache [dict create]
+    variable device_count 0
+    variable current_cell ""
+    variable drain_offset 300
+}
+
+# ============================================================================
+# Units and boxes
+# ============================================================================
+
+proc yt::nm {um} {
+    return [expr {int(round($um * 1000.0))}]
+}
+
+proc yt::um {nm} {
+    return [format %.3fum [expr {$nm / 1000.0}]]
+}
+
+proc yt::snap_up {value step} {
+    return [expr {int(ceil(double($value) / $step - 1e-9)) * $step}]
+}
+
+proc yt::rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc yt::rect_erase {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    erase $layer
+}
+
+# ============================================================================
+# Vias and contacts
+# ============================================================================
+
+# Via1 of one cut centred at (x, y); the Metal1 and Metal2 end caps run along
+# the given direction (h or v).
+proc yt::via1 {x y {direction h}} {
+    set half   100
+    set m1side 105
+    set m1end  150
+    set m2side 100
+    set m2end  145
+    if {$direction eq "h"} {
+        rect metal1 [expr {$x - $m1end}] [expr {$y - $m1side}] \
+                    [expr {$x + $m1end}] [expr {$y + $m1side}]
+        rect metal2 [expr {$x - $m2end}] [expr {$y - $m2side}] \
+                    [expr {$x + $m2end}] [expr {$y + $m2side}]
+    } else {
+        rect metal1 [expr {$x - $m1side}] [expr {$y - $m1end}] \
+                    [expr {$x + $m1side}] [expr {$y + $m1end}]
+        rect metal2 [expr {$x - $m2side}] [expr {$y - $m2end}] \
+                    [expr {$x + $m2side}] [expr {$y + $m2end}]
+    }
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] \
+              [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A strip of tap diffusion with a row of contacts and Metal1 over it.
+# kind is ptap or ntap. An ntap1 is drawn with Magic's nsd type: its ntap
+# type makes the GDS writer put nBuLay under the whole NWell, which breaks
+# NBL.a and reads back as a pnp in any island under 2.28 um. Both types write
+# the same Activ, Cont and Metal1.
+proc yt::tap_strip {kind x1 y1 x2 y2} {
+    set types [dict create ptap {ptap ptapc} ntap {nsd nsc}]
+    lassign [dict get $types $kind] diffusion contact
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    set inset [nm $::yt::template::rule(Cnt.c)]
+    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+                  [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
+# A closed ring of ptap1 with its outer edge on the given box.
+proc yt::ptap_ring {x1 y1 x2 y2 width} {
+    tap_strip ptap $x1 $y1 $x2 [expr {$y1 + $width}]
+    tap_strip ptap $x1 [expr {$y2 - $width}] $x2 $y2
+    tap_strip ptap $x1 $y1 [expr {$x1 + $width}] $y2
+    tap_strip ptap [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# ============================================================================
+# Devices from Magic's generator
+# ============================================================================
+
+# Device parameters: no vias over the terminals, since the generator's Metal2
+# vias break rules M2.b and M2.d on small devices; the cell draws its own.
+proc yt::device_params {type w l gate_side} {
+    set params [sg13g2::${type}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nf 1
+    dict set params m 1
+    dict set params viasrc 0
+    dict set params viadrn 0
+    dict set params viagate 0
+    dict set params doports 1
+    dict set params topc [expr {$gate_side eq "top"}]
+    dict set params botc [expr {$gate_side eq "bottom"}]
+    return $params
+}
+
+# Geometry of one device relative to its lower-left corner, in nanometres:
+# bbox and the contact box of each terminal D, S and G. It is read once from
+# a flattened copy written to the scratch folder.
+proc yt::device_geometry {type w l gate_side} {
+    variable device_cache
+    variable scratch
+    set key [list $type $w $l $gate_side]
+    if {[dict exists $device_cache $key]} {
+        return [dict get $device_cache $key]
+    }
+
+    # Probe in a cell of its own, then return to the cell being drawn
+    variable current_cell
+    set probe yt_probe_[dict size $device_cache]
+    load ${probe}_h -silent
+    box 0 0 0 0
+    magic::gencell sg13g2::$type ${probe}_d {*}[device_params $type $w $l $gate_side]
+    select cell ${probe}_d
+    set bbox [box values]
+    flatten $probe
+    load $probe
+    save $scratch/$probe
+
+    set geometry [parse_terminals $scratch/$probe.mag ${probe}_d]
+    set x0 [nm [lindex $bbox 0]]
+    set y0 [nm [lindex $bbox 1]]
+    dict set geometry bbox [list 0 0 \
+        [expr {[nm [lindex $bbox 2]] - $x0}] [expr {[nm [lindex $bbox 3]] - $y0}]]
+    foreach terminal {D S G} {
+        lassign [dict get $geometry $terminal] a b c d
+        dict set geometry $terminal [list [expr {$a - $x0}] [expr {$b - $y0}] \
+                                          [expr {$c - $x0}] [expr {$d - $y0}]]
+    }
+    load $current_cell
+    dict set device_cache $key $geometry
+    return $geometry
+}
+
+# Contact box under each terminal label of a flattened device cell.
+proc yt::parse_terminals {path prefix} {
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    set scale 10
+    set layer ""
+    set boxes [dict create]
+    set labels [dict create]
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set scale [expr {10 * $num / $den}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            if {[string match *c $layer] || $layer eq "polycont"} {
+                dict lappend boxes $layer [list $a $b $c $d]
+            }
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line \
+                       -> lab x y name]} {
+            dict set labels [string range $name end end] [list $lab $x $y]
+        }
+    }
+
+    set result [dict create]
+    foreach terminal {D S G} {
+        if {![dict exists $labels $terminal]} {
+            error "generator: device terminal $terminal not found in $path"
+        }
+        lassign [dict get $labels $terminal] lab x y
+        set found ""
+        foreach candidate [dict get $boxes $lab] {
+            lassign $candidate a b c d
+            if {$a <= $x && $x <= $c && $b <= $y && $y <= $d} {
+                set found [list [expr {$a * $scale}] [expr {$b * $scale}] \
+                                [expr {$c * $scale}] [expr {$d * $scale}]]
+            }
+        }
+        if {$found eq ""} {
+            error "generator: no contact under terminal $terminal in $path"
+        }
+        dict set result $terminal $found
+    }
+    return $result
+}
+
+# Place a device with its lower-left corner at (x, y); flip mirrors it about
+# its vertical axis. Returns the absolute geometry.
+proc yt::device {type w l x y {gate_side top} {flip 0}} {
+    variable device_count
+    set geometry [device_geometry $type $w $l $gate_side]
+    incr device_count
+    set name yt_dev_$device_count
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$type $name {*}[device_params $type $w $l $gate_side]
+    select cell $name
+    set placed [box values]
+    if {[nm [lindex $placed 0]] != $x || [nm [lindex $placed 1]] != $y} {
+        error "generator: device $name placed at $placed, not at $x $y nm"
+    }
+    if {$flip} {
+        select cell $name
+        sideways
+    }
+    select clear
+
+    set width [lindex [dict get $geometry bbox] 2]
+    set result [dict create]
+    dict set result bbox [list $x $y [expr {$x + $width}] \
+                               [expr {$y + [lindex [dict get $geometry bbox] 3]}]]
+    foreach terminal {D S G} {
+        lassign [dict get $geometry $terminal] a b c d
+        if {$flip} {
+            set a2 [expr {$width - $c}]
+            set c [expr {$width - $a}]
+            set a $a2
+        }
+        dict set result $terminal [list [expr {$x + $a}] [expr {$y + $b}] \
+                                        [expr {$x + $c}] [expr {$y + $d}]]
+    }
+    return $result
+}
+
+# ============================================================================
+# Cell frame: rails, bias tracks, ties and outline
+# ============================================================================
+
+proc yt::frame {width {tracks 1}} {
+    set half   [expr {[nm $::yt::template::rail_width] / 2}]
+    set height [nm $::yt::template::height]
+    foreach line [::yt::template::vss_lines] {
+        set y [nm $line]
+        rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
+    }
+    set y [nm [::yt::template::vdd_line]]
+    rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
+
+    # Bias tracks
+    if {$tracks} {
+        set half_bias [expr {[nm $::yt::template::bias_width] / 2}]
+        foreach index [list $::yt::template::vbn_track $::yt::template::vbp_track] {
+            set y [nm [::yt::template::track_y $index]]
+            rect metal2 0 [expr {$y - $half_bias}] $width [expr {$y + $half_bias}]
+        }
+    }
+}
+
+# ptap1 strips under both VSS rails, kept off the side edges.
+proc yt::vss_ties {width} {
+    set edge [nm $::yt::template::active_edge]
+    set tie  [nm $::yt::template::tie_width]
+    set height [nm $::yt::template::height]
+    tap_strip ptap $edge $edge [expr {$width - $edge}] [expr {$edge + $tie}]
+    tap_strip ptap $edge [expr {$height - $edge - $tie}] \
+                   [expr {$width - $edge}] [expr {$height - $edge}]
+}
+
+proc yt::track_center {name} {
+    set index [set ::yt::template::${name}_track]
+    return [nm [::yt::template::track_y $index]]
+}
+
+# ============================================================================
+# Labels and ports
+# ============================================================================
+
+# A port label on a box of the given layer. use is signal, power or ground.
+proc yt::pin {name layer x1 y1 x2 y2 index use class} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    port make $index
+    port use $use
+    port class $class
+}
+
+# ============================================================================
+# STSCL parts: load islands, drain jumpers and pads
+# ============================================================================
+
+# Metal1 pad over a gate or diffusion contact box.
+proc yt::gate_pad {box} {
+    lassign $box a b c d
+    return [list [expr {$a - 50}] $b [expr {$c + 50}] $d]
+}
+
+proc yt::column_pad {box} {
+    return [gate_pad $box]
+}
+
+# A pin pad of at least M1.d area on a gate contact, widened sideways only
+# so that it keeps the generator's spacing to the columns above.
+proc yt::pin_pad {box} {
+    lassign $box a b c d
+    lassign [center $box] x y
+    set pad [list [expr {$x - 300}] $b [expr {$x + 300}] $d]
+    rect metal1 {*}$pad
+    return $pad
+}
+
+proc yt::center {box} {
+    lassign $box a b c d
+    return [list [expr {($a + $c) / 2}] [expr {($b + $d) / 2}]]
+}
+
+# Local layout of a load island with the drain on the left. The drain is
+# reached through a Via1 moved one pitch outward from its contact, and the
+# ntap1 sits above that via; both stay clear of the gate's path up to VBP.
+proc yt::island_layout {w l} {
+    upvar #0 ::yt::template::rule rule
+    set geo [device_geometry sg13_lv_pmos $w $l top]
+    set tie [nm $::yt::template::tie_width]
+    set enclose [nm $rule(NW.e)]
+
+    set via_x [expr {$enclose + $tie / 2}]
+    lassign [center [dict get $geo D]] drain_x drain_y
+    set device_x [expr {$via_x + $::yt::drain_offset - $drain_x}]
+    if {$device_x < 0} {
+        error "generator: load island layout needs [expr {-$device_x}] nm more"
+    }
+    set width [expr {$device_x + [lindex [dict get $geo bbox] 2]}]
+    return [dict create geo $geo via_x $via_x device_x $device_x width $width]
+}
+
+proc yt::island_width {w l} {
+    return [dict get [island_layout $w $l] width]
+}
+
+# Mirror a local x of an island about its centre when flipped.
+proc yt::island_x {x width local flip} {
+    if {$flip} {
+        return [expr {$x + $width - $local}]
+    }
+    return [expr {$x + $local}]
+}
+
+# Draw a load island with its left edge at x; flip puts the drain on the
+# right. The load's source goes to the VDD rail, its gate to VBP and its well
+# through the ntap1 to its drain. Returns the drain via centre and the well.
+proc yt::load_island {w l x flip} {
+    upvar #0 ::yt::template::rule rule
+    set layout [island_layout $w $l]
+    set geo [dict get $layout geo]
+    set width [dict get $layout width]
+    set tie [nm $::yt::template::tie_width]
+    set tie_height [nm $::yt::template::island_tie_height]
+    set m1space [nm $rule(M1.b)]
+
+    # Device just clear of the VDD rail
+    set vdd_y [nm [::yt::template::vdd_line]]
+    set rail_top [expr {$vdd_y + [nm $::yt::template::rail_width] / 2}]
+    lassign [dict get $geo D] dx1 dy1 dx2 dy2
+    set device_y [expr {$rail_top + $m1space + 70 - $dy1}]
+
+    set local_x [dict get $layout device_x]
+    set device_width [lindex [dict get $geo bbox] 2]
+    if {$flip} {
+        set device_x [expr {$x + $width - $local_x - $device_width}]
+    } else {
+        set device_x [expr {$x + $local_x}]
+    }
+    set load [device sg13_lv_pmos $w $l $device_x $device_y top $flip]
+
+    # Drain via one pitch outward, bridged to the drain contact on Metal1
+    lassign [center [dict get $load D]] drain_x drain_y
+    set via_x [island_x $x $width [dict get $layout via_x] $flip]
+    via1 $via_x $drain_y v
+    lassign [dict get $load D] a b c d
+    rect metal1 [expr {min($via_x - 150, $a - 50)}] [expr {$drain_y - 105}] \
+                [expr {max($via_x + 150, $c + 50)}] [expr {$drain_y + 105}]
+
+    # ntap1 above the drain via, joined to it on Metal1
+    set ny1 [expr {$d + [nm $rule(Act.b)] + 200}]
+    set ny2 [expr {$ny1 + $tie_height}]
+    set nx1 [expr {$via_x - $tie / 2}]
+    set nx2 [expr {$via_x + $tie / 2}]
+    tap_strip ntap $nx1 $ny1 $nx2 $ny2
+    rect metal1 $nx1 [expr {$drain_y - 105}] $nx2 $ny1
+
+    # NWell island over the device and the tie
+    lassign [dict get $load bbox] bx1 by1 bx2 by2
+    set enclose [nm $rule(NW.e)]
+    set well_x1 [expr {min($bx1, $nx1 - $enclose)}]
+    set well_x2 [expr {max($bx2, $nx2 + $enclose)}]
+    set well_y2 [expr {max($by2, $ny2 + $enclose)}]
+    rect nwell $well_x1 $by1 $well_x2 $well_y2
+
+    # Source to the VDD rail
+    lassign [dict get $load S] a b c d
+    rect metal1 [expr {$a - 50}] [expr {$rail_top - 10}] [expr {$c + 50}] $d
+
+    # Gate up to the VBP track
+    set vbp_y [track_center vbp]
+    lassign [dict get $load G] a b c d
+    set gate_x [expr {($a + $c) / 2}]
+    rect metal1 [expr {$a - 50}] $b [expr {$c + 50}] $vbp_y
+    via1 $gate_x $vbp_y v
+
+    return [dict create drain_via [list $via_x $drain_y] \
+                well [list $well_x1 $by1 $well_x2 $well_y2]]
+}
+
+# Metal2 from a pair drain column up to a load drain via.
+proc yt::jumper {column target} {
+    lassign [center $column] x1 y1
+    lassign $target x2 y2
+    via1 $x1 $y1 v
+    rect metal2 [expr {$x1 - 100}] $y1 [expr {$x1 + 100}] [expr {$y2 + 100}]
+    rect metal2 [expr {min($x1, $x2) - 100}] [expr {$y2 - 100}] \
+                [expr {max($x1, $x2) + 100}] [expr {$y2 + 100}]
+}
+
+# Stop when a drawn part reaches beyond its room in the template.
+proc yt::fit_check {parameter top limit} {
+    if {$top > $limit} {
+        error "parameter $parameter: the drawing reaches [expr {$top / 1000.0}] um,\
+               beyond the template's [expr {$limit / 1000.0}] um"
+    }
+}

@@ -1,0 +1,133 @@
+# ============================================================================
+# views.tcl  Layout, LEF and Verilog writers for yt cells
+# ============================================================================
+
+namespace eval yt::views {
+    variable generator "gen/yt.tcl"
+}
+
+# ============================================================================
+# Ports common to every cell
+# ============================================================================
+
+# Rails and bias tracks as ports, numbered after the cell's own pins.
+proc yt::views::frame_pins {width first} {
+    set half [expr {[::yt::nm $::yt::template::rail_width] / 2}]
+    set half_bias [expr {[::yt::nm $::yt::template::bias_width] / 2}]
+    set index $first
+    foreach name {vbn vbp} {
+        set y [::yt::track_center $name]
+        ::yt::pin [string toupper $name] metal2 0 [expr {$y - $half_bias}] \
+            $width [expr {$y + $half_bias}] $index analog inout
+        incr index
+    }
+    set y [::yt::nm [::yt::template::vdd_line]]
+    ::yt::pin VDD metal1 0 [expr {$y - $half}] $width [expr {$y + $half}] \
+        $index power inout
+    incr index
+    foreach line [::yt::template::vss_lines] {
+        set y [::yt::nm $line]
+        ::yt::pin VSS metal1 0 [expr {$y - $half}] $width [expr {$y + $half}] \
+            $index ground inout
+    }
+}
+
+# ============================================================================
+# Layout and LEF
+# ============================================================================
+
+proc yt::views::write_layout {cell width pins dir} {
+    set index 1
+    foreach pin $pins {
+        lassign $pin name box class
+        ::yt::pin $name metal1 {*}$box $index signal $class
+        incr index
+    }
+    frame_pins $width $index
+
+    set height [::yt::nm $::yt::template::height]
+    property FIXED_BBOX "0 0 [expr {$width / 1000.0}] [expr {$height / 1000.0}]"
+    property LEFclass BLOCK
+    property generator "$::yt::views::generator, do not edit"
+    cellname timestamp $cell $::yt::template::timestamp
+    file mkdir $dir/mag $dir/lef
+
+    # Magic names a saved cell after the path it is given, so the layout and
+    # the LEF are written from inside their folders.
+    set here [pwd]
+    cd $dir/mag
+    save $cell
+    cd $dir/lef
+    lef write $cell
+    cd $here
+    add_header $dir/lef/$cell.lef "#"
+}
+
+proc yt::views::add_header {path comment} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel \
+        "$comment [file tail $path]  written by $::yt::views::generator, do not edit\n$text"
+    close $channel
+}
+
+# ============================================================================
+# Verilog
+# ============================================================================
+
+proc yt::views::write_verilog {cell pins dir} {
+    file mkdir $dir/verilog
+    set signals [list]
+    set inputs [list]
+    set outputs [list]
+    foreach pin $pins {
+        lassign $pin name box class
+        lappend signals $name
+        if {$class eq "input"} {lappend inputs $name} else {lappend outputs $name}
+    }
+    set supplies {VBN VBP VDD VSS}
+
+    set lines [list]
+    lappend lines "// [file tail $cell].v  written by $::yt::views::generator, do not edit"
+    lappend lines "`timescale 1ns/1ps"
+    lappend lines "`celldefine"
+    set ports [join $signals ", "]
+    if {$ports ne ""} {
+        lappend lines "module $cell ("
+        lappend lines "`ifdef USE_POWER_PINS"
+        lappend lines "    [join $supplies {, }],"
+        lappend lines "`endif"
+        lappend lines "    $ports"
+        lappend lines ");"
+    } else {
+        lappend lines "module $cell ("
+        lappend lines "`ifdef USE_POWER_PINS"
+        lappend lines "    [join $supplies {, }]"
+        lappend lines "`endif"
+        lappend lines ");"
+    }
+    lappend lines "`ifdef USE_POWER_PINS"
+    lappend lines "    inout [join $supplies {, }];"
+    lappend lines "`endif"
+    if {[llength $inputs]} {lappend lines "    input  [join $inputs {, }];"}
+    if {[llength $outputs]} {lappend lines "    output [join $outputs {, }];"}
+    foreach line [function $cell] {
+        lappend lines "    $line"
+    }
+    lappend lines "endmodule"
+    lappend lines "`endcelldefine"
+
+    set channel [open $dir/verilog/$cell.v w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}
+
+# Functional model of each cell.
+proc yt::views::function {cell} {
+    switch -- $cell {
+        yt_buf_x1 {return {"assign Y   = A;" "assign Y_N = !A;"}}
+        default   {return {}}
+    }
+}

@@ -1,0 +1,13 @@
+// yt_tap.v  written by gen/yt.tcl, do not edit
+`timescale 1ns/1ps
+`celldefine
+module yt_tap (
+`ifdef USE_POWER_PINS
+    VBN, VBP, VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VBN, VBP, VDD, VSS;
+`endif
+endmodule
+`endcelldefine
