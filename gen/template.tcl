@@ -53,6 +53,7 @@ namespace eval yt::template {
         M1.b     0.18
         M1.c1    0.05
         M1.d     0.09
+        M1.e     0.22
         M2.a     0.20
         M2.b     0.21
         M2.d     0.144

@@ -111,7 +111,7 @@ proc yt::cell::yt_buf_x1 {params} {
     set rail_bottom [expr {$vdd_y - [::yt::nm $::yt::template::rail_width] / 2}]
     set taller [expr {[lindex [dict get $left bbox] 3] >= [lindex [dict get $tail bbox] 3]
                       ? "pair_w" : "tail_w"}]
-    ::yt::fit_check $taller [expr {$ring_y2 + $m1space}] $rail_bottom
+    ::yt::fit_check $taller [expr {$ring_y2 + [::yt::nm $rule(M1.e)]}] $rail_bottom
     set well_top [::yt::nm [expr {$::yt::template::height - $::yt::template::nwell_edge}]]
     ::yt::fit_check load_w [lindex [dict get $load_left well] 3] $well_top
 

@@ -36,7 +36,7 @@ proc yt::views::frame_pins {width first} {
 # Layout and LEF
 # ============================================================================
 
-proc yt::views::write_layout {cell width pins dir} {
+proc yt::views::write_layout {cell width pins dir kinds} {
     set index 1
     foreach pin $pins {
         lassign $pin name box class
@@ -50,17 +50,19 @@ proc yt::views::write_layout {cell width pins dir} {
     property LEFclass BLOCK
     property generator "$::yt::views::generator, do not edit"
     cellname timestamp $cell $::yt::template::timestamp
-    file mkdir $dir/mag $dir/lef
-
     # Magic names a saved cell after the path it is given, so the layout and
     # the LEF are written from inside their folders.
     set here [pwd]
+    file mkdir $dir/mag
     cd $dir/mag
     save $cell
-    cd $dir/lef
-    lef write $cell
+    if {"lef" in $kinds} {
+        file mkdir $dir/lef
+        cd $dir/lef
+        lef write $cell
+        add_header $dir/lef/$cell.lef "#"
+    }
     cd $here
-    add_header $dir/lef/$cell.lef "#"
 }
 
 proc yt::views::add_header {path comment} {
