@@ -39,7 +39,8 @@ study:
 test: unit signoff
 
 unit:
-	tclsh tests/all.tcl
+	@mkdir -p build
+	tclsh tests/all.tcl > build/unit.out 2>&1; status=$$?; cat build/unit.out; exit $$status
 
 # OPEN, with every miss on signoff/pending, is accepted; FAIL and ERROR are not.
 signoff: build

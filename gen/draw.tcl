@@ -80,12 +80,22 @@ proc yt::tap_strip {kind x1 y1 x2 y2} {
                   [expr {$x2 - $inset}] [expr {$y2 - $inset}]
 }
 
-# A closed ring of ptap1 with its outer edge on the given box.
+# A ring of ptap1 with its outer edge on the given box. Its bottom side is
+# the ptap1 strip under the VSS rail, drawn by vss_ties; the side strips keep
+# their contacts Cnt.b clear of that strip's contacts.
 proc yt::ptap_ring {x1 y1 x2 y2 width} {
-    tap_strip ptap $x1 $y1 $x2 [expr {$y1 + $width}]
+    upvar #0 ::yt::template::rule rule
+    set inset [nm $rule(Cnt.c)]
+    set strip_top [expr {$y1 + [nm $::yt::template::tie_width]}]
+    set contact_bottom [expr {$y1 + [nm $::yt::template::tie_width] / 2 \
+                              + [nm $rule(Cnt.a)] / 2 + [nm $rule(Cnt.b)]}]
     tap_strip ptap $x1 [expr {$y2 - $width}] $x2 $y2
-    tap_strip ptap $x1 $y1 [expr {$x1 + $width}] $y2
-    tap_strip ptap [expr {$x2 - $width}] $y1 $x2 $y2
+    foreach {a b} [list $x1 [expr {$x1 + $width}] [expr {$x2 - $width}] $x2] {
+        rect ptap $a $strip_top $b $y2
+        rect metal1 $a $strip_top $b $y2
+        rect ptapc [expr {$a + $inset}] $contact_bottom [expr {$b - $inset}] \
+                   [expr {$y2 - $width + $inset}]
+    }
 }
 
 # ============================================================================
@@ -254,14 +264,24 @@ proc yt::frame {width {tracks 1}} {
     }
 }
 
-# ptap1 strips under both VSS rails, kept off the side edges.
+# ptap1 strips centred under both VSS rails and running to the side edges,
+# with one contact in the middle of each routing pitch, where the kit's cells
+# put theirs. Strips of cells in the rows above and below then coincide with
+# this one, contact for contact.
 proc yt::vss_ties {width} {
-    set edge [nm $::yt::template::active_edge]
-    set tie  [nm $::yt::template::tie_width]
-    set height [nm $::yt::template::height]
-    tap_strip ptap $edge $edge [expr {$width - $edge}] [expr {$edge + $tie}]
-    tap_strip ptap $edge [expr {$height - $edge - $tie}] \
-                   [expr {$width - $edge}] [expr {$height - $edge}]
+    upvar #0 ::yt::template::rule rule
+    set half [expr {[nm $::yt::template::tie_width] / 2}]
+    set pitch [nm $::yt::template::pitch_x]
+    set cut [expr {[nm $rule(Cnt.a)] / 2}]
+    foreach line [::yt::template::vss_lines] {
+        set y [nm $line]
+        rect ptap 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        for {set x [expr {$pitch / 2}]} {$x < $width} {incr x $pitch} {
+            rect ptapc [expr {$x - $cut}] [expr {$y - $cut}] \
+                       [expr {$x + $cut}] [expr {$y + $cut}]
+        }
+    }
 }
 
 proc yt::track_center {name} {

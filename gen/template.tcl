@@ -33,10 +33,11 @@ namespace eval yt::template {
     variable nwell_edge    0.90    ;# every NWell from every cell edge
     variable island_space  1.80    ;# NW.b1, NWell of different nets
     variable active_edge   0.105   ;# half of Act.b, so abutted Activ keeps 0.21
-    variable tie_width     0.30    ;# ptap1 strip under each VSS rail
+    variable tie_width     0.30    ;# ptap1 strip centred under each VSS rail
     variable island_tie_height 0.45 ;# ntap1 in a load island, over Act.d
     variable max_levels    3       ;# nMOS levels over the tail (yt_maj3_x1)
     variable min_copy_space 5.0    ;# specification floor of the copy spacing
+    variable kit_nwell_overhang 0.24 ;# sg13g2 cells' NWell past their side edge
 
     # ------------------------------------------------------------------------
     # Kit rules the generator draws to (SG13G2 layout rules)
@@ -46,6 +47,7 @@ namespace eval yt::template {
         Act.a    0.15
         Act.b    0.21
         Cnt.a    0.16
+        Cnt.b    0.18
         Cnt.c    0.07
         Cnt.f    0.11
         Gat.a    0.13

@@ -25,8 +25,7 @@ namespace eval yt {
 
 proc yt::fail {message} {
     puts stderr "yt: $message"
-    quit -noprompt -exitcode 1
-    exit 1
+    quit 1 -noprompt
 }
 
 proc yt::setting {name default} {

@@ -84,27 +84,87 @@ rect 1152 978 1166 1040
 rect 1198 978 1212 1040
 rect 1152 964 1212 978
 << ptapdiff >>
-rect 21 1477 1419 1491
-rect 21 1445 35 1477
-rect 1405 1445 1419 1477
-rect 21 1431 1419 1445
+rect 0 1528 1440 1542
+rect 0 1496 32 1528
+rect 64 1496 128 1528
+rect 160 1496 224 1528
+rect 256 1496 320 1528
+rect 352 1496 416 1528
+rect 448 1496 512 1528
+rect 544 1496 608 1528
+rect 640 1496 704 1528
+rect 736 1496 800 1528
+rect 832 1496 896 1528
+rect 928 1496 992 1528
+rect 1024 1496 1088 1528
+rect 1120 1496 1184 1528
+rect 1216 1496 1280 1528
+rect 1312 1496 1376 1528
+rect 1408 1496 1440 1528
+rect 0 1482 1440 1496
 rect 21 642 1109 656
-rect 21 35 35 642
+rect 21 52 35 642
 rect 67 596 1063 610
-rect 67 81 81 596
-rect 1049 81 1063 596
-rect 67 67 1063 81
-rect 1095 35 1109 642
-rect 21 21 1109 35
+rect 67 52 81 596
+rect 21 30 81 52
+rect 1049 52 1063 596
+rect 1095 52 1109 642
+rect 1049 30 1109 52
+rect 0 16 1440 30
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 896 16
+rect 928 -16 992 16
+rect 1024 -16 1088 16
+rect 1120 -16 1184 16
+rect 1216 -16 1280 16
+rect 1312 -16 1376 16
+rect 1408 -16 1440 16
+rect 0 -30 1440 -16
 << nsubdiffcont >>
 rect 242 978 274 1040
 rect 1166 978 1198 1040
 << ptapdiffcont >>
-rect 35 1445 1405 1477
+rect 32 1496 64 1528
+rect 128 1496 160 1528
+rect 224 1496 256 1528
+rect 320 1496 352 1528
+rect 416 1496 448 1528
+rect 512 1496 544 1528
+rect 608 1496 640 1528
+rect 704 1496 736 1528
+rect 800 1496 832 1528
+rect 896 1496 928 1528
+rect 992 1496 1024 1528
+rect 1088 1496 1120 1528
+rect 1184 1496 1216 1528
+rect 1280 1496 1312 1528
+rect 1376 1496 1408 1528
 rect 35 610 1095 642
-rect 35 67 67 610
-rect 1063 67 1095 610
-rect 35 35 1095 67
+rect 35 52 67 610
+rect 1063 52 1095 610
+rect 32 -16 64 16
+rect 128 -16 160 16
+rect 224 -16 256 16
+rect 320 -16 352 16
+rect 416 -16 448 16
+rect 512 -16 544 16
+rect 608 -16 640 16
+rect 704 -16 736 16
+rect 800 -16 832 16
+rect 896 -16 928 16
+rect 992 -16 1024 16
+rect 1088 -16 1120 16
+rect 1184 -16 1216 16
+rect 1280 -16 1312 16
+rect 1376 -16 1408 16
 << poly >>
 rect 345 956 405 970
 rect 345 924 359 956
@@ -140,12 +200,24 @@ rect 223 236 255 268
 rect 479 236 511 268
 rect 735 152 907 184
 << metal1 >>
-rect 0 1477 1440 1556
-rect 0 1468 35 1477
-rect 21 1445 35 1468
-rect 1405 1468 1440 1477
-rect 1405 1445 1419 1468
-rect 21 1431 1419 1445
+rect 0 1528 1440 1556
+rect 0 1496 32 1528
+rect 64 1496 128 1528
+rect 160 1496 224 1528
+rect 256 1496 320 1528
+rect 352 1496 416 1528
+rect 448 1496 512 1528
+rect 544 1496 608 1528
+rect 640 1496 704 1528
+rect 736 1496 800 1528
+rect 832 1496 896 1528
+rect 928 1496 992 1528
+rect 1024 1496 1088 1528
+rect 1120 1496 1184 1528
+rect 1216 1496 1280 1528
+rect 1312 1496 1376 1528
+rect 1408 1496 1440 1528
+rect 0 1468 1440 1496
 rect 354 1364 396 1374
 rect 354 1344 355 1364
 rect 349 1324 355 1344
@@ -194,9 +266,9 @@ rect 1096 845 1212 846
 rect 1161 836 1203 845
 rect 0 712 1440 800
 rect 21 642 1109 656
-rect 21 44 35 642
+rect 21 52 35 642
 rect 67 596 1063 610
-rect 67 81 81 596
+rect 67 52 81 596
 rect 281 528 709 560
 rect 281 482 333 528
 rect 145 416 155 482
@@ -234,12 +306,28 @@ rect 907 152 917 184
 rect 800 148 801 152
 rect 841 148 842 152
 rect 800 138 842 148
-rect 1049 81 1063 226
-rect 67 67 1063 81
-rect 0 35 35 44
-rect 1095 44 1109 642
-rect 1095 35 1440 44
-rect 0 -44 1440 35
+rect 21 44 81 52
+rect 1049 52 1063 226
+rect 1095 52 1109 642
+rect 1049 44 1109 52
+rect 0 16 1440 44
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 896 16
+rect 928 -16 992 16
+rect 1024 -16 1088 16
+rect 1120 -16 1184 16
+rect 1216 -16 1280 16
+rect 1312 -16 1376 16
+rect 1408 -16 1440 16
+rect 0 -44 1440 -16
 << via1 >>
 rect 355 1324 395 1364
 rect 1045 1324 1085 1364

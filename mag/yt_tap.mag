@@ -1,61 +1,86 @@
 magic
 tech ihp-sg13g2
-magscale 1 2
 timestamp 1
 << nwell >>
-rect 180 678 396 834
+rect 90 339 198 417
 << nsubdiff >>
-rect 228 772 348 786
-rect 228 740 242 772
-rect 334 740 348 772
-rect 228 726 348 740
+rect 114 386 174 393
+rect 114 370 121 386
+rect 167 370 174 386
+rect 114 363 174 370
 << ptapdiff >>
-rect 21 1477 555 1491
-rect 21 1445 35 1477
-rect 541 1445 555 1477
-rect 21 1431 555 1445
-rect 21 67 555 81
-rect 21 35 35 67
-rect 541 35 555 67
-rect 21 21 555 35
+rect 0 764 288 771
+rect 0 748 16 764
+rect 32 748 64 764
+rect 80 748 112 764
+rect 128 748 160 764
+rect 176 748 208 764
+rect 224 748 256 764
+rect 272 748 288 764
+rect 0 741 288 748
+rect 0 8 288 15
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 208 8
+rect 224 -8 256 8
+rect 272 -8 288 8
+rect 0 -15 288 -8
 << nsubdiffcont >>
-rect 242 740 334 772
+rect 121 370 167 386
 << ptapdiffcont >>
-rect 35 1445 541 1477
-rect 35 35 541 67
+rect 16 748 32 764
+rect 64 748 80 764
+rect 112 748 128 764
+rect 160 748 176 764
+rect 208 748 224 764
+rect 256 748 272 764
+rect 16 -8 32 8
+rect 64 -8 80 8
+rect 112 -8 128 8
+rect 160 -8 176 8
+rect 208 -8 224 8
+rect 256 -8 272 8
 << metal1 >>
-rect 0 1477 576 1556
-rect 0 1468 35 1477
-rect 21 1445 35 1468
-rect 541 1468 576 1477
-rect 541 1445 555 1468
-rect 21 1431 555 1445
-rect 0 772 576 800
-rect 0 740 242 772
-rect 334 740 576 772
-rect 0 712 576 740
-rect 21 67 555 81
-rect 21 44 35 67
-rect 0 35 35 44
-rect 541 44 555 67
-rect 541 35 576 44
-rect 0 -44 576 35
+rect 0 764 288 778
+rect 0 748 16 764
+rect 32 748 64 764
+rect 80 748 112 764
+rect 128 748 160 764
+rect 176 748 208 764
+rect 224 748 256 764
+rect 272 748 288 764
+rect 0 734 288 748
+rect 0 386 288 400
+rect 0 370 121 386
+rect 167 370 288 386
+rect 0 356 288 370
+rect 0 8 288 22
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 208 8
+rect 224 -8 256 8
+rect 272 -8 288 8
+rect 0 -22 288 -8
 << metal2 >>
-rect 0 1324 576 1364
-rect 0 148 576 188
+rect 0 662 288 682
+rect 0 74 288 94
 << labels >>
-flabel metal2 0 148 576 188 0 FreeSans 160 0 0 0 VBN
+flabel metal2 0 74 288 94 0 FreeSans 80 0 0 0 VBN
 port 1 nsew analog bidirectional
-flabel metal2 0 1324 576 1364 0 FreeSans 160 0 0 0 VBP
+flabel metal2 0 662 288 682 0 FreeSans 80 0 0 0 VBP
 port 2 nsew analog bidirectional
-flabel metal1 0 712 576 800 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 356 288 400 0 FreeSans 80 0 0 0 VDD
 port 3 nsew power bidirectional
-flabel metal1 0 -44 576 44 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -22 288 22 0 FreeSans 80 0 0 0 VSS
 port 4 nsew ground bidirectional
-flabel metal1 0 1468 576 1556 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 734 288 778 0 FreeSans 80 0 0 0 VSS
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 576 1512
+string FIXED_BBOX 0 0 288 756
 string generator gen/yt.tcl, do not edit
 string LEFclass BLOCK
 << end >>

@@ -71,9 +71,10 @@ proc yt::cell::yt_buf_x1 {params} {
         ::yt::rect metal1 [expr {$a - 50}] $b [expr {$c + 50}] $bus_y2
     }
 
-    # Guard ring, its bottom side under the VSS rail
+    # Guard ring, its bottom side on the ptap1 strip under the VSS rail
     set ring_y2 [expr {$bus_y2 + $m1space + $ring}]
-    ::yt::ptap_ring $edge $edge $ring_x2 $ring_y2 $ring
+    set ring_y1 [expr {-[::yt::nm $::yt::template::tie_width] / 2}]
+    ::yt::ptap_ring $edge $ring_y1 $ring_x2 $ring_y2 $ring
 
     # Tail source to the ring
     lassign [dict get $tail S] a b c d
@@ -119,10 +120,7 @@ proc yt::cell::yt_buf_x1 {params} {
     # Frame and pins
     # ------------------------------------------------------------------------
     ::yt::frame $width
-    set height [::yt::nm $::yt::template::height]
-    set tie [::yt::nm $::yt::template::tie_width]
-    ::yt::tap_strip ptap $edge [expr {$height - $edge - $tie}] \
-                         [expr {$width - $edge}] [expr {$height - $edge}]
+    ::yt::vss_ties $width
 
     set pins [list]
     lappend pins [list A   [::yt::pin_pad [dict get $left G]]  input]

@@ -55,7 +55,8 @@ proc yt::cell::yt_maj3_study {params} {
     set lower_top [draw_buses $devices [expr {$edge + $ring + $gap}] \
                        [expr {$ring_x2 - $ring - $gap}] 2]
     set lower_ring_y2 [expr {$lower_top + $ring}]
-    ::yt::ptap_ring $edge $edge $ring_x2 $lower_ring_y2 $ring
+    ::yt::ptap_ring $edge [expr {-[::yt::nm $::yt::template::tie_width] / 2}] \
+        $ring_x2 $lower_ring_y2 $ring
 
     # ------------------------------------------------------------------------
     # Upper half: load islands with the C pair between them
@@ -87,13 +88,14 @@ proc yt::cell::yt_maj3_study {params} {
     set upper_ring_y2 [expr {$upper_top + $ring}]
     ::yt::ptap_ring $upper_ring_x1 $upper_ring_y1 $upper_ring_x2 $upper_ring_y2 $ring
     ::yt::frame $width
+    ::yt::vss_ties $width
 
     # ------------------------------------------------------------------------
     # Room left in each half
     # ------------------------------------------------------------------------
     set lower_room [expr {$vdd_y - $half_rail - $wide_space - $lower_ring_y2}]
     set height [::yt::nm $::yt::template::height]
-    set tie_bottom [expr {$height - $edge - [::yt::nm $::yt::template::tie_width]}]
+    set tie_bottom [expr {$height - [::yt::nm $::yt::template::tie_width] / 2}]
     set upper_room [expr {$tie_bottom - $wide_space - $upper_ring_y2}]
     set side_room [expr {$width - $nwell_edge - $island_width - [::yt::nm $rule(NW.d)] \
                          - $upper_ring_x2}]

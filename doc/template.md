@@ -15,8 +15,13 @@ in the lower half to the loads in the upper half run between the two tracks and 
 Metal3 and up stay free for the assembler.
 
 The nMOS network of a logic cell sits in the lower half inside a ptap1 guard ring whose bottom
-side lies under the lower VSS rail. Each load sits in its own NWell island just above the VDD
-rail, with an ntap1 wired to its drain. A ptap1 strip lies under the upper VSS rail.
+side is the ptap1 strip under the lower VSS rail. Each load sits in its own NWell island just
+above the VDD rail, with an ntap1 wired to its drain.
+
+A ptap1 strip 0.30 µm tall lies centred under each VSS rail and runs to both side edges, with
+one contact in the middle of each 0.48 µm pitch. The kit's cells draw their VSS ties the same
+way, so the strips of neighbouring cells merge, and the strips of a row above or below, yt or
+kit, coincide with them contact for contact.
 
 ## 2. Numbers
 
@@ -36,12 +41,15 @@ the rule of the SG13G2 layout rules or the reason behind it.
 | NWell to cell edge | 0.90 µm or more | half of NW.b1, so any neighbour's NWell in any orientation keeps 1.80 µm |
 | load island spacing | 1.80 µm or more | NW.b1 between NWells of different nets |
 | Activ to side edge | 0.105 µm or more | half of Act.b (0.21 µm), for abutment in any orientation |
-| ptap1 strip and guard ring width | 0.30 µm or more (parameter guard_width) | Cnt.a 0.16 µm plus twice Cnt.c 0.07 µm; LU.b asks for a tie within 20 µm |
+| ptap1 strip under each VSS rail | 0.30 µm tall, centred on the rail, to both side edges, one contact at the middle of each pitch | Cnt.a 0.16 µm plus twice Cnt.c 0.07 µm; the kit's tie strips and contact positions |
+| guard ring width | 0.30 µm or more (parameter guard_width) | as the strip; LU.b asks for a tie within 20 µm |
+| guard ring side contacts | start 0.18 µm above the strip's contacts | Cnt.b |
 | ntap1 in a load island | 0.30 by 0.45 µm | Act.d (0.122 µm² of Activ) at the 0.30 µm width |
 | guard ring to VDD rail | 0.22 µm or more | M1.e, since the rail is wider than 0.30 µm |
 | nMOS levels over the tail | 3 or fewer | yt_maj3_x1, the deepest stack (Section 3) |
 | copy spacing | 5.0 µm or more | specification row copy_spacing_floor |
-| spacer beside a kit cell | one yt_fill, 0.96 µm wide | a kit NWell reaches its cell edge; 0.96 µm plus 0.90 µm keeps NW.b1 |
+| kit NWell past its cell edge | 0.24 µm | the sg13g2 cells' NWell reaches 0.24 µm beyond their side edges |
+| spacer beside a kit cell | one yt_fill, 1.44 µm wide | 0.90 + 1.44 − 0.24 µm keeps NW.b1 to the nearest load island; yt_tap needs none, since its NWell is on VDD like the kit's |
 | .mag timestamp | 1 | fixed, so that two runs give equal files |
 
 ## 3. Deepest stack
@@ -57,7 +65,7 @@ and is not wired. The run of `make study` printed the figures below.
 |---|---|
 | width of the study | 11.04 µm |
 | room under the VDD rail, after M1.e | 0.12 µm |
-| room under the upper ptap1 strip, after M1.e | 0.315 µm |
+| room under the upper ptap1 strip, after M1.e | 0.57 µm |
 | room beside the right load island, after NW.d | 1.72 µm |
 
 The three-level stack therefore fits in 7.56 µm, and the height stays at two CoreSite rows.
@@ -67,14 +75,15 @@ the study and measures the room under the VDD rail again from its layout.
 ## 4. Cells drawn on the template
 
 The cells below were drawn by `make` at the defaults of gen/params.tcl. The width and the
-outline area are those of the LEF; sign-off's area figure also counts the halves of the VSS
-rails that lie outside the outline.
+outline area are those of the LEF. Sign-off's area figure, from `signoff run signoff/yt.toml`,
+is that of the drawn extent, which also counts the halves of the VSS rails outside the outline
+and the pSD that Magic grows past the side edges.
 
 | cell | width | outline area | sign-off area figure |
 |---|---|---|---|
-| yt_tap | 2.88 µm | 21.77 µm² | 23.04 µm² |
-| yt_fill | 0.96 µm | 7.26 µm² | 7.68 µm² |
-| yt_buf_x1 | 7.20 µm | 54.43 µm² | 57.60 µm² |
+| yt_tap | 2.88 µm | 21.77 µm² | 23.52 µm² |
+| yt_fill | 1.44 µm | 10.89 µm² | 12.00 µm² |
+| yt_buf_x1 | 7.20 µm | 54.43 µm² | 58.08 µm² |
 
 The generator stops with a message naming the parameter when a drawing leaves its room. At the
 other defaults the largest pair width that fits is 1.06 µm, the largest tail width 1.48 µm and

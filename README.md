@@ -1,0 +1,53 @@
+# yt, an STSCL cell library for IHP SG13G2
+
+yt is a library of subthreshold source-coupled logic (STSCL) cells for the IHP SG13G2 process,
+drawn by a Tcl generator that runs in Magic 8.3 with the kit's tech file. Every signal is a
+differential pair, each gate steers a tail current of 10 nA or 100 pA at VDD = 0.40 V, and a
+replica bias sets the load gates so that the output swing stays at 150 mV. The library is made
+for sensor nodes that hold digital state near detector electronics, where single-event upsets
+matter.
+
+The generator draws every cell from Magic's device generators (sg13_lv_nmos, sg13_lv_pmos)
+and writes its layout (.mag), a LEF abstract of CLASS BLOCK and a Verilog functional model.
+The CDL of each cell is written by hand. Liberty from the project's own ngspice runs and a
+one-page datasheet per cell are to follow.
+
+## 1. Use
+
+`make` builds every cell and view at the defaults of gen/params.tcl and copies the views into
+mag/, lef/ and verilog/. `make test` runs the tests: the tcltest units in tests/, a fresh build
+into build/, and `signoff run signoff/yt.toml`. `make study` draws the floorplan study of the
+deepest stack into build/study.
+
+The generator runs as
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/yt.tcl
+
+with YT_PARAMS naming a parameter file, YT_OUT the output folder and YT_CELLS the cells.
+
+## 2. Sign-off
+
+The project needs the machine's `signoff` command. It judges the committed views: DRC and LVS
+in the kit's decks, the extracted netlists, the LEF, the Liberty and the specification rows of
+signoff/yt.limits.toml, which is locked. Only a last line of SIGNOFF PASS is signed off. A run
+that ends in SIGNOFF OPEN has failed items that all stand on signoff/pending, each with its
+reason, and `make test` accepts it. FAIL and ERROR fail `make test`. No release is cut while
+signoff/pending holds a row.
+
+## 3. Repository
+
+| folder | contents |
+|---|---|
+| gen/ | the generator: yt.tcl, template.tcl, params.tcl, check.tcl, draw.tcl, cells/, views/ |
+| cdl/ | hand-written CDL, one file per cell |
+| mag/, lef/, verilog/ | generated views, committed with a header that names the generator |
+| signoff/ | yt.toml, the locked yt.limits.toml, and pending |
+| doc/ | the template datasheet and the project's design review table |
+| tests/ | tcltest units and their inputs in tests/cases/ |
+| .ci/run | the CI entry, which calls `make test` |
+
+## 4. Tools
+
+The tests and the build use Magic, Netgen, KLayout, ngspice, Icarus Verilog and the IHP SG13G2
+kit under PDK_ROOT as the machine provides them, and tclsh, make and rsync from Debian's
+packages, which .ci/run installs.
