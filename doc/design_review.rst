@@ -1,0 +1,173 @@
+=====================================
+yt design review table
+=====================================
+
+1. Findings of the plan's review
+================================
+
+The table below carries the twelve findings of the review of the plan. Each row gives the
+failing case in brief, its severity, the fix or the reason for none, and the test or run that
+covers it. Where that test is not built yet, the row names the part that will bring it, and
+the same item stands on signoff/pending as an ``unbuilt:`` row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A minimum load needs VBP from −0.015 to 0.26 V over the four corners, beyond the
+       0.15 to 0.25 V of a folded-cascode output at 0.40 V.
+     - high
+     - Two-stage amplifier in yt_bias, load size fixed by measurement, VBP headroom row.
+     - Not built yet. The bias and swing benches will run bias_replica_error,
+       bias_vbp_headroom and swing_target at all four corners (``unbuilt:review:finding_1``).
+   * - 2
+     - The leakage floor would measure the amplifier's ceiling rather than junction leakage.
+     - high
+     - Floor searched with VBP solved by the bench, the product's floor beside it, and gmin
+       shown not to move the figure.
+     - Not built yet. The leakfloor bench and its gmin test will bring leak_floor and
+       leak_floor_bias (``unbuilt:review:finding_2``).
+   * - 3
+     - σ(VT) of a minimum load is 15.8 mV, and about one output in three falls under
+       4·n·U_T at tt 10 nA.
+     - high
+     - Row swing_margin_mismatch over 30 samples, and the load area sized to hold it.
+     - Not built yet. The swing bench will run swing_margin_mismatch
+       (``unbuilt:review:finding_3``). The load stays at the minimum size in this step.
+   * - 4
+     - A diode-connected tail reference misses the 10 % tail limit by up to +141 % and −39 %.
+     - high
+     - Regulated mirror that holds the reference drain at the replica's common-source voltage.
+     - Not built yet. The bias bench will run bias_tail_error at all four corners
+       (``unbuilt:review:finding_4``).
+   * - 5
+     - With t_f of four buffers the voter sees two 18 ns windows, shorter than the 40 ns one
+       stage needs to cross, so no pulse of 1.1·t_f passes.
+     - high
+     - The filter delay is the measured rejection threshold, and the chains are sized so that
+       it lies close above t_f.
+     - Not built yet. The filter bench with yt_tfilt_x1 (``unbuilt:review:finding_5``).
+   * - 6
+     - An EXP hit source with a coarse step delivered 0 fC of a 1000 fC hit.
+     - high
+     - PWL hit, delivered charge integrated and checked within 2 %, a coarse-step unit test that
+       must fail, and a hand estimate of one critical charge.
+     - Not built yet. The upset benches and their unit tests (``unbuilt:review:finding_6``).
+   * - 7
+     - A linear charge scan needs about 177,600 runs, 11 h on two cores.
+     - high
+     - Decade scan then log bisection, senses limited to what junctions collect, one process per
+       cell and corner, and a budget line.
+     - Not built yet. The upset benches and the measured budget line in their issue's closing
+       note (``unbuilt:review:finding_7``).
+   * - 8
+     - A tied latch left a copy at −1.3 µV differential 98 µs after a hit.
+     - medium
+     - A copy under V_SW/2 at the end counts as lost.
+     - Not built yet. A unit test of the upset benches with a tied copy
+       (``unbuilt:review:finding_8``).
+   * - 9
+     - With a load well on VDD the swing of that output grows, so the least margin over all
+       cells does not move and the fault is not caught.
+     - high
+     - The fault's second entry fails spec:swing_target, which is two-sided.
+     - Not built yet. The fault entry nwell_tap_to_vdd (``unbuilt:review:finding_9``).
+   * - 10
+     - Cells are row cells by default in sign-off, and with ``row = false`` abutment is no
+       longer checked, so a VDD well at a cell edge can break NW.b1 against a neighbour.
+     - medium
+     - ``row = false`` stated in signoff/yt.toml, every NWell 0.90 µm from every cell edge
+       (gen/template.tcl), and test rows of every ordered pair.
+     - The edge rule is drawn into yt_tap and yt_buf_x1, which pass drc in ``signoff run``.
+       The test rows that prove abutment are not built yet (``unbuilt:review:finding_10``).
+   * - 11
+     - The plan's budgets filled the CI time and left out upset and PRBS.
+     - high
+     - Budget lines for upset and prbs with their counts, measured on two cores in every issue.
+     - The closing note of each issue, with the wall time of .ci/run on this machine and under
+       ``taskset -c 0,1``.
+   * - 12
+     - A buffer is at least 5.76 µm wide and draws 12 nW at 1.2 V against 110 pW for the kit's
+       buffer, so area and power rows against the kit cannot be met.
+     - medium
+     - Area, power and delay ratios recorded without a bound, and energy keeps its bound.
+     - Not built yet. The compare bench (``unbuilt:review:finding_12``). yt_buf_x1 is 7.20 µm
+       wide at the defaults (doc/template.md, Section 4).
+
+2. Cases of the second review
+=============================
+
+The table below carries the cases of the second review of the plan. Case 4 bore on the
+template and was fixed in it. The other cases bear on parts that are not built yet. Their
+rules are written into the descriptions of those parts in doc/cells.md, and each stands on
+signoff/pending as an ``unbuilt:review2:`` row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - One hit on the VBN track that the three copies of yt_tmrdff_x1 share drops every tail
+       current at once, and mismatch then decides each copy's state.
+     - high
+     - The copies stand in separate rows, each with its own yt_bias and bias tracks, and the
+       upset search holds every yt_bias net with mismatch on.
+     - Not built yet (``unbuilt:review2:case_1``), with yt_tmrdff_x1 and upset_tmr.
+   * - 2
+     - One hit on the single clock buffer clocks all three copies, and the register shifts
+       while it should hold.
+     - high
+     - yt_tmrdff_x1 takes three clock pairs from three clock buffers, and a bench hits each
+       buffer's output while the register holds D unlike Q.
+     - Not built yet (``unbuilt:review2:case_2``), with yt_tmrdff_x1 and yt_reg8_demo.
+   * - 3
+     - An upset copy is never repaired, so a second hit on another copy hours later loses the
+       held state.
+     - high
+     - Three voters, each driving the hold pair of one copy's slave, and runs that hit a second
+       copy after the first hit has settled.
+     - Not built yet (``unbuilt:review2:case_3``), with yt_tmrdff_x1 and upset_tmr.
+   * - 4
+     - With VDD on the top edge, a yt cell in a block of kit rows meets a kit VSS rail, and
+       flipping the kit row breaks NW.b1.
+     - high
+     - VSS on both horizontal edges and VDD at mid-height. The VSS ptap1 strips run to the side
+       edges with the kit's contact positions. yt_fill is 1.44 µm wide and is the spacer beside
+       a kit cell, whose NWell reaches 0.24 µm past its edge.
+     - gen/template.tcl and doc/template.md. A probe of this session placed yt_buf_x1, yt_fill
+       and yt_tap between sg13g2_buf_1 and sg13g2_inv_1 in a rising and a flipped kit row, with
+       a second yt row above, and ran the kit's KLayout DRC deck on it with density, off-grid
+       and angle rules left out: no violation. An earlier probe found that a 0.96 µm spacer and
+       tie strips inset from the edges fail NW.b1, Act.b, pSD.b and CntB, which led to the
+       numbers above. The test block that keeps this, yt_row_mixed, is not built yet
+       (``unbuilt:assembly:yt_row_mixed``).
+   * - 5
+     - The spacing script compares only like nodes, so two copies that touch still pass.
+     - high
+     - The script reports the least distance between any collecting region of one copy and any
+       of another, less the copy spacing.
+     - Not built yet (``unbuilt:review2:case_5``), with the spacing bench.
+   * - 6
+     - The filter rows pass for any circuit, even a plain buffer, and a hit on the driving
+       buffer makes a pulse longer than one buffer delay.
+     - high
+     - t_f sized above the longest pulse that a 100 fC hit on a driving yt_buf_x1 makes at each
+       corner, and a gated bench that applies this hit and requires no output crossing.
+     - Not built yet (``unbuilt:review2:case_6``), with yt_tfilt_x1 and the filter bench.
+
+3. Findings of this step's template review
+==========================================
+
+The template change of Section 2, case 4, was reviewed by a reviewer who had no part in it.
+Its findings are listed in Section 3 of doc/template_review.rst.
