@@ -80,16 +80,23 @@ proc yt::tap_strip {kind x1 y1 x2 y2} {
                   [expr {$x2 - $inset}] [expr {$y2 - $inset}]
 }
 
-# A ring of ptap1 with its outer edge on the given box. Its bottom side is
-# the ptap1 strip under the VSS rail, drawn by vss_ties; the side strips keep
-# their contacts Cnt.b clear of that strip's contacts.
-proc yt::ptap_ring {x1 y1 x2 y2 width} {
+# A ring of ptap1 with its outer edge on the given box. A ring in the lower
+# half takes the ptap1 strip under the VSS rail, drawn by vss_ties, as its
+# bottom side, and its side strips keep their contacts Cnt.b clear of that
+# strip's contacts; any other ring draws its own bottom side.
+proc yt::ptap_ring {x1 y1 x2 y2 width {own_bottom 0}} {
     upvar #0 ::yt::template::rule rule
+    tap_strip ptap $x1 [expr {$y2 - $width}] $x2 $y2
+    if {$own_bottom} {
+        tap_strip ptap $x1 $y1 $x2 [expr {$y1 + $width}]
+        tap_strip ptap $x1 $y1 [expr {$x1 + $width}] $y2
+        tap_strip ptap [expr {$x2 - $width}] $y1 $x2 $y2
+        return
+    }
     set inset [nm $rule(Cnt.c)]
     set strip_top [expr {$y1 + [nm $::yt::template::tie_width]}]
     set contact_bottom [expr {$y1 + [nm $::yt::template::tie_width] / 2 \
                               + [nm $rule(Cnt.a)] / 2 + [nm $rule(Cnt.b)]}]
-    tap_strip ptap $x1 [expr {$y2 - $width}] $x2 $y2
     foreach {a b} [list $x1 [expr {$x1 + $width}] [expr {$x2 - $width}] $x2] {
         rect ptap $a $strip_top $b $y2
         rect metal1 $a $strip_top $b $y2

@@ -44,13 +44,8 @@ proc yt::cell::yt_maj3_study {params} {
     set x [expr {$edge + $ring + $gap}]
     set tail [::yt::device sg13_lv_nmos $tail_w $tail_l $x $tail_y bottom 0]
     set x [expr {[lindex [dict get $tail bbox] 2] + $gap}]
-    set devices [list $tail]
-    for {set index 0} {$index < 6} {incr index} {
-        set device [::yt::device sg13_lv_nmos $level_w $pair_l $x $pair_y bottom \
-                        [expr {$index % 2}]]
-        lappend devices $device
-        set x [expr {[lindex [dict get $device bbox] 2] + $gap}]
-    }
+    lassign [place_pairs 3 $level_w $pair_l $x $pair_y $gap] pairs x
+    set devices [linsert $pairs 0 $tail]
     set ring_x2 [expr {$x + $ring}]
     set lower_top [draw_buses $devices [expr {$edge + $ring + $gap}] \
                        [expr {$ring_x2 - $ring - $gap}] 2]
@@ -76,17 +71,12 @@ proc yt::cell::yt_maj3_study {params} {
     set upper_ring_x1 [expr {$nwell_edge + $island_width + [::yt::nm $rule(NW.d)]}]
     set x [expr {$upper_ring_x1 + $ring + $gap}]
     set c_y [expr {$upper_ring_y1 + $ring + $gap + 100 - $gy1}]
-    set c_pair [list]
-    foreach flip {0 1} {
-        set device [::yt::device sg13_lv_nmos $level_w $pair_l $x $c_y bottom $flip]
-        lappend c_pair $device
-        set x [expr {[lindex [dict get $device bbox] 2] + $gap}]
-    }
+    lassign [place_pairs 1 $level_w $pair_l $x $c_y $gap] c_pair x
     set upper_ring_x2 [expr {$x + $ring}]
     set upper_top [draw_buses $c_pair [expr {$upper_ring_x1 + $ring + $gap}] \
                        [expr {$upper_ring_x2 - $ring - $gap}] 1]
     set upper_ring_y2 [expr {$upper_top + $ring}]
-    ::yt::ptap_ring $upper_ring_x1 $upper_ring_y1 $upper_ring_x2 $upper_ring_y2 $ring
+    ::yt::ptap_ring $upper_ring_x1 $upper_ring_y1 $upper_ring_x2 $upper_ring_y2 $ring 1
     ::yt::frame $width
     ::yt::vss_ties $width
 
@@ -109,6 +99,18 @@ proc yt::cell::yt_maj3_study {params} {
     ::yt::fit_check stack_depth $upper_ring_x2 \
         [expr {$width - $nwell_edge - $island_width - [::yt::nm $rule(NW.d)]}]
     return [list $width {}]
+}
+
+# A row of source-coupled pairs, the second device of each mirrored; returns
+# the devices and the x where the next one would start.
+proc yt::cell::place_pairs {count w l x y gap} {
+    set devices [list]
+    for {set index 0} {$index < 2 * $count} {incr index} {
+        set device [::yt::device sg13_lv_nmos $w $l $x $y bottom [expr {$index % 2}]]
+        lappend devices $device
+        set x [expr {[lindex [dict get $device bbox] 2] + $gap}]
+    }
+    return [list $devices $x]
 }
 
 # Metal1 bus tracks above a row of devices; returns the top of the last one.
