@@ -436,10 +436,19 @@ proc yt::load_island {w l x flip} {
 }
 
 # Metal2 from a pair drain column up to a load drain via.
+# A jog shorter than a track and a space would leave an M2.b notch in the
+# corner, so such a jumper is drawn as one wide strip instead.
 proc yt::jumper {column target} {
+    upvar #0 ::yt::template::rule rule
     lassign [center $column] x1 y1
     lassign $target x2 y2
     via1 $x1 $y1 v
+    set short [expr {[nm $rule(M2.a)] + [nm $rule(M2.b)]}]
+    if {abs($x1 - $x2) < $short} {
+        rect metal2 [expr {min($x1, $x2) - 100}] $y1 \
+                    [expr {max($x1, $x2) + 100}] [expr {$y2 + 100}]
+        return
+    }
     rect metal2 [expr {$x1 - 100}] $y1 [expr {$x1 + 100}] [expr {$y2 + 100}]
     rect metal2 [expr {min($x1, $x2) - 100}] [expr {$y2 - 100}] \
                 [expr {max($x1, $x2) + 100}] [expr {$y2 + 100}]

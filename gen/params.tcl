@@ -8,8 +8,8 @@
 
 tail_w         0.60
 tail_l         1.00
-pair_w         1.00
-pair_l         0.30
+pair_w         0.60
+pair_l         0.50
 load_w         0.15
 load_l         0.13
 stack_depth    3

@@ -32,7 +32,7 @@ namespace eval yt::template {
     # ------------------------------------------------------------------------
     variable nwell_edge    0.90    ;# every NWell from every cell edge
     variable island_space  1.80    ;# NW.b1, NWell of different nets
-    variable active_edge   0.105   ;# half of Act.b, so abutted Activ keeps 0.21
+    variable active_edge   0.185   ;# half of pSD.b plus Magic's 0.03 pSD growth
     variable tie_width     0.30    ;# ptap1 strip centred under each VSS rail
     variable island_tie_height 0.45 ;# ntap1 in a load island, over Act.d
     variable max_levels    3       ;# nMOS levels over the tail (yt_maj3_x1)
@@ -62,6 +62,7 @@ namespace eval yt::template {
         V1.a     0.19
         V1.c     0.01
         V1.c1    0.05
+        pSD.b    0.31
         NW.a     0.62
         NW.b1    1.80
         NW.c     0.31

@@ -6,37 +6,37 @@ timestamp 1
 rect 180 774 524 1102
 rect 916 774 1260 1102
 << nmos >>
-rect 209 296 269 496
-rect 465 296 525 496
-rect 721 212 921 332
+rect 225 296 325 416
+rect 521 296 621 416
+rect 817 212 1017 332
 << pmos >>
 rect 362 851 388 881
 rect 1052 851 1078 881
 << ndiff >>
-rect 141 482 209 496
-rect 141 310 155 482
-rect 187 310 209 482
-rect 141 296 209 310
-rect 269 482 337 496
-rect 269 310 291 482
-rect 323 310 337 482
-rect 269 296 337 310
-rect 397 482 465 496
-rect 397 310 411 482
-rect 443 310 465 482
-rect 397 296 465 310
-rect 525 482 593 496
-rect 525 310 547 482
-rect 579 310 593 482
-rect 525 296 593 310
-rect 653 318 721 332
-rect 653 226 667 318
-rect 699 226 721 318
-rect 653 212 721 226
-rect 921 318 989 332
-rect 921 226 943 318
-rect 975 226 989 318
-rect 921 212 989 226
+rect 157 402 225 416
+rect 157 310 171 402
+rect 203 310 225 402
+rect 157 296 225 310
+rect 325 402 393 416
+rect 325 310 347 402
+rect 379 310 393 402
+rect 325 296 393 310
+rect 453 402 521 416
+rect 453 310 467 402
+rect 499 310 521 402
+rect 453 296 521 310
+rect 621 402 689 416
+rect 621 310 643 402
+rect 675 310 689 402
+rect 621 296 689 310
+rect 749 318 817 332
+rect 749 226 763 318
+rect 795 226 817 318
+rect 749 212 817 226
+rect 1017 318 1085 332
+rect 1017 226 1039 318
+rect 1071 226 1085 318
+rect 1017 212 1085 226
 << pdiff >>
 rect 288 882 348 896
 rect 288 850 302 882
@@ -63,12 +63,12 @@ rect 1092 850 1106 851
 rect 1138 850 1152 882
 rect 1092 836 1152 850
 << ndiffc >>
-rect 155 310 187 482
-rect 291 310 323 482
-rect 411 310 443 482
-rect 547 310 579 482
-rect 667 226 699 318
-rect 943 226 975 318
+rect 171 310 203 402
+rect 347 310 379 402
+rect 467 310 499 402
+rect 643 310 675 402
+rect 763 226 795 318
+rect 1039 226 1071 318
 << pdiffc >>
 rect 302 850 334 882
 rect 416 850 448 882
@@ -102,14 +102,14 @@ rect 1216 1496 1280 1528
 rect 1312 1496 1376 1528
 rect 1408 1496 1440 1528
 rect 0 1482 1440 1496
-rect 21 642 1109 656
-rect 21 52 35 642
-rect 67 596 1063 610
-rect 67 52 81 596
-rect 21 30 81 52
-rect 1049 52 1063 596
-rect 1095 52 1109 642
-rect 1049 30 1109 52
+rect 37 562 1205 576
+rect 37 52 51 562
+rect 83 516 1159 530
+rect 83 52 97 516
+rect 37 30 97 52
+rect 1145 52 1159 516
+rect 1191 52 1205 562
+rect 1145 30 1205 52
 rect 0 16 1440 30
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -147,9 +147,9 @@ rect 1088 1496 1120 1528
 rect 1184 1496 1216 1528
 rect 1280 1496 1312 1528
 rect 1376 1496 1408 1528
-rect 35 610 1095 642
-rect 35 52 67 610
-rect 1063 52 1095 610
+rect 51 530 1191 562
+rect 51 52 83 530
+rect 1159 52 1191 530
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -178,27 +178,27 @@ rect 362 881 388 910
 rect 362 815 388 851
 rect 1052 881 1078 910
 rect 1052 815 1078 851
-rect 209 496 269 532
-rect 465 496 525 532
-rect 721 332 921 368
-rect 209 268 269 296
-rect 209 236 223 268
-rect 255 236 269 268
-rect 209 222 269 236
-rect 465 268 525 296
-rect 465 236 479 268
-rect 511 236 525 268
-rect 465 222 525 236
-rect 721 184 921 212
-rect 721 152 735 184
-rect 907 152 921 184
-rect 721 138 921 152
+rect 225 416 325 452
+rect 521 416 621 452
+rect 817 332 1017 368
+rect 225 268 325 296
+rect 225 236 239 268
+rect 311 236 325 268
+rect 225 222 325 236
+rect 521 268 621 296
+rect 521 236 535 268
+rect 607 236 621 268
+rect 521 222 621 236
+rect 817 184 1017 212
+rect 817 152 831 184
+rect 1003 152 1017 184
+rect 817 138 1017 152
 << polycont >>
 rect 359 924 391 956
 rect 1049 924 1081 956
-rect 223 236 255 268
-rect 479 236 511 268
-rect 735 152 907 184
+rect 239 236 311 268
+rect 535 236 607 268
+rect 831 152 1003 184
 << metal1 >>
 rect 0 1528 1440 1556
 rect 0 1496 32 1528
@@ -265,51 +265,51 @@ rect 1202 846 1212 886
 rect 1096 845 1212 846
 rect 1161 836 1203 845
 rect 0 712 1440 800
-rect 21 642 1109 656
-rect 21 52 35 642
-rect 67 596 1063 610
-rect 67 52 81 596
-rect 281 528 709 560
-rect 281 482 333 528
-rect 145 416 155 482
-rect 187 416 197 482
-rect 145 376 151 416
-rect 191 376 197 416
-rect 145 310 155 376
-rect 187 310 197 376
-rect 281 310 291 482
-rect 323 310 333 482
-rect 401 482 453 528
-rect 401 310 411 482
-rect 443 310 453 482
-rect 537 416 547 482
-rect 579 416 589 482
-rect 537 376 543 416
-rect 583 376 589 416
-rect 537 310 547 376
-rect 579 310 589 376
-rect 657 318 709 528
-rect 1049 318 1063 596
-rect 179 236 223 268
-rect 255 236 299 268
-rect 435 236 479 268
-rect 511 236 555 268
-rect 657 226 667 318
-rect 699 226 709 318
-rect 933 226 943 318
-rect 975 226 1063 318
-rect 800 188 842 198
-rect 800 184 801 188
-rect 841 184 842 188
-rect 725 152 735 184
-rect 907 152 917 184
-rect 800 148 801 152
-rect 841 148 842 152
-rect 800 138 842 148
-rect 21 44 81 52
-rect 1049 52 1063 226
-rect 1095 52 1109 642
-rect 1049 44 1109 52
+rect 37 562 1205 576
+rect 37 52 51 562
+rect 83 516 1159 530
+rect 83 52 97 516
+rect 337 448 805 480
+rect 337 402 389 448
+rect 161 376 171 402
+rect 203 376 213 402
+rect 161 336 167 376
+rect 207 336 213 376
+rect 161 310 171 336
+rect 203 310 213 336
+rect 337 310 347 402
+rect 379 310 389 402
+rect 457 402 509 448
+rect 457 310 467 402
+rect 499 310 509 402
+rect 633 376 643 402
+rect 675 376 685 402
+rect 633 336 639 376
+rect 679 336 685 376
+rect 633 310 643 336
+rect 675 310 685 336
+rect 753 318 805 448
+rect 1145 318 1159 516
+rect 215 236 239 268
+rect 311 236 335 268
+rect 511 236 535 268
+rect 607 236 631 268
+rect 753 226 763 318
+rect 795 226 805 318
+rect 1029 226 1039 318
+rect 1071 226 1159 318
+rect 896 188 938 198
+rect 896 184 897 188
+rect 937 184 938 188
+rect 821 152 831 184
+rect 1003 152 1013 184
+rect 896 148 897 152
+rect 937 148 938 152
+rect 896 138 938 148
+rect 37 44 97 52
+rect 1145 52 1159 226
+rect 1191 52 1205 562
+rect 1145 44 1205 52
 rect 0 16 1440 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -333,15 +333,15 @@ rect 355 1324 395 1364
 rect 1045 1324 1085 1364
 rect 238 846 278 886
 rect 1162 846 1202 886
-rect 151 376 155 416
-rect 155 376 187 416
-rect 187 376 191 416
-rect 543 376 547 416
-rect 547 376 579 416
-rect 579 376 583 416
-rect 801 184 841 188
-rect 801 152 841 184
-rect 801 148 841 152
+rect 167 336 171 376
+rect 171 336 203 376
+rect 203 336 207 376
+rect 639 336 643 376
+rect 643 336 675 376
+rect 675 336 679 376
+rect 897 184 937 188
+rect 897 152 937 184
+rect 897 148 937 152
 << metal2 >>
 rect 355 1364 395 1373
 rect 1045 1364 1085 1373
@@ -352,26 +352,26 @@ rect 355 1315 395 1324
 rect 1045 1315 1085 1324
 rect 238 886 278 895
 rect 1162 886 1202 895
-rect 151 846 238 886
-rect 151 416 191 846
-rect 238 837 278 846
-rect 543 846 1162 886
-rect 151 367 191 376
-rect 543 416 583 846
+rect 167 846 238 886
+rect 167 376 278 846
+rect 207 356 278 376
+rect 639 846 1162 886
+rect 639 376 679 846
 rect 1162 837 1202 846
-rect 543 367 583 376
-rect 801 188 841 197
-rect 0 148 801 188
-rect 841 148 1440 188
-rect 801 139 841 148
+rect 167 327 207 336
+rect 639 327 679 336
+rect 897 188 937 197
+rect 0 148 897 188
+rect 937 148 1440 188
+rect 897 139 937 148
 << labels >>
-flabel metal1 179 236 299 268 0 FreeSans 160 0 0 0 A
+flabel metal1 215 236 335 268 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 435 236 555 268 0 FreeSans 160 0 0 0 A_N
+flabel metal1 511 236 631 268 0 FreeSans 160 0 0 0 A_N
 port 2 nsew signal input
-flabel metal1 537 310 547 482 0 FreeSans 160 0 0 0 Y
+flabel metal1 633 310 643 402 0 FreeSans 160 0 0 0 Y
 port 3 nsew signal output
-flabel metal1 145 310 155 482 0 FreeSans 160 0 0 0 Y_N
+flabel metal1 161 310 171 402 0 FreeSans 160 0 0 0 Y_N
 port 4 nsew signal output
 flabel metal2 0 148 1440 188 0 FreeSans 160 0 0 0 VBN
 port 5 nsew analog bidirectional
@@ -387,4 +387,5 @@ port 8 nsew ground bidirectional
 string FIXED_BBOX 0 0 1440 1512
 string generator gen/yt.tcl, do not edit
 string LEFclass BLOCK
+string LEFsymmetry Y
 << end >>

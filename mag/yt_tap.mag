@@ -83,4 +83,5 @@ port 4 nsew ground bidirectional
 string FIXED_BBOX 0 0 288 756
 string generator gen/yt.tcl, do not edit
 string LEFclass BLOCK
+string LEFsymmetry Y
 << end >>

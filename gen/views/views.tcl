@@ -48,6 +48,7 @@ proc yt::views::write_layout {cell width pins dir kinds} {
     set height [::yt::nm $::yt::template::height]
     property FIXED_BBOX "0 0 [expr {$width / 1000.0}] [expr {$height / 1000.0}]"
     property LEFclass BLOCK
+    property LEFsymmetry Y
     property generator "$::yt::views::generator, do not edit"
     cellname timestamp $cell $::yt::template::timestamp
     # Magic names a saved cell after the path it is given, so the layout and
