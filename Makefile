@@ -7,8 +7,14 @@ RCFILE  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUN_GEN := $(MAGIC) -dnull -noconsole -rcfile $(RCFILE) gen/yt.tcl
 SOURCES := $(wildcard gen/*.tcl gen/cells/*.tcl gen/views/*.tcl)
 VIEWS   := mag lef verilog
+CELLS   := $(basename $(notdir $(wildcard mag/*.mag)))
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build views study test unit signoff clean
+# Template limits of the NWell check, as stated in gen/template.tcl
+NWELL_EDGE   := $(shell sed -n 's/^ *variable nwell_edge *\([0-9.]*\).*/\1/p' gen/template.tcl)
+ISLAND_SPACE := $(shell sed -n 's/^ *variable island_space *\([0-9.]*\).*/\1/p' gen/template.tcl)
+
+.PHONY: all build views test unit wells signoff clean
 
 # ----------------------------------------------------------------------------
 # Cells and views at the defaults
@@ -27,20 +33,23 @@ build/.stamp: $(SOURCES)
 views: build
 	for kind in $(VIEWS); do cp build/$$kind/* $$kind/; done
 
-study:
-	@mkdir -p build
-	YT_CELLS=yt_maj3_study YT_OUT=build/study $(RUN_GEN) > build/study.log 2>&1 || { tail -5 build/study.log; exit 1; }
-	@grep '^study:' build/study.log
-
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit signoff
+test: unit wells signoff
 
 unit:
 	@mkdir -p build
 	tclsh tests/all.tcl > build/unit.out 2>&1; status=$$?; cat build/unit.out; exit $$status
+
+# NWell spacing of every committed cell, which the kit's DRC cannot judge
+# for load islands (signoff/pending, the tool: row of drc NW.b1).
+wells: build
+	@mkdir -p build/gds
+	$(MAGIC) -dnull -noconsole -rcfile $(RCFILE) gen/gds.tcl > build/gds.log 2>&1 || { tail -5 build/gds.log; exit 1; }
+	$(PYTHON) klayout/wells.py $(NWELL_EDGE) $(ISLAND_SPACE) \
+	    $(foreach cell,$(CELLS),build/gds/$(cell).gds:lef/$(cell).lef)
 
 # OPEN, with every miss on signoff/pending, is accepted; FAIL and ERROR are not.
 signoff: build

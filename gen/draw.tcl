@@ -33,11 +33,6 @@ proc yt::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc yt::rect_erase {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    erase $layer
-}
-
 # ============================================================================
 # Vias and contacts
 # ============================================================================
@@ -251,7 +246,7 @@ proc yt::device {type w l x y {gate_side top} {flip 0}} {
 # Cell frame: rails, bias tracks, ties and outline
 # ============================================================================
 
-proc yt::frame {width {tracks 1}} {
+proc yt::frame {width} {
     set half   [expr {[nm $::yt::template::rail_width] / 2}]
     set height [nm $::yt::template::height]
     foreach line [::yt::template::vss_lines] {
@@ -262,12 +257,10 @@ proc yt::frame {width {tracks 1}} {
     rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
 
     # Bias tracks
-    if {$tracks} {
-        set half_bias [expr {[nm $::yt::template::bias_width] / 2}]
-        foreach index [list $::yt::template::vbn_track $::yt::template::vbp_track] {
-            set y [nm [::yt::template::track_y $index]]
-            rect metal2 0 [expr {$y - $half_bias}] $width [expr {$y + $half_bias}]
-        }
+    set half_bias [expr {[nm $::yt::template::bias_width] / 2}]
+    foreach index [list $::yt::template::vbn_track $::yt::template::vbp_track] {
+        set y [nm [::yt::template::track_y $index]]
+        rect metal2 0 [expr {$y - $half_bias}] $width [expr {$y + $half_bias}]
     }
 }
 
@@ -331,6 +324,25 @@ proc yt::pin_pad {box} {
     set pad [list [expr {$x - 300}] $b [expr {$x + 300}] $d]
     rect metal1 {*}$pad
     return $pad
+}
+
+# Metal1 from the top of a contact column up to the given height.
+proc yt::riser {box top} {
+    lassign $box a b c d
+    rect metal1 [expr {$a - 50}] $b [expr {$c + 50}] $top
+}
+
+# Metal1 between two facing contact columns of neighbouring devices. Where
+# the columns overlap by less than M1.a, the bridge reaches above the lower
+# one, whose gate contact lies below it.
+proc yt::bridge {left right} {
+    upvar #0 ::yt::template::rule rule
+    lassign $left a b c d
+    lassign $right e f g h
+    set y1 [expr {max($b, $f)}]
+    set y2 [expr {max(min($d, $h), $y1 + [nm $rule(M1.a)])}]
+    rect metal1 [expr {$a - 50}] $y1 [expr {$g + 50}] $y2
+    return [list [expr {($c + $e) / 2}] [expr {($y1 + $y2) / 2}]]
 }
 
 proc yt::center {box} {
@@ -400,9 +412,11 @@ proc yt::load_island {w l x flip} {
     lassign [center [dict get $load D]] drain_x drain_y
     set via_x [island_x $x $width [dict get $layout via_x] $flip]
     via1 $via_x $drain_y v
+    # The bridge covers the whole drain column, so that a tall load leaves no
+    # M1.b notch between the column and the tie's Metal1 beside it.
     lassign [dict get $load D] a b c d
-    rect metal1 [expr {min($via_x - 150, $a - 50)}] [expr {$drain_y - 105}] \
-                [expr {max($via_x + 150, $c + 50)}] [expr {$drain_y + 105}]
+    rect metal1 [expr {min($via_x - 150, $a - 50)}] [expr {min($drain_y - 105, $b)}] \
+                [expr {max($via_x + 150, $c + 50)}] [expr {max($drain_y + 105, $d)}]
 
     # ntap1 above the drain via, joined to it on Metal1
     set ny1 [expr {$d + [nm $rule(Act.b)] + 200}]

@@ -10,13 +10,12 @@
 set yt_root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {template.tcl check.tcl draw.tcl views/views.tcl
               cells/yt_tap.tcl cells/yt_fill.tcl cells/yt_buf_x1.tcl
-              cells/yt_maj3_study.tcl} {
+              cells/yt_maj3_x1.tcl} {
     source [file join $yt_root gen $part]
 }
 
 namespace eval yt {
-    variable cells   {yt_tap yt_fill yt_buf_x1}
-    variable studies {yt_maj3_study}
+    variable cells {yt_tap yt_fill yt_buf_x1 yt_maj3_x1}
 }
 
 # ============================================================================
@@ -46,7 +45,7 @@ proc yt::run {} {
         fail $params
     }
     foreach cell $cells {
-        if {$cell ni $::yt::cells && $cell ni $::yt::studies} {
+        if {$cell ni $::yt::cells} {
             fail "unknown cell '$cell'"
         }
     }
@@ -89,12 +88,8 @@ proc yt::draw_cell {cell params dir} {
     load $cell -silent
     select top cell
     edit
-    if {$cell in $::yt::studies} {
-        ::yt::views::write_layout $cell $width $pins $dir {mag}
-    } else {
-        ::yt::views::write_layout $cell $width $pins $dir {mag lef}
-        ::yt::views::write_verilog $cell $pins $dir
-    }
+    ::yt::views::write_layout $cell $width $pins $dir
+    ::yt::views::write_verilog $cell $pins $dir
 }
 
 if {[catch {yt::run} message]} {

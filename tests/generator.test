@@ -59,8 +59,8 @@ test run-garbled {a garbled parameter file stops the run and writes nothing} -bo
 # ============================================================================
 
 foreach {name inside past reach limit} {
-    pair_w 1.06 1.065 3.57 3.56
-    tail_w 1.48 1.485 3.57 3.56
+    pair_w 0.72 0.725 3.57 3.56
+    tail_w 1.14 1.145 3.57 3.56
     load_w 1.45 1.455 6.67 6.66
 } {
     test room-past-$name "$name beyond the room of the template stops the run" \
@@ -72,7 +72,7 @@ foreach {name inside past reach limit} {
     test room-inside-$name "$name at the room of the template is drawn" \
         -body {
         accepted $name $inside
-    } -result {0 3}
+    } -result {0 4}
 }
 
 # ============================================================================
@@ -95,22 +95,23 @@ test deterministic {two runs give byte-equal views} -body {
         }
     }
     list $code1 $code2 $count $differ
-} -result {0 0 9 {}}
+} -result {0 0 12 {}}
 
 # ============================================================================
 # Deepest stack
 # ============================================================================
 
-# The room the study prints is measured again from its .mag: the VDD rail's
-# lower edge less M1.e less the top of the highest ptap below mid-height.
-test study-room {the maj3 floorplan fits, and its printed room matches its layout} -body {
-    set out [file join [temporary_folder] study]
-    lassign [run_generator [file join $project gen params.tcl] $out yt_maj3_study] code output
-    regexp {room under the VDD rail (-?[0-9.]+) um} $output -> printed
+# The room that the generator prints for yt_maj3_x1 is measured again from
+# its .mag: the VDD rail's lower edge less M1.e less the top of the highest
+# ptap1 below mid-height, which is the top of the lower guard ring.
+test maj3-room {the maj3 stack fits, and its printed room matches its layout} -body {
+    set out [file join [temporary_folder] maj3]
+    lassign [run_generator [file join $project gen params.tcl] $out yt_maj3_x1] code output
+    regexp {yt_maj3_x1 under the VDD rail (-?[0-9.]+) um} $output -> printed
     set scale 5
     set layer ""
     set ring_top 0
-    set channel [open $out/mag/yt_maj3_study.mag r]
+    set channel [open $out/mag/yt_maj3_x1.mag r]
     foreach line [split [read $channel] "\n"] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {$layer eq "ptapdiff" && [regexp {^rect \S+ \S+ \S+ (\S+)} $line -> top]} {
@@ -120,7 +121,16 @@ test study-room {the maj3 floorplan fits, and its printed room matches its layou
     }
     close $channel
     set measured [expr {(3780 - 220 - 220 - $ring_top) / 1000.0}]
-    list $code [expr {$printed > 0}] [expr {abs($printed - $measured) < 0.001}]
-} -result {0 1 1}
+    list $code $printed [expr {abs($printed - $measured) < 0.001}]
+} -result {0 0.12 1}
+
+test maj3-long-load {a long load widens yt_maj3_x1 and keeps its height} -body {
+    set out [file join [temporary_folder] maj3_long]
+    lassign [run_generator [params_with load_l 5.0] $out yt_maj3_x1] code output
+    set channel [open $out/lef/yt_maj3_x1.lef r]
+    regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [read $channel] -> width height
+    close $channel
+    list $code [expr {$width > 12.48}] $height
+} -result {0 1 7.560}
 
 cleanupTests

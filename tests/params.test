@@ -18,7 +18,7 @@ proc check_value {name value} {
 
 test defaults-pass {the default parameter file reads and checks} -body {
     dict get [check_file [file join $project gen params.tcl]] pair_w
-} -result 1.00
+} -result 0.60
 
 # ============================================================================
 # Limits, just past and just inside

@@ -36,7 +36,7 @@ proc yt::views::frame_pins {width first} {
 # Layout and LEF
 # ============================================================================
 
-proc yt::views::write_layout {cell width pins dir kinds} {
+proc yt::views::write_layout {cell width pins dir} {
     set index 1
     foreach pin $pins {
         lassign $pin name box class
@@ -57,12 +57,10 @@ proc yt::views::write_layout {cell width pins dir kinds} {
     file mkdir $dir/mag
     cd $dir/mag
     save $cell
-    if {"lef" in $kinds} {
-        file mkdir $dir/lef
-        cd $dir/lef
-        lef write $cell
-        add_header $dir/lef/$cell.lef "#"
-    }
+    file mkdir $dir/lef
+    cd $dir/lef
+    lef write $cell
+    add_header $dir/lef/$cell.lef "#"
     cd $here
 }
 
@@ -131,6 +129,7 @@ proc yt::views::write_verilog {cell pins dir} {
 proc yt::views::function {cell} {
     switch -- $cell {
         yt_buf_x1 {return {"assign Y   = A;" "assign Y_N = !A;"}}
+        yt_maj3_x1 {return {"assign Y   = (A & B) | (A & C) | (B & C);" "assign Y_N = !Y;"}}
         default   {return {}}
     }
 }
