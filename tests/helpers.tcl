@@ -68,7 +68,7 @@ proc run_generator {params out {cells ""}} {
 }
 
 proc yt_lines {output} {
-    return [join [lsearch -all -inline -regexp [split $output "\n"] {^(yt|study):}] "\n"]
+    return [join [lsearch -all -inline -regexp [split $output "\n"] {^yt:}] "\n"]
 }
 
 proc read_bytes {path} {

@@ -16,8 +16,8 @@ one-page datasheet per cell are to follow.
 
 `make` builds every cell and view at the defaults of gen/params.tcl and copies the views into
 mag/, lef/ and verilog/. `make test` runs the tests: the tcltest units in tests/, a fresh build
-into build/, and `signoff run signoff/yt.toml`. `make study` draws the floorplan study of the
-deepest stack into build/study.
+into build/, the NWell spacing check klayout/wells.py on every committed cell, and
+`signoff run signoff/yt.toml`.
 
 The generator runs as
 
@@ -40,9 +40,10 @@ signoff/pending holds a row.
 |---|---|
 | gen/ | the generator: yt.tcl, template.tcl, params.tcl, check.tcl, draw.tcl, cells/, views/ |
 | cdl/ | hand-written CDL, one file per cell |
+| klayout/ | wells.py, the NWell spacing check that the kit's DRC deck cannot make for load islands |
 | mag/, lef/, verilog/ | generated views, committed with a header that names the generator |
 | signoff/ | yt.toml, the locked yt.limits.toml, and pending |
-| doc/ | the template datasheet and the project's design review table |
+| doc/ | the template datasheet, the cell list and the project's design review table |
 | tests/ | tcltest units and their inputs in tests/cases/ |
 | .ci/run | the CI entry, which calls `make test` |
 

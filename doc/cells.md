@@ -11,9 +11,11 @@ lvs, pex, lef and original in `signoff run signoff/yt.toml`.
 | yt_tap | well and substrate tie | ptap1 strips under both VSS rails, an NWell 0.90 µm from every edge with its ntap1 under the VDD rail |
 | yt_fill | filler and spacer | rails, ptap1 strips and bias tracks, 1.44 µm wide, so that one yt_fill between a yt cell and a kit cell keeps NW.b1 |
 | yt_buf_x1 | Y = A, Y_N = !A | tail on VBN, one source-coupled pair, two loads on VBP in NWell islands tied to their drains |
+| yt_maj3_x1 | Y = maj(A, B, C), Y_N = !Y | the merged maj3 of the STSCL paper, Section IV-C: tail, A pair and two B pairs in the lower ring, the C pair in an upper ring between the load islands |
 
-The load of yt_buf_x1 is at the minimum size (W = 0.15 µm, L = 0.13 µm) in this step. The bias
-step fixes it by measurement.
+The loads are at the minimum size (W = 0.15 µm, L = 0.13 µm) in this step. The bias step fixes
+them by measurement. The pair devices are 0.6 µm wide and 0.5 µm long, so that yt_maj3_x1 fits
+the template's height with its matching area taken from the length.
 
 ## 2. Cells to be built
 
@@ -25,7 +27,6 @@ review of the plan added (doc/design_review.rst, Section 2).
 |---|---|---|
 | yt_bias | replica bias, IREF and VREF in, VBN and VBP out | a regulated tail mirror, a folded-cascode first stage and a common-source second stage, a start-up path; its nets are hit in the upset search of every register it serves |
 | yt_latch_x1 | transparent when CK = 1, holds when CK = 0 | two levels over the tail |
-| yt_maj3_x1 | Y = maj(A, B, C) | three levels over the tail, drawn to the floorplan of yt_maj3_study |
 | yt_dff_x1 | Q takes D at the rising edge of CK | two latches, the master transparent at CK = 0 |
 | yt_buf_x4 | Y = A at four times the tail current | tail, pair and loads four times wider |
 | yt_mux2_x1 | Y = S ? B : A | select pair at the bottom level |

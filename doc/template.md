@@ -5,14 +5,20 @@
 Every yt cell is a block of CLASS BLOCK, 7.56 µm tall and a whole number of 0.48 µm routing
 pitches wide. The height is two rows of the kit's CoreSite (3.78 µm each). VSS runs on Metal1
 along both horizontal edges and VDD along the middle, so a yt cell spans one rising and one
-flipped kit row and its rails meet the kit's rails where the two kinds of cell are mixed in a
-block. Rows of yt cells stack without mirroring, sharing the VSS rail at each row boundary.
+flipped kit row, and its rails meet the kit's rails where the two kinds of cell are mixed in a
+block. A yt cell therefore stands only where the kit row at its lower edge is a rising row
+(VSS at the bottom). Rows of yt cells stack without mirroring and share the VSS rail at each
+row boundary.
 
 The bias tracks VBN and VBP run on Metal2 across the full width on fixed 0.42 µm tracks and
 continue by abutment. VBN lies in the lower half, under the tail gates. VBP lies in the upper
 half, over the load islands. The Metal2 jumpers that carry the outputs from the nMOS network
 in the lower half to the loads in the upper half run between the two tracks and cross neither.
 Metal3 and up stay free for the assembler.
+
+A yt cell may be placed as drawn (R0) or mirrored about its vertical axis (MY), and its LEF
+says SYMMETRY Y. It must not be mirrored about its horizontal axis, since that would put VBP on
+the VBN track of its neighbour and short the two.
 
 The nMOS network of a logic cell sits in the lower half inside a ptap1 guard ring whose bottom
 side is the ptap1 strip under the lower VSS rail. Each load sits in its own NWell island just
@@ -38,14 +44,14 @@ the rule of the SG13G2 layout rules or the reason behind it.
 | VDD rail | Metal1, 0.44 µm wide, centred on y = 3.78 µm | the kit's VDD line shared by those two rows |
 | VBN track | Metal2, 0.20 µm wide, centred on track 2 (y = 0.84 µm) | M2.a; under the tail gate contact, below every drain jumper |
 | VBP track | Metal2, 0.20 µm wide, centred on track 16 (y = 6.72 µm) | M2.a; above the load gates and every drain jumper |
-| NWell to cell edge | 0.90 µm or more | half of NW.b1, so any neighbour's NWell in any orientation keeps 1.80 µm |
+| NWell to cell edge | 0.90 µm or more | half of NW.b1, so any yt neighbour's NWell in R0 or MY keeps 1.80 µm |
 | load island spacing | 1.80 µm or more | NW.b1 between NWells of different nets |
-| Activ to side edge | 0.105 µm or more | half of Act.b (0.21 µm), for abutment in any orientation |
+| p+ Activ to side edge | 0.185 µm or more, unless it runs to the edge | half of pSD.b (0.31 µm) plus the 0.03 µm of pSD that Magic grows around p+ Activ, so that facing guard rings of abutted cells keep pSD.b |
 | ptap1 strip under each VSS rail | 0.30 µm tall, centred on the rail, to both side edges, one contact at the middle of each pitch | Cnt.a 0.16 µm plus twice Cnt.c 0.07 µm; the kit's tie strips and contact positions |
 | guard ring width | 0.30 µm or more (parameter guard_width) | as the strip; LU.b asks for a tie within 20 µm |
 | guard ring side contacts | start 0.18 µm above the strip's contacts | Cnt.b |
-| ntap1 in a load island | 0.30 by 0.45 µm | Act.d (0.122 µm² of Activ) at the 0.30 µm width |
 | guard ring to VDD rail | 0.22 µm or more | M1.e, since the rail is wider than 0.30 µm |
+| ntap1 in a load island | 0.30 by 0.45 µm | Act.d (0.122 µm² of Activ) at the 0.30 µm width |
 | nMOS levels over the tail | 3 or fewer | yt_maj3_x1, the deepest stack (Section 3) |
 | copy spacing | 5.0 µm or more | specification row copy_spacing_floor |
 | kit NWell past its cell edge | 0.24 µm | the sg13g2 cells' NWell reaches 0.24 µm beyond their side edges |
@@ -54,23 +60,31 @@ the rule of the SG13G2 layout rules or the reason behind it.
 
 ## 3. Deepest stack
 
-The drawing yt_maj3_study, written by `make study`, places the nine nMOS of a merged maj3 on the
-template at the generator's defaults. The tail, the A pair and the two B pairs, each pair
-device 0.6 µm wide, stand in one row in the lower half under two Metal1 bus tracks for the A
-drains and the merged node. The C pair stands in a guard ring of its own in the upper half
-between the two load islands, where its drains meet the loads. The study is a floorplan of room
-and is not wired. The run of `make study` printed the figures below.
+yt_maj3_x1, the majority gate with three nMOS levels over its tail, is drawn and wired on this
+template at the generator's defaults. The tail, the A pair and the two B pairs stand in one row
+inside the guard ring of the lower half, under two Metal1 bus tracks. The first track carries
+the A drain to the B1 sources and the A_N drain to the B2 sources, which lie apart in x. The
+second carries the tail node to the A_N source. The merged node and the facing drains and
+sources of neighbouring devices are joined by short Metal1 bridges. The B gates meet on a
+Metal1 run under the gate line and the B_N gates on a Metal2 run over it. The C pair stands in
+a guard ring of its own in the upper half, between the load islands, where its drains meet the
+loads, and the merged node rises to it on Metal2. `signoff run signoff/yt.toml` passes drc, lvs,
+pex, lef and original for it. The generator printed the room below for the default drawing.
 
 | figure | value |
 |---|---|
-| width of the study | 11.04 µm |
+| width of yt_maj3_x1 | 12.48 µm |
 | room under the VDD rail, after M1.e | 0.12 µm |
-| room under the upper ptap1 strip, after M1.e | 0.57 µm |
-| room beside the right load island, after NW.d | 1.72 µm |
+| room under the upper ptap1 strip, after M1.e | 0.81 µm |
+| room beside the left and right load islands, after NW.f | 2.265 and 0.635 µm |
 
 The three-level stack therefore fits in 7.56 µm, and the height stays at two CoreSite rows.
-yt_maj3_x1 is to be drawn to this floorplan. The test study-room in tests/generator.test runs
-the study and measures the room under the VDD rail again from its layout.
+The room in height bounds the width of the level devices. Their default is 0.6 µm wide and
+0.5 µm long, and the largest width that fits is 0.72 µm. The generator takes matching area
+for the pairs from their length, which costs width and not height. A longer load widens the
+cell: the generator shifts the lower row and widens the cell until both islands clear the C
+ring, and the height holds. The tests maj3-room and maj3-long-load in tests/generator.test
+run both cases, and maj3-room measures the room again from the layout.
 
 ## 4. Cells drawn on the template
 
@@ -84,11 +98,12 @@ and the pSD that Magic grows past the side edges.
 | yt_tap | 2.88 µm | 21.77 µm² | 23.52 µm² |
 | yt_fill | 1.44 µm | 10.89 µm² | 12.00 µm² |
 | yt_buf_x1 | 7.20 µm | 54.43 µm² | 58.08 µm² |
+| yt_maj3_x1 | 12.48 µm | 94.35 µm² | 100.32 µm² |
 
 The generator stops with a message naming the parameter when a drawing leaves its room. At the
-other defaults the largest pair width that fits is 1.06 µm, the largest tail width 1.48 µm and
-the largest load width 1.45 µm. The tests in tests/generator.test run each of these and the
-next grid step above it.
+other defaults the largest pair width that fits is 0.72 µm (set by yt_maj3_x1), the largest
+tail width 1.14 µm and the largest load width 1.45 µm. The tests in tests/generator.test run
+each of these and the next grid step above it.
 
 ## 5. Special cases
 
@@ -98,8 +113,37 @@ terminal meets a track or a jumper.
 
 Magic's ntap type makes its GDS writer put nBuLay under the whole NWell that holds it. That
 breaks NBL.a in a small well, and on reading the GDS back Magic takes any such island under
-2.28 µm for a pnp. The generator draws each ntap1 with Magic's nsd type, which writes the same
-Activ, Cont and Metal1 without nBuLay.
+2.28 µm for a pnp. The generator draws each ntap1 with Magic's nsd type, its ordinary NWell
+tie, which writes the same Activ, Cont and Metal1 without nBuLay. The kit's LVS deck reads
+this as a plain connection from the contact to the well, not as an ntap1 device, which it
+extracts only under a "well" text label. The CDL therefore lists no ntap1, and each load's
+bulk is its drain.
 
 A load island's drain is reached through a Via1 one 0.30 µm step outward from its contact,
 since a via on the contact itself would sit closer than M1.b to the gate's path up to VBP.
+
+The kit's DRC deck checks NW.b1 only between NWells of different nets, and through the load's
+own channel it takes every load island for a VDD well. It therefore cannot see an island that
+lies too close to another NWell. The script klayout/wells.py measures by geometry alone that
+every NWell keeps 0.90 µm from the outline and that any two NWells keep 1.80 µm apart, and
+`make test` runs it on every committed cell. signoff/pending carries this as a 'tool:' row of
+drc.
+
+## 6. Departures from the plan
+
+This template departs from the plan in the points below, which the template review of this
+step examined (doc/design_review.rst, Section 3).
+
+1. VSS lies on both horizontal edges and VDD at mid-height, where the plan put VDD and VSS on
+   the top and bottom edges (Section 4 of the plan).
+2. The second test row shares the VSS rail with the first and is not mirrored, where the plan
+   mirrors it about a shared VDD rail (Section 2 of the plan).
+3. The four mirror combinations of the test rows are R0 and MY on either side (R0|R0, R0|MY,
+   MY|R0, MY|MY). A cell mirrored about its horizontal axis is not allowed.
+4. The NWell rule between abutted cells is proven by klayout/wells.py on each cell and, once
+   they are built, on the test rows and yt_row_mixed, and not by their DRC alone (Section 10 of
+   the plan).
+5. Beside a kit cell a yt logic cell needs one yt_fill as a spacer, and it stands only at a
+   rising kit row.
+6. yt_maj3_x1 splits its network into a lower and an upper guard ring. Each group of its
+   nMOS still lies inside a ptap1 ring.
