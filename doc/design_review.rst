@@ -98,14 +98,15 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
      - medium
      - Area, power and delay ratios recorded without a bound, and energy keeps its bound.
      - Not built yet. The compare bench (``unbuilt:review:finding_12``). yt_buf_x1 is 7.20 µm
-       wide at the defaults (doc/template.md, Section 4).
+       wide at the defaults (the yt cell template, Section 4).
 
 2. Cases of the second review
 =============================
 
 The table below carries the cases of the second review of the plan. Case 4 bore on the
 template and was fixed in it. The other cases bear on parts that are not built yet. Their
-rules are written into the descriptions of those parts in doc/cells.md, and each stands on
+rules are written into the descriptions of those parts in the yt cell list (yt cells,
+Section 2), and each stands on
 signoff/pending as an ``unbuilt:review2:`` row.
 
 .. list-table::
@@ -145,7 +146,7 @@ signoff/pending as an ``unbuilt:review2:`` row.
      - VSS on both horizontal edges and VDD at mid-height. The VSS ptap1 strips run to the side
        edges with the kit's contact positions. yt_fill is 1.44 µm wide and is the spacer beside
        a kit cell, whose NWell reaches 0.24 µm past its edge.
-     - gen/template.tcl and doc/template.md. A probe of this session placed yt_buf_x1, yt_fill
+     - gen/template.tcl and the yt cell template. A probe of this session placed yt_buf_x1, yt_fill
        and yt_tap between sg13g2_buf_1 and sg13g2_inv_1 in a rising and a flipped kit row, with
        a second yt row above, and ran the kit's KLayout DRC deck on it with density, off-grid
        and angle rules left out: no violation. An earlier probe found that a 0.96 µm spacer and
@@ -169,5 +170,90 @@ signoff/pending as an ``unbuilt:review2:`` row.
 3. Findings of this step's template review
 ==========================================
 
-The template change of Section 2, case 4, was reviewed by a reviewer who had no part in it.
-Its findings are listed in Section 3 of doc/template_review.rst.
+The template change of Section 2, case 4, went to a reviewer who had no part in it, briefed
+with the requirements of the template issue and the plan. The reviewer built assemblies of the
+Magic-written cells with the kit's cells and ran the kit's KLayout DRC deck on them, and read
+the generator. The table below carries its nine findings. Findings 1 and 3 were fixed while
+the review ran; the figures of the others are those the reviewer reported at that time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - A kit NWell reaches 0.24 µm past its cell edge, so a 0.96 µm spacer leaves 1.62 µm to the
+       nearest load island against 1.80 µm for NW.b1.
+     - high
+     - yt_fill is 1.44 µm wide, which leaves 2.10 µm (gen/template.tcl, kit_nwell_overhang).
+     - klayout/wells.py on each cell in ``make test``. The mixed test block that measures the
+       gap itself is not built yet (``unbuilt:assembly:yt_row_mixed``).
+   * - T2
+     - The kit's deck compares NWells of different nets only, and through the load's channel
+       it takes every load island for a VDD well, so neither its DRC nor Magic's sees an NW.b1
+       break at an island. Gaps of 0.66 and 1.62 µm passed it.
+     - high
+     - klayout/wells.py measures by geometry that every NWell keeps 0.90 µm from the outline
+       and that any two NWells keep 1.80 µm apart. A 'tool:' row of drc on signoff/pending
+       records that sign-off cannot judge it.
+     - tests/wells.test (cases just inside and just past each limit, the least of unequal
+       values in both orders, missing and garbled inputs) and ``make wells`` in ``make test``.
+   * - T3
+     - VSS tie strips inset from the side edges clashed with kit rows above and below (Cnt.b)
+       and with kit neighbours (Act.b, pSD.b).
+     - high
+     - The strips run to the side edges, centred on the rails, with the kit's contact
+       positions.
+     - drc of every cell in ``signoff run``. A probe of this session placed the cells between
+       kit cells in a rising and a flipped row with a second yt row above and ran the kit's
+       deck with density, off-grid and angle rules left out: no violation.
+   * - T4
+     - Guard rings of two abutted cells that face each other across an edge (MY|R0) keep only
+       0.15 µm of pSD against pSD.b 0.31 µm. Rows written by Magic hide it, since Magic bridges
+       pSD across the edge.
+     - high
+     - p+ Activ that does not run to the edge keeps 0.185 µm from it, half of pSD.b plus the
+       0.03 µm of pSD that Magic grows.
+     - gen/template.tcl (active_edge). The test rows, streamed from each cell's own GDS, are
+       not built yet (``unbuilt:assembly:yt_row_test``).
+   * - T5
+     - A cell mirrored about its horizontal axis puts VBP on its neighbour's VBN track and
+       shorts the two, while its rails still line up.
+     - medium
+     - Every LEF says SYMMETRY Y, and the yt cell template, Section 1, allows R0 and
+       MY only.
+     - lef of every cell in ``signoff run``. The assembler that refuses MX is not built yet
+       (``unbuilt:assembly:yt_row_test``).
+   * - T6
+     - The change contradicts the plan's Sections 2, 4 and 10 on the mirrored second row, the
+       rails, the NWell rule and the proof by the test rows' DRC.
+     - medium
+     - The plan is a shared document that this project cannot edit. The yt cell
+       template, Section 6, lists the departures.
+     - The yt cell template, Section 6.
+   * - T7
+     - The maj3 floorplan study was unwired, used 0.6 µm level devices against the 1.0 µm
+       default and the minimum load, and so did not prove the height.
+     - medium
+     - yt_maj3_x1 is drawn, wired and signed off in drc and lvs at the defaults, which now
+       give pairs of 0.6 by 0.5 µm. A longer load widens the cell and keeps its height.
+     - drc and lvs of yt_maj3_x1 in ``signoff run``, the tests maj3-room and maj3-long-load,
+       and a probe of this session that ran the kit's deck on yt_buf_x1 and yt_maj3_x1 drawn
+       with a 1.0 by 2.0 µm load: no violation.
+   * - T8
+     - The nsd tie writes what the kit's LVS reads as a plain well connection, not an ntap1
+       device, and the wording said otherwise.
+     - low
+     - The yt cell template, Section 5, says so, and why the CDL lists no ntap1.
+     - lvs of every cell in ``signoff run``.
+   * - T9
+     - With VSS on both edges a yt cell fits only where the kit row at its lower edge is a
+       rising row.
+     - low
+     - The yt cell template, Section 1, states the rule.
+     - Not built yet. The mixed test block and the assembler will check it
+       (``unbuilt:assembly:yt_row_mixed``).

@@ -3,7 +3,7 @@
 # ============================================================================
 #
 # Every number of the template is stated here once, in micrometres. The
-# datasheet page doc/template.md gives the rule or reason behind each.
+# datasheet page "yt cell template" gives the rule or reason behind each.
 
 namespace eval yt::template {
 

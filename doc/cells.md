@@ -2,7 +2,7 @@
 
 ## 1. Cells built
 
-The cells below are drawn by gen/yt.tcl on the template of doc/template.md, with hand-written
+The cells below are drawn by gen/yt.tcl on the template of the yt cell template datasheet, with hand-written
 CDL in cdl/, a LEF of CLASS BLOCK in lef/ and a Verilog model in verilog/. Each passes drc,
 lvs, pex, lef and original in `signoff run signoff/yt.toml`.
 
@@ -21,7 +21,7 @@ the template's height with its matching area taken from the length.
 
 The cells below are part of the specification and are not built yet. Each stands on
 signoff/pending as an `unbuilt:` row. Their descriptions carry the rules that the second
-review of the plan added (doc/design_review.rst, Section 2).
+review of the plan added (the yt design review table, Section 2).
 
 | cell | function | rules it must keep |
 |---|---|---|

@@ -132,7 +132,7 @@ drc.
 ## 6. Departures from the plan
 
 This template departs from the plan in the points below, which the template review of this
-step examined (doc/design_review.rst, Section 3).
+step examined (the yt design review table, Section 3).
 
 1. VSS lies on both horizontal edges and VDD at mid-height, where the plan put VDD and VSS on
    the top and bottom edges (Section 4 of the plan).
