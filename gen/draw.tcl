@@ -468,6 +468,22 @@ proc yt::jumper {column target} {
                 [expr {max($x1, $x2) + 100}] [expr {$y2 + 100}]
 }
 
+# The lower guard ring keeps M1.e under the VDD rail; the parameter named is
+# that of the taller device.
+proc yt::check_lower_ring {pair tail ring_top} {
+    upvar #0 ::yt::template::rule rule
+    set rail_bottom [expr {[nm [::yt::template::vdd_line]] - [nm $::yt::template::rail_width] / 2}]
+    set taller [expr {[lindex [dict get $pair bbox] 3] >= [lindex [dict get $tail bbox] 3]
+                      ? "pair_w" : "tail_w"}]
+    fit_check $taller [expr {$ring_top + [nm $rule(M1.e)]}] $rail_bottom
+}
+
+# A load island keeps the template's distance from the upper edge.
+proc yt::check_island {load} {
+    set well_top [nm [expr {$::yt::template::height - $::yt::template::nwell_edge}]]
+    fit_check load_w [lindex [dict get $load well] 3] $well_top
+}
+
 # Stop when a drawn part reaches beyond its room in the template.
 proc yt::fit_check {parameter top limit} {
     if {$top > $limit} {

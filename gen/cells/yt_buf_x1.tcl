@@ -11,17 +11,8 @@ namespace eval yt::cell {}
 # Draws into the open build cell and returns the cell width and its pins.
 proc yt::cell::yt_buf_x1 {params} {
     upvar #0 ::yt::template::rule rule
-    set p [dict map {name value} $params {
-        if {[string match *_w $name] || [string match *_l $name] ||
-            $name in {guard_width copy_spacing}} {
-            ::yt::nm $value
-        } else {
-            set value
-        }
-    }]
-
     set edge    [::yt::nm $::yt::template::active_edge]
-    set ring    [dict get $p guard_width]
+    set ring    [::yt::nm [dict get $params guard_width]]
     set gap     300
     set m1space [::yt::nm $rule(M1.b)]
     set vbn_y   [::yt::track_center vbn]
@@ -87,8 +78,6 @@ proc yt::cell::yt_buf_x1 {params} {
     # ------------------------------------------------------------------------
     # Load islands
     # ------------------------------------------------------------------------
-    set vdd_y   [::yt::nm [::yt::template::vdd_line]]
-    set rail_top [expr {$vdd_y + [::yt::nm $::yt::template::rail_width] / 2}]
     set island_gap [::yt::nm $::yt::template::island_space]
     set nwell_edge [::yt::nm $::yt::template::nwell_edge]
     set load_w [dict get $params load_w]
@@ -109,12 +98,8 @@ proc yt::cell::yt_buf_x1 {params} {
     ::yt::jumper [dict get $right D] [dict get $load_right drain_via]
 
     # Room checks against the template
-    set rail_bottom [expr {$vdd_y - [::yt::nm $::yt::template::rail_width] / 2}]
-    set taller [expr {[lindex [dict get $left bbox] 3] >= [lindex [dict get $tail bbox] 3]
-                      ? "pair_w" : "tail_w"}]
-    ::yt::fit_check $taller [expr {$ring_y2 + [::yt::nm $rule(M1.e)]}] $rail_bottom
-    set well_top [::yt::nm [expr {$::yt::template::height - $::yt::template::nwell_edge}]]
-    ::yt::fit_check load_w [lindex [dict get $load_left well] 3] $well_top
+    ::yt::check_lower_ring $left $tail $ring_y2
+    ::yt::check_island $load_left
 
     # ------------------------------------------------------------------------
     # Frame and pins

@@ -169,7 +169,6 @@ proc yt::cell::yt_maj3_x1 {params} {
     # Room checks against the template
     # ------------------------------------------------------------------------
     set rail_bottom [expr {$vdd_y - $half_rail}]
-    set well_top [::yt::nm [expr {$::yt::template::height - $::yt::template::nwell_edge}]]
     set height [::yt::nm $::yt::template::height]
     set tie_bottom [expr {$height - [::yt::nm $::yt::template::tie_width] / 2}]
     set island_left  [lindex [dict get $load_left well] 2]
@@ -179,12 +178,10 @@ proc yt::cell::yt_maj3_x1 {params} {
           under the upper tie [expr {($tie_bottom - $wide - $c_ring_y2) / 1000.0}] um,\
           beside the islands [expr {($c_ring_x1 - $island_left - $tie_space) / 1000.0}]\
           and [expr {($island_right - $c_ring_x2 - $tie_space) / 1000.0}] um"
-    set taller [expr {[lindex [dict get $A bbox] 3] >= [lindex [dict get $tail bbox] 3]
-                      ? "pair_w" : "tail_w"}]
-    ::yt::fit_check $taller [expr {$ring_y2 + $wide}] $rail_bottom
+    ::yt::check_lower_ring $A $tail $ring_y2
     ::yt::fit_check pair_w [expr {$c_ring_y2 + $wide}] $tie_bottom
     ::yt::fit_check load_l [expr {$island_left + $tie_space}] $c_ring_x1
-    ::yt::fit_check load_w [lindex [dict get $load_left well] 3] $well_top
+    ::yt::check_island $load_left
 
     # ------------------------------------------------------------------------
     # Frame and pins
