@@ -9,7 +9,6 @@ namespace eval yt {
     variable device_cache [dict create]
     variable device_count 0
     variable current_cell ""
-    variable drain_offset 300
 }
 
 # ============================================================================
@@ -144,7 +143,7 @@ proc yt::device_geometry {type w l gate_side} {
     load $probe
     save $scratch/$probe
 
-    set geometry [parse_terminals $scratch/$probe.mag ${probe}_d]
+    set geometry [parse_terminals $scratch/$probe.mag]
     set x0 [nm [lindex $bbox 0]]
     set y0 [nm [lindex $bbox 1]]
     dict set geometry bbox [list 0 0 \
@@ -160,7 +159,7 @@ proc yt::device_geometry {type w l gate_side} {
 }
 
 # Contact box under each terminal label of a flattened device cell.
-proc yt::parse_terminals {path prefix} {
+proc yt::parse_terminals {path} {
     set channel [open $path r]
     set lines [split [read $channel] "\n"]
     close $channel
@@ -307,13 +306,9 @@ proc yt::pin {name layer x1 y1 x2 y2 index use class} {
 # ============================================================================
 
 # Metal1 pad over a gate or diffusion contact box.
-proc yt::gate_pad {box} {
+proc yt::contact_pad {box} {
     lassign $box a b c d
     return [list [expr {$a - 50}] $b [expr {$c + 50}] $d]
-}
-
-proc yt::column_pad {box} {
-    return [gate_pad $box]
 }
 
 # A pin pad of at least M1.d area on a gate contact, widened sideways only
@@ -324,6 +319,17 @@ proc yt::pin_pad {box} {
     set pad [list [expr {$x - 300}] $b [expr {$x + 300}] $d]
     rect metal1 {*}$pad
     return $pad
+}
+
+# Heights of a lower row: the tail's gate contact centred on the VBN track
+# and the pairs' gate contacts one track above it, where a router reaches
+# them on Via1 clear of VBN. Returns the tail's and the pairs' y.
+proc yt::row_heights {tail_geo pair_geo} {
+    set vbn_y [track_center vbn]
+    lassign [center [dict get $tail_geo G]] x tail_gate
+    lassign [center [dict get $pair_geo G]] x pair_gate
+    set gate_y [expr {$vbn_y + [nm $::yt::template::track]}]
+    return [list [expr {$vbn_y - $tail_gate}] [expr {$gate_y - $pair_gate}]]
 }
 
 # Metal1 from the top of a contact column up to the given height.
@@ -361,7 +367,7 @@ proc yt::island_layout {w l} {
 
     set via_x [expr {$enclose + $tie / 2}]
     lassign [center [dict get $geo D]] drain_x drain_y
-    set device_x [expr {$via_x + $::yt::drain_offset - $drain_x}]
+    set device_x [expr {$via_x + [nm $::yt::template::drain_offset] - $drain_x}]
     if {$device_x < 0} {
         error "generator: load island layout needs [expr {-$device_x}] nm more"
     }

@@ -35,6 +35,8 @@ namespace eval yt::template {
     variable active_edge   0.185   ;# half of pSD.b plus Magic's 0.03 pSD growth
     variable tie_width     0.30    ;# ptap1 strip centred under each VSS rail
     variable island_tie_height 0.45 ;# ntap1 in a load island, over Act.d
+    variable device_gap    0.30    ;# device outline to device or ring, over Act.b
+    variable drain_offset  0.30    ;# load drain via, outward from its contact
     variable max_levels    3       ;# nMOS levels over the tail (yt_maj3_x1)
     variable min_copy_space 5.0    ;# specification floor of the copy spacing
     variable kit_nwell_overhang 0.24 ;# sg13g2 cells' NWell past their side edge

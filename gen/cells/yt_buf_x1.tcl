@@ -13,7 +13,7 @@ proc yt::cell::yt_buf_x1 {params} {
     upvar #0 ::yt::template::rule rule
     set edge    [::yt::nm $::yt::template::active_edge]
     set ring    [::yt::nm [dict get $params guard_width]]
-    set gap     300
+    set gap     [::yt::nm $::yt::template::device_gap]
     set m1space [::yt::nm $rule(M1.b)]
     set vbn_y   [::yt::track_center vbn]
 
@@ -27,14 +27,7 @@ proc yt::cell::yt_buf_x1 {params} {
     set pair_width [lindex [dict get $pair_geo bbox] 2]
     set tail_width [lindex [dict get $tail_geo bbox] 2]
 
-    # Tail gate contact centred on the VBN track
-    lassign [dict get $tail_geo G] gx1 gy1 gx2 gy2
-    set tail_y [expr {$vbn_y - ($gy1 + $gy2) / 2}]
-
-    # Pair gate pads one track above VBN, so a router reaches A and A_N on Via1
-    lassign [dict get $pair_geo G] gx1 gy1 gx2 gy2
-    set pair_gate_y [expr {$vbn_y + [::yt::nm $::yt::template::track]}]
-    set pair_y [expr {$pair_gate_y - ($gy1 + $gy2) / 2}]
+    lassign [::yt::row_heights $tail_geo $pair_geo] tail_y pair_y
 
     set x [expr {$edge + $ring + $gap}]
     set left  [::yt::device sg13_lv_nmos [dict get $params pair_w] \
@@ -110,7 +103,7 @@ proc yt::cell::yt_buf_x1 {params} {
     set pins [list]
     lappend pins [list A   [::yt::pin_pad [dict get $left G]]  input]
     lappend pins [list A_N [::yt::pin_pad [dict get $right G]] input]
-    lappend pins [list Y   [::yt::column_pad [dict get $right D]] output]
-    lappend pins [list Y_N [::yt::column_pad [dict get $left D]]  output]
+    lappend pins [list Y   [::yt::contact_pad [dict get $right D]] output]
+    lappend pins [list Y_N [::yt::contact_pad [dict get $left D]]  output]
     return [list $width $pins]
 }

@@ -23,12 +23,10 @@ proc yt::cell::yt_maj3_x1 {params} {
     upvar #0 ::yt::template::rule rule
     set edge    [::yt::nm $::yt::template::active_edge]
     set ring    [::yt::nm [dict get $params guard_width]]
-    set gap     300
+    set gap     [::yt::nm $::yt::template::device_gap]
     set m1space [::yt::nm $rule(M1.b)]
     set m1width [::yt::nm $rule(M1.a)]
-    set m2space [::yt::nm $rule(M2.b)]
     set wide    [::yt::nm $rule(M1.e)]
-    set track   [::yt::nm $::yt::template::track]
     set vbn_y   [::yt::track_center vbn]
     set vdd_y   [::yt::nm [::yt::template::vdd_line]]
     set half_rail [expr {[::yt::nm $::yt::template::rail_width] / 2}]
@@ -45,11 +43,9 @@ proc yt::cell::yt_maj3_x1 {params} {
     # ------------------------------------------------------------------------
     # Lower row
     # ------------------------------------------------------------------------
-    lassign [::yt::center [dict get $tail_geo G]] gx gy
-    set tail_y [expr {$vbn_y - $gy}]
+    lassign [::yt::row_heights $tail_geo $pair_geo] tail_y pair_y
     lassign [::yt::center [dict get $pair_geo G]] gx gy
-    set gate_y [expr {$vbn_y + $track}]
-    set pair_y [expr {$gate_y - $gy}]
+    set gate_y [expr {$pair_y + $gy}]
 
     # The row starts far enough right that the left load island clears the
     # C ring, which stands over the merged node between B1_N and B2.
@@ -104,7 +100,7 @@ proc yt::cell::yt_maj3_x1 {params} {
     ::yt::via1 $a $vbn_y v
 
     # B gates on a Metal1 run under the gate line, B_N gates on Metal2 over it
-    set b_run [expr {$vbn_y}]
+    set b_run $vbn_y
     foreach device [list $B1 $B2] {
         lassign [::yt::center [dict get $device G]] a b
         ::yt::rect metal1 [expr {$a - 80}] [expr {$b_run - 80}] [expr {$a + 80}] $b
@@ -196,8 +192,8 @@ proc yt::cell::yt_maj3_x1 {params} {
     lappend pins [list B_N [::yt::pin_pad [dict get $B1_N G]] input]
     lappend pins [list C   [::yt::pin_pad [dict get $C G]]    input]
     lappend pins [list C_N [::yt::pin_pad [dict get $C_N G]]  input]
-    lappend pins [list Y   [::yt::column_pad [dict get $B2_N D]] output]
-    lappend pins [list Y_N [::yt::column_pad [dict get $B1 D]]   output]
+    lappend pins [list Y   [::yt::contact_pad [dict get $B2_N D]] output]
+    lappend pins [list Y_N [::yt::contact_pad [dict get $B1 D]]   output]
     return [list $width $pins]
 }
 

@@ -51,6 +51,8 @@ the rule of the SG13G2 layout rules or the reason behind it.
 | guard ring width | 0.30 µm or more (parameter guard_width) | as the strip; LU.b asks for a tie within 20 µm |
 | guard ring side contacts | start 0.18 µm above the strip's contacts | Cnt.b |
 | guard ring to VDD rail | 0.22 µm or more | M1.e, since the rail is wider than 0.30 µm |
+| device outline to a neighbouring device or its ring | 0.30 µm | over Act.b (0.21 µm), and it keeps the ring's pSD clear of the device's N+ Activ (pSD.d) and gates (pSD.j) |
+| load drain via, outward from the drain contact | 0.30 µm | a via on the contact would sit closer than M1.b to the gate's path up to VBP |
 | ntap1 in a load island | 0.30 by 0.45 µm | Act.d (0.122 µm² of Activ) at the 0.30 µm width |
 | nMOS levels over the tail | 3 or fewer | yt_maj3_x1, the deepest stack (Section 3) |
 | copy spacing | 5.0 µm or more | specification row copy_spacing_floor |
