@@ -14,7 +14,7 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 NWELL_EDGE   := $(shell sed -n 's/^ *variable nwell_edge *\([0-9.]*\).*/\1/p' gen/template.tcl)
 ISLAND_SPACE := $(shell sed -n 's/^ *variable island_space *\([0-9.]*\).*/\1/p' gen/template.tcl)
 
-.PHONY: all build views test unit wells signoff clean
+.PHONY: all build views test unit wells signoff sizing clean
 
 # ----------------------------------------------------------------------------
 # Cells and views at the defaults
@@ -55,6 +55,33 @@ wells: build
 signoff: build
 	signoff run signoff/yt.toml | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# ----------------------------------------------------------------------------
+# Sizing study of pair, tail and load, not part of make test
+# ----------------------------------------------------------------------------
+
+STUDY      := study/sizing.tcl study/cells.sp study/candidates.txt
+CANDIDATES := $(shell sed -n 's/^\([a-z][a-z0-9_]*\) .*/\1/p' study/candidates.txt) drawn
+CORNERS    := tt_10n tt_100p ss_10n ss_100p
+FIGURES    := $(foreach name,$(CANDIDATES),$(foreach corner,$(CORNERS),build/sizing/$(name)/$(corner)/figures.txt))
+AREAS      := $(foreach name,$(CANDIDATES),build/sizing/$(name)/area.txt)
+
+sizing: build/sizing/table.md
+
+build/sizing/table.md: $(FIGURES) $(AREAS)
+	tclsh study/sizing.tcl table > $@
+
+build/sizing/%/figures.txt: $(STUDY)
+	tclsh study/sizing.tcl measure $(subst /, ,$*)
+
+build/sizing/%/area.txt: $(STUDY) $(SOURCES)
+	tclsh study/sizing.tcl area $*
+
+# The drawn candidate runs on the netlists that sign-off extracts
+$(filter build/sizing/drawn/%,$(FIGURES)): build/extracted/yt_maj3_x1.spice
+
+build/extracted/yt_maj3_x1.spice: $(wildcard mag/*.mag cdl/*.cdl)
+	signoff extract signoff/yt.toml yt_buf_x1 yt_maj3_x1
 
 clean:
 	rm -rf build

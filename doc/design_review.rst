@@ -24,8 +24,10 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
        0.15 to 0.25 V of a folded-cascode output at 0.40 V.
      - high
      - Two-stage amplifier in yt_bias, load size fixed by measurement, VBP headroom row.
-     - Not built yet. The bias and swing benches will run bias_replica_error,
-       bias_vbp_headroom and swing_target at all four corners (``unbuilt:review:finding_1``).
+     - In part. The sizing study chose a load of 1.00 by 2.00 µm, whose VBP spans 0.093 to
+       0.290 V over the four corners on the extracted cells (the yt sizing study, Section 1).
+       The bias and swing benches will run bias_replica_error, bias_vbp_headroom and
+       swing_target at all four corners with yt_bias (``unbuilt:review:finding_1``).
    * - 2
      - The leakage floor would measure the amplifier's ceiling rather than junction leakage.
      - high
@@ -38,14 +40,19 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
        4·n·U_T at tt 10 nA.
      - high
      - Row swing_margin_mismatch over 30 samples, and the load area sized to hold it.
-     - Not built yet. The swing bench will run swing_margin_mismatch
-       (``unbuilt:review:finding_3``). The load stays at the minimum size in this step.
+     - In part. The sizing study measures the margin under mismatch for every candidate: the
+       chosen load of 1.00 by 2.00 µm and tail of 0.60 by 8.00 µm raise it to −37.9 mV at
+       tt_10n on the drawn cells, from −171.4 mV at the first sizes, and the narrow pairs
+       keep it negative (the yt sizing study, Section
+       5). The swing bench will run swing_margin_mismatch (``unbuilt:review:finding_3``).
    * - 4
      - A diode-connected tail reference misses the 10 % tail limit by up to +141 % and −39 %.
      - high
      - Regulated mirror that holds the reference drain at the replica's common-source voltage.
-     - Not built yet. The bias bench will run bias_tail_error at all four corners
-       (``unbuilt:review:finding_4``).
+     - In part. With an ideal regulated mirror on a buffer replica, every tail of yt_buf_x1 and
+       yt_maj3_x1 stays within 8.3 % of ISS at the chosen sizes, and a maj3 replica would give
+       10.8 % (the yt sizing study, Section 4). The bias bench will run bias_tail_error with
+       yt_bias at all four corners (``unbuilt:review:finding_4``).
    * - 5
      - With t_f of four buffers the voter sees two 18 ns windows, shorter than the 40 ns one
        stage needs to cross, so no pulse of 1.1·t_f passes.
@@ -256,4 +263,107 @@ the review ran; the figures of the others are those the reviewer reported at tha
      - low
      - The yt cell template, Section 1, states the rule.
      - Not built yet. The mixed test block and the assembler will check it
+       (``unbuilt:assembly:yt_row_mixed``).
+
+4. Findings of the changed plan's review and of the drawn cells
+===============================================================
+
+The plan, changed to answer the cases of Section 2, went to one reviewer who had no part in
+it. The reviewer worked cases with small ngspice decks of its own at tt_10n, with the drawn
+sizes, ideal bias and no parasitics, and reported findings 13 to 17. Findings 18 and 19 come
+from two measurements of the first drawn cells made apart from the project's own benches (the
+design review of the plan, Sections "Review of the changed plan" and "Measurements of the
+drawn cells"). The table below carries the seven findings in the form of Section 1. Where the
+covering test is not built yet, or the fix is not yet made, the item stands on signoff/pending
+as an ``unbuilt:`` row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - With the clock stopped at CK = 1 the masters hold on their own cross-coupled pairs. A
+       100 fC hit on master 1 left copy 1 wrong for good, and a second 100 fC hit on master 2
+       lost the state, with every Q_k at +0.146 V. Every upset run held CK = 0, so the rows
+       would have passed.
+     - high
+     - A master voter in each band writes back that copy's master as the slave voter writes
+       back its slave, and every upset run is made at both stopped clock levels.
+     - Not built yet. The upset_tmr bench will run qcrit_tmrdff, tmr_repair and
+       tmr_second_hit at both clock levels on yt_tmrdff_x1
+       (``unbuilt:review:finding_13``).
+   * - 14
+     - Band 1 clocked alone with D = 1 reverts to 0 when its clock returns, because its voter
+       reads two copies at 0. A model with one flip-flop per band clock predicts 1, so
+       sign-off's logic check would fail a correct circuit.
+     - high
+     - The Verilog model and the Liberty give the cell one flip-flop on one logical clock, with
+       D and Q taken from band A. The three clock pairs and the three data pairs are legal only
+       when equal, the arcs run from each CK_k to each Q_k, and the skew between band clocks
+       that the cell tolerates is measured and stated in its datasheet.
+     - Not built yet. The logic and arcs checks of yt_tmrdff_x1 in ``signoff run``, and
+       tmr_skew of the vote bench (``unbuilt:review:finding_14``).
+   * - 15
+     - The upset runs came to 7,250 against a budget of 5,000, at 1.43 s a run for 105 devices
+       without parasitics, so upset_tmr alone would take about 55 minutes on two cores.
+     - high
+     - Mirror states, two charges at every corner with the search only below a loss, the bias
+       nets in their own bench with ideal bias elsewhere, and the cost measured on yt_dff_x1
+       before yt_tmrdff_x1 is built. The plan changes before that cell is built if the
+       measurement projects past the budget line.
+     - Not built yet. The budget line of the upset benches, measured on yt_dff_x1 and given
+       in the closing note of the upset issue (``unbuilt:review:finding_15``).
+   * - 16
+     - The yt_bias cells and clock buffers of the demonstrator's bands stacked at one x. Band
+       k's load islands and band k+1's n+ diffusion could lie 1.35 to 2.5 µm apart, so one
+       strike starves or clocks two bands, and the spacing script never read the demonstrator.
+     - medium
+     - The assembler places the yt_bias, yt_tap and clock buffer of each band at least the copy
+       spacing from those of another band, and the spacing script reads yt_reg8_demo with each
+       band taken as one copy.
+     - Not built yet. copy_spacing of the spacing bench on yt_reg8_demo
+       (``unbuilt:review:finding_16``).
+   * - 17
+     - A voter that reads another copy twice is written back by the other two voters after a
+       single hit, so the voter fault is hidden in four of its six wirings. In the reviewer's
+       deck, 13 nets hit with 1000 fC all kept the state.
+     - medium
+     - The vote bench clocks each band alone with D unlike the stored state, and a second fault
+       entry, voter_double_other, must fail tmr_vote.
+     - Not built yet. tmr_vote of the vote bench and the fault entry voter_double_other
+       (``unbuilt:review:finding_17`` and ``unbuilt:fault:voter_double_other``).
+   * - 18
+     - On the extracted yt_buf_x1 and yt_maj3_x1 at the first defaults (pair 0.6/0.5 µm, tail
+       0.6/1.0 µm), with the tail at exactly ISS and VBP set for 150 mV, the on pair device had
+       1 to 3 mV of V_DS at tt_100p. yt_buf_x1 reached 131.5 mV and yt_maj3_x1 97 mV against
+       the 128 mV mark, and VBN was 7 mV above VSS. At tt_10n and ss_10n every maj3 vector
+       cleared 136 mV.
+     - high
+     - The pair and tail sizes are fixed by measurement with the load.
+     - The sizing study of the pair, the tail and the load (``make sizing``), reported in the
+       yt sizing study, and the n_nmos and n_pmos rows of the nslope bench, which pass at all
+       four corners. The chosen sizes (tail 0.60/8.00 µm, pair and A pair 0.15/0.30 µm, B and C
+       pairs 0.25/0.30 µm, load 1.00/2.00 µm) hold the swing mark at every corner on the
+       extracted cells with every tail of a row on one VBN: the least margin is 1.3 mV at
+       tt_100p and 1.5 mV at ss_10n, the least maj3 swing 127.8 mV at tt_100p, and the largest
+       tail error 8.3 % at ss_10n. Under mismatch the margin stays negative
+       (``yt:spec:swing_margin_mismatch``).
+   * - 19
+     - A yt logic cell against a kit cell with no spacer gave NW.c, NW.f, pSD.b and pSD.c on
+       the side where the guard ring lies 0.185 µm from the edge, under the kit NWell's 0.24 µm
+       overhang. The kit's deck reported no NW.b1 for an island 0.66 µm from a kit NWell,
+       because its connectivity joins the wells through the devices' channels. Abutment of
+       every ordered pair of the four drawn cells in R0 and MY, stacked rows, and the mixed
+       rows with one yt_fill gave no violation.
+     - medium
+     - The yt cell template states both reasons for the spacer, and the NW.b1 'tool:' row says
+       that the nMOS channels and any CMOS neighbour join the nets too.
+     - The yt cell template, Sections 2 and 5, now gives both reasons for the spacer and the
+       channels that join the nets, and so does the ``yt:drc:NW.b1`` 'tool:' row. The mixed
+       test block that proves the spacer is not built yet
        (``unbuilt:assembly:yt_row_mixed``).

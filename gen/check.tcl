@@ -6,8 +6,9 @@
 
 namespace eval yt::params {
     variable names {
-        tail_w tail_l pair_w pair_l load_w load_l
-        stack_depth guard_width copy_spacing
+        tail_w tail_l pair_w pair_l
+        level1_w level1_l level2_w level2_l level3_w level3_l
+        load_w load_l stack_depth guard_width copy_spacing
     }
 }
 
@@ -58,8 +59,11 @@ proc yt::params::read_file {path} {
 # Checking
 # ============================================================================
 
-proc yt::params::on_grid {value} {
-    set steps [expr {$value / $::yt::template::grid}]
+proc yt::params::on_grid {value {step ""}} {
+    if {$step eq ""} {
+        set step $::yt::template::grid
+    }
+    set steps [expr {$value / $step}]
     return [expr {abs($steps - round($steps)) < 1e-6}]
 }
 
@@ -79,13 +83,25 @@ proc yt::params::need_length {name value floor} {
     }
 }
 
+# The kit's device generator draws a device symmetric about its centre on
+# the grid, and so rounds a width or length of an odd number of grid steps
+# up by one step. Such a size stops the run instead.
+proc yt::params::need_device_size {name value floor} {
+    need_length $name $value $floor
+    set step $::yt::template::device_step
+    if {![on_grid $value $step]} {
+        error "parameter $name: $value um is off the $step um step of the kit's\
+               device generator"
+    }
+}
+
 proc yt::params::check {values} {
     upvar #0 ::yt::template::rule rule
 
     # Device widths and lengths
-    foreach device {tail pair load} {
-        need_length ${device}_w [dict get $values ${device}_w] $rule(W.min)
-        need_length ${device}_l [dict get $values ${device}_l] $rule(L.min)
+    foreach device {tail pair level1 level2 level3 load} {
+        need_device_size ${device}_w [dict get $values ${device}_w] $rule(W.min)
+        need_device_size ${device}_l [dict get $values ${device}_l] $rule(L.min)
     }
 
     # Stack depth

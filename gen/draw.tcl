@@ -8,6 +8,7 @@ namespace eval yt {
     variable scratch ""
     variable device_cache [dict create]
     variable device_count 0
+    variable probe_count 0
     variable current_cell ""
 }
 
@@ -105,7 +106,8 @@ proc yt::ptap_ring {x1 y1 x2 y2 width {own_bottom 0}} {
 
 # Device parameters: no vias over the terminals, since the generator's Metal2
 # vias break rules M2.b and M2.d on small devices; the cell draws its own.
-proc yt::device_params {type w l gate_side} {
+# push moves the gate contact out by that many nanometres (device_geometry).
+proc yt::device_params {type w l gate_side {push 0}} {
     set params [sg13g2::${type}_defaults]
     dict set params w $w
     dict set params l $l
@@ -117,26 +119,72 @@ proc yt::device_params {type w l gate_side} {
     dict set params doports 1
     dict set params topc [expr {$gate_side eq "top"}]
     dict set params botc [expr {$gate_side eq "bottom"}]
+    if {$push > 0} {
+        set base [dict get $sg13g2::ruleset gate_to_polycont]
+        dict set params gate_to_polycont [format %.3f [expr {$base + $push / 1000.0}]]
+    }
     return $params
 }
 
+# Space in y between the gate contact and the nearer diffusion contact.
+proc yt::gate_gap {geometry} {
+    lassign [dict get $geometry G] a b c d
+    set gap ""
+    foreach terminal {D S} {
+        lassign [dict get $geometry $terminal] e f g h
+        set space [expr {max($f - $d, $b - $h)}]
+        if {$gap eq "" || $space < $gap} {
+            set gap $space
+        }
+    }
+    return $gap
+}
+
 # Geometry of one device relative to its lower-left corner, in nanometres:
-# bbox and the contact box of each terminal D, S and G. It is read once from
-# a flattened copy written to the scratch folder.
+# bbox, the contact box of each terminal D, S and G, and the push of its gate
+# contact. It is read once from a flattened copy in the scratch folder.
+#
+# The kit's generator leaves as little as 0.14 um between the gate contact
+# and the diffusion contacts of a device under 0.30 um wide with L of 0.30 um
+# or more. Their Metal1 then breaks M1.b at W = 0.16 um, a pin pad on the
+# gate breaks it up to W = 0.23 um and a horizontal Via1 up to 0.28 um. Such
+# a device is drawn again with its gate contact pushed out until the gap is
+# the template's gate_contact_gap, the kit's own gap at short gates.
 proc yt::device_geometry {type w l gate_side} {
     variable device_cache
-    variable scratch
     set key [list $type $w $l $gate_side]
     if {[dict exists $device_cache $key]} {
         return [dict get $device_cache $key]
     }
 
+    # The kit's generator takes back part of a push where it has moved the
+    # contact itself, so the push grows by the shortfall, a few times at most.
+    set need [nm $::yt::template::gate_contact_gap]
+    set push 0
+    set geometry [probe_device $type $w $l $gate_side $push]
+    for {set tries 0} {[gate_gap $geometry] < $need && $tries < 4} {incr tries} {
+        incr push [expr {$need - [gate_gap $geometry]}]
+        set geometry [probe_device $type $w $l $gate_side $push]
+    }
+    if {[gate_gap $geometry] < $need} {
+        error "generator: the gate contact of $type W=$w L=$l keeps only\
+               [gate_gap $geometry] nm from its diffusion contacts"
+    }
+    dict set device_cache $key $geometry
+    return $geometry
+}
+
+proc yt::probe_device {type w l gate_side push} {
+    variable scratch
+    variable probe_count
+
     # Probe in a cell of its own, then return to the cell being drawn
     variable current_cell
-    set probe yt_probe_[dict size $device_cache]
+    set probe yt_probe_[incr probe_count]
     load ${probe}_h -silent
     box 0 0 0 0
-    magic::gencell sg13g2::$type ${probe}_d {*}[device_params $type $w $l $gate_side]
+    magic::gencell sg13g2::$type ${probe}_d \
+        {*}[device_params $type $w $l $gate_side $push]
     select cell ${probe}_d
     set bbox [box values]
     flatten $probe
@@ -153,8 +201,8 @@ proc yt::device_geometry {type w l gate_side} {
         dict set geometry $terminal [list [expr {$a - $x0}] [expr {$b - $y0}] \
                                           [expr {$c - $x0}] [expr {$d - $y0}]]
     }
+    dict set geometry push $push
     load $current_cell
-    dict set device_cache $key $geometry
     return $geometry
 }
 
@@ -212,7 +260,8 @@ proc yt::device {type w l x y {gate_side top} {flip 0}} {
     incr device_count
     set name yt_dev_$device_count
     box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sg13g2::$type $name {*}[device_params $type $w $l $gate_side]
+    magic::gencell sg13g2::$type $name \
+        {*}[device_params $type $w $l $gate_side [dict get $geometry push]]
     select cell $name
     set placed [box values]
     if {[nm [lindex $placed 0]] != $x || [nm [lindex $placed 1]] != $y} {
@@ -340,7 +389,8 @@ proc yt::riser {box top} {
 
 # Metal1 between two facing contact columns of neighbouring devices. Where
 # the columns overlap by less than M1.a, the bridge reaches above the lower
-# one, whose gate contact lies below it.
+# one, whose gate contact lies below it, and that column rises to the
+# bridge's top. Returns the bridge's box.
 proc yt::bridge {left right} {
     upvar #0 ::yt::template::rule rule
     lassign $left a b c d
@@ -348,7 +398,51 @@ proc yt::bridge {left right} {
     set y1 [expr {max($b, $f)}]
     set y2 [expr {max(min($d, $h), $y1 + [nm $rule(M1.a)])}]
     rect metal1 [expr {$a - 50}] $y1 [expr {$g + 50}] $y2
-    return [list [expr {($c + $e) / 2}] [expr {($y1 + $y2) / 2}]]
+    foreach column [list $left $right] {
+        lassign $column p q r t
+        if {$t < $y2} {
+            rect metal1 [expr {$p - 50}] $q [expr {$r + 50}] $y2
+        }
+    }
+    return [list [expr {$a - 50}] $y1 [expr {$g + 50}] $y2]
+}
+
+# A bridge with a Via1 midway between its columns, no lower than floor. The
+# bridge reaches up to the via's Metal1, so that no notch opens beside it.
+# Returns the via centre and the top of the Metal1.
+proc yt::bridge_via {left right floor} {
+    lassign [bridge $left $right] x1 y1 x2 y2
+    set x [expr {([lindex $left 2] + [lindex $right 0]) / 2}]
+    set y [expr {max(($y1 + $y2) / 2, $floor)}]
+    set top [expr {max($y2, $y + 150)}]
+    rect metal1 $x1 $y1 $x2 $top
+    via1 $x $y v
+    return [list $x $y $top]
+}
+
+# Lowest centre of a Via1 on a drain or source: its Metal2 keeps M2.b from
+# a horizontal Via1's Metal2 (0.20 um tall) centred on the gate line at
+# gate_y, and its cut then keeps V1.b from that via's cut.
+proc yt::via_floor {gate_y} {
+    upvar #0 ::yt::template::rule rule
+    return [expr {$gate_y + 100 + [nm $rule(M2.b)] + 145}]
+}
+
+# Via1 on a diffusion contact column, no lower than floor and never below
+# the column. Its Metal1 pad covers the column and the via, and is tall
+# enough for M1.d at the column's width. Returns the via centre and the
+# pad's top.
+proc yt::column_via {column floor} {
+    upvar #0 ::yt::template::rule rule
+    lassign $column a b c d
+    lassign [center $column] x y
+    set y [expr {max($y, $floor, $b + 150)}]
+    set width [expr {$c - $a + 100}]
+    set least [snap_up [expr {int(ceil($rule(M1.d) * 1e6 / $width))}] 5]
+    set top [expr {max($d, $y + 150, $b + $least)}]
+    rect metal1 [expr {$a - 50}] $b [expr {$c + 50}] $top
+    via1 $x $y v
+    return [list $x $y $top]
 }
 
 proc yt::center {box} {
@@ -455,14 +549,13 @@ proc yt::load_island {w l x flip} {
                 well [list $well_x1 $by1 $well_x2 $well_y2]]
 }
 
-# Metal2 from a pair drain column up to a load drain via.
+# Metal2 from the Via1 on a pair drain up to a load drain via.
 # A jog shorter than a track and a space would leave an M2.b notch in the
 # corner, so such a jumper is drawn as one wide strip instead.
-proc yt::jumper {column target} {
+proc yt::jumper {via target} {
     upvar #0 ::yt::template::rule rule
-    lassign [center $column] x1 y1
+    lassign $via x1 y1
     lassign $target x2 y2
-    via1 $x1 $y1 v
     set short [expr {[nm $rule(M2.a)] + [nm $rule(M2.b)]}]
     if {abs($x1 - $x2) < $short} {
         rect metal2 [expr {min($x1, $x2) - 100}] $y1 \
@@ -474,14 +567,22 @@ proc yt::jumper {column target} {
                 [expr {max($x1, $x2) + 100}] [expr {$y2 + 100}]
 }
 
-# The lower guard ring keeps M1.e under the VDD rail; the parameter named is
-# that of the taller device.
-proc yt::check_lower_ring {pair tail ring_top} {
+# The lower guard ring keeps M1.e under the VDD rail. devices pairs each
+# parameter with a device; the parameter named is that of the tallest
+# device, and of the first listed where two stand equally tall.
+proc yt::check_lower_ring {devices ring_top} {
     upvar #0 ::yt::template::rule rule
     set rail_bottom [expr {[nm [::yt::template::vdd_line]] - [nm $::yt::template::rail_width] / 2}]
-    set taller [expr {[lindex [dict get $pair bbox] 3] >= [lindex [dict get $tail bbox] 3]
-                      ? "pair_w" : "tail_w"}]
-    fit_check $taller [expr {$ring_top + [nm $rule(M1.e)]}] $rail_bottom
+    set tallest ""
+    set top ""
+    foreach {parameter device} $devices {
+        set y [lindex [dict get $device bbox] 3]
+        if {$top eq "" || $y > $top} {
+            set top $y
+            set tallest $parameter
+        }
+    }
+    fit_check $tallest [expr {$ring_top + [nm $rule(M1.e)]}] $rail_bottom
 }
 
 # A load island keeps the template's distance from the upper edge.

@@ -6,12 +6,27 @@
 # given to the generator in YT_PARAMS; it is read as data, one name and value
 # a line, and never run as Tcl.
 
+# Tail of every logic cell
 tail_w         0.60
-tail_l         1.00
-pair_w         0.60
-pair_l         0.50
-load_w         0.15
-load_l         0.13
+tail_l         8.00
+
+# Pair of the one-level cells, yt_buf_x1
+pair_w         0.15
+pair_l         0.30
+
+# Levels of yt_maj3_x1, the A pair, both B pairs and the C pair
+level1_w       0.15
+level1_l       0.30
+level2_w       0.25
+level2_l       0.30
+level3_w       0.25
+level3_l       0.30
+
+# Loads of every logic cell
+load_w         1.00
+load_l         2.00
+
+# Stack, guard ring and copy spacing
 stack_depth    3
 guard_width    0.30
 copy_spacing   5.00

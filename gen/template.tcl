@@ -11,6 +11,7 @@ namespace eval yt::template {
     # Grid and outline
     # ------------------------------------------------------------------------
     variable grid          0.005   ;# manufacturing grid
+    variable device_step   0.01    ;# device W and L, drawn symmetric on the grid
     variable site_height   3.78    ;# one sg13g2 CoreSite row
     variable height        7.56    ;# two CoreSite rows
     variable pitch_x       0.48    ;# vertical routing pitch, Metal2
@@ -37,6 +38,7 @@ namespace eval yt::template {
     variable island_tie_height 0.45 ;# ntap1 in a load island, over Act.d
     variable device_gap    0.30    ;# device outline to device or ring, over Act.b
     variable drain_offset  0.30    ;# load drain via, outward from its contact
+    variable gate_contact_gap 0.21 ;# gate contact to diffusion contact, in y
     variable max_levels    3       ;# nMOS levels over the tail (yt_maj3_x1)
     variable min_copy_space 5.0    ;# specification floor of the copy spacing
     variable kit_nwell_overhang 0.24 ;# sg13g2 cells' NWell past their side edge

@@ -3,88 +3,88 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 1
 << nwell >>
-rect 180 774 524 1102
-rect 916 774 1260 1102
+rect 180 774 886 1242
+rect 1706 774 2412 1242
 << nmos >>
-rect 225 296 325 416
-rect 521 296 621 416
-rect 817 212 1017 332
+rect 231 311 291 341
+rect 499 311 559 341
+rect 761 212 2361 332
 << pmos >>
-rect 362 851 388 881
-rect 1052 851 1078 881
+rect 356 836 756 1036
+rect 1836 836 2236 1036
 << ndiff >>
-rect 157 402 225 416
-rect 157 310 171 402
-rect 203 310 225 402
-rect 157 296 225 310
-rect 325 402 393 416
-rect 325 310 347 402
-rect 379 310 393 402
-rect 325 296 393 310
-rect 453 402 521 416
-rect 453 310 467 402
-rect 499 310 521 402
-rect 453 296 521 310
-rect 621 402 689 416
-rect 621 310 643 402
-rect 675 310 689 402
-rect 621 296 689 310
-rect 749 318 817 332
-rect 749 226 763 318
-rect 795 226 817 318
-rect 749 212 817 226
-rect 1017 318 1085 332
-rect 1017 226 1039 318
-rect 1071 226 1085 318
-rect 1017 212 1085 226
+rect 157 342 217 356
+rect 157 310 171 342
+rect 203 341 217 342
+rect 305 342 365 356
+rect 305 341 319 342
+rect 203 311 231 341
+rect 291 311 319 341
+rect 203 310 217 311
+rect 157 296 217 310
+rect 305 310 319 311
+rect 351 310 365 342
+rect 305 296 365 310
+rect 425 342 485 356
+rect 425 310 439 342
+rect 471 341 485 342
+rect 573 342 633 356
+rect 573 341 587 342
+rect 471 311 499 341
+rect 559 311 587 341
+rect 471 310 485 311
+rect 425 296 485 310
+rect 573 310 587 311
+rect 619 310 633 342
+rect 573 296 633 310
+rect 693 318 761 332
+rect 693 226 707 318
+rect 739 226 761 318
+rect 693 212 761 226
+rect 2361 318 2429 332
+rect 2361 226 2383 318
+rect 2415 226 2429 318
+rect 2361 212 2429 226
 << pdiff >>
-rect 288 882 348 896
-rect 288 850 302 882
-rect 334 881 348 882
-rect 402 882 462 896
-rect 402 881 416 882
-rect 334 851 362 881
-rect 388 851 416 881
-rect 334 850 348 851
-rect 288 836 348 850
-rect 402 850 416 851
-rect 448 850 462 882
-rect 402 836 462 850
-rect 978 882 1038 896
-rect 978 850 992 882
-rect 1024 881 1038 882
-rect 1092 882 1152 896
-rect 1092 881 1106 882
-rect 1024 851 1052 881
-rect 1078 851 1106 881
-rect 1024 850 1038 851
-rect 978 836 1038 850
-rect 1092 850 1106 851
-rect 1138 850 1152 882
-rect 1092 836 1152 850
+rect 288 1022 356 1036
+rect 288 850 302 1022
+rect 334 850 356 1022
+rect 288 836 356 850
+rect 756 1022 824 1036
+rect 756 850 778 1022
+rect 810 850 824 1022
+rect 756 836 824 850
+rect 1768 1022 1836 1036
+rect 1768 850 1782 1022
+rect 1814 850 1836 1022
+rect 1768 836 1836 850
+rect 2236 1022 2304 1036
+rect 2236 850 2258 1022
+rect 2290 850 2304 1022
+rect 2236 836 2304 850
 << ndiffc >>
-rect 171 310 203 402
-rect 347 310 379 402
-rect 467 310 499 402
-rect 643 310 675 402
-rect 763 226 795 318
-rect 1039 226 1071 318
+rect 171 310 203 342
+rect 319 310 351 342
+rect 439 310 471 342
+rect 587 310 619 342
+rect 707 226 739 318
+rect 2383 226 2415 318
 << pdiffc >>
-rect 302 850 334 882
-rect 416 850 448 882
-rect 992 850 1024 882
-rect 1106 850 1138 882
+rect 302 850 334 1022
+rect 778 850 810 1022
+rect 1782 850 1814 1022
+rect 2258 850 2290 1022
 << nsubdiff >>
-rect 228 1040 288 1054
-rect 228 978 242 1040
-rect 274 978 288 1040
-rect 228 964 288 978
-rect 1152 1040 1212 1054
-rect 1152 978 1166 1040
-rect 1198 978 1212 1040
-rect 1152 964 1212 978
+rect 228 1180 288 1194
+rect 228 1118 242 1180
+rect 274 1118 288 1180
+rect 228 1104 288 1118
+rect 2304 1180 2364 1194
+rect 2304 1118 2318 1180
+rect 2350 1118 2364 1180
+rect 2304 1104 2364 1118
 << ptapdiff >>
-rect 0 1528 1440 1542
+rect 0 1528 2592 1542
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -100,17 +100,29 @@ rect 1024 1496 1088 1528
 rect 1120 1496 1184 1528
 rect 1216 1496 1280 1528
 rect 1312 1496 1376 1528
-rect 1408 1496 1440 1528
-rect 0 1482 1440 1496
-rect 37 562 1205 576
-rect 37 52 51 562
-rect 83 516 1159 530
-rect 83 52 97 516
+rect 1408 1496 1472 1528
+rect 1504 1496 1568 1528
+rect 1600 1496 1664 1528
+rect 1696 1496 1760 1528
+rect 1792 1496 1856 1528
+rect 1888 1496 1952 1528
+rect 1984 1496 2048 1528
+rect 2080 1496 2144 1528
+rect 2176 1496 2240 1528
+rect 2272 1496 2336 1528
+rect 2368 1496 2432 1528
+rect 2464 1496 2528 1528
+rect 2560 1496 2592 1528
+rect 0 1482 2592 1496
+rect 37 530 2549 544
+rect 37 52 51 530
+rect 83 484 2503 498
+rect 83 52 97 484
 rect 37 30 97 52
-rect 1145 52 1159 516
-rect 1191 52 1205 562
-rect 1145 30 1205 52
-rect 0 16 1440 30
+rect 2489 52 2503 484
+rect 2535 52 2549 530
+rect 2489 30 2549 52
+rect 0 16 2592 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -126,11 +138,23 @@ rect 1024 -16 1088 16
 rect 1120 -16 1184 16
 rect 1216 -16 1280 16
 rect 1312 -16 1376 16
-rect 1408 -16 1440 16
-rect 0 -30 1440 -16
+rect 1408 -16 1472 16
+rect 1504 -16 1568 16
+rect 1600 -16 1664 16
+rect 1696 -16 1760 16
+rect 1792 -16 1856 16
+rect 1888 -16 1952 16
+rect 1984 -16 2048 16
+rect 2080 -16 2144 16
+rect 2176 -16 2240 16
+rect 2272 -16 2336 16
+rect 2368 -16 2432 16
+rect 2464 -16 2528 16
+rect 2560 -16 2592 16
+rect 0 -30 2592 -16
 << nsubdiffcont >>
-rect 242 978 274 1040
-rect 1166 978 1198 1040
+rect 242 1118 274 1180
+rect 2318 1118 2350 1180
 << ptapdiffcont >>
 rect 32 1496 64 1528
 rect 128 1496 160 1528
@@ -147,9 +171,21 @@ rect 1088 1496 1120 1528
 rect 1184 1496 1216 1528
 rect 1280 1496 1312 1528
 rect 1376 1496 1408 1528
-rect 51 530 1191 562
-rect 51 52 83 530
-rect 1159 52 1191 530
+rect 1472 1496 1504 1528
+rect 1568 1496 1600 1528
+rect 1664 1496 1696 1528
+rect 1760 1496 1792 1528
+rect 1856 1496 1888 1528
+rect 1952 1496 1984 1528
+rect 2048 1496 2080 1528
+rect 2144 1496 2176 1528
+rect 2240 1496 2272 1528
+rect 2336 1496 2368 1528
+rect 2432 1496 2464 1528
+rect 2528 1496 2560 1528
+rect 51 498 2535 530
+rect 51 52 83 498
+rect 2503 52 2535 498
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -165,42 +201,52 @@ rect 1088 -16 1120 16
 rect 1184 -16 1216 16
 rect 1280 -16 1312 16
 rect 1376 -16 1408 16
+rect 1472 -16 1504 16
+rect 1568 -16 1600 16
+rect 1664 -16 1696 16
+rect 1760 -16 1792 16
+rect 1856 -16 1888 16
+rect 1952 -16 1984 16
+rect 2048 -16 2080 16
+rect 2144 -16 2176 16
+rect 2240 -16 2272 16
+rect 2336 -16 2368 16
+rect 2432 -16 2464 16
+rect 2528 -16 2560 16
 << poly >>
-rect 345 956 405 970
-rect 345 924 359 956
-rect 391 924 405 956
-rect 345 910 405 924
-rect 1035 956 1095 970
-rect 1035 924 1049 956
-rect 1081 924 1095 956
-rect 1035 910 1095 924
-rect 362 881 388 910
-rect 362 815 388 851
-rect 1052 881 1078 910
-rect 1052 815 1078 851
-rect 225 416 325 452
-rect 521 416 621 452
-rect 817 332 1017 368
-rect 225 268 325 296
-rect 225 236 239 268
-rect 311 236 325 268
-rect 225 222 325 236
-rect 521 268 621 296
-rect 521 236 535 268
-rect 607 236 621 268
-rect 521 222 621 236
-rect 817 184 1017 212
-rect 817 152 831 184
-rect 1003 152 1017 184
-rect 817 138 1017 152
+rect 356 1096 756 1110
+rect 356 1064 370 1096
+rect 742 1064 756 1096
+rect 356 1036 756 1064
+rect 1836 1096 2236 1110
+rect 1836 1064 1850 1096
+rect 2222 1064 2236 1096
+rect 1836 1036 2236 1064
+rect 356 800 756 836
+rect 1836 800 2236 836
+rect 231 341 291 377
+rect 231 268 291 311
+rect 499 341 559 377
+rect 231 236 245 268
+rect 277 236 291 268
+rect 231 222 291 236
+rect 499 268 559 311
+rect 761 332 2361 368
+rect 499 236 513 268
+rect 545 236 559 268
+rect 499 222 559 236
+rect 761 184 2361 212
+rect 761 152 775 184
+rect 2347 152 2361 184
+rect 761 138 2361 152
 << polycont >>
-rect 359 924 391 956
-rect 1049 924 1081 956
-rect 239 236 311 268
-rect 535 236 607 268
-rect 831 152 1003 184
+rect 370 1064 742 1096
+rect 1850 1064 2222 1096
+rect 245 236 277 268
+rect 513 236 545 268
+rect 775 152 2347 184
 << metal1 >>
-rect 0 1528 1440 1556
+rect 0 1528 2592 1556
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -216,101 +262,105 @@ rect 1024 1496 1088 1528
 rect 1120 1496 1184 1528
 rect 1216 1496 1280 1528
 rect 1312 1496 1376 1528
-rect 1408 1496 1440 1528
-rect 0 1468 1440 1496
-rect 354 1364 396 1374
-rect 354 1344 355 1364
-rect 349 1324 355 1344
-rect 395 1344 396 1364
-rect 1044 1364 1086 1374
-rect 1044 1344 1045 1364
-rect 395 1324 401 1344
-rect 228 1040 288 1054
-rect 228 978 242 1040
-rect 274 978 288 1040
-rect 228 887 288 978
-rect 349 956 401 1324
-rect 349 924 359 956
-rect 391 924 401 956
-rect 1039 1324 1045 1344
-rect 1085 1344 1086 1364
-rect 1085 1324 1091 1344
-rect 1039 956 1091 1324
-rect 1039 924 1049 956
-rect 1081 924 1091 956
-rect 1152 1040 1212 1054
-rect 1152 978 1166 1040
-rect 1198 978 1212 1040
-rect 1152 887 1212 978
-rect 228 886 344 887
-rect 228 846 238 886
-rect 278 882 344 886
-rect 1096 886 1212 887
-rect 1096 882 1162 886
-rect 278 850 302 882
-rect 334 850 344 882
-rect 278 846 344 850
-rect 228 845 344 846
-rect 406 850 416 882
-rect 448 850 458 882
-rect 237 836 279 845
-rect 406 800 458 850
-rect 982 850 992 882
-rect 1024 850 1034 882
-rect 982 800 1034 850
-rect 1096 850 1106 882
-rect 1138 850 1162 882
-rect 1096 846 1162 850
-rect 1202 846 1212 886
-rect 1096 845 1212 846
-rect 1161 836 1203 845
-rect 0 712 1440 800
-rect 37 562 1205 576
-rect 37 52 51 562
-rect 83 516 1159 530
-rect 83 52 97 516
-rect 337 448 805 480
-rect 337 402 389 448
-rect 161 376 171 402
-rect 203 376 213 402
-rect 161 336 167 376
-rect 207 336 213 376
-rect 161 310 171 336
-rect 203 310 213 336
-rect 337 310 347 402
-rect 379 310 389 402
-rect 457 402 509 448
-rect 457 310 467 402
-rect 499 310 509 402
-rect 633 376 643 402
-rect 675 376 685 402
-rect 633 336 639 376
-rect 679 336 685 376
-rect 633 310 643 336
-rect 675 310 685 336
-rect 753 318 805 448
-rect 1145 318 1159 516
-rect 215 236 239 268
-rect 311 236 335 268
-rect 511 236 535 268
-rect 607 236 631 268
-rect 753 226 763 318
-rect 795 226 805 318
-rect 1029 226 1039 318
-rect 1071 226 1159 318
-rect 896 188 938 198
-rect 896 184 897 188
-rect 937 184 938 188
-rect 821 152 831 184
-rect 1003 152 1013 184
-rect 896 148 897 152
-rect 937 148 938 152
-rect 896 138 938 148
+rect 1408 1496 1472 1528
+rect 1504 1496 1568 1528
+rect 1600 1496 1664 1528
+rect 1696 1496 1760 1528
+rect 1792 1496 1856 1528
+rect 1888 1496 1952 1528
+rect 1984 1496 2048 1528
+rect 2080 1496 2144 1528
+rect 2176 1496 2240 1528
+rect 2272 1496 2336 1528
+rect 2368 1496 2432 1528
+rect 2464 1496 2528 1528
+rect 2560 1496 2592 1528
+rect 0 1468 2592 1496
+rect 535 1364 577 1374
+rect 535 1344 536 1364
+rect 360 1324 536 1344
+rect 576 1344 577 1364
+rect 2015 1364 2057 1374
+rect 2015 1344 2016 1364
+rect 576 1324 752 1344
+rect 228 1180 288 1194
+rect 228 1118 242 1180
+rect 274 1118 288 1180
+rect 228 1022 288 1118
+rect 360 1096 752 1324
+rect 360 1064 370 1096
+rect 742 1064 752 1096
+rect 1840 1324 2016 1344
+rect 2056 1344 2057 1364
+rect 2056 1324 2232 1344
+rect 1840 1096 2232 1324
+rect 1840 1064 1850 1096
+rect 2222 1064 2232 1096
+rect 2304 1180 2364 1194
+rect 2304 1118 2318 1180
+rect 2350 1118 2364 1180
+rect 2304 1022 2364 1118
+rect 228 956 302 1022
+rect 228 916 238 956
+rect 278 916 302 956
+rect 228 850 302 916
+rect 334 850 344 1022
+rect 768 850 778 1022
+rect 810 850 820 1022
+rect 768 800 820 850
+rect 1772 850 1782 1022
+rect 1814 850 1824 1022
+rect 2248 850 2258 1022
+rect 2290 956 2364 1022
+rect 2290 916 2314 956
+rect 2354 916 2364 956
+rect 2290 850 2364 916
+rect 1772 800 1824 850
+rect 0 712 2592 800
+rect 37 530 2549 544
+rect 37 52 51 530
+rect 83 484 2503 498
+rect 83 52 97 484
+rect 309 416 749 448
+rect 161 363 213 380
+rect 161 323 167 363
+rect 207 323 213 363
+rect 161 310 171 323
+rect 203 310 213 323
+rect 309 342 361 416
+rect 309 310 319 342
+rect 351 310 361 342
+rect 429 342 481 416
+rect 429 310 439 342
+rect 471 310 481 342
+rect 577 363 629 380
+rect 577 323 583 363
+rect 623 323 629 363
+rect 577 310 587 323
+rect 619 310 629 323
+rect 697 318 749 416
+rect 2489 318 2503 484
+rect 201 236 245 268
+rect 277 236 321 268
+rect 469 236 513 268
+rect 545 236 589 268
+rect 697 226 707 318
+rect 739 226 749 318
+rect 2373 226 2383 318
+rect 2415 226 2503 318
+rect 1540 188 1582 198
+rect 1540 184 1541 188
+rect 1581 184 1582 188
+rect 765 152 775 184
+rect 2347 152 2357 184
+rect 1540 148 1541 152
+rect 1581 148 1582 152
+rect 1540 138 1582 148
 rect 37 44 97 52
-rect 1145 52 1159 226
-rect 1191 52 1205 562
-rect 1145 44 1205 52
-rect 0 16 1440 44
+rect 2489 52 2503 226
+rect 2535 52 2549 530
+rect 2489 44 2549 52
+rect 0 16 2592 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -326,65 +376,79 @@ rect 1024 -16 1088 16
 rect 1120 -16 1184 16
 rect 1216 -16 1280 16
 rect 1312 -16 1376 16
-rect 1408 -16 1440 16
-rect 0 -44 1440 -16
+rect 1408 -16 1472 16
+rect 1504 -16 1568 16
+rect 1600 -16 1664 16
+rect 1696 -16 1760 16
+rect 1792 -16 1856 16
+rect 1888 -16 1952 16
+rect 1984 -16 2048 16
+rect 2080 -16 2144 16
+rect 2176 -16 2240 16
+rect 2272 -16 2336 16
+rect 2368 -16 2432 16
+rect 2464 -16 2528 16
+rect 2560 -16 2592 16
+rect 0 -44 2592 -16
 << via1 >>
-rect 355 1324 395 1364
-rect 1045 1324 1085 1364
-rect 238 846 278 886
-rect 1162 846 1202 886
-rect 167 336 171 376
-rect 171 336 203 376
-rect 203 336 207 376
-rect 639 336 643 376
-rect 643 336 675 376
-rect 675 336 679 376
-rect 897 184 937 188
-rect 897 152 937 184
-rect 897 148 937 152
+rect 536 1324 576 1364
+rect 2016 1324 2056 1364
+rect 238 916 278 956
+rect 2314 916 2354 956
+rect 167 342 207 363
+rect 167 323 171 342
+rect 171 323 203 342
+rect 203 323 207 342
+rect 583 342 623 363
+rect 583 323 587 342
+rect 587 323 619 342
+rect 619 323 623 342
+rect 1541 184 1581 188
+rect 1541 152 1581 184
+rect 1541 148 1581 152
 << metal2 >>
-rect 355 1364 395 1373
-rect 1045 1364 1085 1373
-rect 0 1324 355 1364
-rect 395 1324 1045 1364
-rect 1085 1324 1440 1364
-rect 355 1315 395 1324
-rect 1045 1315 1085 1324
-rect 238 886 278 895
-rect 1162 886 1202 895
-rect 167 846 238 886
-rect 167 376 278 846
-rect 207 356 278 376
-rect 639 846 1162 886
-rect 639 376 679 846
-rect 1162 837 1202 846
-rect 167 327 207 336
-rect 639 327 679 336
-rect 897 188 937 197
-rect 0 148 897 188
-rect 937 148 1440 188
-rect 897 139 937 148
+rect 536 1364 576 1373
+rect 2016 1364 2056 1373
+rect 0 1324 536 1364
+rect 576 1324 2016 1364
+rect 2056 1324 2592 1364
+rect 536 1315 576 1324
+rect 2016 1315 2056 1324
+rect 238 956 278 965
+rect 2314 956 2354 965
+rect 167 916 238 956
+rect 167 363 278 916
+rect 207 343 278 363
+rect 583 916 2314 956
+rect 583 363 623 916
+rect 2314 907 2354 916
+rect 167 314 207 323
+rect 583 314 623 323
+rect 1541 188 1581 197
+rect 0 148 1541 188
+rect 1581 148 2592 188
+rect 1541 139 1581 148
 << labels >>
-flabel metal1 215 236 335 268 0 FreeSans 160 0 0 0 A
+flabel metal1 201 236 321 268 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 511 236 631 268 0 FreeSans 160 0 0 0 A_N
+flabel metal1 469 236 589 268 0 FreeSans 160 0 0 0 A_N
 port 2 nsew signal input
-flabel metal1 633 310 643 402 0 FreeSans 160 0 0 0 Y
+flabel metal1 577 310 587 342 0 FreeSans 160 0 0 0 Y
 port 3 nsew signal output
-flabel metal1 161 310 171 402 0 FreeSans 160 0 0 0 Y_N
+flabel metal1 161 310 171 342 0 FreeSans 160 0 0 0 Y_N
 port 4 nsew signal output
-flabel metal2 0 148 1440 188 0 FreeSans 160 0 0 0 VBN
+flabel metal2 0 148 2592 188 0 FreeSans 160 0 0 0 VBN
 port 5 nsew analog bidirectional
-flabel metal2 0 1324 1440 1364 0 FreeSans 160 0 0 0 VBP
+flabel metal2 0 1324 2592 1364 0 FreeSans 160 0 0 0 VBP
 port 6 nsew analog bidirectional
-flabel metal1 0 712 1440 800 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 712 2592 800 0 FreeSans 160 0 0 0 VDD
 port 7 nsew power bidirectional
-flabel metal1 0 -44 1440 44 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -44 2592 44 0 FreeSans 160 0 0 0 VSS
 port 8 nsew ground bidirectional
-flabel metal1 0 1468 1440 1556 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 1468 2592 1556 0 FreeSans 160 0 0 0 VSS
 port 8 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1440 1512
+string FIXED_BBOX 0 0 2592 1512
 string generator gen/yt.tcl, do not edit
 string LEFclass BLOCK
 string LEFsymmetry Y

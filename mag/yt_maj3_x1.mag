@@ -3,154 +3,178 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 1
 << nwell >>
-rect 180 774 524 1102
-rect 1972 774 2316 1102
+rect 180 774 886 1242
+rect 3146 774 3852 1242
 << nmos >>
-rect 1213 1000 1313 1120
-rect 1509 1000 1609 1120
-rect 225 212 425 332
-rect 621 296 721 416
-rect 917 296 1017 416
-rect 1213 296 1313 416
-rect 1509 296 1609 416
-rect 1805 296 1905 416
-rect 2101 296 2201 416
+rect 2563 1005 2623 1055
+rect 2831 1005 2891 1055
+rect 225 212 1825 332
+rect 2027 311 2087 341
+rect 2295 301 2355 351
+rect 2563 301 2623 351
+rect 2831 301 2891 351
+rect 3099 301 3159 351
+rect 3367 311 3427 341
 << pmos >>
-rect 362 851 388 881
-rect 2108 851 2134 881
+rect 356 836 756 1036
+rect 3276 836 3676 1036
 << ndiff >>
-rect 1145 1106 1213 1120
-rect 1145 1014 1159 1106
-rect 1191 1014 1213 1106
-rect 1145 1000 1213 1014
-rect 1313 1106 1381 1120
-rect 1313 1014 1335 1106
-rect 1367 1014 1381 1106
-rect 1313 1000 1381 1014
-rect 1441 1106 1509 1120
-rect 1441 1014 1455 1106
-rect 1487 1014 1509 1106
-rect 1441 1000 1509 1014
-rect 1609 1106 1677 1120
-rect 1609 1014 1631 1106
-rect 1663 1014 1677 1106
-rect 1609 1000 1677 1014
-rect 553 402 621 416
+rect 2489 1055 2549 1060
+rect 2637 1055 2697 1060
+rect 2489 1046 2563 1055
+rect 2489 1014 2503 1046
+rect 2535 1014 2563 1046
+rect 2489 1005 2563 1014
+rect 2623 1046 2697 1055
+rect 2623 1014 2651 1046
+rect 2683 1014 2697 1046
+rect 2623 1005 2697 1014
+rect 2489 1000 2549 1005
+rect 2637 1000 2697 1005
+rect 2757 1055 2817 1060
+rect 2905 1055 2965 1060
+rect 2757 1046 2831 1055
+rect 2757 1014 2771 1046
+rect 2803 1014 2831 1046
+rect 2757 1005 2831 1014
+rect 2891 1046 2965 1055
+rect 2891 1014 2919 1046
+rect 2951 1014 2965 1046
+rect 2891 1005 2965 1014
+rect 2757 1000 2817 1005
+rect 2905 1000 2965 1005
+rect 1953 342 2013 356
 rect 157 318 225 332
 rect 157 226 171 318
 rect 203 226 225 318
 rect 157 212 225 226
-rect 425 318 493 332
-rect 425 226 447 318
-rect 479 226 493 318
-rect 553 310 567 402
-rect 599 310 621 402
-rect 553 296 621 310
-rect 721 402 789 416
-rect 721 310 743 402
-rect 775 310 789 402
-rect 721 296 789 310
-rect 849 402 917 416
-rect 849 310 863 402
-rect 895 310 917 402
-rect 849 296 917 310
-rect 1017 402 1085 416
-rect 1017 310 1039 402
-rect 1071 310 1085 402
-rect 1017 296 1085 310
-rect 1145 402 1213 416
-rect 1145 310 1159 402
-rect 1191 310 1213 402
-rect 1145 296 1213 310
-rect 1313 402 1381 416
-rect 1313 310 1335 402
-rect 1367 310 1381 402
-rect 1313 296 1381 310
-rect 1441 402 1509 416
-rect 1441 310 1455 402
-rect 1487 310 1509 402
-rect 1441 296 1509 310
-rect 1609 402 1677 416
-rect 1609 310 1631 402
-rect 1663 310 1677 402
-rect 1609 296 1677 310
-rect 1737 402 1805 416
-rect 1737 310 1751 402
-rect 1783 310 1805 402
-rect 1737 296 1805 310
-rect 1905 402 1973 416
-rect 1905 310 1927 402
-rect 1959 310 1973 402
-rect 1905 296 1973 310
-rect 2033 402 2101 416
-rect 2033 310 2047 402
-rect 2079 310 2101 402
-rect 2033 296 2101 310
-rect 2201 402 2269 416
-rect 2201 310 2223 402
-rect 2255 310 2269 402
-rect 2201 296 2269 310
-rect 425 212 493 226
+rect 1825 318 1893 332
+rect 1825 226 1847 318
+rect 1879 226 1893 318
+rect 1953 310 1967 342
+rect 1999 341 2013 342
+rect 2101 342 2161 356
+rect 2101 341 2115 342
+rect 1999 311 2027 341
+rect 2087 311 2115 341
+rect 1999 310 2013 311
+rect 1953 296 2013 310
+rect 1825 212 1893 226
+rect 2101 310 2115 311
+rect 2147 310 2161 342
+rect 2101 296 2161 310
+rect 2221 351 2281 356
+rect 2369 351 2429 356
+rect 2221 342 2295 351
+rect 2221 310 2235 342
+rect 2267 310 2295 342
+rect 2221 301 2295 310
+rect 2355 342 2429 351
+rect 2355 310 2383 342
+rect 2415 310 2429 342
+rect 2355 301 2429 310
+rect 2221 296 2281 301
+rect 2369 296 2429 301
+rect 2489 351 2549 356
+rect 2637 351 2697 356
+rect 2489 342 2563 351
+rect 2489 310 2503 342
+rect 2535 310 2563 342
+rect 2489 301 2563 310
+rect 2623 342 2697 351
+rect 2623 310 2651 342
+rect 2683 310 2697 342
+rect 2623 301 2697 310
+rect 2489 296 2549 301
+rect 2637 296 2697 301
+rect 2757 351 2817 356
+rect 2905 351 2965 356
+rect 2757 342 2831 351
+rect 2757 310 2771 342
+rect 2803 310 2831 342
+rect 2757 301 2831 310
+rect 2891 342 2965 351
+rect 2891 310 2919 342
+rect 2951 310 2965 342
+rect 2891 301 2965 310
+rect 2757 296 2817 301
+rect 2905 296 2965 301
+rect 3025 351 3085 356
+rect 3173 351 3233 356
+rect 3025 342 3099 351
+rect 3025 310 3039 342
+rect 3071 310 3099 342
+rect 3025 301 3099 310
+rect 3159 342 3233 351
+rect 3159 310 3187 342
+rect 3219 310 3233 342
+rect 3159 301 3233 310
+rect 3025 296 3085 301
+rect 3173 296 3233 301
+rect 3293 342 3353 356
+rect 3293 310 3307 342
+rect 3339 341 3353 342
+rect 3441 342 3501 356
+rect 3441 341 3455 342
+rect 3339 311 3367 341
+rect 3427 311 3455 341
+rect 3339 310 3353 311
+rect 3293 296 3353 310
+rect 3441 310 3455 311
+rect 3487 310 3501 342
+rect 3441 296 3501 310
 << pdiff >>
-rect 288 882 348 896
-rect 288 850 302 882
-rect 334 881 348 882
-rect 402 882 462 896
-rect 402 881 416 882
-rect 334 851 362 881
-rect 388 851 416 881
-rect 334 850 348 851
-rect 288 836 348 850
-rect 402 850 416 851
-rect 448 850 462 882
-rect 402 836 462 850
-rect 2034 882 2094 896
-rect 2034 850 2048 882
-rect 2080 881 2094 882
-rect 2148 882 2208 896
-rect 2148 881 2162 882
-rect 2080 851 2108 881
-rect 2134 851 2162 881
-rect 2080 850 2094 851
-rect 2034 836 2094 850
-rect 2148 850 2162 851
-rect 2194 850 2208 882
-rect 2148 836 2208 850
+rect 288 1022 356 1036
+rect 288 850 302 1022
+rect 334 850 356 1022
+rect 288 836 356 850
+rect 756 1022 824 1036
+rect 756 850 778 1022
+rect 810 850 824 1022
+rect 756 836 824 850
+rect 3208 1022 3276 1036
+rect 3208 850 3222 1022
+rect 3254 850 3276 1022
+rect 3208 836 3276 850
+rect 3676 1022 3744 1036
+rect 3676 850 3698 1022
+rect 3730 850 3744 1022
+rect 3676 836 3744 850
 << ndiffc >>
-rect 1159 1014 1191 1106
-rect 1335 1014 1367 1106
-rect 1455 1014 1487 1106
-rect 1631 1014 1663 1106
+rect 2503 1014 2535 1046
+rect 2651 1014 2683 1046
+rect 2771 1014 2803 1046
+rect 2919 1014 2951 1046
 rect 171 226 203 318
-rect 447 226 479 318
-rect 567 310 599 402
-rect 743 310 775 402
-rect 863 310 895 402
-rect 1039 310 1071 402
-rect 1159 310 1191 402
-rect 1335 310 1367 402
-rect 1455 310 1487 402
-rect 1631 310 1663 402
-rect 1751 310 1783 402
-rect 1927 310 1959 402
-rect 2047 310 2079 402
-rect 2223 310 2255 402
+rect 1847 226 1879 318
+rect 1967 310 1999 342
+rect 2115 310 2147 342
+rect 2235 310 2267 342
+rect 2383 310 2415 342
+rect 2503 310 2535 342
+rect 2651 310 2683 342
+rect 2771 310 2803 342
+rect 2919 310 2951 342
+rect 3039 310 3071 342
+rect 3187 310 3219 342
+rect 3307 310 3339 342
+rect 3455 310 3487 342
 << pdiffc >>
-rect 302 850 334 882
-rect 416 850 448 882
-rect 2048 850 2080 882
-rect 2162 850 2194 882
+rect 302 850 334 1022
+rect 778 850 810 1022
+rect 3222 850 3254 1022
+rect 3698 850 3730 1022
 << nsubdiff >>
-rect 228 1040 288 1054
-rect 228 978 242 1040
-rect 274 978 288 1040
-rect 228 964 288 978
-rect 2208 1040 2268 1054
-rect 2208 978 2222 1040
-rect 2254 978 2268 1040
-rect 2208 964 2268 978
+rect 228 1180 288 1194
+rect 228 1118 242 1180
+rect 274 1118 288 1180
+rect 228 1104 288 1118
+rect 3744 1180 3804 1194
+rect 3744 1118 3758 1180
+rect 3790 1118 3804 1180
+rect 3744 1104 3804 1118
 << ptapdiff >>
-rect 0 1528 2496 1542
+rect 0 1528 4032 1542
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -177,25 +201,41 @@ rect 2080 1496 2144 1528
 rect 2176 1496 2240 1528
 rect 2272 1496 2336 1528
 rect 2368 1496 2432 1528
-rect 2464 1496 2496 1528
-rect 0 1482 2496 1496
-rect 1025 1262 1797 1276
-rect 1025 858 1039 1262
-rect 1071 1216 1751 1230
-rect 1071 904 1085 1216
-rect 1737 904 1751 1216
-rect 1071 890 1751 904
-rect 1783 858 1797 1262
-rect 1025 844 1797 858
-rect 37 630 2389 644
-rect 37 52 51 630
-rect 83 584 2343 598
-rect 83 52 97 584
+rect 2464 1496 2528 1528
+rect 2560 1496 2624 1528
+rect 2656 1496 2720 1528
+rect 2752 1496 2816 1528
+rect 2848 1496 2912 1528
+rect 2944 1496 3008 1528
+rect 3040 1496 3104 1528
+rect 3136 1496 3200 1528
+rect 3232 1496 3296 1528
+rect 3328 1496 3392 1528
+rect 3424 1496 3488 1528
+rect 3520 1496 3584 1528
+rect 3616 1496 3680 1528
+rect 3712 1496 3776 1528
+rect 3808 1496 3872 1528
+rect 3904 1496 3968 1528
+rect 4000 1496 4032 1528
+rect 0 1482 4032 1496
+rect 2369 1197 3085 1211
+rect 2369 858 2383 1197
+rect 2415 1151 3039 1165
+rect 2415 904 2429 1151
+rect 3025 904 3039 1151
+rect 2415 890 3039 904
+rect 3071 858 3085 1197
+rect 2369 844 3085 858
+rect 37 598 3621 612
+rect 37 52 51 598
+rect 83 552 3575 566
+rect 83 52 97 552
 rect 37 30 97 52
-rect 2329 52 2343 584
-rect 2375 52 2389 630
-rect 2329 30 2389 52
-rect 0 16 2496 30
+rect 3561 52 3575 552
+rect 3607 52 3621 598
+rect 3561 30 3621 52
+rect 0 16 4032 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -222,11 +262,27 @@ rect 2080 -16 2144 16
 rect 2176 -16 2240 16
 rect 2272 -16 2336 16
 rect 2368 -16 2432 16
-rect 2464 -16 2496 16
-rect 0 -30 2496 -16
+rect 2464 -16 2528 16
+rect 2560 -16 2624 16
+rect 2656 -16 2720 16
+rect 2752 -16 2816 16
+rect 2848 -16 2912 16
+rect 2944 -16 3008 16
+rect 3040 -16 3104 16
+rect 3136 -16 3200 16
+rect 3232 -16 3296 16
+rect 3328 -16 3392 16
+rect 3424 -16 3488 16
+rect 3520 -16 3584 16
+rect 3616 -16 3680 16
+rect 3712 -16 3776 16
+rect 3808 -16 3872 16
+rect 3904 -16 3968 16
+rect 4000 -16 4032 16
+rect 0 -30 4032 -16
 << nsubdiffcont >>
-rect 242 978 274 1040
-rect 2222 978 2254 1040
+rect 242 1118 274 1180
+rect 3758 1118 3790 1180
 << ptapdiffcont >>
 rect 32 1496 64 1528
 rect 128 1496 160 1528
@@ -254,13 +310,29 @@ rect 2144 1496 2176 1528
 rect 2240 1496 2272 1528
 rect 2336 1496 2368 1528
 rect 2432 1496 2464 1528
-rect 1039 1230 1783 1262
-rect 1039 890 1071 1230
-rect 1751 890 1783 1230
-rect 1039 858 1783 890
-rect 51 598 2375 630
-rect 51 52 83 598
-rect 2343 52 2375 598
+rect 2528 1496 2560 1528
+rect 2624 1496 2656 1528
+rect 2720 1496 2752 1528
+rect 2816 1496 2848 1528
+rect 2912 1496 2944 1528
+rect 3008 1496 3040 1528
+rect 3104 1496 3136 1528
+rect 3200 1496 3232 1528
+rect 3296 1496 3328 1528
+rect 3392 1496 3424 1528
+rect 3488 1496 3520 1528
+rect 3584 1496 3616 1528
+rect 3680 1496 3712 1528
+rect 3776 1496 3808 1528
+rect 3872 1496 3904 1528
+rect 3968 1496 4000 1528
+rect 2383 1165 3071 1197
+rect 2383 890 2415 1165
+rect 3039 890 3071 1165
+rect 2383 858 3071 890
+rect 51 566 3607 598
+rect 51 52 83 566
+rect 3575 52 3607 566
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -287,78 +359,92 @@ rect 2144 -16 2176 16
 rect 2240 -16 2272 16
 rect 2336 -16 2368 16
 rect 2432 -16 2464 16
+rect 2528 -16 2560 16
+rect 2624 -16 2656 16
+rect 2720 -16 2752 16
+rect 2816 -16 2848 16
+rect 2912 -16 2944 16
+rect 3008 -16 3040 16
+rect 3104 -16 3136 16
+rect 3200 -16 3232 16
+rect 3296 -16 3328 16
+rect 3392 -16 3424 16
+rect 3488 -16 3520 16
+rect 3584 -16 3616 16
+rect 3680 -16 3712 16
+rect 3776 -16 3808 16
+rect 3872 -16 3904 16
+rect 3968 -16 4000 16
 << poly >>
-rect 345 956 405 970
-rect 345 924 359 956
-rect 391 924 405 956
-rect 345 910 405 924
-rect 362 881 388 910
-rect 362 815 388 851
-rect 1213 1120 1313 1156
-rect 1509 1120 1609 1156
-rect 1213 972 1313 1000
-rect 1213 940 1227 972
-rect 1299 940 1313 972
-rect 1213 926 1313 940
-rect 1509 972 1609 1000
-rect 1509 940 1523 972
-rect 1595 940 1609 972
-rect 1509 926 1609 940
-rect 2091 956 2151 970
-rect 2091 924 2105 956
-rect 2137 924 2151 956
-rect 2091 910 2151 924
-rect 2108 881 2134 910
-rect 2108 815 2134 851
-rect 621 416 721 452
-rect 917 416 1017 452
-rect 1213 416 1313 452
-rect 1509 416 1609 452
-rect 1805 416 1905 452
-rect 2101 416 2201 452
-rect 225 332 425 368
-rect 621 268 721 296
-rect 621 236 635 268
-rect 707 236 721 268
-rect 621 222 721 236
-rect 917 268 1017 296
-rect 917 236 931 268
-rect 1003 236 1017 268
-rect 917 222 1017 236
-rect 1213 268 1313 296
-rect 1213 236 1227 268
-rect 1299 236 1313 268
-rect 1213 222 1313 236
-rect 1509 268 1609 296
-rect 1509 236 1523 268
-rect 1595 236 1609 268
-rect 1509 222 1609 236
-rect 1805 268 1905 296
-rect 1805 236 1819 268
-rect 1891 236 1905 268
-rect 1805 222 1905 236
-rect 2101 268 2201 296
-rect 2101 236 2115 268
-rect 2187 236 2201 268
-rect 2101 222 2201 236
-rect 225 184 425 212
+rect 356 1096 756 1110
+rect 356 1064 370 1096
+rect 742 1064 756 1096
+rect 356 1036 756 1064
+rect 2563 1055 2623 1091
+rect 2563 972 2623 1005
+rect 2831 1055 2891 1091
+rect 2563 940 2577 972
+rect 2609 940 2623 972
+rect 2563 926 2623 940
+rect 2831 972 2891 1005
+rect 2831 940 2845 972
+rect 2877 940 2891 972
+rect 2831 926 2891 940
+rect 3276 1096 3676 1110
+rect 3276 1064 3290 1096
+rect 3662 1064 3676 1096
+rect 3276 1036 3676 1064
+rect 356 800 756 836
+rect 3276 800 3676 836
+rect 225 332 1825 368
+rect 2027 341 2087 377
+rect 2027 268 2087 311
+rect 2295 351 2355 387
+rect 2027 236 2041 268
+rect 2073 236 2087 268
+rect 2027 222 2087 236
+rect 2295 268 2355 301
+rect 2563 351 2623 387
+rect 2295 236 2309 268
+rect 2341 236 2355 268
+rect 2295 222 2355 236
+rect 2563 268 2623 301
+rect 2831 351 2891 387
+rect 2563 236 2577 268
+rect 2609 236 2623 268
+rect 2563 222 2623 236
+rect 2831 268 2891 301
+rect 3099 351 3159 387
+rect 2831 236 2845 268
+rect 2877 236 2891 268
+rect 2831 222 2891 236
+rect 3099 268 3159 301
+rect 3367 341 3427 377
+rect 3099 236 3113 268
+rect 3145 236 3159 268
+rect 3099 222 3159 236
+rect 3367 268 3427 311
+rect 3367 236 3381 268
+rect 3413 236 3427 268
+rect 3367 222 3427 236
+rect 225 184 1825 212
 rect 225 152 239 184
-rect 411 152 425 184
-rect 225 138 425 152
+rect 1811 152 1825 184
+rect 225 138 1825 152
 << polycont >>
-rect 359 924 391 956
-rect 1227 940 1299 972
-rect 1523 940 1595 972
-rect 2105 924 2137 956
-rect 635 236 707 268
-rect 931 236 1003 268
-rect 1227 236 1299 268
-rect 1523 236 1595 268
-rect 1819 236 1891 268
-rect 2115 236 2187 268
-rect 239 152 411 184
+rect 370 1064 742 1096
+rect 2577 940 2609 972
+rect 2845 940 2877 972
+rect 3290 1064 3662 1096
+rect 2041 236 2073 268
+rect 2309 236 2341 268
+rect 2577 236 2609 268
+rect 2845 236 2877 268
+rect 3113 236 3145 268
+rect 3381 236 3413 268
+rect 239 152 1811 184
 << metal1 >>
-rect 0 1528 2496 1556
+rect 0 1528 4032 1556
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -385,177 +471,186 @@ rect 2080 1496 2144 1528
 rect 2176 1496 2240 1528
 rect 2272 1496 2336 1528
 rect 2368 1496 2432 1528
-rect 2464 1496 2496 1528
-rect 0 1468 2496 1496
-rect 354 1364 396 1374
-rect 354 1344 355 1364
-rect 349 1324 355 1344
-rect 395 1344 396 1364
-rect 2100 1364 2142 1374
-rect 2100 1344 2101 1364
-rect 395 1324 401 1344
-rect 228 1040 288 1054
-rect 228 978 242 1040
-rect 274 978 288 1040
-rect 228 887 288 978
-rect 349 956 401 1324
-rect 2095 1324 2101 1344
-rect 2141 1344 2142 1364
-rect 2141 1324 2147 1344
-rect 349 924 359 956
-rect 391 924 401 956
-rect 1025 1262 1797 1276
-rect 228 886 344 887
-rect 228 846 238 886
-rect 278 882 344 886
-rect 278 850 302 882
-rect 334 850 344 882
-rect 278 846 344 850
-rect 228 845 344 846
-rect 406 850 416 882
-rect 448 850 458 882
-rect 237 836 279 845
-rect 406 800 458 850
-rect 1025 858 1039 1262
-rect 1071 1216 1751 1230
-rect 1071 904 1085 1216
-rect 1149 1080 1159 1106
-rect 1191 1080 1201 1106
-rect 1149 1040 1155 1080
-rect 1195 1040 1201 1080
-rect 1149 1014 1159 1040
-rect 1191 1014 1201 1040
-rect 1325 1014 1335 1106
-rect 1367 1080 1455 1106
-rect 1367 1040 1391 1080
-rect 1431 1040 1455 1080
-rect 1367 1014 1455 1040
-rect 1487 1014 1497 1106
-rect 1621 1080 1631 1106
-rect 1663 1080 1673 1106
-rect 1621 1040 1627 1080
-rect 1667 1040 1673 1080
-rect 1621 1014 1631 1040
-rect 1663 1014 1673 1040
-rect 1203 940 1227 972
-rect 1299 940 1323 972
-rect 1499 940 1523 972
-rect 1595 940 1619 972
-rect 1737 904 1751 1216
-rect 1071 890 1751 904
-rect 1783 858 1797 1262
-rect 2095 956 2147 1324
-rect 2095 924 2105 956
-rect 2137 924 2147 956
-rect 2208 1040 2268 1054
-rect 2208 978 2222 1040
-rect 2254 978 2268 1040
-rect 2208 887 2268 978
-rect 2152 886 2268 887
-rect 2152 882 2218 886
-rect 1025 844 1797 858
-rect 2038 850 2048 882
-rect 2080 850 2090 882
-rect 2038 800 2090 850
-rect 2152 850 2162 882
-rect 2194 850 2218 882
-rect 2152 846 2218 850
-rect 2258 846 2268 886
-rect 2152 845 2268 846
-rect 2217 836 2259 845
-rect 0 712 2496 800
-rect 37 630 2389 644
-rect 37 52 51 630
-rect 83 584 2343 598
-rect 83 318 97 584
-rect 557 516 2265 548
-rect 557 402 609 516
-rect 853 448 1201 480
-rect 853 402 905 448
-rect 1149 402 1201 448
-rect 1621 448 1969 480
-rect 1621 402 1673 448
-rect 1917 402 1969 448
-rect 2213 402 2265 516
-rect 557 342 567 402
-rect 437 318 567 342
+rect 2464 1496 2528 1528
+rect 2560 1496 2624 1528
+rect 2656 1496 2720 1528
+rect 2752 1496 2816 1528
+rect 2848 1496 2912 1528
+rect 2944 1496 3008 1528
+rect 3040 1496 3104 1528
+rect 3136 1496 3200 1528
+rect 3232 1496 3296 1528
+rect 3328 1496 3392 1528
+rect 3424 1496 3488 1528
+rect 3520 1496 3584 1528
+rect 3616 1496 3680 1528
+rect 3712 1496 3776 1528
+rect 3808 1496 3872 1528
+rect 3904 1496 3968 1528
+rect 4000 1496 4032 1528
+rect 0 1468 4032 1496
+rect 535 1364 577 1374
+rect 535 1344 536 1364
+rect 360 1324 536 1344
+rect 576 1344 577 1364
+rect 3455 1364 3497 1374
+rect 3455 1344 3456 1364
+rect 576 1324 752 1344
+rect 228 1180 288 1194
+rect 228 1118 242 1180
+rect 274 1118 288 1180
+rect 228 1022 288 1118
+rect 360 1096 752 1324
+rect 3280 1324 3456 1344
+rect 3496 1344 3497 1364
+rect 3496 1324 3672 1344
+rect 360 1064 370 1096
+rect 742 1064 752 1096
+rect 2369 1197 3085 1211
+rect 228 956 302 1022
+rect 228 916 238 956
+rect 278 916 302 956
+rect 228 850 302 916
+rect 334 850 344 1022
+rect 768 850 778 1022
+rect 810 850 820 1022
+rect 768 800 820 850
+rect 2369 858 2383 1197
+rect 2415 1151 3039 1165
+rect 2415 904 2429 1151
+rect 2493 1067 2545 1084
+rect 2493 1027 2499 1067
+rect 2539 1027 2545 1067
+rect 2493 1014 2503 1027
+rect 2535 1014 2545 1027
+rect 2641 1067 2813 1077
+rect 2641 1046 2707 1067
+rect 2641 1014 2651 1046
+rect 2683 1027 2707 1046
+rect 2747 1046 2813 1067
+rect 2747 1027 2771 1046
+rect 2683 1014 2771 1027
+rect 2803 1014 2813 1046
+rect 2909 1067 2961 1084
+rect 2909 1027 2915 1067
+rect 2955 1027 2961 1067
+rect 2909 1014 2919 1027
+rect 2951 1014 2961 1027
+rect 2533 940 2577 972
+rect 2609 940 2653 972
+rect 2801 940 2845 972
+rect 2877 940 2921 972
+rect 3025 904 3039 1151
+rect 2415 890 3039 904
+rect 3071 858 3085 1197
+rect 3280 1096 3672 1324
+rect 3280 1064 3290 1096
+rect 3662 1064 3672 1096
+rect 3744 1180 3804 1194
+rect 3744 1118 3758 1180
+rect 3790 1118 3804 1180
+rect 3744 1022 3804 1118
+rect 2369 844 3085 858
+rect 3212 850 3222 1022
+rect 3254 850 3264 1022
+rect 3688 850 3698 1022
+rect 3730 956 3804 1022
+rect 3730 916 3754 956
+rect 3794 916 3804 956
+rect 3730 850 3804 916
+rect 3212 800 3264 850
+rect 0 712 4032 800
+rect 37 598 3621 612
+rect 37 52 51 598
+rect 83 552 3575 566
+rect 83 318 97 552
+rect 1957 484 3497 516
+rect 1957 342 2009 484
+rect 2225 416 2545 448
+rect 2225 342 2277 416
+rect 1837 318 1967 342
 rect 83 226 171 318
 rect 203 226 213 318
-rect 437 226 447 318
-rect 479 310 567 318
-rect 599 310 609 402
-rect 733 310 743 402
-rect 775 310 863 402
-rect 895 310 905 402
-rect 1029 376 1039 402
-rect 1071 376 1081 402
-rect 1029 336 1035 376
-rect 1075 336 1081 376
-rect 1029 310 1039 336
-rect 1071 310 1081 336
-rect 1149 310 1159 402
-rect 1191 310 1201 402
-rect 1325 310 1335 402
-rect 1367 376 1455 402
-rect 1367 336 1391 376
-rect 1431 336 1455 376
-rect 1367 310 1455 336
-rect 1487 310 1497 402
-rect 1621 310 1631 402
-rect 1663 310 1673 402
-rect 1741 376 1751 402
-rect 1783 376 1793 402
-rect 1741 336 1747 376
-rect 1787 336 1793 376
-rect 1741 310 1751 336
-rect 1783 310 1793 336
-rect 1917 310 1927 402
-rect 1959 310 2047 402
-rect 2079 310 2089 402
-rect 2213 310 2223 402
-rect 2255 310 2265 402
-rect 479 226 489 310
-rect 1233 272 1293 273
-rect 1233 268 1243 272
-rect 1283 268 1293 272
-rect 1825 272 1885 273
-rect 1825 268 1835 272
-rect 1875 268 1885 272
-rect 611 236 635 268
-rect 707 236 731 268
-rect 907 236 931 268
-rect 1003 236 1027 268
-rect 1203 236 1227 268
-rect 1299 236 1323 268
-rect 1513 236 1523 268
-rect 1595 236 1605 268
-rect 1795 236 1819 268
-rect 1891 236 1915 268
-rect 2091 236 2115 268
-rect 2187 236 2211 268
+rect 1837 226 1847 318
+rect 1879 310 1967 318
+rect 1999 310 2009 342
+rect 2105 310 2115 342
+rect 2147 310 2235 342
+rect 2267 310 2277 342
+rect 2373 363 2425 380
+rect 2373 323 2379 363
+rect 2419 323 2425 363
+rect 2373 310 2383 323
+rect 2415 310 2425 323
+rect 2493 342 2545 416
+rect 2909 416 3229 448
+rect 2493 310 2503 342
+rect 2535 310 2545 342
+rect 2641 363 2813 373
+rect 2641 342 2707 363
+rect 2641 310 2651 342
+rect 2683 323 2707 342
+rect 2747 342 2813 363
+rect 2747 323 2771 342
+rect 2683 310 2771 323
+rect 2803 310 2813 342
+rect 2909 342 2961 416
+rect 2909 310 2919 342
+rect 2951 310 2961 342
+rect 3029 363 3081 380
+rect 3029 323 3035 363
+rect 3075 323 3081 363
+rect 3029 310 3039 323
+rect 3071 310 3081 323
+rect 3177 342 3229 416
+rect 3445 342 3497 484
+rect 3177 310 3187 342
+rect 3219 310 3307 342
+rect 3339 310 3349 342
+rect 3445 310 3455 342
+rect 3487 310 3497 342
+rect 1879 226 1889 310
+rect 2563 272 2623 273
+rect 2563 268 2573 272
+rect 2613 268 2623 272
+rect 3099 272 3159 273
+rect 3099 268 3109 272
+rect 3149 268 3159 272
+rect 1997 236 2041 268
+rect 2073 236 2117 268
+rect 2265 236 2309 268
+rect 2341 236 2385 268
+rect 2533 236 2573 268
+rect 2613 236 2653 268
+rect 2835 236 2845 268
+rect 2877 236 2887 268
+rect 3069 236 3109 268
+rect 3149 236 3189 268
+rect 3337 236 3381 268
+rect 3413 236 3457 268
 rect 83 52 97 226
-rect 304 188 346 198
-rect 304 184 305 188
-rect 345 184 346 188
-rect 951 184 983 236
-rect 1233 232 1243 236
-rect 1283 232 1293 236
-rect 1233 231 1293 232
-rect 1543 184 1575 236
-rect 1825 232 1835 236
-rect 1875 232 1885 236
-rect 1825 231 1885 232
+rect 1004 188 1046 198
+rect 1004 184 1005 188
+rect 1045 184 1046 188
+rect 2309 184 2341 236
+rect 2563 232 2573 236
+rect 2613 232 2623 236
+rect 2563 231 2623 232
+rect 2845 184 2877 236
+rect 3099 232 3109 236
+rect 3149 232 3159 236
+rect 3099 231 3159 232
 rect 229 152 239 184
-rect 411 152 421 184
-rect 951 152 1575 184
-rect 304 148 305 152
-rect 345 148 346 152
-rect 304 138 346 148
+rect 1811 152 1821 184
+rect 2309 152 2877 184
+rect 1004 148 1005 152
+rect 1045 148 1046 152
+rect 1004 138 1046 148
 rect 37 44 97 52
-rect 2329 52 2343 584
-rect 2375 52 2389 630
-rect 2329 44 2389 52
-rect 0 16 2496 44
+rect 3561 52 3575 552
+rect 3607 52 3621 598
+rect 3561 44 3621 52
+rect 0 16 4032 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -582,101 +677,125 @@ rect 2080 -16 2144 16
 rect 2176 -16 2240 16
 rect 2272 -16 2336 16
 rect 2368 -16 2432 16
-rect 2464 -16 2496 16
-rect 0 -44 2496 -16
+rect 2464 -16 2528 16
+rect 2560 -16 2624 16
+rect 2656 -16 2720 16
+rect 2752 -16 2816 16
+rect 2848 -16 2912 16
+rect 2944 -16 3008 16
+rect 3040 -16 3104 16
+rect 3136 -16 3200 16
+rect 3232 -16 3296 16
+rect 3328 -16 3392 16
+rect 3424 -16 3488 16
+rect 3520 -16 3584 16
+rect 3616 -16 3680 16
+rect 3712 -16 3776 16
+rect 3808 -16 3872 16
+rect 3904 -16 3968 16
+rect 4000 -16 4032 16
+rect 0 -44 4032 -16
 << via1 >>
-rect 355 1324 395 1364
-rect 2101 1324 2141 1364
-rect 238 846 278 886
-rect 1155 1040 1159 1080
-rect 1159 1040 1191 1080
-rect 1191 1040 1195 1080
-rect 1391 1040 1431 1080
-rect 1627 1040 1631 1080
-rect 1631 1040 1663 1080
-rect 1663 1040 1667 1080
-rect 2218 846 2258 886
-rect 1035 336 1039 376
-rect 1039 336 1071 376
-rect 1071 336 1075 376
-rect 1391 336 1431 376
-rect 1747 336 1751 376
-rect 1751 336 1783 376
-rect 1783 336 1787 376
-rect 1243 268 1283 272
-rect 1835 268 1875 272
-rect 1243 236 1283 268
-rect 1835 236 1875 268
-rect 305 184 345 188
-rect 1243 232 1283 236
-rect 1835 232 1875 236
-rect 305 152 345 184
-rect 305 148 345 152
+rect 536 1324 576 1364
+rect 3456 1324 3496 1364
+rect 238 916 278 956
+rect 2499 1046 2539 1067
+rect 2499 1027 2503 1046
+rect 2503 1027 2535 1046
+rect 2535 1027 2539 1046
+rect 2707 1027 2747 1067
+rect 2915 1046 2955 1067
+rect 2915 1027 2919 1046
+rect 2919 1027 2951 1046
+rect 2951 1027 2955 1046
+rect 3754 916 3794 956
+rect 2379 342 2419 363
+rect 2379 323 2383 342
+rect 2383 323 2415 342
+rect 2415 323 2419 342
+rect 2707 323 2747 363
+rect 3035 342 3075 363
+rect 3035 323 3039 342
+rect 3039 323 3071 342
+rect 3071 323 3075 342
+rect 2573 268 2613 272
+rect 3109 268 3149 272
+rect 2573 236 2577 268
+rect 2577 236 2609 268
+rect 2609 236 2613 268
+rect 3109 236 3113 268
+rect 3113 236 3145 268
+rect 3145 236 3149 268
+rect 1005 184 1045 188
+rect 2573 232 2613 236
+rect 3109 232 3149 236
+rect 1005 152 1045 184
+rect 1005 148 1045 152
 << metal2 >>
-rect 355 1364 395 1373
-rect 2101 1364 2141 1373
-rect 0 1324 355 1364
-rect 395 1324 2101 1364
-rect 2141 1324 2496 1364
-rect 355 1315 395 1324
-rect 2101 1315 2141 1324
-rect 1035 1080 1195 1089
-rect 1035 1040 1155 1080
-rect 1035 1031 1195 1040
-rect 1391 1080 1431 1089
-rect 1035 895 1075 1031
-rect 238 886 1075 895
-rect 278 846 1075 886
-rect 238 837 1075 846
-rect 1035 376 1075 837
-rect 1035 327 1075 336
-rect 1391 376 1431 1040
-rect 1627 1080 1787 1089
-rect 1667 1040 1787 1080
-rect 1627 1031 1787 1040
-rect 1391 327 1431 336
-rect 1747 895 1787 1031
-rect 1747 886 2258 895
-rect 1747 846 2218 886
-rect 1747 837 2258 846
-rect 1747 376 1787 837
-rect 1747 327 1787 336
-rect 1234 232 1243 272
-rect 1283 232 1835 272
-rect 1875 232 1884 272
-rect 305 188 345 197
-rect 0 148 305 188
-rect 345 148 2496 188
-rect 305 139 345 148
+rect 536 1364 576 1373
+rect 3456 1364 3496 1373
+rect 0 1324 536 1364
+rect 576 1324 3456 1364
+rect 3496 1324 4032 1364
+rect 536 1315 576 1324
+rect 3456 1315 3496 1324
+rect 2379 1067 2539 1076
+rect 2379 1027 2499 1067
+rect 2379 1018 2539 1027
+rect 2707 1067 2747 1076
+rect 2379 965 2419 1018
+rect 238 956 2419 965
+rect 278 916 2419 956
+rect 238 907 2419 916
+rect 2379 363 2419 907
+rect 2379 314 2419 323
+rect 2707 363 2747 1027
+rect 2915 1067 3075 1076
+rect 2955 1027 3075 1067
+rect 2915 1018 3075 1027
+rect 2707 314 2747 323
+rect 3035 965 3075 1018
+rect 3035 956 3794 965
+rect 3035 916 3754 956
+rect 3035 907 3794 916
+rect 3035 363 3075 907
+rect 3035 314 3075 323
+rect 2564 232 2573 272
+rect 2613 232 3109 272
+rect 3149 232 3158 272
+rect 1005 188 1045 197
+rect 0 148 1005 188
+rect 1045 148 4032 188
+rect 1005 139 1045 148
 << labels >>
-flabel metal1 611 236 731 268 0 FreeSans 160 0 0 0 A
+flabel metal1 1997 236 2117 268 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 2091 236 2211 268 0 FreeSans 160 0 0 0 A_N
+flabel metal1 3337 236 3457 268 0 FreeSans 160 0 0 0 A_N
 port 2 nsew signal input
-flabel metal1 907 236 1027 268 0 FreeSans 160 0 0 0 B
+flabel metal1 2265 236 2385 268 0 FreeSans 160 0 0 0 B
 port 3 nsew signal input
-flabel metal1 1203 236 1283 268 0 FreeSans 160 0 0 0 B_N
+flabel metal1 2533 236 2609 268 0 FreeSans 160 0 0 0 B_N
 port 4 nsew signal input
-flabel metal1 1203 940 1323 972 0 FreeSans 160 0 0 0 C
+flabel metal1 2533 940 2653 972 0 FreeSans 160 0 0 0 C
 port 5 nsew signal input
-flabel metal1 1499 940 1619 972 0 FreeSans 160 0 0 0 C_N
+flabel metal1 2801 940 2921 972 0 FreeSans 160 0 0 0 C_N
 port 6 nsew signal input
-flabel metal1 1741 310 1751 402 0 FreeSans 160 0 0 0 Y
+flabel metal1 3029 310 3039 342 0 FreeSans 160 0 0 0 Y
 port 7 nsew signal output
-flabel metal1 1029 310 1039 402 0 FreeSans 160 0 0 0 Y_N
+flabel metal1 2373 310 2383 342 0 FreeSans 160 0 0 0 Y_N
 port 8 nsew signal output
-flabel metal2 0 148 2496 188 0 FreeSans 160 0 0 0 VBN
+flabel metal2 0 148 4032 188 0 FreeSans 160 0 0 0 VBN
 port 9 nsew analog bidirectional
-flabel metal2 0 1324 2496 1364 0 FreeSans 160 0 0 0 VBP
+flabel metal2 0 1324 4032 1364 0 FreeSans 160 0 0 0 VBP
 port 10 nsew analog bidirectional
-flabel metal1 0 712 2496 800 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 712 4032 800 0 FreeSans 160 0 0 0 VDD
 port 11 nsew power bidirectional
-flabel metal1 0 -44 2496 44 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -44 4032 44 0 FreeSans 160 0 0 0 VSS
 port 12 nsew ground bidirectional
-flabel metal1 0 1468 2496 1556 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 1468 4032 1556 0 FreeSans 160 0 0 0 VSS
 port 12 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 2496 1512
+string FIXED_BBOX 0 0 4032 1512
 string generator gen/yt.tcl, do not edit
 string LEFclass BLOCK
 string LEFsymmetry Y

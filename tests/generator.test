@@ -10,18 +10,48 @@ test tools-present {Magic and the kit's Magic set-up are on this machine} -body 
 } -result {1 1}
 
 # A run that must stop: non-zero exit, the message, and no folder written.
-proc refused {name value} {
+# maker writes the parameter file.
+proc refused {name value {maker params_with}} {
     set out [file join [temporary_folder] out_$name]
-    lassign [run_generator [params_with $name $value] $out] code output
+    lassign [run_generator [$maker $name $value] $out] code output
     return [list $code [yt_lines $output] [file exists $out] [file exists $out.stage]]
 }
 
-proc accepted {name value} {
+proc accepted {name value {maker params_with}} {
     set out [file join [temporary_folder] ok_$name]
-    lassign [run_generator [params_with $name $value] $out] code output
+    lassign [run_generator [$maker $name $value] $out] code output
     set written [llength [glob -nocomplain -directory $out/mag *.mag]]
     file delete -force $out
     return [list $code $written]
+}
+
+# Sizes of the room tests, which stand apart from the defaults of
+# gen/params.tcl so that a change of those leaves the tests' limits in place.
+set room_sizes {
+    tail_w   0.60  tail_l   1.00  pair_w   0.60  pair_l   0.50
+    level1_w 0.60  level1_l 0.50  level2_w 0.60  level2_l 0.50
+    level3_w 0.60  level3_l 0.50  load_w   0.15  load_l   0.13
+}
+
+# The default file with the room sizes and one value replaced; returns its
+# path.
+proc sized_with {name value} {
+    global project room_sizes
+    set sizes [dict replace $room_sizes $name $value]
+    set channel [open [file join $project gen params.tcl] r]
+    set lines [list]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^(\S+)\s} $line -> key] && [dict exists $sizes $key]} {
+            set line [format "%-14s %s" $key [dict get $sizes $key]]
+        }
+        lappend lines $line
+    }
+    close $channel
+    set path [file join [temporary_folder] sized_${name}.params]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines "\n"]
+    close $channel
+    return $path
 }
 
 # ============================================================================
@@ -58,22 +88,51 @@ test run-garbled {a garbled parameter file stops the run and writes nothing} -bo
 # Room in the template, just past and just inside
 # ============================================================================
 
+# The lower ring names the tallest device in its row: a wide A pair over
+# equal B pairs, and wide B pairs over an equal A pair, name each its own
+# level, as a wide tail and a wide pair do.
 foreach {name inside past reach limit} {
-    pair_w 0.72 0.725 3.57 3.56
-    tail_w 1.14 1.145 3.57 3.56
-    load_w 1.45 1.455 6.67 6.66
+    pair_w   1.06 1.07 3.57 3.56
+    level1_w 0.72 0.73 3.57 3.56
+    level2_w 0.72 0.73 3.57 3.56
+    level3_w 1.41 1.42 7.42 7.41
+    tail_w   1.14 1.15 3.57 3.56
+    load_w   1.45 1.46 6.67 6.66
 } {
     test room-past-$name "$name beyond the room of the template stops the run" \
         -body {
-        refused $name $past
+        refused $name $past sized_with
     } -result [list 1 "yt: parameter $name: the drawing reaches $reach um,\
                         beyond the template's $limit um" 0 0]
 
     test room-inside-$name "$name at the room of the template is drawn" \
         -body {
-        accepted $name $inside
+        accepted $name $inside sized_with
     } -result {0 4}
 }
+
+# ============================================================================
+# Gap between the gate contact and the diffusion contacts
+# ============================================================================
+
+# gate_gap is plain Tcl and runs here without Magic. Boxes in nanometres.
+source [file join $project gen draw.tcl]
+
+test gate-gap-drain-nearer {the gap is taken to the nearer diffusion contact, the drain} -body {
+    ::yt::gate_gap {G {400 70 560 230} D {70 370 230 530} S {810 375 970 535}}
+} -result 140
+
+test gate-gap-source-nearer {the gap is taken to the nearer diffusion contact, the source} -body {
+    ::yt::gate_gap {G {400 70 560 230} D {70 375 230 535} S {810 370 970 530}}
+} -result 140
+
+test gate-gap-top-gate {a gate contact above the diffusion contacts is measured downward} -body {
+    ::yt::gate_gap {G {720 1450 2580 1610} D {380 380 540 1240} S {2760 380 2920 1240}}
+} -result 210
+
+test gate-gap-garbled {a geometry without a source contact stops the run} -body {
+    ::yt::gate_gap {G {400 70 560 230} D {70 370 230 530}}
+} -returnCodes error -match glob -result {key "S" not known*}
 
 # ============================================================================
 # Determinism
@@ -106,7 +165,7 @@ test deterministic {two runs give byte-equal views} -body {
 # ptap1 below mid-height, which is the top of the lower guard ring.
 test maj3-room {the maj3 stack fits, and its printed room matches its layout} -body {
     set out [file join [temporary_folder] maj3]
-    lassign [run_generator [file join $project gen params.tcl] $out yt_maj3_x1] code output
+    lassign [run_generator [sized_with level1_w 0.60] $out yt_maj3_x1] code output
     regexp {yt_maj3_x1 under the VDD rail (-?[0-9.]+) um} $output -> printed
     set scale 5
     set layer ""
@@ -126,7 +185,7 @@ test maj3-room {the maj3 stack fits, and its printed room matches its layout} -b
 
 test maj3-long-load {a long load widens yt_maj3_x1 and keeps its height} -body {
     set out [file join [temporary_folder] maj3_long]
-    lassign [run_generator [params_with load_l 5.0] $out yt_maj3_x1] code output
+    lassign [run_generator [sized_with load_l 5.00] $out yt_maj3_x1] code output
     set channel [open $out/lef/yt_maj3_x1.lef r]
     regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [read $channel] -> width height
     close $channel

@@ -17,22 +17,30 @@ proc check_value {name value} {
 # ============================================================================
 
 test defaults-pass {the default parameter file reads and checks} -body {
-    dict get [check_file [file join $project gen params.tcl]] pair_w
-} -result 0.60
+    set values [check_file [file join $project gen params.tcl]]
+    expr {[lsort [dict keys $values]] eq [lsort $::yt::params::names]}
+} -result 1
 
 # ============================================================================
 # Limits, just past and just inside
 # ============================================================================
 
-foreach {name floor past} {
-    tail_w       0.15 0.145
-    tail_l       0.13 0.125
-    pair_w       0.15 0.145
-    pair_l       0.13 0.125
-    load_w       0.15 0.145
-    load_l       0.13 0.125
-    guard_width  0.30 0.295
-    copy_spacing 5.00 4.995
+# Device sizes step by 0.01 um, the other lengths by the 0.005 um grid.
+foreach {name floor past step} {
+    tail_w       0.15 0.145 0.01
+    tail_l       0.13 0.125 0.01
+    pair_w       0.15 0.145 0.01
+    pair_l       0.13 0.125 0.01
+    level1_w     0.15 0.145 0.01
+    level1_l     0.13 0.125 0.01
+    level2_w     0.15 0.145 0.01
+    level2_l     0.13 0.125 0.01
+    level3_w     0.15 0.145 0.01
+    level3_l     0.13 0.125 0.01
+    load_w       0.15 0.145 0.01
+    load_l       0.13 0.125 0.01
+    guard_width  0.30 0.295 0.005
+    copy_spacing 5.00 4.995 0.005
 } {
     test minimum-past-$name "$name just under its minimum stops the run" -body {
         check_value $name $past
@@ -46,9 +54,16 @@ foreach {name floor past} {
         check_value $name [expr {$floor + 0.002}]
     } -returnCodes error -match glob -result "parameter $name: * is off the 0.005 um grid"
 
-    test grid-inside-$name "$name one grid step above its minimum is taken" -body {
-        dict get [check_value $name [format %.3f [expr {$floor + 0.005}]]] $name
-    } -result [format %.3f [expr {$floor + 0.005}]]
+    test grid-inside-$name "$name one step above its minimum is taken" -body {
+        dict get [check_value $name [format %.3f [expr {$floor + $step}]]] $name
+    } -result [format %.3f [expr {$floor + $step}]]
+
+    if {$step > 0.005} {
+        test step-past-$name "$name one grid step off the device step stops the run" -body {
+            check_value $name [format %.3f [expr {$floor + 0.005}]]
+        } -returnCodes error -result "parameter $name: [format %.3f [expr {$floor + 0.005}]]\
+            um is off the 0.01 um step of the kit's device generator"
+    }
 
     test number-$name "$name that is not a number stops the run" -body {
         check_value $name 0.6x
@@ -111,6 +126,21 @@ test missing-name {a parameter left out stops the run} -body {
     close $channel
     check_file $path
 } -returnCodes error -result "params: parameter 'tail_l' is missing from '[file join [temporary_folder] short.params]'"
+
+# The default file with one line left out, for each level size
+foreach name {level1_w level1_l level2_w level2_l level3_w level3_l} {
+    test missing-$name "$name left out of the file stops the run" -body {
+        set path [file join [temporary_folder] without_$name.params]
+        set channel [open [file join $project gen params.tcl] r]
+        set lines [lsearch -all -inline -not -regexp [split [read $channel] "\n"] "^${name}\\s"]
+        close $channel
+        set channel [open $path w]
+        puts $channel [join $lines "\n"]
+        close $channel
+        check_file $path
+    } -returnCodes error -result "params: parameter '$name' is missing from\
+        '[file join [temporary_folder] without_$name.params]'"
+}
 
 test missing-file {a parameter file that does not exist stops the run} -body {
     check_file [file join [temporary_folder] none.params]

@@ -40,12 +40,18 @@ proc yt::cell::yt_buf_x1 {params} {
                    [dict get $params tail_l] $x $tail_y bottom 0]
     set ring_x2 [expr {$x + $tail_width + $gap + $ring}]
 
-    # Common-source bus above the devices
-    set top_d 0
+    # Drain vias of the pair, clear of a router's Via1 on the gate line
+    lassign [::yt::center [dict get $left G]] gate_x gate_y
+    set floor [::yt::via_floor $gate_y]
+    set left_via  [::yt::column_via [dict get $left D] $floor]
+    set right_via [::yt::column_via [dict get $right D] $floor]
+
+    # Common-source bus above the devices and the drain vias
+    set top [expr {max([lindex $left_via 2], [lindex $right_via 2])}]
     foreach device [list $left $right $tail] {
-        set top_d [expr {max($top_d, [lindex [dict get $device D] 3])}]
+        set top [expr {max($top, [lindex [dict get $device D] 3] + 50)}]
     }
-    set bus_y1 [expr {$top_d + 50 + $m1space}]
+    set bus_y1 [expr {$top + $m1space}]
     set bus_y2 [expr {$bus_y1 + [::yt::nm $rule(M1.a)]}]
     set bus_x1 [lindex [dict get $left S] 0]
     set bus_x2 [lindex [dict get $tail D] 2]
@@ -87,11 +93,11 @@ proc yt::cell::yt_buf_x1 {params} {
                         [expr {$width - $nwell_edge - $island_width}] 1]
 
     # Drains up to the loads on Metal2
-    ::yt::jumper [dict get $left D] [dict get $load_left drain_via]
-    ::yt::jumper [dict get $right D] [dict get $load_right drain_via]
+    ::yt::jumper $left_via [dict get $load_left drain_via]
+    ::yt::jumper $right_via [dict get $load_right drain_via]
 
     # Room checks against the template
-    ::yt::check_lower_ring $left $tail $ring_y2
+    ::yt::check_lower_ring [list pair_w $left tail_w $tail] $ring_y2
     ::yt::check_island $load_left
 
     # ------------------------------------------------------------------------

@@ -18,7 +18,8 @@ namespace eval yt::cell {}
 #   B2 (M | NAN)  B2_N (Y | NAN)  A_N (NAN | CS)
 #
 # Facing columns of one net are bridged on Metal1. NA and NAN share the first
-# bus track, CS takes the second, and M rises on Metal2 to the C pair.
+# bus track, CS takes the second, and M rises on Metal2 to the C pair. The A
+# pair takes the sizes of level1, the B pairs level2 and the C pair level3.
 proc yt::cell::yt_maj3_x1 {params} {
     upvar #0 ::yt::template::rule rule
     set edge    [::yt::nm $::yt::template::active_edge]
@@ -31,39 +32,49 @@ proc yt::cell::yt_maj3_x1 {params} {
     set vdd_y   [::yt::nm [::yt::template::vdd_line]]
     set half_rail [expr {[::yt::nm $::yt::template::rail_width] / 2}]
 
-    set pair_w [dict get $params pair_w]
-    set pair_l [dict get $params pair_l]
+    # Sizes of the tail, the three levels and the loads
     set tail_w [dict get $params tail_w]
     set tail_l [dict get $params tail_l]
     set load_w [dict get $params load_w]
     set load_l [dict get $params load_l]
-    set pair_geo [::yt::device_geometry sg13_lv_nmos $pair_w $pair_l bottom]
     set tail_geo [::yt::device_geometry sg13_lv_nmos $tail_w $tail_l bottom]
+    set tail_width [lindex [dict get $tail_geo bbox] 2]
+    foreach level {level1 level2 level3} {
+        set size($level) [list [dict get $params ${level}_w] [dict get $params ${level}_l]]
+        set geo($level) [::yt::device_geometry sg13_lv_nmos {*}$size($level) bottom]
+        set span($level) [lindex [dict get $geo($level) bbox] 2]
+    }
 
     # ------------------------------------------------------------------------
     # Lower row
     # ------------------------------------------------------------------------
-    lassign [::yt::row_heights $tail_geo $pair_geo] tail_y pair_y
-    lassign [::yt::center [dict get $pair_geo G]] gx gy
-    set gate_y [expr {$pair_y + $gy}]
+    # Every level stands with its gate contact on the one gate line.
+    lassign [::yt::row_heights $tail_geo $geo(level1)] tail_y level_y(level1)
+    lassign [::yt::center [dict get $geo(level1) G]] gx gy
+    set gate_y [expr {$level_y(level1) + $gy}]
+    lassign [::yt::center [dict get $geo(level2) G]] gx gy
+    set level_y(level2) [expr {$gate_y - $gy}]
+    set floor [::yt::via_floor $gate_y]
 
     # The row starts far enough right that the left load island clears the
     # C ring, which stands over the merged node between B1_N and B2.
     set nwell_edge [::yt::nm $::yt::template::nwell_edge]
     set tie_space [::yt::nm $rule(NW.f)]
     set island_width [::yt::island_width $load_w $load_l]
-    set pair_width [lindex [dict get $pair_geo bbox] 2]
-    set tail_width [lindex [dict get $tail_geo bbox] 2]
-    set c_half [expr {$ring + $gap + $pair_width + $gap / 2}]
-    set m_offset [expr {$tail_width + 3 * $pair_width + 3 * $gap + $gap / 2}]
+    set c_half [expr {$ring + $gap + $span(level3) + $gap / 2}]
+    set m_offset [expr {$tail_width + $span(level1) + 2 * $span(level2)
+                        + 3 * $gap + $gap / 2}]
     set x [expr {max($edge + $ring + $gap,
                      $nwell_edge + $island_width + $tie_space + $c_half - $m_offset)}]
     set ring_x1 [expr {$x - $gap - $ring}]
     set tail [::yt::device sg13_lv_nmos $tail_w $tail_l $x $tail_y bottom 1]
     set x [expr {[lindex [dict get $tail bbox] 2] + $gap}]
     set row [dict create]
-    foreach {name flip} {A 1 B1 1 B1_N 1 B2 0 B2_N 0 A_N 0} {
-        set device [::yt::device sg13_lv_nmos $pair_w $pair_l $x $pair_y bottom $flip]
+    foreach {name level flip} {
+        A level1 1  B1 level2 1  B1_N level2 1  B2 level2 0  B2_N level2 0  A_N level1 0
+    } {
+        set device [::yt::device sg13_lv_nmos {*}$size($level) $x $level_y($level) \
+                        bottom $flip]
         dict set row $name $device
         set x [expr {[lindex [dict get $device bbox] 2] + $gap}]
     }
@@ -72,18 +83,22 @@ proc yt::cell::yt_maj3_x1 {params} {
         set $name [dict get $row $name]
     }
 
-    # Facing columns of one net
+    # Facing columns of one net, M with its Via1 up to the C pair
     ::yt::bridge [dict get $tail D] [dict get $A S]
     ::yt::bridge [dict get $A D] [dict get $B1 S]
-    set m_low [::yt::bridge [dict get $B1_N D] [dict get $B2 D]]
+    set m_low [::yt::bridge_via [dict get $B1_N D] [dict get $B2 D] $floor]
     ::yt::bridge [dict get $B2_N S] [dict get $A_N D]
 
+    # Output vias on the B1 and B2_N drains
+    set y_n_low [::yt::column_via [dict get $B1 D] $floor]
+    set y_low   [::yt::column_via [dict get $B2_N D] $floor]
+
     # Bus tracks: NA and NAN on the first, CS on the second
-    set top 0
+    set top [expr {max([lindex $m_low 2], [lindex $y_n_low 2], [lindex $y_low 2])}]
     foreach device [list $tail $A $B1 $B1_N $B2 $B2_N $A_N] {
-        set top [expr {max($top, [lindex [dict get $device D] 3])}]
+        set top [expr {max($top, [lindex [dict get $device D] 3] + 50)}]
     }
-    set bus1 [expr {$top + 50 + $m1space}]
+    set bus1 [expr {$top + $m1space}]
     set bus2 [expr {$bus1 + $m1width + $m1space}]
     set bus_top [expr {$bus2 + $m1width}]
     bus_between [dict get $B1 S] [dict get $B1_N S] $bus1
@@ -121,22 +136,29 @@ proc yt::cell::yt_maj3_x1 {params} {
     # ------------------------------------------------------------------------
     set c_ring_y1 [expr {$vdd_y + $half_rail + $wide}]
     set c_gate_y [expr {$c_ring_y1 + $ring + $m1space + 80}]
+    lassign [::yt::center [dict get $geo(level3) G]] gx gy
     set c_y [expr {$c_gate_y - $gy}]
-    set c_ring_width [expr {2 * ($ring + $gap + $pair_width) + $gap}]
+    set c_floor [::yt::via_floor $c_gate_y]
+    set c_ring_width [expr {2 * ($ring + $gap + $span(level3)) + $gap}]
 
     # Centre the C pair's source bridge over the lower M bridge
-    lassign $m_low m_x m_y
-    set c_x [expr {$m_x - $gap / 2 - $pair_width}]
+    lassign $m_low m_x
+    set c_x [expr {$m_x - $gap / 2 - $span(level3)}]
     set c_ring_x1 [expr {$c_x - $gap - $ring}]
     set c_ring_x2 [expr {$c_ring_x1 + $c_ring_width}]
-    set C   [::yt::device sg13_lv_nmos $pair_w $pair_l $c_x $c_y bottom 0]
-    set C_N [::yt::device sg13_lv_nmos $pair_w $pair_l \
-                 [expr {$c_x + $pair_width + $gap}] $c_y bottom 1]
-    set m_high [::yt::bridge [dict get $C S] [dict get $C_N S]]
+    set C   [::yt::device sg13_lv_nmos {*}$size(level3) $c_x $c_y bottom 0]
+    set C_N [::yt::device sg13_lv_nmos {*}$size(level3) \
+                 [expr {$c_x + $span(level3) + $gap}] $c_y bottom 1]
+    set m_high [::yt::bridge_via [dict get $C S] [dict get $C_N S] $c_floor]
+    set y_n_high [::yt::column_via [dict get $C D] $c_floor]
+    set y_high   [::yt::column_via [dict get $C_N D] $c_floor]
+
     # No bus above the C pair: the ring keeps pSD.j from the gates and Gat.d
-    # from the poly ends, so it clears the device outline by one gap.
+    # from the poly ends, so it clears the device outline by one gap, and it
+    # keeps M1.b from the vias' Metal1.
     set c_top [expr {max([lindex [dict get $C bbox] 3], [lindex [dict get $C_N bbox] 3])}]
-    set c_ring_y2 [expr {$c_top + $gap + $ring}]
+    set m1_top [expr {max([lindex $m_high 2], [lindex $y_n_high 2], [lindex $y_high 2])}]
+    set c_ring_y2 [expr {max($c_top + $gap, $m1_top + $m1space) + $ring}]
     ::yt::ptap_ring $c_ring_x1 $c_ring_y1 $c_ring_x2 $c_ring_y2 $ring 1
 
     # ------------------------------------------------------------------------
@@ -150,16 +172,14 @@ proc yt::cell::yt_maj3_x1 {params} {
                         [expr {$width - $nwell_edge - $island_width}] 1]
 
     # M from the lower bridge up to the C sources
-    ::yt::via1 {*}$m_low v
-    ::yt::via1 {*}$m_high v
     ::yt::rect metal2 [expr {[lindex $m_low 0] - 100}] [lindex $m_low 1] \
                       [expr {[lindex $m_low 0] + 100}] [lindex $m_high 1]
 
     # ------------------------------------------------------------------------
     # Outputs: Y_N from B1 and C, Y from B2_N and C_N, each up to its load
     # ------------------------------------------------------------------------
-    output_net [dict get $B1 D] [dict get $C D] [dict get $load_left drain_via]
-    output_net [dict get $B2_N D] [dict get $C_N D] [dict get $load_right drain_via]
+    output_net $y_n_low $y_n_high [dict get $load_left drain_via]
+    output_net $y_low $y_high [dict get $load_right drain_via]
 
     # ------------------------------------------------------------------------
     # Room checks against the template
@@ -174,8 +194,8 @@ proc yt::cell::yt_maj3_x1 {params} {
           under the upper tie [expr {($tie_bottom - $wide - $c_ring_y2) / 1000.0}] um,\
           beside the islands [expr {($c_ring_x1 - $island_left - $tie_space) / 1000.0}]\
           and [expr {($island_right - $c_ring_x2 - $tie_space) / 1000.0}] um"
-    ::yt::check_lower_ring $A $tail $ring_y2
-    ::yt::fit_check pair_w [expr {$c_ring_y2 + $wide}] $tie_bottom
+    ::yt::check_lower_ring [list level1_w $A level2_w $B1 tail_w $tail] $ring_y2
+    ::yt::fit_check level3_w [expr {$c_ring_y2 + $wide}] $tie_bottom
     ::yt::fit_check load_l [expr {$island_left + $tie_space}] $c_ring_x1
     ::yt::check_island $load_left
 
@@ -213,15 +233,14 @@ proc yt::cell::bus_between {from to y} {
     ::yt::rect metal1 $x1 $y $x2 $top
 }
 
-# One output net on Metal2: up from the lower drain, across to the upper
-# drain, and across to the load's drain via. The runs across are as tall as
-# a via's Metal2, so that a short one leaves no M2.b notch at its corner.
+# One output net on Metal2: up from the Via1 on the lower drain, across to
+# the one on the upper drain, and across to the load's drain via. The runs
+# across are as tall as a via's Metal2, so that a short one leaves no M2.b
+# notch at its corner.
 proc yt::cell::output_net {lower upper load} {
-    lassign [::yt::center $lower] x1 y1
-    lassign [::yt::center $upper] x2 y2
+    lassign $lower x1 y1
+    lassign $upper x2 y2
     lassign $load x3 y3
-    ::yt::via1 $x1 $y1 v
-    ::yt::via1 $x2 $y2 v
     ::yt::rect metal2 [expr {$x1 - 100}] $y1 [expr {$x1 + 100}] [expr {$y2 + 145}]
     ::yt::rect metal2 [expr {min($x1, $x2) - 100}] [expr {$y2 - 145}] \
                       [expr {max($x1, $x2) + 100}] [expr {$y2 + 145}]

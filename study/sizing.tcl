@@ -1,0 +1,976 @@
+# ============================================================================
+# sizing.tcl  Sizing study of pair, tail and load at four corners
+# ============================================================================
+#
+# Run from the project root as
+#   tclsh study/sizing.tcl measure CANDIDATE CORNER   one candidate at one corner
+#   tclsh study/sizing.tcl table                      the table of every result
+# `make sizing` runs every candidate of study/candidates.txt at every corner in
+# parallel and writes build/sizing/table.md. The candidate named drawn takes
+# its sizes from gen/params.tcl and its netlists from `signoff extract`.
+
+namespace eval yt::sizing {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Corner, process, tail current, temperature
+    variable corners {
+        tt_10n   tt  1e-08  25
+        tt_100p  tt  1e-10  25
+        ss_10n   ss  1e-08  25
+        ss_100p  ss  1e-10  25
+    }
+    variable sizes {
+        tail_w tail_l pair_w pair_l level1_w level1_l level2_w level2_l
+        level3_w level3_l load_w load_l
+    }
+    variable vdd        0.40
+    variable swing      0.150   ;# replica target, VDD less the output's 0
+    variable samples    30      ;# mismatch samples at the tt corners
+    variable least_margin 0     ;# mV, rows swing_margin and swing_margin_mismatch
+    variable tail_limit   10    ;# percent, row bias_tail_error
+    variable headroom     0.040 ;# V, row bias_vbp_headroom
+    variable seed       1
+    variable boltzmann  1.380649e-23
+    variable charge     1.602176634e-19
+}
+
+# ============================================================================
+# Candidates
+# ============================================================================
+
+# A finite decimal number; Tcl's own test takes nan, inf and hexadecimal too.
+proc yt::sizing::is_number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+# One candidate a line: its name and the twelve sizes in micrometres.
+proc yt::sizing::read_candidates {path} {
+    variable sizes
+    if {![file readable $path]} {
+        error "sizing: cannot read candidates '$path'"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    set result [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $sizes] + 1} {
+            error "sizing: line $number of '$path' has [llength $fields] fields,\
+                   not [expr {[llength $sizes] + 1}]"
+        }
+        set name [lindex $fields 0]
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            error "sizing: line $number of '$path' names candidate '$name'"
+        }
+        if {[dict exists $result $name]} {
+            error "sizing: line $number of '$path' repeats candidate '$name'"
+        }
+        set candidate [dict create]
+        foreach size $sizes value [lrange $fields 1 end] {
+            if {![is_number $value] || $value <= 0} {
+                error "sizing: line $number of '$path': $size '$value' is not a size"
+            }
+            dict set candidate $size $value
+        }
+        dict set result $name $candidate
+    }
+    if {[dict size $result] == 0} {
+        error "sizing: '$path' holds no candidate"
+    }
+    return $result
+}
+
+# Sizes of the drawn cells, from the generator's parameter file.
+proc yt::sizing::drawn_sizes {} {
+    variable root
+    variable sizes
+    uplevel #0 [list source [file join $root gen template.tcl]]
+    uplevel #0 [list source [file join $root gen check.tcl]]
+    set values [::yt::params::read_file [file join $root gen params.tcl]]
+    set candidate [dict create]
+    foreach size $sizes {
+        dict set candidate $size [dict get $values $size]
+    }
+    return $candidate
+}
+
+# The candidates file: study/candidates.txt, or YT_CANDIDATES where given.
+proc yt::sizing::candidates_path {} {
+    variable root
+    global env
+    if {[info exists env(YT_CANDIDATES)] && $env(YT_CANDIDATES) ne ""} {
+        return $env(YT_CANDIDATES)
+    }
+    return [file join $root study candidates.txt]
+}
+
+proc yt::sizing::candidate {name} {
+    if {$name eq "drawn"} {
+        return [drawn_sizes]
+    }
+    set path [candidates_path]
+    set all [read_candidates $path]
+    if {![dict exists $all $name]} {
+        error "sizing: no candidate '$name' in '$path'"
+    }
+    return [dict get $all $name]
+}
+
+proc yt::sizing::corner {name} {
+    variable corners
+    foreach {corner process iss temp} $corners {
+        if {$corner eq $name} {
+            return [dict create name $corner process $process iss $iss temp $temp]
+        }
+    }
+    error "sizing: unknown corner '$name'"
+}
+
+proc yt::sizing::thermal_voltage {temp} {
+    variable boltzmann
+    variable charge
+    return [expr {$boltzmann * ($temp + 273.15) / $charge}]
+}
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+# Input vectors of yt_maj3_x1 as A B C, and which output is low for each.
+proc yt::sizing::vectors {} {
+    set result [list]
+    for {set code 0} {$code < 8} {incr code} {
+        set a [expr {($code >> 2) & 1}]
+        set b [expr {($code >> 1) & 1}]
+        set c [expr {$code & 1}]
+        lappend result [list $a $b $c [expr {$a + $b + $c >= 2}]]
+    }
+    return $result
+}
+
+# Source node of the top device that is on for a vector: C over M where A
+# and B differ, else the B device over NA or NAN.
+proc yt::sizing::top_source {a b} {
+    if {$a != $b} {
+        return m
+    }
+    # A plain if, since expr reads the string nan as a number
+    if {$a} {
+        return na
+    }
+    return nan
+}
+
+proc yt::sizing::level {value} {
+    return [expr {$value ? "hi" : "lo"}]
+}
+
+# Lines common to every deck: models, cells, sizes and supplies.
+proc yt::sizing::header {title candidate corner netlist library {options ""}} {
+    variable vdd
+    set lines [list "* $title" ".lib cornerMOSlv.lib $library"]
+    if {$netlist eq "schematic"} {
+        lappend lines ".include cells.sp"
+    } else {
+        foreach cell {yt_buf_x1 yt_maj3_x1} {
+            lappend lines ".include $cell.spice"
+        }
+    }
+    set params [list "iss=[dict get $corner iss]" "vdd=$vdd"]
+    dict for {size value} $candidate {
+        lappend params "$size=${value}u"
+    }
+    lappend lines ".param [join $params { }]"
+    lappend lines [string trim ".options gmin=1e-15 reltol=1e-6 $options"]
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines "" "VDD vdd 0 {vdd}" "VHI hi 0 {vdd}" "VLO lo 0 {vdd-0.15}"
+    return $lines
+}
+
+# The bias deck: a buffer replica and a maj3 replica (a load over the devices
+# held on, with an ideal sink of ISS) give VBP and their common-source
+# voltages; a reference tail held at each of those voltages gives VBN, as a
+# regulated mirror does; a lone pair device gives the slope factor at ISS.
+proc yt::sizing::bias_deck {candidate corner netlist} {
+    variable vdd
+    variable swing
+    set iss [dict get $corner iss]
+    set target [expr {$vdd - $swing}]
+    set lines [header "yt sizing study, bias, [dict get $corner name]" \
+                   $candidate $corner $netlist mos_[dict get $corner process]]
+
+    # Replicas
+    lappend lines "" \
+        "XRL rout vbp vdd rout sg13_lv_pmos w={load_w} l={load_l}" \
+        "XRP rout vdd rcs 0 sg13_lv_nmos w={pair_w} l={pair_l}" \
+        "IRS rcs 0 {iss}" \
+        "XQL qout vbp vdd qout sg13_lv_pmos w={load_w} l={load_l}" \
+        "XQC qout vdd q2 0 sg13_lv_nmos w={level3_w} l={level3_l}" \
+        "XQB q2 vdd q1 0 sg13_lv_nmos w={level2_w} l={level2_l}" \
+        "XQA q1 vdd qcs 0 sg13_lv_nmos w={level1_w} l={level1_l}" \
+        "IQS qcs 0 {iss}" \
+        "VBP vbp 0 0.2"
+
+    # Reference tails and the slope device
+    lappend lines "" \
+        "XRT rd vbn 0 0 sg13_lv_nmos w={tail_w} l={tail_l}" \
+        "VRD rd 0 0.1" "VBN vbn 0 0.2" \
+        "XQT qd vbnq 0 0 sg13_lv_nmos w={tail_w} l={tail_l}" \
+        "VQD qd 0 0.1" "VBNQ vbnq 0 0.2" \
+        "XNS nd ng 0 0 sg13_lv_nmos w={pair_w} l={pair_l}" \
+        "VND nd 0 0.2" "VNG ng 0 0.2"
+
+    # Each sweep's result is used before the next sweep starts a new plot
+    lappend lines "" ".control" "set noaskquit" \
+        "dc VBP -0.3 0.6 0.001" \
+        "meas dc vbp_solved when v(rout)=$target" \
+        "meas dc rcs_solved find v(rcs) when v(rout)=$target" \
+        "meas dc qcs_solved find v(qcs) when v(rout)=$target" \
+        "alter VRD dc = \$&rcs_solved" \
+        "alter VQD dc = \$&qcs_solved" \
+        "dc VBN 0 $vdd 0.0005" \
+        "let reference = -i(VRD)" \
+        "meas dc vbn_solved when reference=$iss" \
+        "dc VBNQ 0 $vdd 0.0005" \
+        "let reference = -i(VQD)" \
+        "meas dc vbnq_solved when reference=$iss" \
+        "dc VNG 0 0.5 0.0005" \
+        "let drain = -i(VND)" \
+        "let slope = deriv(ln(drain))" \
+        "meas dc slope_at_iss find slope when drain=$iss" \
+        ".endc" ".end"
+    return [join $lines "\n"]
+}
+
+# Cell instances of the vectors deck, as name, input nets, output nets in the
+# sense the vector asks for (high, low), the source net of the top device
+# that is on, and the cell: both states of yt_buf_x1 and all eight vectors of
+# yt_maj3_x1, under the buffer replica's VBN and, where that replica reaches
+# one, under the maj3 replica's.
+proc yt::sizing::instances {bias} {
+    set result [list]
+    foreach {suffix bias_net} [bias_nets $bias] {
+        foreach {name a} {b0 1 b1 0} {
+            set name $name$suffix
+            set outputs [list y$name yn$name]
+            if {!$a} {
+                set outputs [lreverse $outputs]
+            }
+            lappend result [list $name [list [level $a] [level [expr {!$a}]]] \
+                                {*}$outputs cs yt_buf_x1 $bias_net]
+        }
+        set index 0
+        foreach vector [vectors] {
+            lassign $vector a b c high
+            set name m$index$suffix
+            set outputs [list y$name yn$name]
+            if {!$high} {
+                set outputs [lreverse $outputs]
+            }
+            set inputs [list]
+            foreach value [list $a $b $c] {
+                lappend inputs [level $value] [level [expr {!$value}]]
+            }
+            lappend result [list $name $inputs {*}$outputs [top_source $a $b] \
+                                yt_maj3_x1 $bias_net]
+            incr index
+        }
+    }
+    return $result
+}
+
+# A deck's header with VBN and VBP held at the solved bias.
+proc yt::sizing::biased_header {title candidate corner netlist bias} {
+    set lines [header "yt sizing study, $title, [dict get $corner name]" \
+                   $candidate $corner $netlist mos_[dict get $corner process]]
+    lappend lines "VBP vbp 0 [dict get $bias vbp_solved]" \
+                  "VBN vbn 0 [dict get $bias vbn_solved]"
+    if {[dict get $bias vbnq_solved] ne "none"} {
+        lappend lines "VBNQ vbnq 0 [dict get $bias vbnq_solved]"
+    }
+    return $lines
+}
+
+# The vectors deck: every instance on a supply of its own, so that its supply
+# current is its tail current.
+proc yt::sizing::vectors_deck {candidate corner netlist bias} {
+    set lines [biased_header vectors $candidate $corner $netlist $bias]
+    foreach instance [instances $bias] {
+        lassign $instance name inputs high low top cell bias_net
+        lappend lines "V$name s$name 0 {vdd}" \
+            "X$name [join $inputs { }] y$name yn$name $bias_net vbp s$name 0 $cell"
+    }
+
+    lappend lines "" ".control" "set noaskquit" "op"
+    foreach instance [instances $bias] {
+        lassign $instance name inputs high low top
+        lappend lines \
+            "let swing_$name = v($high)-v($low)" "print swing_$name" \
+            "let tail_$name = -i(V$name)" "print tail_$name" \
+            "let tail_vds_$name = v(x$name.cs)" "print tail_vds_$name" \
+            "let top_vds_$name = v($low)-v(x$name.$top)" "print top_vds_$name"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines "\n"]
+}
+
+# The delay deck: an ideal edge into a buffer that drives the measured one,
+# which drives a third as its fanout of one.
+proc yt::sizing::delay_deck {candidate corner netlist bias} {
+    variable vdd
+    variable swing
+    set iss [dict get $corner iss]
+    set lines [biased_header delay $candidate $corner $netlist $bias]
+
+    # Edges twenty time units apart, a unit being 3 fF charged by ISS to the swing
+    set unit [expr {3e-15 * $swing / $iss}]
+    set rise [format %.4g [expr {20 * $unit}]]
+    set top  [format %.4g [expr {21 * $unit}]]
+    set fall [format %.4g [expr {60 * $unit}]]
+    set low  [format %.4g [expr {61 * $unit}]]
+    set one  $vdd
+    set zero [expr {$vdd - $swing}]
+    lappend lines "" \
+        "VDA da 0 pwl(0 $zero $rise $zero $top $one $fall $one $low $zero)" \
+        "VDB db 0 pwl(0 $one $rise $one $top $zero $fall $zero $low $one)" \
+        "XD1 da db d1 d1n vbn vbp vdd 0 yt_buf_x1" \
+        "XD2 d1 d1n d2 d2n vbn vbp vdd 0 yt_buf_x1" \
+        "XD3 d2 d2n d3 d3n vbn vbp vdd 0 yt_buf_x1"
+
+    # Transient, its step a fiftieth of the time unit
+    set step [format %.4g [expr {$unit / 50}]]
+    set stop [format %.4g [expr {100 * $unit}]]
+    lappend lines "" ".control" "set noaskquit" \
+        "tran $step $stop" \
+        "let chain_in = v(d1)-v(d1n)" \
+        "let chain_out = v(d2)-v(d2n)" \
+        "meas tran delay_rise trig chain_in val=0 rise=1 targ chain_out val=0 rise=1" \
+        "meas tran delay_fall trig chain_in val=0 fall=1 targ chain_out val=0 fall=1" \
+        ".endc" ".end"
+    return [join $lines "\n"]
+}
+
+# The mismatch deck: 30 copies of each cell under the nominal bias, every
+# vector in turn; each copy draws its own mismatch from the kit's models.
+proc yt::sizing::mismatch_deck {candidate corner netlist vbn vbp} {
+    variable samples
+    variable seed
+    variable vdd
+    variable swing
+    set lines [header "yt sizing study, mismatch, [dict get $corner name]" \
+                   $candidate $corner $netlist mos_[dict get $corner process]_mismatch \
+                   "seed=$seed"]
+    lappend lines "VBN vbn 0 $vbn" "VBP vbp 0 $vbp" \
+        "VA a 0 {vdd}" "VAN an 0 {vdd-0.15}" \
+        "VB b 0 {vdd}" "VBB bn 0 {vdd-0.15}" \
+        "VC c 0 {vdd}" "VCN cn 0 {vdd-0.15}"
+    for {set sample 0} {$sample < $samples} {incr sample} {
+        lappend lines \
+            "XB$sample a an yb$sample ynb$sample vbn vbp vdd 0 yt_buf_x1" \
+            "XM$sample a an b bn c cn ym$sample ynm$sample vbn vbp vdd 0 yt_maj3_x1"
+    }
+    lappend lines "" ".control" "set noaskquit"
+    set index 0
+    foreach vector [vectors] {
+        lassign $vector a b c high
+        foreach {true false value} [list VA VAN $a VB VBB $b VC VCN $c] {
+            lappend lines "alter $true dc = [expr {$value ? $vdd : $vdd - $swing}]" \
+                          "alter $false dc = [expr {$value ? $vdd - $swing : $vdd}]"
+        }
+        lappend lines "op"
+        for {set sample 0} {$sample < $samples} {incr sample} {
+            set sense [expr {$high ? "v(ym$sample)-v(ynm$sample)" : "v(ynm$sample)-v(ym$sample)"}]
+            lappend lines "let m${index}_$sample = $sense" "print m${index}_$sample"
+            if {$index == 0 || $index == 7} {
+                set sense [expr {$a ? "v(yb$sample)-v(ynb$sample)" : "v(ynb$sample)-v(yb$sample)"}]
+                lappend lines "let b${index}_$sample = $sense" "print b${index}_$sample"
+            }
+        }
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines "\n"]
+}
+
+# ============================================================================
+# Runs and figures
+# ============================================================================
+
+# Runs one deck in its folder with one thread; returns what ngspice printed.
+proc yt::sizing::run_deck {folder name text} {
+    global env
+    set env(PDK) ihp-sg13g2
+    set source [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set channel [open $source r]
+    set init [read $channel]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel $init
+    puts $channel "set num_threads=1"
+    close $channel
+
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel $text
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp 2>@1} output]
+    cd $here
+    set channel [open [file join $folder $name.log] w]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        error "sizing: ngspice failed on $folder/$name.sp: [lindex [split $output \n] end]"
+    }
+
+    # ngspice goes on past a line it ignores or an error it reports, so such a
+    # line fails the run; a failed measure is left to the figures it feeds.
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {error|ignored|not a valid|unknown|interrupted} $line]
+                && ![regexp {^Error: measure\s} $line]} {
+            error "sizing: ngspice on $folder/$name.sp: [string trim $line]"
+        }
+    }
+    return $output
+}
+
+# Every "name = number" line of an ngspice output; each name asked for must
+# be there with a number. A name of the unreachable list whose measure
+# ngspice reports as failed (a bias that the sweep cannot reach) is none.
+proc yt::sizing::figures {output names {unreachable {}}} {
+    set found [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
+            dict set found [string tolower $name] $value
+        } elseif {[regexp {^\s*meas \S+ ([A-Za-z_][A-Za-z0-9_]*) .* failed!$} $line -> name]} {
+            set name [string tolower $name]
+            if {$name in $unreachable} {
+                dict set found $name none
+            }
+        }
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "sizing: figure $name is missing from the ngspice output"
+        }
+        if {[dict get $found $name] eq "none"} {
+            dict set result $name none
+            continue
+        }
+        set value [dict get $found $name]
+        if {![is_number $value]} {
+            error "sizing: figure $name is '$value', not a number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc yt::sizing::least {values} {
+    if {[llength $values] == 0} {
+        error "sizing: least of no values"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {$value < $result} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+proc yt::sizing::greatest {values} {
+    if {[llength $values] == 0} {
+        error "sizing: greatest of no values"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {$value > $result} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# Largest distance of a tail current from ISS, in percent.
+proc yt::sizing::spread_pct {currents iss} {
+    set distances [list]
+    foreach current $currents {
+        lappend distances [expr {abs($current / $iss - 1.0) * 100.0}]
+    }
+    return [greatest $distances]
+}
+
+# Mean less three sigma of the per-sample margins (sample standard deviation).
+proc yt::sizing::mean_less_3sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "sizing: mean less three sigma needs two samples or more, not $count"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [expr {$mean - 3.0 * sqrt($squares / ($count - 1))}]
+}
+
+# ============================================================================
+# Measurement of one candidate at one corner
+# ============================================================================
+
+proc yt::sizing::bias_names {} {
+    return {vbp_solved rcs_solved qcs_solved vbn_solved vbnq_solved slope_at_iss}
+}
+
+# Cell sets of the vectors deck: under the buffer replica's VBN, and under
+# the maj3 replica's where that replica reaches one.
+proc yt::sizing::bias_nets {bias} {
+    if {[dict get $bias vbnq_solved] eq "none"} {
+        return {r vbn}
+    }
+    return {r vbn q vbnq}
+}
+
+proc yt::sizing::vector_names {bias} {
+    set names [list]
+    foreach instance [instances $bias] {
+        set name [lindex $instance 0]
+        foreach figure {swing tail tail_vds top_vds} {
+            lappend names ${figure}_$name
+        }
+    }
+    return $names
+}
+
+# Figures of one nominal run, reduced to the study's columns (mV, %, ns).
+proc yt::sizing::reduce {raw corner} {
+    set iss [dict get $corner iss]
+    set ut [thermal_voltage [dict get $corner temp]]
+    set n [expr {1.0 / ($ut * [dict get $raw slope_at_iss])}]
+    set mark [expr {4.0 * $n * $ut}]
+
+    set result [dict create]
+    dict set result vbn_v   [dict get $raw vbn_solved]
+    dict set result vbnq_v  [dict get $raw vbnq_solved]
+    dict set result vbp_v   [dict get $raw vbp_solved]
+    dict set result n_n     $n
+    dict set result mark_mv [expr {$mark * 1000}]
+    foreach {cell names} {buf {b0 b1} maj3 {m0 m1 m2 m3 m4 m5 m6 m7}} {
+        foreach figure {swing tail_vds top_vds} {
+            set values [list]
+            foreach name $names {
+                lappend values [dict get $raw ${figure}_${name}r]
+            }
+            dict set result ${cell}_${figure}_mv [expr {[least $values] * 1000}]
+        }
+    }
+    dict set result margin_mv [expr {min([dict get $result buf_swing_mv], \
+                                         [dict get $result maj3_swing_mv]) \
+                                     - [dict get $result mark_mv]}]
+    foreach {suffix column} {r spread_pct q spread_maj3_pct} {
+        if {![dict exists $raw tail_b0$suffix]} {
+            dict set result $column none
+            continue
+        }
+        set currents [list]
+        foreach name {b0 b1 m0 m1 m2 m3 m4 m5 m6 m7} {
+            lappend currents [dict get $raw tail_$name$suffix]
+        }
+        dict set result $column [spread_pct $currents $iss]
+    }
+    dict set result delay_ns [expr {[greatest [list [dict get $raw delay_rise] \
+                                                    [dict get $raw delay_fall]]] * 1e9}]
+    return $result
+}
+
+# Per-sample least margin of the mismatch run, then mean less three sigma.
+proc yt::sizing::reduce_mismatch {output mark_mv} {
+    variable samples
+    set names [list]
+    for {set sample 0} {$sample < $samples} {incr sample} {
+        for {set index 0} {$index < 8} {incr index} {
+            lappend names m${index}_$sample
+        }
+        lappend names b0_$sample b7_$sample
+    }
+    set raw [figures $output $names]
+    set margins [list]
+    for {set sample 0} {$sample < $samples} {incr sample} {
+        set swings [list]
+        foreach name [list b0 b7 m0 m1 m2 m3 m4 m5 m6 m7] {
+            lappend swings [dict get $raw ${name}_$sample]
+        }
+        lappend margins [expr {[least $swings] * 1000 - $mark_mv}]
+    }
+    return [mean_less_3sigma $margins]
+}
+
+proc yt::sizing::measure {name corner_name} {
+    variable root
+    set candidate [candidate $name]
+    set corner [corner $corner_name]
+    set folder [file join $root build sizing $name $corner_name]
+    file delete -force $folder
+    file mkdir $folder
+
+    # Netlists: the schematic at the candidate's sizes, or the extracted cells
+    if {$name eq "drawn"} {
+        set netlist extracted
+        foreach cell {yt_buf_x1 yt_maj3_x1} {
+            set path [file join $root build extracted $cell.spice]
+            if {![file exists $path]} {
+                error "sizing: $path is missing; run signoff extract first"
+            }
+            file copy -force $path $folder
+        }
+    } else {
+        set netlist schematic
+        file copy -force [file join $root study cells.sp] $folder
+    }
+
+    set output [run_deck $folder bias [bias_deck $candidate $corner $netlist]]
+    set bias [figures $output [bias_names] {vbn_solved vbnq_solved}]
+    if {[dict get $bias vbn_solved] eq "none"} {
+        write_figures $folder [dict create vbn_v none]
+        return [dict create vbn_v none]
+    }
+    set output [run_deck $folder vectors [vectors_deck $candidate $corner $netlist $bias]]
+    set raw [dict merge $bias [figures $output [vector_names $bias]]]
+    set output [run_deck $folder delay [delay_deck $candidate $corner $netlist $bias]]
+    set raw [dict merge $raw [figures $output {delay_rise delay_fall}]]
+    set result [reduce $raw $corner]
+
+    if {[dict get $corner process] eq "tt"} {
+        set output [run_deck $folder mismatch [mismatch_deck $candidate $corner $netlist \
+                       [dict get $result vbn_v] [dict get $result vbp_v]]]
+        dict set result mismatch_margin_mv \
+            [reduce_mismatch $output [dict get $result mark_mv]]
+    }
+
+    write_figures $folder $result
+    return $result
+}
+
+proc yt::sizing::write_figures {folder result} {
+    set channel [open [file join $folder figures.txt] w]
+    dict for {figure value} $result {
+        if {[string is double -strict $value]} {
+            set value [format %.6g $value]
+        }
+        puts $channel [format "%-20s %s" $figure $value]
+    }
+    close $channel
+}
+
+# ============================================================================
+# Area from the generator
+# ============================================================================
+
+# Width by height of each cell's LEF, in um2, drawn by the generator at the
+# candidate's sizes; a drawing the template cannot hold gives the message.
+proc yt::sizing::area {name} {
+    variable root
+    global env
+    set folder [file join $root build sizing $name]
+    file mkdir $folder
+    set views [file join $folder views]
+    if {$name eq "drawn"} {
+        set lef [file join $root lef]
+    } else {
+        set candidate [candidate $name]
+        set channel [open [file join $root gen params.tcl] r]
+        set lines [split [read $channel] "\n"]
+        close $channel
+        set params [file join $folder params.tcl]
+        set channel [open $params w]
+        foreach line $lines {
+            if {[regexp {^([a-z0-9_]+)\s} $line -> key] && [dict exists $candidate $key]} {
+                set line [format "%-14s %.2f" $key [dict get $candidate $key]]
+            }
+            puts $channel $line
+        }
+        close $channel
+
+        set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+        set env(YT_PARAMS) $params
+        set env(YT_OUT) $views
+        set env(YT_CELLS) "yt_buf_x1 yt_maj3_x1"
+        set status [catch {exec magic -dnull -noconsole -rcfile $rcfile \
+                               [file join $root gen yt.tcl] 2>@1} output]
+        unset env(YT_PARAMS) env(YT_OUT) env(YT_CELLS)
+        if {$status} {
+            set message [lsearch -inline -regexp [split $output "\n"] {^yt:}]
+            set result "does not fit: [string range $message 4 end]"
+            write_area $folder $result
+            return $result
+        }
+        set lef [file join $views lef]
+    }
+    set result [dict create]
+    foreach cell {yt_buf_x1 yt_maj3_x1} {
+        dict set result $cell [lef_area [file join $lef $cell.lef]]
+    }
+    write_area $folder $result
+    return $result
+}
+
+proc yt::sizing::lef_area {path} {
+    if {![file readable $path]} {
+        error "sizing: cannot read LEF '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        error "sizing: no SIZE line in '$path'"
+    }
+    return [expr {$width * $height}]
+}
+
+proc yt::sizing::write_area {folder result} {
+    set channel [open [file join $folder area.txt] w]
+    puts $channel $result
+    close $channel
+}
+
+# ============================================================================
+# Table of results
+# ============================================================================
+
+proc yt::sizing::read_figures {path} {
+    if {![file readable $path]} {
+        error "sizing: no result '$path'; run make sizing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set result [dict create]
+    foreach line $lines {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^([a-z][a-z0-9_]*)\s+(\S+)$} $line -> name value]
+                || !([is_number $value] || $value eq "none")} {
+            error "sizing: '$path' holds a garbled line: $line"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Whether a candidate holds the specification's marks: the swing margin at
+# every corner with every tail of a row on the buffer replica's VBN, VBP
+# clear of both supplies, and the margin under mismatch at the tt corners. Returns the nominal and the
+# mismatch verdict, each "holds" or the misses.
+proc yt::sizing::verdict {results} {
+    variable least_margin
+    variable tail_limit
+    variable headroom
+    variable vdd
+    set nominal [list]
+    set mismatch [list]
+    dict for {corner figures} $results {
+        if {![string is double -strict [dict get $figures vbn_v]]} {
+            lappend nominal "$corner no VBN"
+            continue
+        }
+        set margin [dict get $figures margin_mv]
+        if {$margin < $least_margin} {
+            lappend nominal [format "%s margin %.1f mV" $corner $margin]
+        }
+        set vbp [dict get $figures vbp_v]
+        if {$vbp < $headroom || $vbp > $vdd - $headroom} {
+            lappend nominal [format "%s VBP %.3f V" $corner $vbp]
+        }
+        set spread [dict get $figures spread_pct]
+        if {$spread > $tail_limit} {
+            lappend nominal [format "%s tail %.1f %%" $corner $spread]
+        }
+        if {[dict exists $figures mismatch_margin_mv]} {
+            set margin [dict get $figures mismatch_margin_mv]
+            if {$margin < $least_margin} {
+                lappend mismatch [format "%s %.1f mV" $corner $margin]
+            }
+        }
+    }
+    set result [list]
+    foreach misses [list $nominal $mismatch] {
+        if {[llength $misses] == 0} {
+            lappend result holds
+        } else {
+            lappend result "misses [join $misses {, }]"
+        }
+    }
+    return $result
+}
+
+# One summary row: each figure's worst corner, named beside it.
+proc yt::sizing::summary_row {name} {
+    variable root
+    variable corners
+    set row "| $name |"
+    foreach {column pick unit} {
+        buf_swing_mv least %.1f  maj3_swing_mv least %.1f  margin_mv least %.1f
+        spread_pct greatest %.1f  spread_maj3_pct greatest %.1f
+        mismatch_margin_mv least %.1f
+    } {
+        set best ""
+        foreach {corner process iss temp} $corners {
+            set figures [read_figures [file join $root build sizing $name $corner figures.txt]]
+            if {![dict exists $figures $column]} {
+                continue
+            }
+            set value [dict get $figures $column]
+            if {![is_number $value]} {
+                set best [list none $corner]
+                break
+            }
+            if {$best eq "" || [$pick [list $value [lindex $best 0]]] == $value} {
+                set best [list $value $corner]
+            }
+        }
+        if {$best eq "" || [lindex $best 0] eq "none"} {
+            append row " none [lindex $best 1] |"
+        } else {
+            append row [format " $unit %s |" {*}$best]
+        }
+    }
+    set spans [list]
+    foreach {corner process iss temp} $corners {
+        set figures [read_figures [file join $root build sizing $name $corner figures.txt]]
+        if {[dict exists $figures vbp_v]} {
+            lappend spans [dict get $figures vbp_v]
+        }
+    }
+    append row [format " %.3f to %.3f |" [least $spans] [greatest $spans]]
+    set figures [read_figures [file join $root build sizing $name tt_10n figures.txt]]
+    if {[dict exists $figures delay_ns]} {
+        append row [format " %.1f |" [dict get $figures delay_ns]]
+    } else {
+        append row " none |"
+    }
+    return $row
+}
+
+# Markdown tables of every candidate: sizes and area, then the figures of
+# each corner. Candidates are those of the candidates file, and drawn where
+# it was measured.
+proc yt::sizing::table {} {
+    variable root
+    variable corners
+    variable sizes
+    set names [dict keys [read_candidates [candidates_path]]]
+    if {[file exists [file join $root build sizing drawn tt_10n figures.txt]]} {
+        lappend names drawn
+    }
+
+    set lines [list "| candidate | tail W/L | pair W/L | level 1 W/L | level 2 W/L |\
+        level 3 W/L | load W/L | yt_buf_x1 um2 | yt_maj3_x1 um2 | four corners |\
+        mismatch |" "|---|---|---|---|---|---|---|---|---|---|---|"]
+    foreach name $names {
+        set candidate [candidate $name]
+        set row "| $name |"
+        foreach {w l} $sizes {
+            append row " [dict get $candidate $w]/[dict get $candidate $l] |"
+        }
+        set path [file join $root build sizing $name area.txt]
+        if {![file readable $path]} {
+            error "sizing: no area for '$name'; run make sizing"
+        }
+        set channel [open $path r]
+        set area [string trim [read $channel]]
+        close $channel
+        if {[string match "does not fit*" $area]} {
+            append row " $area | |"
+        } else {
+            append row [format " %.2f | %.2f |" [dict get $area yt_buf_x1] [dict get $area yt_maj3_x1]]
+        }
+        set results [dict create]
+        foreach {corner process iss temp} $corners {
+            dict set results $corner \
+                [read_figures [file join $root build sizing $name $corner figures.txt]]
+        }
+        lassign [verdict $results] nominal mismatch
+        append row " $nominal | $mismatch |"
+        lappend lines $row
+    }
+
+    # Summary: the least or largest of each figure over the corners
+    lappend lines "" "| candidate | least yt_buf_x1 swing mV | least yt_maj3_x1 swing mV |\
+        least margin mV | largest tail spread % | largest with maj3 replica % |\
+        least mismatch margin mV | VBP span V | delay tt_10n ns |" \
+        "|---|---|---|---|---|---|---|---|---|"
+    foreach name $names {
+        lappend lines [summary_row $name]
+    }
+
+    set columns {
+        vbn_v vbp_v vbnq_v mark_mv buf_swing_mv maj3_swing_mv margin_mv mismatch_margin_mv
+        buf_top_vds_mv maj3_top_vds_mv buf_tail_vds_mv maj3_tail_vds_mv spread_pct
+        spread_maj3_pct delay_ns
+    }
+    lappend lines "" "| candidate | corner | [join $columns { | }] |" \
+        "|[string repeat {---|} [expr {[llength $columns] + 2}]]"
+    foreach name $names {
+        foreach {corner process iss temp} $corners {
+            set figures [read_figures [file join $root build sizing $name $corner figures.txt]]
+            set row "| $name | $corner |"
+            foreach column $columns {
+                if {[dict exists $figures $column] && \
+                        [string is double -strict [dict get $figures $column]]} {
+                    set value [dict get $figures $column]
+                    set digits [expr {[string match *_v $column] ? 3 : 1}]
+                    append row [format " %.${digits}f |" $value]
+                } else {
+                    append row " none |"
+                }
+            }
+            lappend lines $row
+        }
+    }
+    return [join $lines "\n"]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    switch -- [lindex $argv 0] {
+        measure {
+            if {[catch {yt::sizing::measure [lindex $argv 1] [lindex $argv 2]} message]} {
+                puts stderr $message
+                exit 1
+            }
+            puts "sizing: [lindex $argv 1] [lindex $argv 2] done"
+        }
+        area {
+            if {[catch {yt::sizing::area [lindex $argv 1]} message]} {
+                puts stderr $message
+                exit 1
+            }
+            puts "sizing: [lindex $argv 1] area $message"
+        }
+        table {
+            if {[catch {yt::sizing::table} message]} {
+                puts stderr $message
+                exit 1
+            }
+            puts $message
+        }
+        default {
+            puts stderr "usage: tclsh study/sizing.tcl measure CANDIDATE CORNER | area CANDIDATE | table"
+            exit 2
+        }
+    }
+}

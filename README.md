@@ -25,6 +25,11 @@ The generator runs as
 
 with YT_PARAMS naming a parameter file, YT_OUT the output folder and YT_CELLS the cells.
 
+`make sizing` runs the sizing study of study/sizing.tcl, which measures the candidate device
+sizes of study/candidates.txt and the drawn cells at the four corners in ngspice and writes
+build/sizing/table.md. The yt sizing study reports its last run. It takes about
+a minute on eight cores and is not part of `make test`, which runs the study's unit tests.
+
 ## 2. Sign-off
 
 The project needs the machine's `signoff` command. It judges the committed views: DRC and LVS
@@ -43,7 +48,9 @@ signoff/pending holds a row.
 | klayout/ | wells.py, the NWell spacing check that the kit's DRC deck cannot make for load islands |
 | mag/, lef/, verilog/ | generated views, committed with a header that names the generator |
 | signoff/ | yt.toml, the locked yt.limits.toml, and pending |
-| doc/ | the template datasheet, the cell list and the project's design review table |
+| benches/ | SPICE benches of the specification rows: nslope and gain |
+| study/ | the sizing study, its schematic cells and its candidates |
+| doc/ | the template datasheet, the sizing study, the cell list and the project's design review table |
 | tests/ | tcltest units and their inputs in tests/cases/ |
 | .ci/run | the CI entry, which calls `make test` |
 

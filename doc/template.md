@@ -37,6 +37,7 @@ the rule of the SG13G2 layout rules or the reason behind it.
 | item | value | rule or reason |
 |---|---|---|
 | manufacturing grid | 0.005 µm | kit grid; every parameter must lie on it |
+| device width and length step | 0.01 µm | the kit's device generator draws a device symmetric about its centre on the grid, so it rounds a width or length of an odd number of grid steps up by one step; the generator stops on such a size instead of drawing a device that LVS would refuse |
 | height | 7.56 µm | two CoreSite rows of 3.78 µm |
 | width | multiple of 0.48 µm | Metal2 pitch of the kit's technology LEF |
 | horizontal track | 0.42 µm | Metal1 pitch of the kit's technology LEF |
@@ -52,12 +53,13 @@ the rule of the SG13G2 layout rules or the reason behind it.
 | guard ring side contacts | start 0.18 µm above the strip's contacts | Cnt.b |
 | guard ring to VDD rail | 0.22 µm or more | M1.e, since the rail is wider than 0.30 µm |
 | device outline to a neighbouring device or its ring | 0.30 µm | over Act.b (0.21 µm), and it keeps the ring's pSD clear of the device's N+ Activ (pSD.d) and gates (pSD.j) |
+| gate contact to diffusion contact, in y | 0.21 µm or more | the kit's own gap at short gates; it keeps M1.b between the diffusion contacts and a pin pad or a Via1 on the gate, whose Metal1 passes the contact by 0.025 µm (Section 5) |
 | load drain via, outward from the drain contact | 0.30 µm | a via on the contact would sit closer than M1.b to the gate's path up to VBP |
 | ntap1 in a load island | 0.30 by 0.45 µm | Act.d (0.122 µm² of Activ) at the 0.30 µm width |
 | nMOS levels over the tail | 3 or fewer | yt_maj3_x1, the deepest stack (Section 3) |
 | copy spacing | 5.0 µm or more | specification row copy_spacing_floor |
 | kit NWell past its cell edge | 0.24 µm | the sg13g2 cells' NWell reaches 0.24 µm beyond their side edges |
-| spacer beside a kit cell | one yt_fill, 1.44 µm wide | 0.90 + 1.44 − 0.24 µm keeps NW.b1 to the nearest load island; yt_tap needs none, since its NWell is on VDD like the kit's |
+| spacer beside a kit cell | one yt_fill, 1.44 µm wide | 0.90 + 1.44 − 0.24 µm keeps NW.b1 to the nearest load island, and the guard ring, whose p+ tie lies 0.185 µm from the edge, stays clear of the kit NWell's 0.24 µm overhang (NW.c, NW.f, pSD.b and pSD.c); yt_tap needs none, since its NWell is on VDD like the kit's |
 | .mag timestamp | 1 | fixed, so that two runs give equal files |
 
 ## 3. Deepest stack
@@ -70,20 +72,24 @@ second carries the tail node to the A_N source. The merged node and the facing d
 sources of neighbouring devices are joined by short Metal1 bridges. The B gates meet on a
 Metal1 run under the gate line and the B_N gates on a Metal2 run over it. The C pair stands in
 a guard ring of its own in the upper half, between the load islands, where its drains meet the
-loads, and the merged node rises to it on Metal2. `signoff run signoff/yt.toml` passes drc, lvs,
-pex, lef and original for it. The generator printed the room below for the default drawing.
+loads, and the merged node rises to it on Metal2. Each level has a size of its own: the A pair
+takes level1_w and level1_l, both B pairs level2_w and level2_l, and the C pair level3_w and
+level3_l. `signoff run signoff/yt.toml` passes drc, lvs, pex, lef and original for it. The
+generator printed the room below for the default drawing.
 
 | figure | value |
 |---|---|
-| width of yt_maj3_x1 | 12.48 µm |
-| room under the VDD rail, after M1.e | 0.12 µm |
-| room under the upper ptap1 strip, after M1.e | 0.81 µm |
-| room beside the left and right load islands, after NW.f | 2.265 and 0.635 µm |
+| width of yt_maj3_x1 | 20.16 µm |
+| room under the VDD rail, after M1.e | 0.28 µm |
+| room under the upper ptap1 strip, after M1.e | 1.135 µm |
+| room beside the left and right load islands, after NW.f | 7.175 and 0.065 µm |
 
 The three-level stack therefore fits in 7.56 µm, and the height stays at two CoreSite rows.
-The room in height bounds the width of the level devices. Their default is 0.6 µm wide and
-0.5 µm long, and the largest width that fits is 0.72 µm. The generator takes matching area
-for the pairs from their length, which costs width and not height. A longer load widens the
+The room in height bounds the width of the level devices. The A and B pairs share the lower
+ring, where the largest width that fits is 0.72 µm for either level, and the room check names
+the level or the tail whose device stands tallest. The C pair has the upper ring to itself,
+where the largest width that fits is 1.41 µm. The tail is 8 µm long to have the area that its
+matching needs, which costs width and not height. A longer load widens the
 cell: the generator shifts the lower row and widens the cell until both islands clear the C
 ring, and the height holds. The tests maj3-room and maj3-long-load in tests/generator.test
 run both cases, and maj3-room measures the room again from the layout.
@@ -99,13 +105,15 @@ and the pSD that Magic grows past the side edges.
 |---|---|---|---|
 | yt_tap | 2.88 µm | 21.77 µm² | 23.52 µm² |
 | yt_fill | 1.44 µm | 10.89 µm² | 12.00 µm² |
-| yt_buf_x1 | 7.20 µm | 54.43 µm² | 58.08 µm² |
-| yt_maj3_x1 | 12.48 µm | 94.35 µm² | 100.32 µm² |
+| yt_buf_x1 | 12.96 µm | 97.98 µm² | 104.16 µm² |
+| yt_maj3_x1 | 20.16 µm | 152.41 µm² | 161.76 µm² |
 
-The generator stops with a message naming the parameter when a drawing leaves its room. At the
-other defaults the largest pair width that fits is 0.72 µm (set by yt_maj3_x1), the largest
-tail width 1.14 µm and the largest load width 1.45 µm. The tests in tests/generator.test run
-each of these and the next grid step above it.
+The generator stops with a message naming the parameter when a drawing leaves its room. The
+room tests in tests/generator.test draw every pair and level at 0.60 by 0.50 µm, the tail at
+0.60 by 1.00 µm and the loads at 0.15 by 0.13 µm, and change one width at a time. There the
+largest width that fits is 1.06 µm for the pair of yt_buf_x1, 0.72 µm for the first and the
+second level, 1.41 µm for the third level, 1.14 µm for the tail (set by yt_maj3_x1) and
+1.45 µm for the load. The tests run each of these and the next 0.01 µm step above it.
 
 ## 5. Special cases
 
@@ -124,9 +132,27 @@ bulk is its drain.
 A load island's drain is reached through a Via1 one 0.30 µm step outward from its contact,
 since a via on the contact itself would sit closer than M1.b to the gate's path up to VBP.
 
-The kit's DRC deck checks NW.b1 only between NWells of different nets, and through the load's
-own channel it takes every load island for a VDD well. It therefore cannot see an island that
-lies too close to another NWell. The script klayout/wells.py measures by geometry alone that
+For a device narrower than 0.30 µm with L of 0.30 µm or more, Magic's device generator leaves
+as little as 0.14 µm between the gate contact and the diffusion contacts. Their Metal1 then
+breaks M1.b at W = 0.16 µm, a pin pad on the gate breaks it up to W = 0.23 µm, and a
+horizontal Via1 on the gate up to W = 0.28 µm.
+The generator draws such a device again with the kit generator's gate_to_polycont raised until
+the gap is 0.21 µm, the gap that the kit generator itself leaves at short gates. The device
+grows by at most 0.07 µm in height, and its W and L stay as given.
+
+A narrow device's diffusion contact is shorter than a Via1's Metal1. Each Via1 on a drain or
+a source therefore sits on a Metal1 pad that covers the contact and the via and is tall enough
+for M1.d (0.09 µm²). The via's centre lies at least 0.455 µm above the gate line, so that its
+Metal2 keeps M2.b from a horizontal Via1 on the gate line, such as those of the B_N run of
+yt_maj3_x1 or a router's on an input pin, and its cut keeps V1.b. Where a bridge joins
+columns that overlap by less than M1.a, as between a narrow tail and the A pair of
+yt_maj3_x1, the lower column rises to the bridge.
+
+The kit's DRC deck checks NW.b1 only between NWells of different nets, and its connectivity
+joins the wells through the devices' channels: through the load's own channel it takes every
+load island for a VDD well, and the nMOS channels of a yt cell and the devices of any CMOS
+neighbour join further nets to them. It therefore cannot see an island that lies too close to
+another NWell, and it reported no NW.b1 for an island 0.66 µm from a kit NWell. The script klayout/wells.py measures by geometry alone that
 every NWell keeps 0.90 µm from the outline and that any two NWells keep 1.80 µm apart, and
 `make test` runs it on every committed cell. signoff/pending carries this as a 'tool:' row of
 drc.
