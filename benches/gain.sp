@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 
 .param pair_w = 0.15
-.param pair_l = 0.30
+.param pair_l = 0.25
 .param tail_w = 0.60
 .param tail_l = 8.00
 .param load_w = 1.00
@@ -15,6 +15,7 @@
 
 .options gmin=1e-15
 .csparam iss    = {iss}
+.csparam weak   = {iss / 10}
 .csparam supply = {vdd}
 
 * ----------------------------------------------------------------------------
@@ -68,21 +69,21 @@ XDUT  a       a_n     y      y_n  vbn  vbp  vdd  0  yt_buf_x1
 
 .control
 
-* nMOS slope at ID = iss
+* nMOS slope in weak inversion, at ID = iss / 10
 dc vgn -0.2 0.8 0.001
 let current = abs(i(vdn))
 let slope   = deriv(ln(current))
-meas dc slope_n find slope when current = $&iss
+meas dc slope_n find slope when current = $&weak
 meas dc ut find v(thermal) at = 0.4
 let n_n = 1 / (ut * slope_n)
 set ut  = $&ut
 set n_n = $&n_n
 
-* pMOS slope at ID = iss
+* pMOS slope in weak inversion, at ID = iss / 10
 dc vgp -0.2 0.8 0.001
 let current = abs(i(vdp))
 let slope   = deriv(ln(current))
-meas dc slope_p find slope when current = $&iss
+meas dc slope_p find slope when current = $&weak
 let n_p = 1 / ($ut * slope_p)
 set n_p = $&n_p
 

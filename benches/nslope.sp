@@ -11,6 +11,7 @@
 
 .options gmin=1e-15
 .csparam iss = {iss}
+.csparam weak = {iss / 10}
 
 * ----------------------------------------------------------------------------
 * Thermal voltage at the corner's temperature
@@ -47,22 +48,22 @@ VGP  vdd      gate_p   0
 
 .control
 
-* nMOS slope at ID = iss
-dc vgn 0 0.8 0.001
+* nMOS slope in weak inversion, at ID = iss / 10
+dc vgn -0.3 0.8 0.001
 let current = abs(i(vyn))
 let gate_source = v(gate_n) - v(xdut.cs)
 let slope   = deriv(ln(current)) / deriv(gate_source)
-meas dc slope_n find slope when current = $&iss
+meas dc slope_n find slope when current = $&weak
 meas dc ut find v(thermal) at = 0.4
 let n_n = 1 / (ut * slope_n)
 set ut  = $&ut
 set n_n = $&n_n
 
-* pMOS slope at ID = iss
+* pMOS slope in weak inversion, at ID = iss / 10
 dc vgp -0.2 0.8 0.001
 let current = abs(i(vdp))
 let slope   = deriv(ln(current))
-meas dc slope_p find slope when current = $&iss
+meas dc slope_p find slope when current = $&weak
 let n_p = 1 / ($ut * slope_p)
 set n_p = $&n_p
 

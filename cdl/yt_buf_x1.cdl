@@ -6,8 +6,8 @@
 * Tail on VBN
 MT   CS  VBN VSS VSS sg13_lv_nmos W=0.6u  L=8.0u
 * Source-coupled pair
-M1   Y_N A   CS  VSS sg13_lv_nmos W=0.15u L=0.3u
-M2   Y   A_N CS  VSS sg13_lv_nmos W=0.15u L=0.3u
+M1   Y_N A   CS  VSS sg13_lv_nmos W=0.15u L=0.25u
+M2   Y   A_N CS  VSS sg13_lv_nmos W=0.15u L=0.25u
 * Loads on VBP, each well tied to its drain
 ML1  Y_N VBP VDD Y_N sg13_lv_pmos W=1.0u  L=2.0u
 ML2  Y   VBP VDD Y   sg13_lv_pmos W=1.0u  L=2.0u

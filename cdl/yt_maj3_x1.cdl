@@ -4,19 +4,19 @@
 
 .SUBCKT yt_maj3_x1 A A_N B B_N C C_N Y Y_N VBN VBP VDD VSS
 * Tail on VBN
-MT    CS  VBN VSS VSS sg13_lv_nmos W=0.6u  L=8.0u
+MT    CS  VBN VSS VSS sg13_lv_nmos W=0.62u L=8.0u
 * First level: A
-MA    NA  A   CS  VSS sg13_lv_nmos W=0.15u L=0.3u
-MAN   NAN A_N CS  VSS sg13_lv_nmos W=0.15u L=0.3u
+MA    NA  A   CS  VSS sg13_lv_nmos W=0.4u  L=0.2u
+MAN   NAN A_N CS  VSS sg13_lv_nmos W=0.4u  L=0.2u
 * Second level: B under A, and B under A_N
-MB1   Y_N B   NA  VSS sg13_lv_nmos W=0.25u L=0.3u
-MB1N  M   B_N NA  VSS sg13_lv_nmos W=0.25u L=0.3u
-MB2   M   B   NAN VSS sg13_lv_nmos W=0.25u L=0.3u
-MB2N  Y   B_N NAN VSS sg13_lv_nmos W=0.25u L=0.3u
+MB1   Y_N B   NA  VSS sg13_lv_nmos W=0.25u L=0.25u
+MB1N  M   B_N NA  VSS sg13_lv_nmos W=0.25u L=0.25u
+MB2   M   B   NAN VSS sg13_lv_nmos W=0.25u L=0.25u
+MB2N  Y   B_N NAN VSS sg13_lv_nmos W=0.25u L=0.25u
 * Third level: C on the merged node
 MC    Y_N C   M   VSS sg13_lv_nmos W=0.25u L=0.3u
 MCN   Y   C_N M   VSS sg13_lv_nmos W=0.25u L=0.3u
 * Loads on VBP, each well tied to its drain
-ML1   Y_N VBP VDD Y_N sg13_lv_pmos W=1.0u  L=2.0u
-ML2   Y   VBP VDD Y   sg13_lv_pmos W=1.0u  L=2.0u
+ML1   Y_N VBP VDD Y_N sg13_lv_pmos W=1.0u  L=2.3u
+ML2   Y   VBP VDD Y   sg13_lv_pmos W=1.0u  L=2.3u
 .ENDS yt_maj3_x1

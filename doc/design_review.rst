@@ -41,8 +41,8 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
      - high
      - Row swing_margin_mismatch over 30 samples, and the load area sized to hold it.
      - In part. The sizing study measures the margin under mismatch for every candidate: the
-       chosen load of 1.00 by 2.00 µm and tail of 0.60 by 8.00 µm raise it to −37.9 mV at
-       tt_10n on the drawn cells, from −171.4 mV at the first sizes, and the narrow pairs
+       chosen load of 1.00 by 2.00 µm and tail of 0.60 by 8.00 µm raise it to −17.2 mV at
+       tt_10n on the drawn cells, from −170.7 mV at the first sizes, and the narrow pairs
        keep it negative (the yt sizing study, Section
        5). The swing bench will run swing_margin_mismatch (``unbuilt:review:finding_3``).
    * - 4
@@ -50,8 +50,8 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
      - high
      - Regulated mirror that holds the reference drain at the replica's common-source voltage.
      - In part. With an ideal regulated mirror on a buffer replica, every tail of yt_buf_x1 and
-       yt_maj3_x1 stays within 8.3 % of ISS at the chosen sizes, and a maj3 replica would give
-       10.8 % (the yt sizing study, Section 4). The bias bench will run bias_tail_error with
+       yt_maj3_x1 stays within 8.0 % of ISS at the chosen sizes, and a maj3 replica would give
+       11.0 % (the yt sizing study, Section 4). The bias bench will run bias_tail_error with
        yt_bias at all four corners (``unbuilt:review:finding_4``).
    * - 5
      - With t_f of four buffers the voter sees two 18 ns windows, shorter than the 40 ns one
@@ -347,12 +347,12 @@ as an ``unbuilt:`` row.
      - The pair and tail sizes are fixed by measurement with the load.
      - The sizing study of the pair, the tail and the load (``make sizing``), reported in the
        yt sizing study, and the n_nmos and n_pmos rows of the nslope bench, which pass at all
-       four corners. The chosen sizes (tail 0.60/8.00 µm, pair and A pair 0.15/0.30 µm, B and C
-       pairs 0.25/0.30 µm, load 1.00/2.00 µm) hold the swing mark at every corner on the
-       extracted cells with every tail of a row on one VBN: the least margin is 1.3 mV at
-       tt_100p and 1.5 mV at ss_10n, the least maj3 swing 127.8 mV at tt_100p, and the largest
-       tail error 8.3 % at ss_10n. Under mismatch the margin stays negative
-       (``yt:spec:swing_margin_mismatch``).
+       four corners. At the chosen sizes (the yt sizing study, Section 1) the extracted cells
+       hold the swing mark at every corner with every tail of a row on one VBN, with ideal
+       inputs and with inputs driven by the row's own cells: the least margin is 11.1 mV and
+       the least driven margin 4.1 mV, both at tt_100p, the least maj3 swing 140.2 mV at
+       tt_100p, and the largest tail error 8.0 % at ss_10n. Under mismatch the margin stays
+       negative (``yt:spec:swing_margin_mismatch``).
    * - 19
      - A yt logic cell against a kit cell with no spacer gave NW.c, NW.f, pSD.b and pSD.c on
        the side where the guard ring lies 0.185 µm from the edge, under the kit NWell's 0.24 µm
@@ -367,3 +367,96 @@ as an ``unbuilt:`` row.
        channels that join the nets, and so does the ``yt:drc:NW.b1`` 'tool:' row. The mixed
        test block that proves the spacer is not built yet
        (``unbuilt:assembly:yt_row_mixed``).
+
+5. Findings of the review of the sizing study
+=============================================
+
+One reviewer who had no part in the sizing work got the sizing issue, the plan and the first
+chosen set (tail 0.60/8.00 µm, every pair 0.30 µm long, one maj3 load length), and worked
+cases with ngspice decks of its own on the study's cells and bias method. Its nine findings,
+the fixes made and the run or test that covers each are listed below. The figures of the
+failing cases are the reviewer's, at that first set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The study drove every input from ideal sources. yt_maj3_x1 driven by a yt_maj3_x1 of
+       the same row reached 116.7 mV at tt_100p, 9.9 mV under the mark, and its output 0 rose
+       to 0.2754 V at ss_10n, above the output levels.
+     - high
+     - The study drives every cell again at the lowest 1 and the highest 0 that the row's
+       cells give, until the levels settle, and holds a candidate only where the driven margin
+       and the output levels hold. A longer maj3 load, a slightly wider maj3 tail and graded
+       levels make the chosen set hold, with a least driven margin of 4.1 mV at tt_100p.
+     - ``make sizing`` (the yt sizing study, Sections 1 and 4) and the verdict, driven-loop and
+       reduce cases of tests/sizing.test.
+   * - 2
+     - Row swing_spread (at most 20 mV from 150 mV) failed for yt_maj3_x1 at tt_100p
+       (22.2 mV) and ss_10n (21.7 mV), while the study's verdict said it held.
+     - high
+     - The verdict judges the largest distance of any driven swing from 150 mV. The chosen set
+       keeps 19.4 mV at tt_10n.
+     - ``make sizing`` and the verdict cases of tests/sizing.test. The swing bench will judge
+       the row under yt_bias (``yt:spec:swing_spread``).
+   * - 3
+     - At VDD = 0.38 V the margin at ss_10n fell to −8.2 mV and the tail error rose to
+       13.8 %.
+     - high
+     - None in this step: the specification names VDD = 0.40 V at every corner. The yt sizing
+       study, Section 5, names the other supplies as not run.
+     - Not run.
+   * - 4
+     - VBN is 23 mV above VSS at tt_100p and reaches 0 V near 50 °C, where the tail carries
+       more than ISS at V_GS = 0.
+     - medium
+     - None in this step: only 25 °C is specified (the plan's risk R2). The study reports VBN
+       at every corner, and the amplifier of yt_bias must reach it.
+     - The VBN column of the yt sizing study. The bias bench will run bias_replica_error and
+       bias_tail_error with yt_bias (``yt:spec:bias_replica_error``).
+   * - 5
+     - Every logic cell shared one tail size. A yt_maj3_x1 tail 0.64 µm wide on the same VBN
+       raised the maj3 margins by 4 to 10 mV.
+     - medium
+     - The generator takes maj3_tail_w and maj3_load_l. The chosen set uses a 0.62 µm maj3 tail
+       and 2.30 µm maj3 loads, and the candidate uniform_maj3_tail carries the reviewer's
+       0.64 µm tail, which still misses the driven margin alone.
+     - ``make sizing`` and tests/params.test and tests/generator.test for the two parameters.
+   * - 6
+     - The mismatch margin splits into the pairs (−21.9 mV alone), the tail (−16.0 mV) and the
+       loads (−13.7 mV), so the reason on signoff/pending named only the pairs. A tail of
+       1.2/16 µm with a 2/4 µm load gave −20.5 mV.
+     - medium
+     - The reason on signoff/pending names what the study measured. A tail or load that wide
+       does not fit the template's height (the largest tail width that fits yt_maj3_x1 is
+       1.14 µm and the largest load width 1.45 µm). The bias cell's own mismatch is not in
+       the study, which the yt sizing study, Section 5, states.
+     - The mismatch column of ``make sizing``. The swing bench will run
+       swing_margin_mismatch (``yt:spec:swing_margin_mismatch``).
+   * - 7
+     - The slope test did not catch an exchange of the two devices in the nslope bench, since
+       n_n and n_p at 10 nA differ by only 3.2 % against a 5 % tolerance.
+     - medium
+     - The test now changes one device's size at a time and requires that only that device's
+       figure follows, and agrees within 1 % with the model's gm/ID.
+     - tests/benches.test, slope-swapped and slope-nmos, which fail with the bench's two
+       figures exchanged.
+   * - 8
+     - The nslope bench took n at ISS, which at 10 nA is moderate inversion for the load
+       (1.301 against 1.215 in weak inversion), so the 10 nA mark stood about 3 mV high.
+     - medium
+     - Both benches and the study take n in weak inversion, at a tenth of ISS.
+     - Rows n_nmos and n_pmos of ``signoff run``; the study's mark column.
+   * - 9
+     - The gain bench printed nothing that explains its distance from the theory, and the delay
+       was measured on the buffer alone.
+     - low
+     - The study reports the gain of yt_buf_x1 at its crossing at every corner (1.48 at
+       ss_10n, where a 0.20 µm pair gave 0.97). The maj3 gain and delay are not measured.
+     - The gain column of ``make sizing``; the gain-bench rows gain_dc and gain_theory.

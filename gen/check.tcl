@@ -6,9 +6,9 @@
 
 namespace eval yt::params {
     variable names {
-        tail_w tail_l pair_w pair_l
+        tail_w tail_l maj3_tail_w pair_w pair_l
         level1_w level1_l level2_w level2_l level3_w level3_l
-        load_w load_l stack_depth guard_width copy_spacing
+        load_w load_l maj3_load_l stack_depth guard_width copy_spacing
     }
 }
 
@@ -103,6 +103,8 @@ proc yt::params::check {values} {
         need_device_size ${device}_w [dict get $values ${device}_w] $rule(W.min)
         need_device_size ${device}_l [dict get $values ${device}_l] $rule(L.min)
     }
+    need_device_size maj3_tail_w [dict get $values maj3_tail_w] $rule(W.min)
+    need_device_size maj3_load_l [dict get $values maj3_load_l] $rule(L.min)
 
     # Stack depth
     set depth [dict get $values stack_depth]

@@ -6,25 +6,28 @@
 # given to the generator in YT_PARAMS; it is read as data, one name and value
 # a line, and never run as Tcl.
 
-# Tail of every logic cell
+# Tail of every logic cell, with a width of its own in yt_maj3_x1
 tail_w         0.60
 tail_l         8.00
+maj3_tail_w    0.62
 
 # Pair of the one-level cells, yt_buf_x1
 pair_w         0.15
-pair_l         0.30
+pair_l         0.25
 
 # Levels of yt_maj3_x1, the A pair, both B pairs and the C pair
-level1_w       0.15
-level1_l       0.30
+level1_w       0.40
+level1_l       0.20
 level2_w       0.25
-level2_l       0.30
+level2_l       0.25
 level3_w       0.25
 level3_l       0.30
 
-# Loads of every logic cell
+# Loads of every logic cell, longer in yt_maj3_x1, so that its swing holds
+# where its three levels steer less of the tail current than the buffer
 load_w         1.00
 load_l         2.00
+maj3_load_l    2.30
 
 # Stack, guard ring and copy spacing
 stack_depth    3

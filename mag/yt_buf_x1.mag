@@ -6,9 +6,9 @@ timestamp 1
 rect 180 774 886 1242
 rect 1706 774 2412 1242
 << nmos >>
-rect 231 311 291 341
-rect 499 311 559 341
-rect 761 212 2361 332
+rect 231 311 281 341
+rect 489 311 539 341
+rect 741 212 2341 332
 << pmos >>
 rect 356 836 756 1036
 rect 1836 836 2236 1036
@@ -16,35 +16,35 @@ rect 1836 836 2236 1036
 rect 157 342 217 356
 rect 157 310 171 342
 rect 203 341 217 342
-rect 305 342 365 356
-rect 305 341 319 342
+rect 295 342 355 356
+rect 295 341 309 342
 rect 203 311 231 341
-rect 291 311 319 341
+rect 281 311 309 341
 rect 203 310 217 311
 rect 157 296 217 310
-rect 305 310 319 311
-rect 351 310 365 342
-rect 305 296 365 310
-rect 425 342 485 356
-rect 425 310 439 342
-rect 471 341 485 342
-rect 573 342 633 356
-rect 573 341 587 342
-rect 471 311 499 341
-rect 559 311 587 341
-rect 471 310 485 311
-rect 425 296 485 310
-rect 573 310 587 311
-rect 619 310 633 342
-rect 573 296 633 310
-rect 693 318 761 332
-rect 693 226 707 318
-rect 739 226 761 318
-rect 693 212 761 226
-rect 2361 318 2429 332
-rect 2361 226 2383 318
-rect 2415 226 2429 318
-rect 2361 212 2429 226
+rect 295 310 309 311
+rect 341 310 355 342
+rect 295 296 355 310
+rect 415 342 475 356
+rect 415 310 429 342
+rect 461 341 475 342
+rect 553 342 613 356
+rect 553 341 567 342
+rect 461 311 489 341
+rect 539 311 567 341
+rect 461 310 475 311
+rect 415 296 475 310
+rect 553 310 567 311
+rect 599 310 613 342
+rect 553 296 613 310
+rect 673 318 741 332
+rect 673 226 687 318
+rect 719 226 741 318
+rect 673 212 741 226
+rect 2341 318 2409 332
+rect 2341 226 2363 318
+rect 2395 226 2409 318
+rect 2341 212 2409 226
 << pdiff >>
 rect 288 1022 356 1036
 rect 288 850 302 1022
@@ -64,11 +64,11 @@ rect 2290 850 2304 1022
 rect 2236 836 2304 850
 << ndiffc >>
 rect 171 310 203 342
-rect 319 310 351 342
-rect 439 310 471 342
-rect 587 310 619 342
-rect 707 226 739 318
-rect 2383 226 2415 318
+rect 309 310 341 342
+rect 429 310 461 342
+rect 567 310 599 342
+rect 687 226 719 318
+rect 2363 226 2395 318
 << pdiffc >>
 rect 302 850 334 1022
 rect 778 850 810 1022
@@ -114,14 +114,14 @@ rect 2368 1496 2432 1528
 rect 2464 1496 2528 1528
 rect 2560 1496 2592 1528
 rect 0 1482 2592 1496
-rect 37 530 2549 544
+rect 37 530 2529 544
 rect 37 52 51 530
-rect 83 484 2503 498
+rect 83 484 2483 498
 rect 83 52 97 484
 rect 37 30 97 52
-rect 2489 52 2503 484
-rect 2535 52 2549 530
-rect 2489 30 2549 52
+rect 2469 52 2483 484
+rect 2515 52 2529 530
+rect 2469 30 2529 52
 rect 0 16 2592 30
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -183,9 +183,9 @@ rect 2240 1496 2272 1528
 rect 2336 1496 2368 1528
 rect 2432 1496 2464 1528
 rect 2528 1496 2560 1528
-rect 51 498 2535 530
+rect 51 498 2515 530
 rect 51 52 83 498
-rect 2503 52 2535 498
+rect 2483 52 2515 498
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -224,27 +224,29 @@ rect 2222 1064 2236 1096
 rect 1836 1036 2236 1064
 rect 356 800 756 836
 rect 1836 800 2236 836
-rect 231 341 291 377
-rect 231 268 291 311
-rect 499 341 559 377
-rect 231 236 245 268
-rect 277 236 291 268
-rect 231 222 291 236
-rect 499 268 559 311
-rect 761 332 2361 368
-rect 499 236 513 268
-rect 545 236 559 268
-rect 499 222 559 236
-rect 761 184 2361 212
-rect 761 152 775 184
-rect 2347 152 2361 184
-rect 761 138 2361 152
+rect 231 341 281 377
+rect 231 282 281 311
+rect 489 341 539 377
+rect 489 282 539 311
+rect 741 332 2341 368
+rect 226 268 286 282
+rect 226 236 240 268
+rect 272 236 286 268
+rect 226 222 286 236
+rect 484 268 544 282
+rect 484 236 498 268
+rect 530 236 544 268
+rect 484 222 544 236
+rect 741 184 2341 212
+rect 741 152 755 184
+rect 2327 152 2341 184
+rect 741 138 2341 152
 << polycont >>
 rect 370 1064 742 1096
 rect 1850 1064 2222 1096
-rect 245 236 277 268
-rect 513 236 545 268
-rect 775 152 2347 184
+rect 240 236 272 268
+rect 498 236 530 268
+rect 755 152 2327 184
 << metal1 >>
 rect 0 1528 2592 1556
 rect 0 1496 32 1528
@@ -317,49 +319,49 @@ rect 2354 916 2364 956
 rect 2290 850 2364 916
 rect 1772 800 1824 850
 rect 0 712 2592 800
-rect 37 530 2549 544
+rect 37 530 2529 544
 rect 37 52 51 530
-rect 83 484 2503 498
+rect 83 484 2483 498
 rect 83 52 97 484
-rect 309 416 749 448
+rect 299 416 729 448
 rect 161 363 213 380
 rect 161 323 167 363
 rect 207 323 213 363
 rect 161 310 171 323
 rect 203 310 213 323
-rect 309 342 361 416
-rect 309 310 319 342
-rect 351 310 361 342
-rect 429 342 481 416
-rect 429 310 439 342
-rect 471 310 481 342
-rect 577 363 629 380
-rect 577 323 583 363
-rect 623 323 629 363
-rect 577 310 587 323
-rect 619 310 629 323
-rect 697 318 749 416
-rect 2489 318 2503 484
-rect 201 236 245 268
-rect 277 236 321 268
-rect 469 236 513 268
-rect 545 236 589 268
-rect 697 226 707 318
-rect 739 226 749 318
-rect 2373 226 2383 318
-rect 2415 226 2503 318
-rect 1540 188 1582 198
-rect 1540 184 1541 188
-rect 1581 184 1582 188
-rect 765 152 775 184
-rect 2347 152 2357 184
-rect 1540 148 1541 152
-rect 1581 148 1582 152
-rect 1540 138 1582 148
+rect 299 342 351 416
+rect 299 310 309 342
+rect 341 310 351 342
+rect 419 342 471 416
+rect 419 310 429 342
+rect 461 310 471 342
+rect 557 363 609 380
+rect 557 323 563 363
+rect 603 323 609 363
+rect 557 310 567 323
+rect 599 310 609 323
+rect 677 318 729 416
+rect 2469 318 2483 484
+rect 196 236 240 268
+rect 272 236 316 268
+rect 454 236 498 268
+rect 530 236 574 268
+rect 677 226 687 318
+rect 719 226 729 318
+rect 2353 226 2363 318
+rect 2395 226 2483 318
+rect 1520 188 1562 198
+rect 1520 184 1521 188
+rect 1561 184 1562 188
+rect 745 152 755 184
+rect 2327 152 2337 184
+rect 1520 148 1521 152
+rect 1561 148 1562 152
+rect 1520 138 1562 148
 rect 37 44 97 52
-rect 2489 52 2503 226
-rect 2535 52 2549 530
-rect 2489 44 2549 52
+rect 2469 52 2483 226
+rect 2515 52 2529 530
+rect 2469 44 2529 52
 rect 0 16 2592 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -399,13 +401,13 @@ rect 167 342 207 363
 rect 167 323 171 342
 rect 171 323 203 342
 rect 203 323 207 342
-rect 583 342 623 363
-rect 583 323 587 342
-rect 587 323 619 342
-rect 619 323 623 342
-rect 1541 184 1581 188
-rect 1541 152 1581 184
-rect 1541 148 1581 152
+rect 563 342 603 363
+rect 563 323 567 342
+rect 567 323 599 342
+rect 599 323 603 342
+rect 1521 184 1561 188
+rect 1521 152 1561 184
+rect 1521 148 1561 152
 << metal2 >>
 rect 536 1364 576 1373
 rect 2016 1364 2056 1373
@@ -419,21 +421,21 @@ rect 2314 956 2354 965
 rect 167 916 238 956
 rect 167 363 278 916
 rect 207 343 278 363
-rect 583 916 2314 956
-rect 583 363 623 916
+rect 563 916 2314 956
+rect 563 363 603 916
 rect 2314 907 2354 916
 rect 167 314 207 323
-rect 583 314 623 323
-rect 1541 188 1581 197
-rect 0 148 1541 188
-rect 1581 148 2592 188
-rect 1541 139 1581 148
+rect 563 314 603 323
+rect 1521 188 1561 197
+rect 0 148 1521 188
+rect 1561 148 2592 188
+rect 1521 139 1561 148
 << labels >>
-flabel metal1 201 236 321 268 0 FreeSans 160 0 0 0 A
+flabel metal1 196 236 316 268 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 469 236 589 268 0 FreeSans 160 0 0 0 A_N
+flabel metal1 454 236 574 268 0 FreeSans 160 0 0 0 A_N
 port 2 nsew signal input
-flabel metal1 577 310 587 342 0 FreeSans 160 0 0 0 Y
+flabel metal1 557 310 567 342 0 FreeSans 160 0 0 0 Y
 port 3 nsew signal output
 flabel metal1 161 310 171 342 0 FreeSans 160 0 0 0 Y_N
 port 4 nsew signal output

@@ -3,166 +3,158 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 1
 << nwell >>
-rect 180 774 886 1242
-rect 3146 774 3852 1242
+rect 180 774 946 1242
+rect 3086 774 3852 1242
 << nmos >>
-rect 2563 1005 2623 1055
-rect 2831 1005 2891 1055
-rect 225 212 1825 332
-rect 2027 311 2087 341
-rect 2295 301 2355 351
-rect 2563 301 2623 351
-rect 2831 301 2891 351
-rect 3099 301 3159 351
-rect 3367 311 3427 341
+rect 2511 1005 2571 1055
+rect 2779 1005 2839 1055
+rect 225 212 1825 336
+rect 2021 296 2061 376
+rect 2263 301 2313 351
+rect 2521 301 2571 351
+rect 2779 301 2829 351
+rect 3037 301 3087 351
+rect 3289 296 3329 376
 << pmos >>
-rect 356 836 756 1036
-rect 3276 836 3676 1036
+rect 356 836 816 1036
+rect 3216 836 3676 1036
 << ndiff >>
-rect 2489 1055 2549 1060
-rect 2637 1055 2697 1060
-rect 2489 1046 2563 1055
-rect 2489 1014 2503 1046
-rect 2535 1014 2563 1046
-rect 2489 1005 2563 1014
-rect 2623 1046 2697 1055
-rect 2623 1014 2651 1046
-rect 2683 1014 2697 1046
-rect 2623 1005 2697 1014
-rect 2489 1000 2549 1005
-rect 2637 1000 2697 1005
-rect 2757 1055 2817 1060
-rect 2905 1055 2965 1060
-rect 2757 1046 2831 1055
-rect 2757 1014 2771 1046
-rect 2803 1014 2831 1046
-rect 2757 1005 2831 1014
-rect 2891 1046 2965 1055
-rect 2891 1014 2919 1046
-rect 2951 1014 2965 1046
-rect 2891 1005 2965 1014
-rect 2757 1000 2817 1005
-rect 2905 1000 2965 1005
-rect 1953 342 2013 356
-rect 157 318 225 332
-rect 157 226 171 318
-rect 203 226 225 318
+rect 2437 1055 2497 1060
+rect 2585 1055 2645 1060
+rect 2437 1046 2511 1055
+rect 2437 1014 2451 1046
+rect 2483 1014 2511 1046
+rect 2437 1005 2511 1014
+rect 2571 1046 2645 1055
+rect 2571 1014 2599 1046
+rect 2631 1014 2645 1046
+rect 2571 1005 2645 1014
+rect 2437 1000 2497 1005
+rect 2585 1000 2645 1005
+rect 2705 1055 2765 1060
+rect 2853 1055 2913 1060
+rect 2705 1046 2779 1055
+rect 2705 1014 2719 1046
+rect 2751 1014 2779 1046
+rect 2705 1005 2779 1014
+rect 2839 1046 2913 1055
+rect 2839 1014 2867 1046
+rect 2899 1014 2913 1046
+rect 2839 1005 2913 1014
+rect 2705 1000 2765 1005
+rect 2853 1000 2913 1005
+rect 1953 362 2021 376
+rect 157 322 225 336
+rect 157 226 171 322
+rect 203 226 225 322
 rect 157 212 225 226
-rect 1825 318 1893 332
-rect 1825 226 1847 318
-rect 1879 226 1893 318
-rect 1953 310 1967 342
-rect 1999 341 2013 342
-rect 2101 342 2161 356
-rect 2101 341 2115 342
-rect 1999 311 2027 341
-rect 2087 311 2115 341
-rect 1999 310 2013 311
-rect 1953 296 2013 310
+rect 1825 322 1893 336
+rect 1825 226 1847 322
+rect 1879 226 1893 322
+rect 1953 310 1967 362
+rect 1999 310 2021 362
+rect 1953 296 2021 310
+rect 2061 362 2129 376
+rect 2061 310 2083 362
+rect 2115 310 2129 362
+rect 2061 296 2129 310
+rect 2189 351 2249 356
+rect 2327 351 2387 356
+rect 2189 342 2263 351
+rect 2189 310 2203 342
+rect 2235 310 2263 342
+rect 2189 301 2263 310
+rect 2313 342 2387 351
+rect 2313 310 2341 342
+rect 2373 310 2387 342
+rect 2313 301 2387 310
+rect 2189 296 2249 301
+rect 2327 296 2387 301
+rect 2447 351 2507 356
+rect 2585 351 2645 356
+rect 2447 342 2521 351
+rect 2447 310 2461 342
+rect 2493 310 2521 342
+rect 2447 301 2521 310
+rect 2571 342 2645 351
+rect 2571 310 2599 342
+rect 2631 310 2645 342
+rect 2571 301 2645 310
+rect 2447 296 2507 301
+rect 2585 296 2645 301
+rect 2705 351 2765 356
+rect 2843 351 2903 356
+rect 2705 342 2779 351
+rect 2705 310 2719 342
+rect 2751 310 2779 342
+rect 2705 301 2779 310
+rect 2829 342 2903 351
+rect 2829 310 2857 342
+rect 2889 310 2903 342
+rect 2829 301 2903 310
+rect 2705 296 2765 301
+rect 2843 296 2903 301
+rect 2963 351 3023 356
+rect 3221 362 3289 376
+rect 3101 351 3161 356
+rect 2963 342 3037 351
+rect 2963 310 2977 342
+rect 3009 310 3037 342
+rect 2963 301 3037 310
+rect 3087 342 3161 351
+rect 3087 310 3115 342
+rect 3147 310 3161 342
+rect 3087 301 3161 310
+rect 2963 296 3023 301
+rect 3101 296 3161 301
+rect 3221 310 3235 362
+rect 3267 310 3289 362
+rect 3221 296 3289 310
+rect 3329 362 3397 376
+rect 3329 310 3351 362
+rect 3383 310 3397 362
+rect 3329 296 3397 310
 rect 1825 212 1893 226
-rect 2101 310 2115 311
-rect 2147 310 2161 342
-rect 2101 296 2161 310
-rect 2221 351 2281 356
-rect 2369 351 2429 356
-rect 2221 342 2295 351
-rect 2221 310 2235 342
-rect 2267 310 2295 342
-rect 2221 301 2295 310
-rect 2355 342 2429 351
-rect 2355 310 2383 342
-rect 2415 310 2429 342
-rect 2355 301 2429 310
-rect 2221 296 2281 301
-rect 2369 296 2429 301
-rect 2489 351 2549 356
-rect 2637 351 2697 356
-rect 2489 342 2563 351
-rect 2489 310 2503 342
-rect 2535 310 2563 342
-rect 2489 301 2563 310
-rect 2623 342 2697 351
-rect 2623 310 2651 342
-rect 2683 310 2697 342
-rect 2623 301 2697 310
-rect 2489 296 2549 301
-rect 2637 296 2697 301
-rect 2757 351 2817 356
-rect 2905 351 2965 356
-rect 2757 342 2831 351
-rect 2757 310 2771 342
-rect 2803 310 2831 342
-rect 2757 301 2831 310
-rect 2891 342 2965 351
-rect 2891 310 2919 342
-rect 2951 310 2965 342
-rect 2891 301 2965 310
-rect 2757 296 2817 301
-rect 2905 296 2965 301
-rect 3025 351 3085 356
-rect 3173 351 3233 356
-rect 3025 342 3099 351
-rect 3025 310 3039 342
-rect 3071 310 3099 342
-rect 3025 301 3099 310
-rect 3159 342 3233 351
-rect 3159 310 3187 342
-rect 3219 310 3233 342
-rect 3159 301 3233 310
-rect 3025 296 3085 301
-rect 3173 296 3233 301
-rect 3293 342 3353 356
-rect 3293 310 3307 342
-rect 3339 341 3353 342
-rect 3441 342 3501 356
-rect 3441 341 3455 342
-rect 3339 311 3367 341
-rect 3427 311 3455 341
-rect 3339 310 3353 311
-rect 3293 296 3353 310
-rect 3441 310 3455 311
-rect 3487 310 3501 342
-rect 3441 296 3501 310
 << pdiff >>
 rect 288 1022 356 1036
 rect 288 850 302 1022
 rect 334 850 356 1022
 rect 288 836 356 850
-rect 756 1022 824 1036
-rect 756 850 778 1022
-rect 810 850 824 1022
-rect 756 836 824 850
-rect 3208 1022 3276 1036
-rect 3208 850 3222 1022
-rect 3254 850 3276 1022
-rect 3208 836 3276 850
+rect 816 1022 884 1036
+rect 816 850 838 1022
+rect 870 850 884 1022
+rect 816 836 884 850
+rect 3148 1022 3216 1036
+rect 3148 850 3162 1022
+rect 3194 850 3216 1022
+rect 3148 836 3216 850
 rect 3676 1022 3744 1036
 rect 3676 850 3698 1022
 rect 3730 850 3744 1022
 rect 3676 836 3744 850
 << ndiffc >>
-rect 2503 1014 2535 1046
-rect 2651 1014 2683 1046
-rect 2771 1014 2803 1046
-rect 2919 1014 2951 1046
-rect 171 226 203 318
-rect 1847 226 1879 318
-rect 1967 310 1999 342
-rect 2115 310 2147 342
-rect 2235 310 2267 342
-rect 2383 310 2415 342
-rect 2503 310 2535 342
-rect 2651 310 2683 342
-rect 2771 310 2803 342
-rect 2919 310 2951 342
-rect 3039 310 3071 342
-rect 3187 310 3219 342
-rect 3307 310 3339 342
-rect 3455 310 3487 342
+rect 2451 1014 2483 1046
+rect 2599 1014 2631 1046
+rect 2719 1014 2751 1046
+rect 2867 1014 2899 1046
+rect 171 226 203 322
+rect 1847 226 1879 322
+rect 1967 310 1999 362
+rect 2083 310 2115 362
+rect 2203 310 2235 342
+rect 2341 310 2373 342
+rect 2461 310 2493 342
+rect 2599 310 2631 342
+rect 2719 310 2751 342
+rect 2857 310 2889 342
+rect 2977 310 3009 342
+rect 3115 310 3147 342
+rect 3235 310 3267 362
+rect 3351 310 3383 362
 << pdiffc >>
 rect 302 850 334 1022
-rect 778 850 810 1022
-rect 3222 850 3254 1022
+rect 838 850 870 1022
+rect 3162 850 3194 1022
 rect 3698 850 3730 1022
 << nsubdiff >>
 rect 228 1180 288 1194
@@ -219,22 +211,22 @@ rect 3808 1496 3872 1528
 rect 3904 1496 3968 1528
 rect 4000 1496 4032 1528
 rect 0 1482 4032 1496
-rect 2369 1197 3085 1211
-rect 2369 858 2383 1197
-rect 2415 1151 3039 1165
-rect 2415 904 2429 1151
-rect 3025 904 3039 1151
-rect 2415 890 3039 904
-rect 3071 858 3085 1197
-rect 2369 844 3085 858
-rect 37 598 3621 612
+rect 2317 1197 3033 1211
+rect 2317 858 2331 1197
+rect 2363 1151 2987 1165
+rect 2363 904 2377 1151
+rect 2973 904 2987 1151
+rect 2363 890 2987 904
+rect 3019 858 3033 1197
+rect 2317 844 3033 858
+rect 37 598 3517 612
 rect 37 52 51 598
-rect 83 552 3575 566
+rect 83 552 3471 566
 rect 83 52 97 552
 rect 37 30 97 52
-rect 3561 52 3575 552
-rect 3607 52 3621 598
-rect 3561 30 3621 52
+rect 3457 52 3471 552
+rect 3503 52 3517 598
+rect 3457 30 3517 52
 rect 0 16 4032 30
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -326,13 +318,13 @@ rect 3680 1496 3712 1528
 rect 3776 1496 3808 1528
 rect 3872 1496 3904 1528
 rect 3968 1496 4000 1528
-rect 2383 1165 3071 1197
-rect 2383 890 2415 1165
-rect 3039 890 3071 1165
-rect 2383 858 3071 890
-rect 51 566 3607 598
+rect 2331 1165 3019 1197
+rect 2331 890 2363 1165
+rect 2987 890 3019 1165
+rect 2331 858 3019 890
+rect 51 566 3503 598
 rect 51 52 83 566
-rect 3575 52 3607 566
+rect 3471 52 3503 566
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -376,72 +368,78 @@ rect 3776 -16 3808 16
 rect 3872 -16 3904 16
 rect 3968 -16 4000 16
 << poly >>
-rect 356 1096 756 1110
+rect 356 1096 816 1110
 rect 356 1064 370 1096
-rect 742 1064 756 1096
-rect 356 1036 756 1064
-rect 2563 1055 2623 1091
-rect 2563 972 2623 1005
-rect 2831 1055 2891 1091
-rect 2563 940 2577 972
-rect 2609 940 2623 972
-rect 2563 926 2623 940
-rect 2831 972 2891 1005
-rect 2831 940 2845 972
-rect 2877 940 2891 972
-rect 2831 926 2891 940
-rect 3276 1096 3676 1110
-rect 3276 1064 3290 1096
+rect 802 1064 816 1096
+rect 356 1036 816 1064
+rect 2511 1055 2571 1091
+rect 2511 972 2571 1005
+rect 2779 1055 2839 1091
+rect 2511 940 2525 972
+rect 2557 940 2571 972
+rect 2511 926 2571 940
+rect 2779 972 2839 1005
+rect 2779 940 2793 972
+rect 2825 940 2839 972
+rect 2779 926 2839 940
+rect 3216 1096 3676 1110
+rect 3216 1064 3230 1096
 rect 3662 1064 3676 1096
-rect 3276 1036 3676 1064
-rect 356 800 756 836
-rect 3276 800 3676 836
-rect 225 332 1825 368
-rect 2027 341 2087 377
-rect 2027 268 2087 311
-rect 2295 351 2355 387
-rect 2027 236 2041 268
-rect 2073 236 2087 268
-rect 2027 222 2087 236
-rect 2295 268 2355 301
-rect 2563 351 2623 387
-rect 2295 236 2309 268
-rect 2341 236 2355 268
-rect 2295 222 2355 236
-rect 2563 268 2623 301
-rect 2831 351 2891 387
-rect 2563 236 2577 268
-rect 2609 236 2623 268
-rect 2563 222 2623 236
-rect 2831 268 2891 301
-rect 3099 351 3159 387
-rect 2831 236 2845 268
-rect 2877 236 2891 268
-rect 2831 222 2891 236
-rect 3099 268 3159 301
-rect 3367 341 3427 377
-rect 3099 236 3113 268
-rect 3145 236 3159 268
-rect 3099 222 3159 236
-rect 3367 268 3427 311
-rect 3367 236 3381 268
-rect 3413 236 3427 268
-rect 3367 222 3427 236
+rect 3216 1036 3676 1064
+rect 356 800 816 836
+rect 3216 800 3676 836
+rect 2021 376 2061 412
+rect 225 336 1825 372
+rect 2263 351 2313 387
+rect 2021 282 2061 296
+rect 2263 282 2313 301
+rect 2521 351 2571 387
+rect 2521 282 2571 301
+rect 2779 351 2829 387
+rect 2779 282 2829 301
+rect 3037 351 3087 387
+rect 3289 376 3329 412
+rect 3037 282 3087 301
+rect 3289 282 3329 296
+rect 2011 268 2071 282
+rect 2011 236 2025 268
+rect 2057 236 2071 268
+rect 2011 222 2071 236
+rect 2258 268 2318 282
+rect 2258 236 2272 268
+rect 2304 236 2318 268
+rect 2258 222 2318 236
+rect 2516 268 2576 282
+rect 2516 236 2530 268
+rect 2562 236 2576 268
+rect 2516 222 2576 236
+rect 2774 268 2834 282
+rect 2774 236 2788 268
+rect 2820 236 2834 268
+rect 2774 222 2834 236
+rect 3032 268 3092 282
+rect 3032 236 3046 268
+rect 3078 236 3092 268
+rect 3032 222 3092 236
+rect 3279 268 3339 282
+rect 3279 236 3293 268
+rect 3325 236 3339 268
+rect 3279 222 3339 236
 rect 225 184 1825 212
 rect 225 152 239 184
 rect 1811 152 1825 184
 rect 225 138 1825 152
 << polycont >>
-rect 370 1064 742 1096
-rect 2577 940 2609 972
-rect 2845 940 2877 972
-rect 3290 1064 3662 1096
-rect 2041 236 2073 268
-rect 2309 236 2341 268
-rect 2577 236 2609 268
-rect 2845 236 2877 268
-rect 3113 236 3145 268
-rect 3381 236 3413 268
+rect 370 1064 802 1096
+rect 2525 940 2557 972
+rect 2793 940 2825 972
+rect 3230 1064 3662 1096
+rect 2025 236 2057 268
+rect 2272 236 2304 268
+rect 2530 236 2562 268
+rect 2788 236 2820 268
+rect 3046 236 3078 268
+rect 3293 236 3325 268
 rect 239 152 1811 184
 << metal1 >>
 rect 0 1528 4032 1556
@@ -489,167 +487,170 @@ rect 3808 1496 3872 1528
 rect 3904 1496 3968 1528
 rect 4000 1496 4032 1528
 rect 0 1468 4032 1496
-rect 535 1364 577 1374
-rect 535 1344 536 1364
-rect 360 1324 536 1344
-rect 576 1344 577 1364
-rect 3455 1364 3497 1374
-rect 3455 1344 3456 1364
-rect 576 1324 752 1344
+rect 565 1364 607 1374
+rect 565 1344 566 1364
+rect 360 1324 566 1344
+rect 606 1344 607 1364
+rect 3425 1364 3467 1374
+rect 3425 1344 3426 1364
+rect 606 1324 812 1344
 rect 228 1180 288 1194
 rect 228 1118 242 1180
 rect 274 1118 288 1180
 rect 228 1022 288 1118
-rect 360 1096 752 1324
-rect 3280 1324 3456 1344
-rect 3496 1344 3497 1364
-rect 3496 1324 3672 1344
+rect 360 1096 812 1324
+rect 3220 1324 3426 1344
+rect 3466 1344 3467 1364
+rect 3466 1324 3672 1344
 rect 360 1064 370 1096
-rect 742 1064 752 1096
-rect 2369 1197 3085 1211
+rect 802 1064 812 1096
+rect 2317 1197 3033 1211
 rect 228 956 302 1022
 rect 228 916 238 956
 rect 278 916 302 956
 rect 228 850 302 916
 rect 334 850 344 1022
-rect 768 850 778 1022
-rect 810 850 820 1022
-rect 768 800 820 850
-rect 2369 858 2383 1197
-rect 2415 1151 3039 1165
-rect 2415 904 2429 1151
-rect 2493 1067 2545 1084
-rect 2493 1027 2499 1067
-rect 2539 1027 2545 1067
-rect 2493 1014 2503 1027
-rect 2535 1014 2545 1027
-rect 2641 1067 2813 1077
-rect 2641 1046 2707 1067
-rect 2641 1014 2651 1046
-rect 2683 1027 2707 1046
-rect 2747 1046 2813 1067
-rect 2747 1027 2771 1046
-rect 2683 1014 2771 1027
-rect 2803 1014 2813 1046
-rect 2909 1067 2961 1084
-rect 2909 1027 2915 1067
-rect 2955 1027 2961 1067
-rect 2909 1014 2919 1027
-rect 2951 1014 2961 1027
-rect 2533 940 2577 972
-rect 2609 940 2653 972
-rect 2801 940 2845 972
-rect 2877 940 2921 972
-rect 3025 904 3039 1151
-rect 2415 890 3039 904
-rect 3071 858 3085 1197
-rect 3280 1096 3672 1324
-rect 3280 1064 3290 1096
+rect 828 850 838 1022
+rect 870 850 880 1022
+rect 828 800 880 850
+rect 2317 858 2331 1197
+rect 2363 1151 2987 1165
+rect 2363 904 2377 1151
+rect 2441 1067 2493 1084
+rect 2441 1027 2447 1067
+rect 2487 1027 2493 1067
+rect 2441 1014 2451 1027
+rect 2483 1014 2493 1027
+rect 2589 1067 2761 1077
+rect 2589 1046 2655 1067
+rect 2589 1014 2599 1046
+rect 2631 1027 2655 1046
+rect 2695 1046 2761 1067
+rect 2695 1027 2719 1046
+rect 2631 1014 2719 1027
+rect 2751 1014 2761 1046
+rect 2857 1067 2909 1084
+rect 2857 1027 2863 1067
+rect 2903 1027 2909 1067
+rect 2857 1014 2867 1027
+rect 2899 1014 2909 1027
+rect 2481 940 2525 972
+rect 2557 940 2601 972
+rect 2749 940 2793 972
+rect 2825 940 2869 972
+rect 2973 904 2987 1151
+rect 2363 890 2987 904
+rect 3019 858 3033 1197
+rect 3220 1096 3672 1324
+rect 3220 1064 3230 1096
 rect 3662 1064 3672 1096
 rect 3744 1180 3804 1194
 rect 3744 1118 3758 1180
 rect 3790 1118 3804 1180
 rect 3744 1022 3804 1118
-rect 2369 844 3085 858
-rect 3212 850 3222 1022
-rect 3254 850 3264 1022
+rect 2317 844 3033 858
+rect 3152 850 3162 1022
+rect 3194 850 3204 1022
 rect 3688 850 3698 1022
 rect 3730 956 3804 1022
 rect 3730 916 3754 956
 rect 3794 916 3804 956
 rect 3730 850 3804 916
-rect 3212 800 3264 850
+rect 3152 800 3204 850
 rect 0 712 4032 800
-rect 37 598 3621 612
+rect 37 598 3517 612
 rect 37 52 51 598
-rect 83 552 3575 566
-rect 83 318 97 552
-rect 1957 484 3497 516
-rect 1957 342 2009 484
-rect 2225 416 2545 448
-rect 2225 342 2277 416
-rect 1837 318 1967 342
-rect 83 226 171 318
-rect 203 226 213 318
-rect 1837 226 1847 318
-rect 1879 310 1967 318
-rect 1999 310 2009 342
-rect 2105 310 2115 342
-rect 2147 310 2235 342
-rect 2267 310 2277 342
-rect 2373 363 2425 380
-rect 2373 323 2379 363
-rect 2419 323 2425 363
+rect 83 552 3471 566
+rect 83 322 97 552
+rect 1957 484 3393 516
+rect 1957 362 2009 484
+rect 2193 416 2503 448
+rect 1957 342 1967 362
+rect 1837 322 1967 342
+rect 83 226 171 322
+rect 203 226 213 322
+rect 1837 226 1847 322
+rect 1879 310 1967 322
+rect 1999 310 2009 362
+rect 2073 310 2083 362
+rect 2115 342 2125 362
+rect 2193 342 2245 416
+rect 2115 310 2203 342
+rect 2235 310 2245 342
+rect 2331 363 2383 380
+rect 2331 323 2337 363
+rect 2377 323 2383 363
+rect 2331 310 2341 323
 rect 2373 310 2383 323
-rect 2415 310 2425 323
-rect 2493 342 2545 416
-rect 2909 416 3229 448
+rect 2451 342 2503 416
+rect 2847 416 3157 448
+rect 2451 310 2461 342
 rect 2493 310 2503 342
-rect 2535 310 2545 342
-rect 2641 363 2813 373
-rect 2641 342 2707 363
-rect 2641 310 2651 342
-rect 2683 323 2707 342
-rect 2747 342 2813 363
-rect 2747 323 2771 342
-rect 2683 310 2771 323
-rect 2803 310 2813 342
-rect 2909 342 2961 416
-rect 2909 310 2919 342
-rect 2951 310 2961 342
-rect 3029 363 3081 380
-rect 3029 323 3035 363
-rect 3075 323 3081 363
-rect 3029 310 3039 323
-rect 3071 310 3081 323
-rect 3177 342 3229 416
-rect 3445 342 3497 484
-rect 3177 310 3187 342
-rect 3219 310 3307 342
-rect 3339 310 3349 342
-rect 3445 310 3455 342
-rect 3487 310 3497 342
+rect 2589 363 2761 373
+rect 2589 342 2655 363
+rect 2589 310 2599 342
+rect 2631 323 2655 342
+rect 2695 342 2761 363
+rect 2695 323 2719 342
+rect 2631 310 2719 323
+rect 2751 310 2761 342
+rect 2847 342 2899 416
+rect 2847 310 2857 342
+rect 2889 310 2899 342
+rect 2967 363 3019 380
+rect 2967 323 2973 363
+rect 3013 323 3019 363
+rect 2967 310 2977 323
+rect 3009 310 3019 323
+rect 3105 342 3157 416
+rect 3341 362 3393 484
+rect 3225 342 3235 362
+rect 3105 310 3115 342
+rect 3147 310 3235 342
+rect 3267 310 3277 362
+rect 3341 310 3351 362
+rect 3383 310 3393 362
 rect 1879 226 1889 310
-rect 2563 272 2623 273
-rect 2563 268 2573 272
-rect 2613 268 2623 272
-rect 3099 272 3159 273
-rect 3099 268 3109 272
-rect 3149 268 3159 272
-rect 1997 236 2041 268
-rect 2073 236 2117 268
-rect 2265 236 2309 268
-rect 2341 236 2385 268
-rect 2533 236 2573 268
-rect 2613 236 2653 268
-rect 2835 236 2845 268
-rect 2877 236 2887 268
-rect 3069 236 3109 268
-rect 3149 236 3189 268
-rect 3337 236 3381 268
-rect 3413 236 3457 268
+rect 2516 272 2576 273
+rect 2516 268 2526 272
+rect 2566 268 2576 272
+rect 3032 272 3092 273
+rect 3032 268 3042 272
+rect 3082 268 3092 272
+rect 1981 236 2025 268
+rect 2057 236 2101 268
+rect 2228 236 2272 268
+rect 2304 236 2348 268
+rect 2486 236 2526 268
+rect 2566 236 2606 268
+rect 2778 236 2788 268
+rect 2820 236 2830 268
+rect 3002 236 3042 268
+rect 3082 236 3122 268
+rect 3249 236 3293 268
+rect 3325 236 3369 268
 rect 83 52 97 226
 rect 1004 188 1046 198
 rect 1004 184 1005 188
 rect 1045 184 1046 188
-rect 2309 184 2341 236
-rect 2563 232 2573 236
-rect 2613 232 2623 236
-rect 2563 231 2623 232
-rect 2845 184 2877 236
-rect 3099 232 3109 236
-rect 3149 232 3159 236
-rect 3099 231 3159 232
+rect 2272 184 2304 236
+rect 2516 232 2526 236
+rect 2566 232 2576 236
+rect 2516 231 2576 232
+rect 2788 184 2820 236
+rect 3032 232 3042 236
+rect 3082 232 3092 236
+rect 3032 231 3092 232
 rect 229 152 239 184
 rect 1811 152 1821 184
-rect 2309 152 2877 184
+rect 2272 152 2820 184
 rect 1004 148 1005 152
 rect 1045 148 1046 152
 rect 1004 138 1046 148
 rect 37 44 97 52
-rect 3561 52 3575 552
-rect 3607 52 3621 598
-rect 3561 44 3621 52
+rect 3457 52 3471 552
+rect 3503 52 3517 598
+rect 3457 44 3517 52
 rect 0 16 4032 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -696,93 +697,93 @@ rect 3904 -16 3968 16
 rect 4000 -16 4032 16
 rect 0 -44 4032 -16
 << via1 >>
-rect 536 1324 576 1364
-rect 3456 1324 3496 1364
+rect 566 1324 606 1364
+rect 3426 1324 3466 1364
 rect 238 916 278 956
-rect 2499 1046 2539 1067
-rect 2499 1027 2503 1046
-rect 2503 1027 2535 1046
-rect 2535 1027 2539 1046
-rect 2707 1027 2747 1067
-rect 2915 1046 2955 1067
-rect 2915 1027 2919 1046
-rect 2919 1027 2951 1046
-rect 2951 1027 2955 1046
+rect 2447 1046 2487 1067
+rect 2447 1027 2451 1046
+rect 2451 1027 2483 1046
+rect 2483 1027 2487 1046
+rect 2655 1027 2695 1067
+rect 2863 1046 2903 1067
+rect 2863 1027 2867 1046
+rect 2867 1027 2899 1046
+rect 2899 1027 2903 1046
 rect 3754 916 3794 956
-rect 2379 342 2419 363
-rect 2379 323 2383 342
-rect 2383 323 2415 342
-rect 2415 323 2419 342
-rect 2707 323 2747 363
-rect 3035 342 3075 363
-rect 3035 323 3039 342
-rect 3039 323 3071 342
-rect 3071 323 3075 342
-rect 2573 268 2613 272
-rect 3109 268 3149 272
-rect 2573 236 2577 268
-rect 2577 236 2609 268
-rect 2609 236 2613 268
-rect 3109 236 3113 268
-rect 3113 236 3145 268
-rect 3145 236 3149 268
+rect 2337 342 2377 363
+rect 2337 323 2341 342
+rect 2341 323 2373 342
+rect 2373 323 2377 342
+rect 2655 323 2695 363
+rect 2973 342 3013 363
+rect 2973 323 2977 342
+rect 2977 323 3009 342
+rect 3009 323 3013 342
+rect 2526 268 2566 272
+rect 3042 268 3082 272
+rect 2526 236 2530 268
+rect 2530 236 2562 268
+rect 2562 236 2566 268
+rect 3042 236 3046 268
+rect 3046 236 3078 268
+rect 3078 236 3082 268
 rect 1005 184 1045 188
-rect 2573 232 2613 236
-rect 3109 232 3149 236
+rect 2526 232 2566 236
+rect 3042 232 3082 236
 rect 1005 152 1045 184
 rect 1005 148 1045 152
 << metal2 >>
-rect 536 1364 576 1373
-rect 3456 1364 3496 1373
-rect 0 1324 536 1364
-rect 576 1324 3456 1364
-rect 3496 1324 4032 1364
-rect 536 1315 576 1324
-rect 3456 1315 3496 1324
-rect 2379 1067 2539 1076
-rect 2379 1027 2499 1067
-rect 2379 1018 2539 1027
-rect 2707 1067 2747 1076
-rect 2379 965 2419 1018
-rect 238 956 2419 965
-rect 278 916 2419 956
-rect 238 907 2419 916
-rect 2379 363 2419 907
-rect 2379 314 2419 323
-rect 2707 363 2747 1027
-rect 2915 1067 3075 1076
-rect 2955 1027 3075 1067
-rect 2915 1018 3075 1027
-rect 2707 314 2747 323
-rect 3035 965 3075 1018
-rect 3035 956 3794 965
-rect 3035 916 3754 956
-rect 3035 907 3794 916
-rect 3035 363 3075 907
-rect 3035 314 3075 323
-rect 2564 232 2573 272
-rect 2613 232 3109 272
-rect 3149 232 3158 272
+rect 566 1364 606 1373
+rect 3426 1364 3466 1373
+rect 0 1324 566 1364
+rect 606 1324 3426 1364
+rect 3466 1324 4032 1364
+rect 566 1315 606 1324
+rect 3426 1315 3466 1324
+rect 2337 1067 2487 1076
+rect 2337 1027 2447 1067
+rect 2337 1018 2487 1027
+rect 2655 1067 2695 1076
+rect 2337 965 2377 1018
+rect 238 956 2377 965
+rect 278 916 2377 956
+rect 238 907 2377 916
+rect 2337 363 2377 907
+rect 2337 314 2377 323
+rect 2655 363 2695 1027
+rect 2863 1067 3013 1076
+rect 2903 1027 3013 1067
+rect 2863 1018 3013 1027
+rect 2655 314 2695 323
+rect 2973 965 3013 1018
+rect 2973 956 3794 965
+rect 2973 916 3754 956
+rect 2973 907 3794 916
+rect 2973 363 3013 907
+rect 2973 314 3013 323
+rect 2517 232 2526 272
+rect 2566 232 3042 272
+rect 3082 232 3091 272
 rect 1005 188 1045 197
 rect 0 148 1005 188
 rect 1045 148 4032 188
 rect 1005 139 1045 148
 << labels >>
-flabel metal1 1997 236 2117 268 0 FreeSans 160 0 0 0 A
+flabel metal1 1981 236 2101 268 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 3337 236 3457 268 0 FreeSans 160 0 0 0 A_N
+flabel metal1 3249 236 3369 268 0 FreeSans 160 0 0 0 A_N
 port 2 nsew signal input
-flabel metal1 2265 236 2385 268 0 FreeSans 160 0 0 0 B
+flabel metal1 2228 236 2348 268 0 FreeSans 160 0 0 0 B
 port 3 nsew signal input
-flabel metal1 2533 236 2609 268 0 FreeSans 160 0 0 0 B_N
+flabel metal1 2486 236 2562 268 0 FreeSans 160 0 0 0 B_N
 port 4 nsew signal input
-flabel metal1 2533 940 2653 972 0 FreeSans 160 0 0 0 C
+flabel metal1 2481 940 2601 972 0 FreeSans 160 0 0 0 C
 port 5 nsew signal input
-flabel metal1 2801 940 2921 972 0 FreeSans 160 0 0 0 C_N
+flabel metal1 2749 940 2869 972 0 FreeSans 160 0 0 0 C_N
 port 6 nsew signal input
-flabel metal1 3029 310 3039 342 0 FreeSans 160 0 0 0 Y
+flabel metal1 2967 310 2977 342 0 FreeSans 160 0 0 0 Y
 port 7 nsew signal output
-flabel metal1 2373 310 2383 342 0 FreeSans 160 0 0 0 Y_N
+flabel metal1 2331 310 2341 342 0 FreeSans 160 0 0 0 Y_N
 port 8 nsew signal output
 flabel metal2 0 148 4032 188 0 FreeSans 160 0 0 0 VBN
 port 9 nsew analog bidirectional

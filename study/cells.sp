@@ -14,7 +14,7 @@ XML2  Y   VBP VDD Y   sg13_lv_pmos w={load_w} l={load_l}
 .ends yt_buf_x1
 
 .subckt yt_maj3_x1 A A_N B B_N C C_N Y Y_N VBN VBP VDD VSS
-XMT    CS  VBN VSS VSS sg13_lv_nmos w={tail_w}   l={tail_l}
+XMT    CS  VBN VSS VSS sg13_lv_nmos w={maj3_tail_w} l={tail_l}
 XMA    NA  A   CS  VSS sg13_lv_nmos w={level1_w} l={level1_l}
 XMAN   NAN A_N CS  VSS sg13_lv_nmos w={level1_w} l={level1_l}
 XMB1   Y_N B   NA  VSS sg13_lv_nmos w={level2_w} l={level2_l}
@@ -23,6 +23,6 @@ XMB2   M   B   NAN VSS sg13_lv_nmos w={level2_w} l={level2_l}
 XMB2N  Y   B_N NAN VSS sg13_lv_nmos w={level2_w} l={level2_l}
 XMC    Y_N C   M   VSS sg13_lv_nmos w={level3_w} l={level3_l}
 XMCN   Y   C_N M   VSS sg13_lv_nmos w={level3_w} l={level3_l}
-XML1   Y_N VBP VDD Y_N sg13_lv_pmos w={load_w}   l={load_l}
-XML2   Y   VBP VDD Y   sg13_lv_pmos w={load_w}   l={load_l}
+XML1   Y_N VBP VDD Y_N sg13_lv_pmos w={load_w}   l={maj3_load_l}
+XML2   Y   VBP VDD Y   sg13_lv_pmos w={load_w}   l={maj3_load_l}
 .ends yt_maj3_x1

@@ -20,8 +20,8 @@ namespace eval yt::sizing {
         ss_100p  ss  1e-10  25
     }
     variable sizes {
-        tail_w tail_l pair_w pair_l level1_w level1_l level2_w level2_l
-        level3_w level3_l load_w load_l
+        tail_w tail_l maj3_tail_w pair_w pair_l level1_w level1_l level2_w
+        level2_l level3_w level3_l load_w load_l maj3_load_l
     }
     variable vdd        0.40
     variable swing      0.150   ;# replica target, VDD less the output's 0
@@ -29,6 +29,11 @@ namespace eval yt::sizing {
     variable least_margin 0     ;# mV, rows swing_margin and swing_margin_mismatch
     variable tail_limit   10    ;# percent, row bias_tail_error
     variable headroom     0.040 ;# V, row bias_vbp_headroom
+    variable spread_limit 20    ;# mV from 150 mV, row swing_spread
+    variable level_zero   0.130 ;# V under VDD, the highest output 0 of the levels
+    variable level_one    0.015 ;# V under VDD, the lowest output 1 of the levels
+    variable settle_runs  8     ;# vectors runs at most for the driven levels
+    variable settled      0.0002 ;# V, levels that move less have settled
     variable seed       1
     variable boltzmann  1.380649e-23
     variable charge     1.602176634e-19
@@ -43,7 +48,7 @@ proc yt::sizing::is_number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
-# One candidate a line: its name and the twelve sizes in micrometres.
+# One candidate a line: its name and the fourteen sizes in micrometres.
 proc yt::sizing::read_candidates {path} {
     variable sizes
     if {![file readable $path]} {
@@ -198,7 +203,8 @@ proc yt::sizing::header {title candidate corner netlist library {options ""}} {
 # The bias deck: a buffer replica and a maj3 replica (a load over the devices
 # held on, with an ideal sink of ISS) give VBP and their common-source
 # voltages; a reference tail held at each of those voltages gives VBN, as a
-# regulated mirror does; a lone pair device gives the slope factor at ISS.
+# regulated mirror does; a lone pair device gives the slope factor in weak
+# inversion, at a tenth of ISS, as the nslope bench does.
 proc yt::sizing::bias_deck {candidate corner netlist} {
     variable vdd
     variable swing
@@ -212,7 +218,7 @@ proc yt::sizing::bias_deck {candidate corner netlist} {
         "XRL rout vbp vdd rout sg13_lv_pmos w={load_w} l={load_l}" \
         "XRP rout vdd rcs 0 sg13_lv_nmos w={pair_w} l={pair_l}" \
         "IRS rcs 0 {iss}" \
-        "XQL qout vbp vdd qout sg13_lv_pmos w={load_w} l={load_l}" \
+        "XQL qout vbp vdd qout sg13_lv_pmos w={load_w} l={maj3_load_l}" \
         "XQC qout vdd q2 0 sg13_lv_nmos w={level3_w} l={level3_l}" \
         "XQB q2 vdd q1 0 sg13_lv_nmos w={level2_w} l={level2_l}" \
         "XQA q1 vdd qcs 0 sg13_lv_nmos w={level1_w} l={level1_l}" \
@@ -223,7 +229,7 @@ proc yt::sizing::bias_deck {candidate corner netlist} {
     lappend lines "" \
         "XRT rd vbn 0 0 sg13_lv_nmos w={tail_w} l={tail_l}" \
         "VRD rd 0 0.1" "VBN vbn 0 0.2" \
-        "XQT qd vbnq 0 0 sg13_lv_nmos w={tail_w} l={tail_l}" \
+        "XQT qd vbnq 0 0 sg13_lv_nmos w={maj3_tail_w} l={tail_l}" \
         "VQD qd 0 0.1" "VBNQ vbnq 0 0.2" \
         "XNS nd ng 0 0 sg13_lv_nmos w={pair_w} l={pair_l}" \
         "VND nd 0 0.2" "VNG ng 0 0.2"
@@ -242,10 +248,10 @@ proc yt::sizing::bias_deck {candidate corner netlist} {
         "dc VBNQ 0 $vdd 0.0005" \
         "let reference = -i(VQD)" \
         "meas dc vbnq_solved when reference=$iss" \
-        "dc VNG 0 0.5 0.0005" \
+        "dc VNG -0.3 0.5 0.0005" \
         "let drain = -i(VND)" \
         "let slope = deriv(ln(drain))" \
-        "meas dc slope_at_iss find slope when drain=$iss" \
+        "meas dc slope_weak find slope when drain=[expr {$iss / 10.0}]" \
         ".endc" ".end"
     return [join $lines "\n"]
 }
@@ -301,8 +307,12 @@ proc yt::sizing::biased_header {title candidate corner netlist bias} {
 
 # The vectors deck: every instance on a supply of its own, so that its supply
 # current is its tail current.
-proc yt::sizing::vectors_deck {candidate corner netlist bias} {
+proc yt::sizing::vectors_deck {candidate corner netlist bias {one ""} {zero ""}} {
     set lines [biased_header vectors $candidate $corner $netlist $bias]
+    if {$one ne ""} {
+        lset lines [lsearch -glob $lines "VHI *"] "VHI hi 0 $one"
+        lset lines [lsearch -glob $lines "VLO *"] "VLO lo 0 $zero"
+    }
     foreach instance [instances $bias] {
         lassign $instance name inputs high low top cell bias_net
         lappend lines "V$name s$name 0 {vdd}" \
@@ -314,6 +324,8 @@ proc yt::sizing::vectors_deck {candidate corner netlist bias} {
         lassign $instance name inputs high low top
         lappend lines \
             "let swing_$name = v($high)-v($low)" "print swing_$name" \
+            "let one_$name = v($high)" "print one_$name" \
+            "let zero_$name = v($low)" "print zero_$name" \
             "let tail_$name = -i(V$name)" "print tail_$name" \
             "let tail_vds_$name = v(x$name.cs)" "print tail_vds_$name" \
             "let top_vds_$name = v($low)-v(x$name.$top)" "print top_vds_$name"
@@ -323,7 +335,8 @@ proc yt::sizing::vectors_deck {candidate corner netlist bias} {
 }
 
 # The delay deck: an ideal edge into a buffer that drives the measured one,
-# which drives a third as its fanout of one.
+# which drives a third as its fanout of one; and the small-signal gain of
+# yt_buf_x1 where its output crosses, as the gain bench takes it.
 proc yt::sizing::delay_deck {candidate corner netlist bias} {
     variable vdd
     variable swing
@@ -345,6 +358,13 @@ proc yt::sizing::delay_deck {candidate corner netlist bias} {
         "XD2 d1 d1n d2 d2n vbn vbp vdd 0 yt_buf_x1" \
         "XD3 d2 d2n d3 d3n vbn vbp vdd 0 yt_buf_x1"
 
+    # A buffer swept through its crossing, its inputs about the middle of
+    # the swing
+    lappend lines \
+        "VCM gain_middle 0 [expr {$vdd - $swing / 2}]" "VIN gain_in 0 0" \
+        "EGA gain_a gain_middle gain_in 0 0.5" "EGB gain_b gain_middle gain_in 0 -0.5" \
+        "XG gain_a gain_b gain_y gain_yn vbn vbp vdd 0 yt_buf_x1"
+
     # Transient, its step a fiftieth of the time unit
     set step [format %.4g [expr {$unit / 50}]]
     set stop [format %.4g [expr {100 * $unit}]]
@@ -354,6 +374,10 @@ proc yt::sizing::delay_deck {candidate corner netlist bias} {
         "let chain_out = v(d2)-v(d2n)" \
         "meas tran delay_rise trig chain_in val=0 rise=1 targ chain_out val=0 rise=1" \
         "meas tran delay_fall trig chain_in val=0 fall=1 targ chain_out val=0 fall=1" \
+        "dc VIN -0.1 0.1 0.0005" \
+        "let gain_out = v(gain_y)-v(gain_yn)" \
+        "let gain_slope = deriv(gain_out)" \
+        "meas dc crossing_gain find gain_slope when gain_out=0" \
         ".endc" ".end"
     return [join $lines "\n"]
 }
@@ -533,7 +557,7 @@ proc yt::sizing::mean_less_3sigma {values} {
 # ============================================================================
 
 proc yt::sizing::bias_names {} {
-    return {vbp_solved rcs_solved qcs_solved vbn_solved vbnq_solved slope_at_iss}
+    return {vbp_solved rcs_solved qcs_solved vbn_solved vbnq_solved slope_weak}
 }
 
 # Cell sets of the vectors deck: under the buffer replica's VBN, and under
@@ -549,7 +573,7 @@ proc yt::sizing::vector_names {bias} {
     set names [list]
     foreach instance [instances $bias] {
         set name [lindex $instance 0]
-        foreach figure {swing tail tail_vds top_vds} {
+        foreach figure {swing one zero tail tail_vds top_vds} {
             lappend names ${figure}_$name
         }
     }
@@ -560,7 +584,7 @@ proc yt::sizing::vector_names {bias} {
 proc yt::sizing::reduce {raw corner} {
     set iss [dict get $corner iss]
     set ut [thermal_voltage [dict get $corner temp]]
-    set n [expr {1.0 / ($ut * [dict get $raw slope_at_iss])}]
+    set n [expr {1.0 / ($ut * [dict get $raw slope_weak])}]
     set mark [expr {4.0 * $n * $ut}]
 
     set result [dict create]
@@ -581,6 +605,29 @@ proc yt::sizing::reduce {raw corner} {
     dict set result margin_mv [expr {min([dict get $result buf_swing_mv], \
                                          [dict get $result maj3_swing_mv]) \
                                      - [dict get $result mark_mv]}]
+
+    # Driven by the row's own cells
+    variable swing
+    set swings [list]
+    set ones [list]
+    set zeros [list]
+    foreach {cell names} {buf {b0 b1} maj3 {m0 m1 m2 m3 m4 m5 m6 m7}} {
+        set values [list]
+        foreach name $names {
+            lappend values [dict get $raw driven_swing_${name}r]
+            lappend ones [dict get $raw driven_one_${name}r]
+            lappend zeros [dict get $raw driven_zero_${name}r]
+        }
+        dict set result driven_${cell}_swing_mv [expr {[least $values] * 1000}]
+        lappend swings {*}$values
+    }
+    dict set result driven_margin_mv [expr {[least $swings] * 1000 - [dict get $result mark_mv]}]
+    dict set result spread_mv [expr {1000 * [greatest [list \
+        [expr {$swing - [least $swings]}] [expr {[greatest $swings] - $swing}]]]}]
+    dict set result one_v [least $ones]
+    dict set result zero_v [greatest $zeros]
+    dict set result driven_runs [dict get $raw driven_runs]
+    dict set result driven_settled [dict get $raw driven_settled]
     foreach {suffix column} {r spread_pct q spread_maj3_pct} {
         if {![dict exists $raw tail_b0$suffix]} {
             dict set result $column none
@@ -594,6 +641,7 @@ proc yt::sizing::reduce {raw corner} {
     }
     dict set result delay_ns [expr {[greatest [list [dict get $raw delay_rise] \
                                                     [dict get $raw delay_fall]]] * 1e9}]
+    dict set result crossing_gain [dict get $raw crossing_gain]
     return $result
 }
 
@@ -617,6 +665,53 @@ proc yt::sizing::reduce_mismatch {output mark_mv} {
         lappend margins [expr {[least $swings] * 1000 - $mark_mv}]
     }
     return [mean_less_3sigma $margins]
+}
+
+# Inputs driven by the row's own cells: each run drives every input with the
+# lowest 1 and the highest 0 that any output of the run before gave, until
+# the levels settle or the count of runs is spent; an infinitely long chain
+# of the worst gates comes to these levels. Returns the driven swings and
+# levels, prefixed driven_, and the number of runs.
+proc yt::sizing::driven {folder candidate corner netlist bias raw} {
+    variable settle_runs
+    variable settled
+    set names [list]
+    foreach instance [instances $bias] {
+        if {[string index [lindex $instance 0] end] eq "r"} {
+            lappend names [lindex $instance 0]
+        }
+    }
+    set levels [output_levels $raw $names]
+    for {set run 1} {$run <= $settle_runs} {incr run} {
+        lassign $levels one zero
+        set output [run_deck $folder driven$run \
+                        [vectors_deck $candidate $corner $netlist $bias $one $zero]]
+        set figures [figures $output [vector_names $bias]]
+        set levels [output_levels $figures $names]
+        if {abs([lindex $levels 0] - $one) < $settled
+                && abs([lindex $levels 1] - $zero) < $settled} {
+            break
+        }
+    }
+    set result [dict create driven_runs [expr {min($run, $settle_runs)}] \
+                    driven_settled [expr {$run <= $settle_runs}]]
+    foreach name $names {
+        foreach figure {swing one zero} {
+            dict set result driven_${figure}_$name [dict get $figures ${figure}_$name]
+        }
+    }
+    return $result
+}
+
+# The lowest output 1 and the highest output 0 over the named instances.
+proc yt::sizing::output_levels {figures names} {
+    set ones [list]
+    set zeros [list]
+    foreach name $names {
+        lappend ones [dict get $figures one_$name]
+        lappend zeros [dict get $figures zero_$name]
+    }
+    return [list [least $ones] [greatest $zeros]]
 }
 
 proc yt::sizing::measure {name corner_name} {
@@ -650,8 +745,9 @@ proc yt::sizing::measure {name corner_name} {
     }
     set output [run_deck $folder vectors [vectors_deck $candidate $corner $netlist $bias]]
     set raw [dict merge $bias [figures $output [vector_names $bias]]]
+    set raw [dict merge $raw [driven $folder $candidate $corner $netlist $bias $raw]]
     set output [run_deck $folder delay [delay_deck $candidate $corner $netlist $bias]]
-    set raw [dict merge $raw [figures $output {delay_rise delay_fall}]]
+    set raw [dict merge $raw [figures $output {delay_rise delay_fall crossing_gain}]]
     set result [reduce $raw $corner]
 
     if {[dict get $corner process] eq "tt"} {
@@ -772,25 +868,65 @@ proc yt::sizing::read_figures {path} {
     return $result
 }
 
-# Whether a candidate holds the specification's marks: the swing margin at
-# every corner with every tail of a row on the buffer replica's VBN, VBP
-# clear of both supplies, and the margin under mismatch at the tt corners. Returns the nominal and the
-# mismatch verdict, each "holds" or the misses.
+# Whether a candidate holds the specification's marks at every corner, with
+# every tail of a row on the buffer replica's VBN: the swing margin with
+# ideal inputs and with inputs driven by the row's cells, the swing within
+# the spread of 150 mV, the output levels, the tail error and VBP clear of
+# both supplies; and apart, the margin under mismatch at the tt corners.
+# Returns the nominal and the mismatch verdict, each "holds" or the misses.
 proc yt::sizing::verdict {results} {
     variable least_margin
     variable tail_limit
     variable headroom
     variable vdd
+    variable spread_limit
+    variable level_zero
+    variable level_one
     set nominal [list]
     set mismatch [list]
+    set needed {
+        vbp_v margin_mv driven_settled driven_margin_mv spread_mv zero_v one_v spread_pct
+    }
     dict for {corner figures} $results {
         if {![string is double -strict [dict get $figures vbn_v]]} {
             lappend nominal "$corner no VBN"
             continue
         }
+        foreach figure $needed {
+            if {![dict exists $figures $figure]} {
+                error "sizing: the result of $corner lacks $figure; run make sizing again"
+            }
+            if {![is_number [dict get $figures $figure]]} {
+                error "sizing: the result of $corner gives $figure as\
+                       '[dict get $figures $figure]', not a number"
+            }
+        }
+        if {[dict get $figures driven_settled] ni {0 1}} {
+            error "sizing: the result of $corner gives driven_settled as\
+                   '[dict get $figures driven_settled]', not 0 or 1"
+        }
         set margin [dict get $figures margin_mv]
         if {$margin < $least_margin} {
             lappend nominal [format "%s margin %.1f mV" $corner $margin]
+        }
+        if {![dict get $figures driven_settled]} {
+            lappend nominal "$corner driven levels still moving"
+        }
+        set margin [dict get $figures driven_margin_mv]
+        if {$margin < $least_margin} {
+            lappend nominal [format "%s driven margin %.1f mV" $corner $margin]
+        }
+        set spread [dict get $figures spread_mv]
+        if {$spread > $spread_limit} {
+            lappend nominal [format "%s spread %.1f mV" $corner $spread]
+        }
+        set zero [dict get $figures zero_v]
+        if {$zero > $vdd - $level_zero} {
+            lappend nominal [format "%s output 0 at %.4f V" $corner $zero]
+        }
+        set one [dict get $figures one_v]
+        if {$one < $vdd - $level_one} {
+            lappend nominal [format "%s output 1 at %.4f V" $corner $one]
         }
         set vbp [dict get $figures vbp_v]
         if {$vbp < $headroom || $vbp > $vdd - $headroom} {
@@ -825,6 +961,7 @@ proc yt::sizing::summary_row {name} {
     set row "| $name |"
     foreach {column pick unit} {
         buf_swing_mv least %.1f  maj3_swing_mv least %.1f  margin_mv least %.1f
+        driven_margin_mv least %.1f  spread_mv greatest %.1f  zero_v greatest %.4f
         spread_pct greatest %.1f  spread_maj3_pct greatest %.1f
         mismatch_margin_mv least %.1f
     } {
@@ -878,15 +1015,18 @@ proc yt::sizing::table {} {
         lappend names drawn
     }
 
-    set lines [list "| candidate | tail W/L | pair W/L | level 1 W/L | level 2 W/L |\
-        level 3 W/L | load W/L | yt_buf_x1 um2 | yt_maj3_x1 um2 | four corners |\
-        mismatch |" "|---|---|---|---|---|---|---|---|---|---|---|"]
+    set lines [list "| candidate | tail W/L | maj3 tail W | pair W/L | level 1 W/L |\
+        level 2 W/L | level 3 W/L | load W/L | maj3 load L | yt_buf_x1 um2 |\
+        yt_maj3_x1 um2 | four corners | mismatch |"\
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach name $names {
         set candidate [candidate $name]
-        set row "| $name |"
-        foreach {w l} $sizes {
-            append row " [dict get $candidate $w]/[dict get $candidate $l] |"
+        set row "| $name | [dict get $candidate tail_w]/[dict get $candidate tail_l] |\
+            [dict get $candidate maj3_tail_w] |"
+        foreach device {pair level1 level2 level3 load} {
+            append row " [dict get $candidate ${device}_w]/[dict get $candidate ${device}_l] |"
         }
+        append row " [dict get $candidate maj3_load_l] |"
         set path [file join $root build sizing $name area.txt]
         if {![file readable $path]} {
             error "sizing: no area for '$name'; run make sizing"
@@ -911,17 +1051,19 @@ proc yt::sizing::table {} {
 
     # Summary: the least or largest of each figure over the corners
     lappend lines "" "| candidate | least yt_buf_x1 swing mV | least yt_maj3_x1 swing mV |\
-        least margin mV | largest tail spread % | largest with maj3 replica % |\
+        least margin mV | least driven margin mV | largest distance from 150 mV |\
+        highest output 0 V | largest tail error % | largest with maj3 replica % |\
         least mismatch margin mV | VBP span V | delay tt_10n ns |" \
-        "|---|---|---|---|---|---|---|---|---|"
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach name $names {
         lappend lines [summary_row $name]
     }
 
     set columns {
-        vbn_v vbp_v vbnq_v mark_mv buf_swing_mv maj3_swing_mv margin_mv mismatch_margin_mv
-        buf_top_vds_mv maj3_top_vds_mv buf_tail_vds_mv maj3_tail_vds_mv spread_pct
-        spread_maj3_pct delay_ns
+        vbn_v vbp_v vbnq_v mark_mv buf_swing_mv maj3_swing_mv margin_mv
+        driven_buf_swing_mv driven_maj3_swing_mv driven_margin_mv spread_mv one_v zero_v
+        mismatch_margin_mv buf_top_vds_mv maj3_top_vds_mv buf_tail_vds_mv maj3_tail_vds_mv
+        spread_pct spread_maj3_pct delay_ns crossing_gain
     }
     lappend lines "" "| candidate | corner | [join $columns { | }] |" \
         "|[string repeat {---|} [expr {[llength $columns] + 2}]]"
@@ -933,7 +1075,8 @@ proc yt::sizing::table {} {
                 if {[dict exists $figures $column] && \
                         [string is double -strict [dict get $figures $column]]} {
                     set value [dict get $figures $column]
-                    set digits [expr {[string match *_v $column] ? 3 : 1}]
+                    set digits [expr {[string match *_v $column] ? 4 : \
+                                      ($column eq "crossing_gain" ? 2 : 1)}]
                     append row [format " %.${digits}f |" $value]
                 } else {
                     append row " none |"

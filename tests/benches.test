@@ -32,23 +32,31 @@ proc read_figures {text names} {
 # ngspice runs
 # ============================================================================
 
-# A bench deck at 25 C, 0.4 V and 10 nA in the typical models, without its
-# title and its .end. The cells are the schematic ones of the sizing study at
+# A bench deck at 25 C and 0.4 V in the typical models, without its title
+# and its .end. Its ISS is 100 nA, so that it takes its slopes at 10 nA, where
+# the nMOS and the pMOS differ by 3 % and an exchange of the two shows. The cells are the schematic ones of the sizing study at
 # the sizes of gen/params.tcl.
-proc wrapped_bench {deck} {
+# changed gives sizes in micrometres that replace the defaults, in the cells
+# and in the deck's own .param lines alike.
+proc wrapped_bench {deck {changed {}}} {
     global project
+    set values [dict merge [::yt::params::read_file [file join $project gen params.tcl]] \
+                    $changed]
     set lines [split [read_bytes $deck] "\n"]
     set kept [list]
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} {
             continue
         }
+        if {[regexp {^\.param\s+(\w+)\s*=} $line -> name] && [dict exists $changed $name]} {
+            set line ".param $name = [dict get $changed $name]"
+        }
         lappend kept $line
     }
     # Sizes written into the cells, since the decks' own .param names differ
     # from the cells' in unit
     set sizes [list]
-    dict for {name value} [::yt::params::read_file [file join $project gen params.tcl]] {
+    dict for {name value} $values {
         if {[regexp {_[wl]$} $name]} {
             lappend sizes "{$name}" "${value}u"
         }
@@ -56,7 +64,7 @@ proc wrapped_bench {deck} {
     set cells [string map $sizes [read_bytes [file join $project study cells.sp]]]
     return [join [list "* benches.test wrapper of [file tail $deck]" \
                       ".lib cornerMOSlv.lib mos_tt" ".temp 25" \
-                      ".param vdd = 0.4" ".param iss = 1e-8" \
+                      ".param vdd = 0.4" ".param iss = 1e-7" \
                       $cells {*}$kept] "\n"]
 }
 
@@ -114,7 +122,7 @@ echo "thermal = $&v(thermal)"
 }
 
 proc agree {slope reference} {
-    return [expr {abs($slope / $reference - 1.0) <= 0.05}]
+    return [expr {abs($slope / $reference - 1.0) <= 0.01}]
 }
 
 set printed [run_ngspice nslope_tt_10n \
@@ -141,18 +149,30 @@ test slope-double {twice the slope factor fails the assertion} -body {
          [agree [expr {2 * [dict get $figures n_p]}] $gm_p_factor]
 } -result {0 0}
 
-# At the chosen sizes n_n and n_p lie within a few percent of each other, so
-# an exchanged device is caught by its current: the bench's own sweep of each
-# device finds the gate voltage at which that device's operating point, read
-# from the model, carries 10 nA.
-test slope-swapped {each slope is read from its own device's current} -body {
-    list [expr {abs([dict get $figures id_n] / 1e-8 - 1) < 0.01}] \
-         [expr {abs([dict get $figures id_p] / 1e-8 - 1) < 0.01}] \
-         [expr {abs([dict get $figures id_p] / [dict get $figures id_n] - 1) < 0.01}]
-} -result {1 1 1}
+# n_n and n_p can lie within 1 % of each other, so an exchange of the two
+# devices is found by moving one device's size at a time: only its own
+# figure may follow.
+proc moved {changed} {
+    global benches figures
+    set name moved_[join [dict keys $changed] _]
+    set printed [run_ngspice $name [wrapped_bench [file join $benches nslope.sp] $changed]]
+    set result [list]
+    foreach name {n_n n_p} {
+        set value [dict get [read_figures $printed {n_n n_p}] $name]
+        lappend result [expr {abs($value / [dict get $figures $name] - 1.0)}]
+    }
+    return $result
+}
 
-test agree-limit {4.9 % agrees and 5.1 % does not, above and below} -body {
-    list [agree 1.049 1.0] [agree 0.951 1.0] [agree 1.051 1.0] [agree 0.949 1.0]
+test slope-swapped {a changed load moves n_p alone, a changed pair n_n alone} -body {
+    lassign [moved {load_l 0.50}] pair_by_load load_by_load
+    lassign [moved {pair_w 0.60}] pair_by_pair load_by_pair
+    list [expr {$load_by_load > 0.01}] [expr {$pair_by_load < 0.001}] \
+         [expr {$pair_by_pair > 0.01}] [expr {$load_by_pair < 0.001}]
+} -result {1 1 1 1}
+
+test agree-limit {0.9 % agrees and 1.1 % does not, above and below} -body {
+    list [agree 1.009 1.0] [agree 0.991 1.0] [agree 1.011 1.0] [agree 0.989 1.0]
 } -result {1 1 0 0}
 
 # ============================================================================

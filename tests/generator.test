@@ -28,9 +28,10 @@ proc accepted {name value {maker params_with}} {
 # Sizes of the room tests, which stand apart from the defaults of
 # gen/params.tcl so that a change of those leaves the tests' limits in place.
 set room_sizes {
-    tail_w   0.60  tail_l   1.00  pair_w   0.60  pair_l   0.50
+    tail_w   0.60  tail_l   1.00  maj3_tail_w 0.60  pair_w   0.60  pair_l   0.50
     level1_w 0.60  level1_l 0.50  level2_w 0.60  level2_l 0.50
     level3_w 0.60  level3_l 0.50  load_w   0.15  load_l   0.13
+    maj3_load_l 0.13
 }
 
 # The default file with the room sizes and one value replaced; returns its
@@ -96,7 +97,8 @@ foreach {name inside past reach limit} {
     level1_w 0.72 0.73 3.57 3.56
     level2_w 0.72 0.73 3.57 3.56
     level3_w 1.41 1.42 7.42 7.41
-    tail_w   1.14 1.15 3.57 3.56
+    tail_w   1.48 1.49 3.57 3.56
+    maj3_tail_w 1.14 1.15 3.57 3.56
     load_w   1.45 1.46 6.67 6.66
 } {
     test room-past-$name "$name beyond the room of the template stops the run" \
@@ -185,7 +187,7 @@ test maj3-room {the maj3 stack fits, and its printed room matches its layout} -b
 
 test maj3-long-load {a long load widens yt_maj3_x1 and keeps its height} -body {
     set out [file join [temporary_folder] maj3_long]
-    lassign [run_generator [sized_with load_l 5.00] $out yt_maj3_x1] code output
+    lassign [run_generator [sized_with maj3_load_l 5.00] $out yt_maj3_x1] code output
     set channel [open $out/lef/yt_maj3_x1.lef r]
     regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [read $channel] -> width height
     close $channel

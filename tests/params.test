@@ -29,6 +29,7 @@ test defaults-pass {the default parameter file reads and checks} -body {
 foreach {name floor past step} {
     tail_w       0.15 0.145 0.01
     tail_l       0.13 0.125 0.01
+    maj3_tail_w  0.15 0.145 0.01
     pair_w       0.15 0.145 0.01
     pair_l       0.13 0.125 0.01
     level1_w     0.15 0.145 0.01
@@ -39,6 +40,7 @@ foreach {name floor past step} {
     level3_l     0.13 0.125 0.01
     load_w       0.15 0.145 0.01
     load_l       0.13 0.125 0.01
+    maj3_load_l  0.13 0.125 0.01
     guard_width  0.30 0.295 0.005
     copy_spacing 5.00 4.995 0.005
 } {

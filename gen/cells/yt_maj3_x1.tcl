@@ -33,10 +33,10 @@ proc yt::cell::yt_maj3_x1 {params} {
     set half_rail [expr {[::yt::nm $::yt::template::rail_width] / 2}]
 
     # Sizes of the tail, the three levels and the loads
-    set tail_w [dict get $params tail_w]
+    set tail_w [dict get $params maj3_tail_w]
     set tail_l [dict get $params tail_l]
     set load_w [dict get $params load_w]
-    set load_l [dict get $params load_l]
+    set load_l [dict get $params maj3_load_l]
     set tail_geo [::yt::device_geometry sg13_lv_nmos $tail_w $tail_l bottom]
     set tail_width [lindex [dict get $tail_geo bbox] 2]
     foreach level {level1 level2 level3} {
@@ -194,9 +194,9 @@ proc yt::cell::yt_maj3_x1 {params} {
           under the upper tie [expr {($tie_bottom - $wide - $c_ring_y2) / 1000.0}] um,\
           beside the islands [expr {($c_ring_x1 - $island_left - $tie_space) / 1000.0}]\
           and [expr {($island_right - $c_ring_x2 - $tie_space) / 1000.0}] um"
-    ::yt::check_lower_ring [list level1_w $A level2_w $B1 tail_w $tail] $ring_y2
+    ::yt::check_lower_ring [list level1_w $A level2_w $B1 maj3_tail_w $tail] $ring_y2
     ::yt::fit_check level3_w [expr {$c_ring_y2 + $wide}] $tie_bottom
-    ::yt::fit_check load_l [expr {$island_left + $tie_space}] $c_ring_x1
+    ::yt::fit_check maj3_load_l [expr {$island_left + $tie_space}] $c_ring_x1
     ::yt::check_island $load_left
 
     # ------------------------------------------------------------------------

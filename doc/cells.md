@@ -13,11 +13,13 @@ lvs, pex, lef and original in `signoff run signoff/yt.toml`.
 | yt_buf_x1 | Y = A, Y_N = !A | tail on VBN, one source-coupled pair, two loads on VBP in NWell islands tied to their drains |
 | yt_maj3_x1 | Y = maj(A, B, C), Y_N = !Y | the merged maj3 of the STSCL paper, Section IV-C: tail, A pair and two B pairs in the lower ring, the C pair in an upper ring between the load islands |
 
-The device sizes are those that the sizing study chose (the yt sizing study, Section 1). Every
-tail is 0.60 by 8.00 µm and every load 1.00 by 2.00 µm. The pair of yt_buf_x1 and the A pair of
-yt_maj3_x1 are 0.15 by 0.30 µm, and the B and C pairs 0.25 by 0.30 µm. The narrow, short pairs
-keep the swing of both cells at tt_100p, and the long tail gives each gate's current the area
-that its matching needs.
+The device sizes are those that the sizing study chose (the yt sizing study, Section 1). The
+tails are 8.00 µm long, 0.60 µm wide in yt_buf_x1 and 0.62 µm in yt_maj3_x1, and the loads are
+1.00 µm wide, 2.00 µm long in yt_buf_x1 and 2.30 µm in yt_maj3_x1. The pair of yt_buf_x1 is
+0.15 by 0.25 µm, and the A, B and C pairs of yt_maj3_x1 are 0.40 by 0.20, 0.25 by 0.25 and
+0.25 by 0.30 µm. The narrow, short pairs keep the swing of both cells at tt_100p, the longer
+maj3 loads and the wider maj3 tail make up for the current that its three levels steer less
+well, and the long tails give each gate's current the area that its matching needs.
 
 ## 2. Cells to be built
 

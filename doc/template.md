@@ -74,7 +74,8 @@ Metal1 run under the gate line and the B_N gates on a Metal2 run over it. The C 
 a guard ring of its own in the upper half, between the load islands, where its drains meet the
 loads, and the merged node rises to it on Metal2. Each level has a size of its own: the A pair
 takes level1_w and level1_l, both B pairs level2_w and level2_l, and the C pair level3_w and
-level3_l. `signoff run signoff/yt.toml` passes drc, lvs, pex, lef and original for it. The
+level3_l. Its tail takes a width of its own, maj3_tail_w, and its loads a length of their own,
+maj3_load_l. `signoff run signoff/yt.toml` passes drc, lvs, pex, lef and original for it. The
 generator printed the room below for the default drawing.
 
 | figure | value |
@@ -82,7 +83,7 @@ generator printed the room below for the default drawing.
 | width of yt_maj3_x1 | 20.16 µm |
 | room under the VDD rail, after M1.e | 0.28 µm |
 | room under the upper ptap1 strip, after M1.e | 1.135 µm |
-| room beside the left and right load islands, after NW.f | 7.175 and 0.065 µm |
+| room beside the left and right load islands, after NW.f | 6.615 and 0.025 µm |
 
 The three-level stack therefore fits in 7.56 µm, and the height stays at two CoreSite rows.
 The room in height bounds the width of the level devices. The A and B pairs share the lower
@@ -109,11 +110,11 @@ and the pSD that Magic grows past the side edges.
 | yt_maj3_x1 | 20.16 µm | 152.41 µm² | 161.76 µm² |
 
 The generator stops with a message naming the parameter when a drawing leaves its room. The
-room tests in tests/generator.test draw every pair and level at 0.60 by 0.50 µm, the tail at
+room tests in tests/generator.test draw every pair and level at 0.60 by 0.50 µm, both tails at
 0.60 by 1.00 µm and the loads at 0.15 by 0.13 µm, and change one width at a time. There the
 largest width that fits is 1.06 µm for the pair of yt_buf_x1, 0.72 µm for the first and the
-second level, 1.41 µm for the third level, 1.14 µm for the tail (set by yt_maj3_x1) and
-1.45 µm for the load. The tests run each of these and the next 0.01 µm step above it.
+second level, 1.41 µm for the third level, 1.48 µm for the tail of yt_buf_x1, 1.14 µm for
+the tail of yt_maj3_x1 (maj3_tail_w) and 1.45 µm for the load. The tests run each of these and the next 0.01 µm step above it.
 
 ## 5. Special cases
 
