@@ -25,7 +25,7 @@
 Bthermal  thermal  0  V = 8.617333262e-5 * (temper + 273.15)
 
 * ----------------------------------------------------------------------------
-* Slope devices, as in nslope.sp
+* Slope devices, a lone pair nMOS and a lone load pMOS
 * ----------------------------------------------------------------------------
 
 VDD  vdd      0        {vdd}

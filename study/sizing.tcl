@@ -4,6 +4,7 @@
 #
 # Run from the project root as
 #   tclsh study/sizing.tcl measure CANDIDATE CORNER   one candidate at one corner
+#   tclsh study/sizing.tcl area CANDIDATE             its area from the generator
 #   tclsh study/sizing.tcl table                      the table of every result
 # `make sizing` runs every candidate of study/candidates.txt at every corner in
 # parallel and writes build/sizing/table.md. The candidate named drawn takes
@@ -23,20 +24,20 @@ namespace eval yt::sizing {
         tail_w tail_l maj3_tail_w pair_w pair_l level1_w level1_l level2_w
         level2_l level3_w level3_l load_w load_l maj3_load_l
     }
-    variable vdd        0.40
-    variable swing      0.150   ;# replica target, VDD less the output's 0
-    variable samples    30      ;# mismatch samples at the tt corners
-    variable least_margin 0     ;# mV, rows swing_margin and swing_margin_mismatch
-    variable tail_limit   10    ;# percent, row bias_tail_error
-    variable headroom     0.040 ;# V, row bias_vbp_headroom
-    variable spread_limit 20    ;# mV from 150 mV, row swing_spread
-    variable level_zero   0.130 ;# V under VDD, the highest output 0 of the levels
-    variable level_one    0.015 ;# V under VDD, the lowest output 1 of the levels
-    variable settle_runs  8     ;# vectors runs at most for the driven levels
-    variable settled      0.0002 ;# V, levels that move less have settled
-    variable seed       1
-    variable boltzmann  1.380649e-23
-    variable charge     1.602176634e-19
+    variable vdd          0.40
+    variable swing        0.150          ;# replica target, VDD less the output's 0
+    variable samples      30             ;# mismatch samples at the tt corners
+    variable seed         1
+    variable least_margin 0              ;# mV, rows swing_margin and swing_margin_mismatch
+    variable tail_limit   10             ;# percent, row bias_tail_error
+    variable headroom     0.040          ;# V, row bias_vbp_headroom
+    variable spread_limit 20             ;# mV from 150 mV, row swing_spread
+    variable level_zero   0.130          ;# V under VDD, the highest output 0 of the levels
+    variable level_one    0.015          ;# V under VDD, the lowest output 1 of the levels
+    variable settle_runs  8              ;# vectors runs at most for the driven levels
+    variable settled      0.0002         ;# V, levels that move less have settled
+    variable boltzmann    1.380649e-23
+    variable charge       1.602176634e-19
 }
 
 # ============================================================================
@@ -503,26 +504,14 @@ proc yt::sizing::least {values} {
     if {[llength $values] == 0} {
         error "sizing: least of no values"
     }
-    set result [lindex $values 0]
-    foreach value $values {
-        if {$value < $result} {
-            set result $value
-        }
-    }
-    return $result
+    return [::tcl::mathfunc::min {*}$values]
 }
 
 proc yt::sizing::greatest {values} {
     if {[llength $values] == 0} {
         error "sizing: greatest of no values"
     }
-    set result [lindex $values 0]
-    foreach value $values {
-        if {$value > $result} {
-            set result $value
-        }
-    }
-    return $result
+    return [::tcl::mathfunc::max {*}$values]
 }
 
 # Largest distance of a tail current from ISS, in percent.
