@@ -213,7 +213,8 @@ take the tails to 11.0 % at ss_10n, so the replica of yt_bias stays a buffer rep
 ## 6. Runs
 
 Every figure above was made by one `make sizing` run on this machine from the sources of this
-step, in about two minutes on eight cores. The tables are copied from build/sizing/table.md,
-which the run writes. `make sizing` is not part of `make test`. The tests of the study's code in
+step, in about two minutes on eight cores. A second run in a fresh clone on two cores
+(`taskset -c 0,1 make -j2 sizing`, eight minutes) wrote a byte-equal table. The tables are
+copied from build/sizing/table.md, which the run writes. `make sizing` is not part of `make test`. The tests of the study's code in
 tests/sizing.test are, and they compare the study's VBP, swing, gain at the crossing and delay
 at tt_10n with second simulations or with the replica's 150 mV.
