@@ -167,15 +167,16 @@ below about 1 µm, so the useful pairs are narrow and short.
 Under ideal inputs `uniform`, with every pair 0.30 µm long, holds every corner by 0.4 mV, but
 its maj3 steers too little of the tail at tt_100p, where the top device that is on has 8 mV of
 V_DS. Driven by its own cells, the maj3 output 0 then climbs to 0.293 V and the driven swing
-falls to 81 mV after eight runs, still falling. The chosen set answers this in three ways. The maj3 loads are 2.30 µm long
-where the buffer's are 2.00 µm, so that on the common VBP a maj3 output drops more for the same
-current and its swing holds where its stack steers less (`chosen_even_load` misses by 17.9 mV
-without it). The maj3 tail is 0.62 µm wide where the buffer's is 0.60 µm, which lifts the maj3
-current by a few percent and keeps its tail within 8.0 % of ISS at ss_10n, while the wider
-0.64 µm tail of `uniform_maj3_tail` alone still misses the driven margin by 18.9 mV. The levels
-are graded, 0.40 µm wide and 0.20 µm long at the A level down to 0.25 by 0.30 µm at the C
-level, and the buffer pair is 0.15 by 0.25 µm, where a 0.20 µm length (`short_pair`) also holds
-but gives a gain of 0.97 at the crossing at ss_10n against 1.48 here.
+falls to 81 mV after eight runs, still falling. The chosen set answers this in three ways. The
+maj3 loads are 2.30 µm long where the buffer's are 2.00 µm, so that on the common VBP a maj3
+output drops more for the same current and its swing holds where its stack steers less
+(`chosen_even_load` misses by 17.9 mV without it). The maj3 tail is 0.62 µm wide where the
+buffer's is 0.60 µm, which lifts the maj3 current by a few percent and keeps its tail within 8.0
+% of ISS at ss_10n, while the wider 0.64 µm tail of `uniform_maj3_tail` alone still misses the
+driven margin by 18.9 mV. The levels are graded, 0.40 µm wide and 0.20 µm long at the A level
+down to 0.25 by 0.30 µm at the C level, and the buffer pair is 0.15 by 0.25 µm, where a 0.20 µm
+length (`short_pair`) also holds but gives a gain of 0.97 at the crossing at ss_10n against 1.48
+here.
 
 The tail's W/L sets VBN and its area sets how far each gate's current strays from ISS under
 mismatch. A tail of 0.60 by 8.00 µm has the W/L of the 0.15 by 2.00 µm tail of `small_tail`

@@ -109,12 +109,13 @@ and the pSD that Magic grows past the side edges.
 | yt_buf_x1 | 12.96 µm | 97.98 µm² | 104.16 µm² |
 | yt_maj3_x1 | 20.16 µm | 152.41 µm² | 161.76 µm² |
 
-The generator stops with a message naming the parameter when a drawing leaves its room. The
-room tests in tests/generator.test draw every pair and level at 0.60 by 0.50 µm, both tails at
-0.60 by 1.00 µm and the loads at 0.15 by 0.13 µm, and change one width at a time. There the
-largest width that fits is 1.06 µm for the pair of yt_buf_x1, 0.72 µm for the first and the
-second level, 1.41 µm for the third level, 1.48 µm for the tail of yt_buf_x1, 1.14 µm for
-the tail of yt_maj3_x1 (maj3_tail_w) and 1.45 µm for the load. The tests run each of these and the next 0.01 µm step above it.
+The generator stops with a message naming the parameter when a drawing leaves its room. The room
+tests in tests/generator.test draw every pair and level at 0.60 by 0.50 µm, both tails at 0.60
+by 1.00 µm and the loads at 0.15 by 0.13 µm, and change one width at a time. There the largest
+width that fits is 1.06 µm for the pair of yt_buf_x1, 0.72 µm for the first and the second
+level, 1.41 µm for the third level, 1.48 µm for the tail of yt_buf_x1, 1.14 µm for the tail of
+yt_maj3_x1 (maj3_tail_w) and 1.45 µm for the load. The tests run each of these and the next 0.01
+µm step above it.
 
 ## 5. Special cases
 
