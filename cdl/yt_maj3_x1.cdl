@@ -17,6 +17,6 @@ MB2N  Y   B_N NAN VSS sg13_lv_nmos W=0.25u L=0.25u
 MC    Y_N C   M   VSS sg13_lv_nmos W=0.25u L=0.3u
 MCN   Y   C_N M   VSS sg13_lv_nmos W=0.25u L=0.3u
 * Loads on VBP, each well tied to its drain
-ML1   Y_N VBP VDD Y_N sg13_lv_pmos W=1.0u  L=2.3u
-ML2   Y   VBP VDD Y   sg13_lv_pmos W=1.0u  L=2.3u
+ML1   Y_N VBP VDD Y_N sg13_lv_pmos W=1.0u  L=2.25u
+ML2   Y   VBP VDD Y   sg13_lv_pmos W=1.0u  L=2.25u
 .ENDS yt_maj3_x1

@@ -26,8 +26,12 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
      - Two-stage amplifier in yt_bias, load size fixed by measurement, VBP headroom row.
      - In part. The sizing study chose a load of 1.00 by 2.00 µm, whose VBP spans 0.093 to
        0.290 V over the four corners on the extracted cells (the yt sizing study, Section 1).
-       The bias and swing benches will run bias_replica_error, bias_vbp_headroom and
-       swing_target at all four corners with yt_bias (``unbuilt:review:finding_1``).
+       yt_bias (cdl/yt_bias.cdl) drives VBP through a folded cascode and a common-source output
+       stage to either rail. On its schematic with the extracted gates the bias bench gives a
+       replica error of at most 1.37 mV and a VBP headroom of at least 92.5 mV, and the swing
+       bench a yt_buf_x1 swing at most 4.4 mV from 150 mV, at all four corners (the yt replica
+       bias, Section 5). The rows stand on signoff/pending until yt_bias is drawn
+       (``unbuilt:review:finding_1``).
    * - 2
      - The leakage floor would measure the amplifier's ceiling rather than junction leakage.
      - high
@@ -41,18 +45,24 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
      - high
      - Row swing_margin_mismatch over 30 samples, and the load area sized to hold it.
      - In part. The sizing study measures the margin under mismatch for every candidate: the
-       chosen load of 1.00 by 2.00 µm and tail of 0.60 by 8.00 µm raise it to −17.2 mV at
+       chosen load of 1.00 by 2.00 µm and tail of 0.60 by 8.00 µm raise it to −17.6 mV at
        tt_10n on the drawn cells, from −170.7 mV at the first sizes, and the narrow pairs
-       keep it negative (the yt sizing study, Section
-       5). The swing bench will run swing_margin_mismatch (``unbuilt:review:finding_3``).
+       keep it negative (the yt sizing study, Section 5). The swing bench runs
+       swing_margin_mismatch under yt_bias, whose own mismatch moves every gate of a row at
+       once: four parallel replica half-gates in yt_bias bring it to −29.5 mV at tt_10n on the
+       schematic of yt_bias, from −43.7 mV with one. The row is missed and stands on
+       signoff/pending (``unbuilt:review:finding_3``).
    * - 4
      - A diode-connected tail reference misses the 10 % tail limit by up to +141 % and −39 %.
      - high
      - Regulated mirror that holds the reference drain at the replica's common-source voltage.
-     - In part. With an ideal regulated mirror on a buffer replica, every tail of yt_buf_x1 and
-       yt_maj3_x1 stays within 8.0 % of ISS at the chosen sizes, and a maj3 replica would give
-       11.0 % (the yt sizing study, Section 4). The bias bench will run bias_tail_error with
-       yt_bias at all four corners (``unbuilt:review:finding_4``).
+     - In part. yt_bias holds the reference tail's drain at a gate's common-source voltage
+       with a pair copy over the tail copy and a regulator that holds the pair copy's drain at
+       VREF. On its schematic with the extracted gates, every tail of yt_buf_x1 and yt_maj3_x1
+       in every vector stays within 7.96 % of IREF (ss_10n) at all four corners, and a second
+       simulation of that cell's own tail device agrees within 0.2 points (tests/bias_sim.test,
+       tail-second). The row stands on signoff/pending until yt_bias is drawn
+       (``unbuilt:review:finding_4``).
    * - 5
      - With t_f of four buffers the voter sees two 18 ns windows, shorter than the 40 ns one
        stage needs to cross, so no pulse of 1.1·t_f passes.
@@ -460,3 +470,123 @@ failing cases are the reviewer's, at that first set.
      - The study reports the gain of yt_buf_x1 at its crossing at every corner (1.48 at
        ss_10n, where a 0.20 µm pair gave 0.97). The maj3 gain and delay are not measured.
      - The gain column of ``make sizing``; the gain-bench rows gain_dc and gain_theory.
+
+6. Findings of the replica bias design
+======================================
+
+The failing cases below came up while yt_bias and its benches were designed, in ngspice runs
+of the schematic cells and of the benches. Each gives the fix and the run or test that covers
+it. The figures are from the runs named, which were made apart from the benches where the row
+says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A tail regulator that fed a transconductor's current into a diode on VBN left the IREF
+       node up to 51 mV from its target, and every current into VBN grew with VBN as the
+       tails do, so VBN had no conductance of its own and the loop held two integrators: the
+       margin at the gate of the reference tail lay between −3° and 12° at the three corners
+       where the loop gain crossed 1.
+     - high
+     - A push-pull regulator into VBN, which balances at zero output, and MCF between the
+       IREF node and VBN for the zero. The VBN loop margin is 65.0° at tt_10n and more
+       elsewhere.
+     - Row bias_phase_margin on the schematic; tests/bias_sim.test, margin-vbn-broken, which
+       breaks the loop at the reference tail's gate and agrees within 3°.
+   * - 2
+     - A regulator that compared the reference tail's drain with the replica's common-source
+       node fed back positively through the replica, whose common source falls as VBN
+       rises.
+     - high
+     - The reference tail sits under a pair copy whose drain takes IREF, and the regulator
+       holds that drain at VREF, so the tail's drain is a gate's common source by
+       construction.
+     - Row bias_tail_error on the schematic, at most 7.96 %.
+   * - 3
+     - With the folded cascode's cascode gates on VSS, the fold nodes sat at 0.15 V at
+       tt_100p, with no drain voltage left for the input pair.
+     - high
+     - MCG, a pMOS diode eleven times narrower than the cascodes, biases their gates so
+       that the fold nodes sit about 60 mV under VDD at every corner.
+     - Rows bias_replica_error and bias_vbp_headroom on the schematic.
+   * - 4
+     - At tt_100p an nMOS of the pair's width carries more than ISS at a V_GS of zero, so an
+       output device of that size could not release VBP, and the replica error reached
+       9.6 mV.
+     - high
+     - Every current-carrying nMOS of the amplifier is long, from 8 to 20 µm, so that it
+       carries a fraction of ISS at a V_GS of zero.
+     - Row bias_replica_error on the schematic, at most 1.37 mV.
+   * - 5
+     - At tt_100p the 128 load gates of a 64-gate row leaked 6.5 pA into VBP, which a
+       output stage of gain one turned into 4.5 mV of replica error.
+     - medium
+     - The output stage mirrors the first stage with a gain of two and the fold sources carry
+       1.2 times the pair's tail, which brings the error to 1.37 mV on the schematic of
+       yt_bias with the extracted gates.
+     - Row bias_replica_error; the bench's row of 64 gates carries the leakage.
+   * - 6
+     - A test voltage on VREF, with VBN held, put the VBP loop's crossing at 97 kHz at
+       tt_10n where the loop broken at the replica load's gate crossed at 63 kHz, since VREF
+       reaches VBP through paths of its own (the pull-up mirror and the tail regulator), so
+       T = H / (1 − H) did not hold for the VBP loop.
+     - medium
+     - The VBP loop gain comes from a test current into VBP split between the bias pin and
+       the row, T = −i_pin / i_row. The VBN loop keeps the closed-loop response to a test
+       current on IREF, which no other input reaches.
+     - tests/bias_sim.test, margin-vbp-broken, which breaks the loop at the replica load's
+       gate and agrees within 3°; the loop-gain cases of tests/bias.test.
+   * - 7
+     - A swing bench that swept the slope device's gate solved the whole row at every step
+       and failed its operating points on the extracted netlists at tt_100p; holding the drain
+       at 0.2 V with a gate loop made the operating point fail at one load size, and ngspice
+       went on printing values.
+     - medium
+     - The slope device is diode-connected and carries ISS/10, where n_n lay within 0.1 % of
+       its value at a drain of 0.2 V at the four corners. The scripts refuse a log that shows
+       a failed analysis, and the swing script refuses a slope device not within 1 % of
+       ISS/10.
+     - tests/bias.test, log-failed-op and swing-slope-current.
+   * - 8
+     - Under yt_bias the maj3 swing at tt_10n lay 20.1 mV from 150 mV with 2.30 µm maj3
+       loads, over the 20 mV of row swing_spread.
+     - medium
+     - The maj3 loads are 2.25 µm long, which gives 17.1 mV at worst and a least margin of
+       10.3 mV at tt_100p, 0.8 mV less (the yt replica bias, Section 5).
+     - Row swing_spread on the schematic; ``make sizing``.
+   * - 9
+     - The replica's own mismatch moves the swing of every gate of a row at once: with one
+       replica half-gate the least margin at tt_10n had a standard deviation of 15.9 mV over
+       30 samples of a schematic run apart from the benches.
+     - medium
+     - Four parallel replica half-gates, which gave 11.6 mV in the same run and bring the
+       bench's mean less three sigma from −43.7 mV to −29.5 mV. The row stays missed, since
+       the gates' own mismatch takes the margin (finding 3 of Section 1).
+     - Row swing_margin_mismatch on the schematic (``yt:spec:swing_margin_mismatch``).
+   * - 10
+     - The amplifier's rails cannot be reached in place: with VBN held, the replica runs out
+       of drain voltage before the amplifier reaches its upper rail, and at ss_100p the loop
+       still holds R2 at VREF = VDD.
+     - low
+     - The bench reports the VBP range over which the loop holds R2 within 5 mV, and flags a
+       range that reaches an end of the sweep.
+     - The held-range cases of tests/bias.test; the yt replica bias, Section 6.
+   * - 11
+     - Broken at the replica load's gate in a copy of the CDL, the VBP loop at ss_10n dipped
+       under a gain of 1 near 2.5 kHz, where a second path from VBP through the row's
+       coupling to VBN and the four replica tails nearly cancels the first, and read a margin
+       of −20° there.
+     - low
+     - No change to the circuit: the VBP node's closed-loop response in the bias bench stays
+       flat within 1 % from 300 Hz to 10 kHz at ss_10n, with no resonance, and the bench's
+       loop gain has no dip. The second simulation compares the margins at the crossing where
+       the loop runs out of gain.
+     - tests/bias_sim.test, margin-vbp-broken.
+

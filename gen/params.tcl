@@ -27,7 +27,7 @@ level3_l       0.30
 # where its three levels steer less of the tail current than the buffer
 load_w         1.00
 load_l         2.00
-maj3_load_l    2.30
+maj3_load_l    2.25
 
 # Stack, guard ring and copy spacing
 stack_depth    3

@@ -3,8 +3,8 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 1
 << nwell >>
-rect 180 774 946 1242
-rect 3086 774 3852 1242
+rect 180 774 936 1242
+rect 3096 774 3852 1242
 << nmos >>
 rect 2511 1005 2571 1055
 rect 2779 1005 2839 1055
@@ -16,8 +16,8 @@ rect 2779 301 2829 351
 rect 3037 301 3087 351
 rect 3289 296 3329 376
 << pmos >>
-rect 356 836 816 1036
-rect 3216 836 3676 1036
+rect 356 836 806 1036
+rect 3226 836 3676 1036
 << ndiff >>
 rect 2437 1055 2497 1060
 rect 2585 1055 2645 1060
@@ -120,14 +120,14 @@ rect 288 1022 356 1036
 rect 288 850 302 1022
 rect 334 850 356 1022
 rect 288 836 356 850
-rect 816 1022 884 1036
-rect 816 850 838 1022
-rect 870 850 884 1022
-rect 816 836 884 850
-rect 3148 1022 3216 1036
-rect 3148 850 3162 1022
-rect 3194 850 3216 1022
-rect 3148 836 3216 850
+rect 806 1022 874 1036
+rect 806 850 828 1022
+rect 860 850 874 1022
+rect 806 836 874 850
+rect 3158 1022 3226 1036
+rect 3158 850 3172 1022
+rect 3204 850 3226 1022
+rect 3158 836 3226 850
 rect 3676 1022 3744 1036
 rect 3676 850 3698 1022
 rect 3730 850 3744 1022
@@ -153,8 +153,8 @@ rect 3235 310 3267 362
 rect 3351 310 3383 362
 << pdiffc >>
 rect 302 850 334 1022
-rect 838 850 870 1022
-rect 3162 850 3194 1022
+rect 828 850 860 1022
+rect 3172 850 3204 1022
 rect 3698 850 3730 1022
 << nsubdiff >>
 rect 228 1180 288 1194
@@ -368,10 +368,10 @@ rect 3776 -16 3808 16
 rect 3872 -16 3904 16
 rect 3968 -16 4000 16
 << poly >>
-rect 356 1096 816 1110
+rect 356 1096 806 1110
 rect 356 1064 370 1096
-rect 802 1064 816 1096
-rect 356 1036 816 1064
+rect 792 1064 806 1096
+rect 356 1036 806 1064
 rect 2511 1055 2571 1091
 rect 2511 972 2571 1005
 rect 2779 1055 2839 1091
@@ -382,12 +382,12 @@ rect 2779 972 2839 1005
 rect 2779 940 2793 972
 rect 2825 940 2839 972
 rect 2779 926 2839 940
-rect 3216 1096 3676 1110
-rect 3216 1064 3230 1096
+rect 3226 1096 3676 1110
+rect 3226 1064 3240 1096
 rect 3662 1064 3676 1096
-rect 3216 1036 3676 1064
-rect 356 800 816 836
-rect 3216 800 3676 836
+rect 3226 1036 3676 1064
+rect 356 800 806 836
+rect 3226 800 3676 836
 rect 2021 376 2061 412
 rect 225 336 1825 372
 rect 2263 351 2313 387
@@ -430,10 +430,10 @@ rect 225 152 239 184
 rect 1811 152 1825 184
 rect 225 138 1825 152
 << polycont >>
-rect 370 1064 802 1096
+rect 370 1064 792 1096
 rect 2525 940 2557 972
 rect 2793 940 2825 972
-rect 3230 1064 3662 1096
+rect 3240 1064 3662 1096
 rect 2025 236 2057 268
 rect 2272 236 2304 268
 rect 2530 236 2562 268
@@ -487,32 +487,32 @@ rect 3808 1496 3872 1528
 rect 3904 1496 3968 1528
 rect 4000 1496 4032 1528
 rect 0 1468 4032 1496
-rect 565 1364 607 1374
-rect 565 1344 566 1364
-rect 360 1324 566 1344
-rect 606 1344 607 1364
-rect 3425 1364 3467 1374
-rect 3425 1344 3426 1364
-rect 606 1324 812 1344
+rect 560 1364 602 1374
+rect 560 1344 561 1364
+rect 360 1324 561 1344
+rect 601 1344 602 1364
+rect 3430 1364 3472 1374
+rect 3430 1344 3431 1364
+rect 601 1324 802 1344
 rect 228 1180 288 1194
 rect 228 1118 242 1180
 rect 274 1118 288 1180
 rect 228 1022 288 1118
-rect 360 1096 812 1324
-rect 3220 1324 3426 1344
-rect 3466 1344 3467 1364
-rect 3466 1324 3672 1344
+rect 360 1096 802 1324
+rect 3230 1324 3431 1344
+rect 3471 1344 3472 1364
+rect 3471 1324 3672 1344
 rect 360 1064 370 1096
-rect 802 1064 812 1096
+rect 792 1064 802 1096
 rect 2317 1197 3033 1211
 rect 228 956 302 1022
 rect 228 916 238 956
 rect 278 916 302 956
 rect 228 850 302 916
 rect 334 850 344 1022
-rect 828 850 838 1022
-rect 870 850 880 1022
-rect 828 800 880 850
+rect 818 850 828 1022
+rect 860 850 870 1022
+rect 818 800 870 850
 rect 2317 858 2331 1197
 rect 2363 1151 2987 1165
 rect 2363 904 2377 1151
@@ -541,22 +541,22 @@ rect 2825 940 2869 972
 rect 2973 904 2987 1151
 rect 2363 890 2987 904
 rect 3019 858 3033 1197
-rect 3220 1096 3672 1324
-rect 3220 1064 3230 1096
+rect 3230 1096 3672 1324
+rect 3230 1064 3240 1096
 rect 3662 1064 3672 1096
 rect 3744 1180 3804 1194
 rect 3744 1118 3758 1180
 rect 3790 1118 3804 1180
 rect 3744 1022 3804 1118
 rect 2317 844 3033 858
-rect 3152 850 3162 1022
-rect 3194 850 3204 1022
+rect 3162 850 3172 1022
+rect 3204 850 3214 1022
 rect 3688 850 3698 1022
 rect 3730 956 3804 1022
 rect 3730 916 3754 956
 rect 3794 916 3804 956
 rect 3730 850 3804 916
-rect 3152 800 3204 850
+rect 3162 800 3214 850
 rect 0 712 4032 800
 rect 37 598 3517 612
 rect 37 52 51 598
@@ -697,8 +697,8 @@ rect 3904 -16 3968 16
 rect 4000 -16 4032 16
 rect 0 -44 4032 -16
 << via1 >>
-rect 566 1324 606 1364
-rect 3426 1324 3466 1364
+rect 561 1324 601 1364
+rect 3431 1324 3471 1364
 rect 238 916 278 956
 rect 2447 1046 2487 1067
 rect 2447 1027 2451 1046
@@ -733,13 +733,13 @@ rect 3042 232 3082 236
 rect 1005 152 1045 184
 rect 1005 148 1045 152
 << metal2 >>
-rect 566 1364 606 1373
-rect 3426 1364 3466 1373
-rect 0 1324 566 1364
-rect 606 1324 3426 1364
-rect 3466 1324 4032 1364
-rect 566 1315 606 1324
-rect 3426 1315 3466 1324
+rect 561 1364 601 1373
+rect 3431 1364 3471 1373
+rect 0 1324 561 1364
+rect 601 1324 3431 1364
+rect 3471 1324 4032 1364
+rect 561 1315 601 1324
+rect 3431 1315 3471 1324
 rect 2337 1067 2487 1076
 rect 2337 1027 2447 1067
 rect 2337 1018 2487 1027

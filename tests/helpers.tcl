@@ -77,3 +77,67 @@ proc read_bytes {path} {
     close $channel
     return $data
 }
+
+# ============================================================================
+# Schematic bench runs
+# ============================================================================
+
+# Every hand-written CDL of the cells named, as ngspice subcircuits: the kit
+# devices are subcircuits, so each M line becomes an X line.
+proc schematic_cells {cells} {
+    global project
+    set text ""
+    foreach cell $cells {
+        foreach line [split [read_bytes [file join $project cdl $cell.cdl]] "\n"] {
+            if {[string index $line 0] eq "M"} {
+                set line "X$line"
+            }
+            append text $line "\n"
+        }
+    }
+    return $text
+}
+
+# A corner of the specification as process and ISS.
+proc corner_values {corner} {
+    switch -- $corner {
+        tt_10n  {return {tt 1e-08}}
+        tt_100p {return {tt 1e-10}}
+        ss_10n  {return {ss 1e-08}}
+        ss_100p {return {ss 1e-10}}
+    }
+    error "helpers: no corner '$corner'"
+}
+
+# Runs a deck body (a bench without its title line) at a corner on the
+# schematic cells, in its own folder under build/tests with the kit's
+# start-up file and one thread; ngspice's output goes to run.log there.
+# Returns the folder.
+proc run_schematic {name body corner {cells {yt_bias yt_buf_x1 yt_maj3_x1}}} {
+    global env
+    lassign [corner_values $corner] process iss
+    set folder [file join [temporary_folder] $name]
+    file delete -force $folder
+    file mkdir $folder
+
+    # Kit start-up file, one thread
+    set init [read_bytes [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "$init\nset num_threads=1"
+    close $channel
+
+    # Deck: models, corner, cells and body
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join [list "* $name at $corner" ".lib cornerMOSlv.lib mos_$process" \
+                             ".temp 25" ".param vdd=0.4" ".param iss=$iss" \
+                             [schematic_cells $cells] $body] "\n"]
+    close $channel
+    set env(PDK) ihp-sg13g2
+    exec sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1} sh $folder
+    return $folder
+}
+
+# A bench deck's text without its title line.
+proc deck_body {path} {
+    return [join [lrange [split [read_bytes $path] "\n"] 1 end] "\n"]
+}

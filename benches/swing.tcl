@@ -1,0 +1,88 @@
+# ============================================================================
+# swing.tcl  Figures of the swing bench from its run folder
+# ============================================================================
+#
+# Run by sign-off after each run of benches/swing.sp, in the project root,
+# with SIGNOFF_DIR naming the run folder; or as
+#   tclsh benches/swing.tcl FOLDER
+
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
+namespace eval yt::swing {
+    variable target  150.0             ;# mV, the bias target
+    variable cells   {b0 b1 m0 m1 m2 m3 m4 m5 m6 m7}
+    variable buffers {b0 b1}
+}
+
+# Every figure of one run folder, as a dict in print order. The mark is
+# 4 n_n U_T of the same run.
+proc yt::swing::figures {folder} {
+    variable target
+    variable cells
+    variable buffers
+    set log [yt::post::read_log [file join $folder run.log]]
+
+    # Swings in mV, each cell once
+    set swings [dict create]
+    foreach fields [yt::post::tagged $log swing_cell 2] {
+        lassign $fields cell value
+        if {[dict exists $swings $cell]} {
+            error "swing: the swing of $cell is printed twice"
+        }
+        dict set swings $cell [expr {1000.0 * [yt::post::number $value "the swing of $cell"]}]
+    }
+    foreach cell $cells {
+        if {![dict exists $swings $cell]} {
+            error "swing: no swing is printed for $cell"
+        }
+    }
+
+    # Mark, margins and distances from the target; the slope device must
+    # carry a tenth of ISS within 1 %
+    set slope   [yt::post::single $log swing_nn]
+    set thermal [yt::post::single $log swing_ut]
+    set current [yt::post::single $log swing_id]
+    set iss     [yt::post::single $log swing_iss]
+    if {$iss <= 0 || abs($current / ($iss / 10.0) - 1.0) > 0.01} {
+        error "swing: the slope device carries $current A, not a tenth of ISS = $iss A"
+    }
+    if {$slope <= 0 || $thermal <= 0} {
+        error "swing: n_n of $slope and U_T of $thermal V give no mark"
+    }
+    set mark [expr {4000.0 * $slope * $thermal}]
+    set margins   [dict create]
+    set distances [dict create]
+    dict for {cell swing} $swings {
+        dict set margins   $cell [expr {$swing - $mark}]
+        dict set distances $cell [expr {abs($swing - $target)}]
+    }
+    set buffer_distances [dict filter $distances script {cell distance} {
+        expr {$cell in $buffers}
+    }]
+
+    set result [dict create]
+    dict set result least_margin_mv [lindex [yt::post::least $margins] 1]
+    dict set result target_error_mv [lindex [yt::post::greatest $buffer_distances] 1]
+    dict set result worst_error_mv  [lindex [yt::post::greatest $distances] 1]
+    dict set result least_swing_mv  [lindex [yt::post::least $swings] 1]
+    dict set result mark_mv         $mark
+    return $result
+}
+
+if {[info script] eq $::argv0} {
+    if {[llength $argv] == 1} {
+        set folder [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        puts stderr "usage: tclsh benches/swing.tcl FOLDER"
+        exit 2
+    }
+    if {[catch {yt::swing::figures $folder} result]} {
+        puts stderr "swing.tcl: $result"
+        exit 1
+    }
+    dict for {name value} $result {
+        yt::post::figure $name $value
+    }
+}

@@ -1,0 +1,391 @@
+# ============================================================================
+# bias.test  Bias and swing bench scripts, and their second simulations
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $project benches post.tcl]
+source [file join $project benches bias.tcl]
+source [file join $project benches swing.tcl]
+
+set bias_case  [file join $cases bias_tt_10n]
+set swing_case [file join $cases swing_tt_100p]
+
+# A copy of a case folder with one file replaced or removed; returns its path.
+proc case_with {case name {text ""} {remove 0}} {
+    set folder [file join [temporary_folder] [file tail $case]_[incr ::copies]]
+    file delete -force $folder
+    file copy $case $folder
+    if {$remove} {
+        file delete [file join $folder $name]
+    } else {
+        set channel [open [file join $folder $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+# A case's run.log with each line that matches a pattern replaced.
+proc log_with {case pattern replacement} {
+    set text [read_bytes [file join $case run.log]]
+    return [regsub -all -line $pattern $text $replacement]
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# ============================================================================
+# Readers
+# ============================================================================
+
+test number-strict {nan, inf, hexadecimal and words are no numbers} -body {
+    list [yt::post::is_number 1e-3] [yt::post::is_number -.5] [yt::post::is_number nan] \
+         [yt::post::is_number inf] [yt::post::is_number 0x10] [yt::post::is_number 1.2.3]
+} -result {1 1 0 0 0 0}
+
+test single-twice {a figure printed twice stops the script} -body {
+    yt::post::single "bias_vbn_v 0.1\nbias_vbn_v 0.2\n" bias_vbn_v
+} -returnCodes error -match glob -result {*printed 2 times*}
+
+test single-missing {a figure never printed stops the script} -body {
+    yt::post::single "bias_vbp_v 0.1\n" bias_vbn_v
+} -returnCodes error -match glob -result {*printed 0 times*}
+
+test single-garbled {a figure that is no number stops the script} -body {
+    yt::post::single "bias_vbn_v nan\n" bias_vbn_v
+} -returnCodes error -match glob -result {*not a number*}
+
+test tagged-short {a tagged line with a field missing stops the script} -body {
+    yt::post::tagged "bias_tail b0\n" bias_tail 2
+} -returnCodes error -match glob -result {*holds 1 fields, not 2*}
+
+test tagged-prefix {a longer tag is another tag} -body {
+    yt::post::tagged "bias_tails b0 1\nbias_tail b1 2\n" bias_tail 2
+} -result {{b1 2}}
+
+test table-missing {a missing table stops the script} -body {
+    yt::post::table [file join [temporary_folder] none.txt] 4
+} -returnCodes error -match glob -result {*cannot read*}
+
+test table-short-row {a short row stops the script} -body {
+    set path [file join [temporary_folder] short.txt]
+    set channel [open $path w]
+    puts $channel "1 2 3 4\n5 6 7\n"
+    close $channel
+    yt::post::table $path 4
+} -returnCodes error -match glob -result {*row of 3 columns*}
+
+test table-one-row {a table of one row stops the script} -body {
+    set path [file join [temporary_folder] one.txt]
+    set channel [open $path w]
+    puts $channel "# comment\n1 2 3 4\n"
+    close $channel
+    yt::post::table $path 4
+} -returnCodes error -match glob -result {*holds 1 rows*}
+
+# ============================================================================
+# Picks
+# ============================================================================
+
+test least-both-orders {the least of two unequal values, in either order} -body {
+    list [yt::post::least {a 1.0 b 2.0}] [yt::post::least {a 2.0 b 1.0}]
+} -result {{a 1.0} {b 1.0}}
+
+test greatest-both-orders {the greatest of two unequal values, in either order} -body {
+    list [yt::post::greatest {a 1.0 b 2.0}] [yt::post::greatest {a 2.0 b 1.0}]
+} -result {{b 2.0} {a 2.0}}
+
+test least-empty {nothing to pick from stops the script} -body {
+    yt::post::least {}
+} -returnCodes error -match glob -result {*no values*}
+
+# ============================================================================
+# Loop gain
+# ============================================================================
+
+# Points of T(s) = gain / (s/integrator + 1)^0 ... on a log grid: gain,
+# then the poles in rad/s; integrator 1 puts one pole at the origin.
+proc loop_points {gain poles {integrator 0} {from 1e-2} {to 1e8}} {
+    set points [list]
+    for {set exponent [expr {log10($from)}]} {$exponent <= log10($to) + 1e-9} \
+            {set exponent [expr {$exponent + 0.05}]} {
+        set frequency [expr {pow(10, $exponent)}]
+        set omega [expr {2 * acos(-1) * $frequency}]
+        set value [list $gain 0.0]
+        if {$integrator} {
+            set value [yt::post::divide $value [list 0.0 $omega]]
+        }
+        foreach pole $poles {
+            set value [yt::post::divide $value [list 1.0 [expr {$omega / $pole}]]]
+        }
+        lappend points [list $frequency {*}$value]
+    }
+    return $points
+}
+
+# Margin of the loop of loop_points, solved here by bisection on |T| = 1
+# and the sum of the poles' phases.
+proc exact_margin {gain poles {integrator 0}} {
+    set low 1e-3
+    set high 1e12
+    for {set step 0} {$step < 200} {incr step} {
+        set omega [expr {sqrt($low * $high)}]
+        set magnitude $gain
+        if {$integrator} {
+            set magnitude [expr {$magnitude / $omega}]
+        }
+        foreach pole $poles {
+            set magnitude [expr {$magnitude / sqrt(1 + pow($omega / $pole, 2))}]
+        }
+        if {$magnitude > 1} {set low $omega} else {set high $omega}
+    }
+    set phase [expr {$integrator ? -90.0 : 0.0}]
+    foreach pole $poles {
+        set phase [expr {$phase - atan($omega / $pole) * 180 / acos(-1)}]
+    }
+    return [list [expr {180.0 + $phase}] [expr {$omega / (2 * acos(-1))}]]
+}
+
+test margin-integrator {an integrator with one pole} -body {
+    lassign [yt::post::phase_margin [loop_points 1e5 {2e5} 1]] margin crossing
+    lassign [exact_margin 1e5 {2e5} 1] expected at
+    list [near $margin $expected 0.2] [near [expr {$crossing / $at}] 1 0.01]
+} -result {1 1}
+
+test margin-two-poles {a loop of gain 1000 with poles a decade apart} -body {
+    lassign [yt::post::phase_margin [loop_points 1e3 {1e3 1e4}]] margin crossing
+    lassign [exact_margin 1e3 {1e3 1e4}] expected at
+    list [near $margin $expected 0.2] [near [expr {$crossing / $at}] 1 0.01]
+} -result {1 1}
+
+test margin-three-poles {three equal poles past the crossing wrap below -180} -body {
+    lassign [yt::post::phase_margin [loop_points 1e3 {1e3 1e3 1e3}]] margin
+    lassign [exact_margin 1e3 {1e3 1e3 1e3}] expected
+    list [near $margin $expected 0.5] [expr {$margin < 0}]
+} -result {1 1}
+
+test margin-never-crosses {a loop gain that stays over 1 stops the script} -body {
+    yt::post::phase_margin [loop_points 1e9 {1e3} 0 1e-2 1e4]
+} -returnCodes error -match glob -result {*never falls to 1*}
+
+test margin-starts-low {a loop gain under 1 at its first point stops the script} -body {
+    yt::post::phase_margin [loop_points 0.5 {1e3}]
+} -returnCodes error -match glob -result {*not above 1*}
+
+# Two crossings of 1, at 60 and 30 degrees of margin and then the other
+# way round; points of magnitude 1 put each crossing on a point.
+proc polar {frequency magnitude degrees} {
+    set radians [expr {$degrees * acos(-1) / 180}]
+    return [list $frequency [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]]
+}
+
+test margin-least-both-orders {the least of two crossings, in either order} -body {
+    set result [list]
+    foreach {early late} {-120 -150 -150 -120} {
+        set points [list [polar 1 10 0] [polar 2 1 $early] [polar 3 0.5 $early] \
+                         [polar 4 2 -90] [polar 5 1 $late] [polar 6 0.5 $late]]
+        lassign [yt::post::phase_margin $points] margin crossing
+        lappend result [format %.1f $margin] [format %.1f $crossing]
+    }
+    set result
+} -result {30.0 5.0 30.0 2.0}
+
+test closed-loop-recovers {T from H = T / (1 + T) gives the margin of T itself} -body {
+    set closed [list]
+    foreach point [loop_points 1e5 {2e5} 1 1e-3 1e8] {
+        lassign $point frequency real imaginary
+        set loop [list $real $imaginary]
+        set h [yt::post::divide $loop [list [expr {1 + $real}] $imaginary]]
+        lappend closed [list $frequency {*}[yt::post::divide $h {0.5 0.0}]]
+    }
+    lassign [yt::post::phase_margin [yt::post::loop_from_closed $closed]] margin
+    near $margin [lindex [exact_margin 1e5 {2e5} 1] 0] 0.2
+} -result 1
+
+test split-sense {the feedback current over the load current, negated} -body {
+    lindex [yt::post::loop_from_split {{1 -4 0 2 0}}] 0
+} -result {1 2.0 -0.0}
+
+test capacitance-known {1 pF at 1 kHz from its current and voltage} -body {
+    set current [expr {2 * acos(-1) * 1e3 * 1e-12}]
+    format %.4f [yt::post::capacitance_pf [list [list 1e2 1 0 0 [expr {$current / 10}]] \
+                                                [list 1e4 1 0 0 [expr {$current * 10}]]] 1e3]
+} -result 1.0000
+
+test capacitance-outside {a frequency outside the table stops the script} -body {
+    yt::post::capacitance_pf {{1e2 1 0 0 1} {1e4 1 0 0 1}} 1e5
+} -returnCodes error -match glob -result {*outside the table*}
+
+# ============================================================================
+# Held range
+# ============================================================================
+
+set sweep {{0.1 9.0 0.30} {0.15 5.0 0.25} {0.2 1.0 0.20} {0.25 0.0 0.15}
+           {0.3 -2.0 0.10} {0.35 -5.001 0.05} {0.4 -20.0 0.02}}
+
+test held-limit {5.000 mV is held and 5.001 mV is not} -body {
+    yt::post::held_range $sweep 0.25 5.0
+} -result {0.10 0.25 0}
+
+test held-open {a run that reaches the sweep's end is flagged} -body {
+    yt::post::held_range $sweep 0.25 25.0
+} -result {0.02 0.30 1}
+
+test held-start-missed {a start point over the limit stops the script} -body {
+    yt::post::held_range $sweep 0.1 5.0
+} -returnCodes error -match glob -result {*over 5.0*}
+
+# ============================================================================
+# Bias bench figures from a case
+# ============================================================================
+
+set good [yt::bias::figures $bias_case]
+
+# The greatest tail error, computed here from the case's own lines.
+proc case_tail_error {case} {
+    set text [read_bytes [file join $case run.log]]
+    regexp -line {^bias_iref_a (\S+)} $text -> iref
+    set worst 0
+    foreach {line current} [regexp -all -inline -line {^bias_tail \S+ (\S+)} $text] {
+        set worst [expr {max($worst, abs($current / $iref - 1) * 100)}]
+    }
+    return $worst
+}
+
+# A tagged value of a case's run.log, read here apart from the scripts.
+proc case_value {case pattern} {
+    if {![regexp -line "^${pattern}\\s+(\\S+)\\s*$" [read_bytes [file join $case run.log]] -> value]} {
+        error "bias.test: no '$pattern' in [file tail $case]"
+    }
+    return $value
+}
+
+test bias-case {the case's replica, tail and headroom figures} -body {
+    set vbp [case_value $bias_case bias_vbp_v]
+    list [near [dict get $good replica_error_mv] [expr {abs([case_value $bias_case bias_replica_mv])}] 1e-9] \
+         [near [dict get $good tail_error_pct] [case_tail_error $bias_case] 1e-9] \
+         [near [dict get $good vbp_headroom_mv] [expr {1000 * min($vbp, 0.4 - $vbp)}] 1e-9] \
+         [expr {[dict get $good phase_margin_deg] == min([dict get $good phase_margin_vbn_deg], \
+                                                         [dict get $good phase_margin_vbp_deg])}]
+} -result {1 1 1 1}
+
+test bias-tail-both-orders {the greatest tail error, set on either cell} -body {
+    set result [list]
+    foreach {first second} {1.07e-08 0.95e-08 0.95e-08 1.07e-08} {
+        set text [log_with $bias_case {^bias_tail b0 .*$} "bias_tail b0 $first"]
+        set text [regsub -all -line {^bias_tail m3 .*$} $text "bias_tail m3 $second"]
+        lappend result [format %.2f [dict get [yt::bias::figures [case_with $bias_case run.log $text]] \
+                                         tail_error_pct]]
+    }
+    set result
+} -result {7.00 7.00}
+
+test bias-tail-missing {a cell with no tail line stops the script} -body {
+    yt::bias::figures [case_with $bias_case run.log [log_with $bias_case {^bias_tail m5 .*$} ""]]
+} -returnCodes error -match glob -result {*no tail is printed for m5*}
+
+test bias-tail-twice {a cell printed twice stops the script} -body {
+    set text [log_with $bias_case {^bias_tail m5 (.*)$} "bias_tail m5 \\1\nbias_tail m5 \\1"]
+    yt::bias::figures [case_with $bias_case run.log $text]
+} -returnCodes error -match glob -result {*printed twice*}
+
+test bias-table-missing {a missing AC table stops the script} -body {
+    yt::bias::figures [case_with $bias_case bias_vbp.txt "" 1]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test bias-startup-short {a start-up run that ends before 1000 delays stops the script} -body {
+    set stop [yt::post::single [read_bytes [file join $bias_case run.log]] bias_settled_s]
+    set short [log_with $bias_case {^bias_stop_s .*$} "bias_stop_s [expr {$stop * (1 - 1e-9)}]"]
+    set equal [log_with $bias_case {^bias_stop_s .*$} "bias_stop_s $stop"]
+    list [catch {yt::bias::figures [case_with $bias_case run.log $short]}] \
+         [catch {yt::bias::figures [case_with $bias_case run.log $equal]}]
+} -result {1 0}
+
+test bias-vbn-sense {a VBN that falls as IREF rises stops the script} -body {
+    set rows [list]
+    foreach line [split [read_bytes [file join $bias_case bias_vbn.txt]] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 6} {
+            lset words 1 [expr {-[lindex $words 1]}]
+            lset words 2 [expr {-[lindex $words 2]}]
+        }
+        lappend rows [join $words " "]
+    }
+    yt::bias::figures [case_with $bias_case bias_vbn.txt [join $rows "\n"]]
+} -returnCodes error -match glob -result {*sense is wrong*}
+
+test bias-garbled-replica {a replica line that is no number stops the script} -body {
+    yt::bias::figures [case_with $bias_case run.log \
+        [log_with $bias_case {^bias_replica_mv .*$} "bias_replica_mv -0.3x"]]
+} -returnCodes error -match glob -result {*not a number*}
+
+# ============================================================================
+# Swing bench figures from a case
+# ============================================================================
+
+test swing-case {margin, target and spread of the case, by hand} -body {
+    set figures [yt::swing::figures $swing_case]
+    set mark [expr {4000 * [case_value $swing_case swing_nn] * [case_value $swing_case swing_ut]}]
+    set swings [list]
+    foreach cell {b0 b1 m0 m1 m2 m3 m4 m5 m6 m7} {
+        lappend swings [expr {1000 * [case_value $swing_case "swing_cell $cell"]}]
+    }
+    set buffer [lindex $swings 0]
+    set distances [lmap swing $swings {expr {abs($swing - 150)}}]
+    list [near [dict get $figures least_margin_mv] [expr {[tcl::mathfunc::min {*}$swings] - $mark}] 1e-9] \
+         [near [dict get $figures target_error_mv] [expr {abs($buffer - 150)}] 1e-9] \
+         [near [dict get $figures worst_error_mv] [tcl::mathfunc::max {*}$distances] 1e-9]
+} -result {1 1 1}
+
+test swing-least-both-orders {the least swing, set on either cell} -body {
+    set result [list]
+    foreach {first second} {0.120 0.130 0.130 0.120} {
+        set text [log_with $swing_case {^swing_cell b0 .*$} "swing_cell b0 $first"]
+        set text [regsub -all -line {^swing_cell m6 .*$} $text "swing_cell m6 $second"]
+        lappend result [format %.1f [dict get [yt::swing::figures [case_with $swing_case run.log $text]] \
+                                         least_swing_mv]]
+    }
+    set result
+} -result {120.0 120.0}
+
+test swing-target-buffers {a maj3 far from 150 mV moves the spread, not the target} -body {
+    set text [log_with $swing_case {^swing_cell m1 .*$} "swing_cell m1 0.200"]
+    set figures [yt::swing::figures [case_with $swing_case run.log $text]]
+    set buffer [expr {1000 * [case_value $swing_case "swing_cell b0"]}]
+    list [near [dict get $figures target_error_mv] [expr {abs($buffer - 150)}] 1e-9] \
+         [format %.1f [dict get $figures worst_error_mv]]
+} -result {1 50.0}
+
+test swing-missing-cell {a cell with no swing stops the script} -body {
+    yt::swing::figures [case_with $swing_case run.log [log_with $swing_case {^swing_cell m7 .*$} ""]]
+} -returnCodes error -match glob -result {*no swing is printed for m7*}
+
+test swing-garbled-slope {a slope factor that is no number stops the script} -body {
+    yt::swing::figures [case_with $swing_case run.log [log_with $swing_case {^swing_nn .*$} "swing_nn n/a"]]
+} -returnCodes error -match glob -result {*not a number*}
+
+test swing-slope-current {a slope current 0.99 % off passes and 1.01 % off stops the script} -body {
+    set result [list]
+    foreach current {1.0099e-11 1.0101e-11 0.9901e-11 0.9899e-11} {
+        set text [log_with $swing_case {^swing_id .*$} "swing_id $current"]
+        lappend result [catch {yt::swing::figures [case_with $swing_case run.log $text]}]
+    }
+    set result
+} -result {0 1 0 1}
+
+test log-failed-op {a log of an operating point that failed stops the script} -body {
+    set result [list]
+    foreach line {"Warning: source stepping failed" "doAnalyses: TRAN:  Timestep too small; time = 1e-3"
+                  "tran simulation(s) aborted" "Warning: Dynamic gmin stepping failed"} {
+        set text "[read_bytes [file join $swing_case run.log]]\n$line\n"
+        lappend result [catch {yt::swing::figures [case_with $swing_case run.log $text]}]
+    }
+    set result
+} -result {1 1 1 0}
+
+test swing-missing-log {a run folder with no run.log stops the script} -body {
+    yt::swing::figures [case_with $swing_case run.log "" 1]
+} -returnCodes error -match glob -result {*cannot read*}
+
+cleanupTests

@@ -48,9 +48,9 @@ signoff/pending holds a row.
 | klayout/ | wells.py, the NWell spacing check that the kit's DRC deck cannot make for load islands |
 | mag/, lef/, verilog/ | generated views, committed with a header that names the generator |
 | signoff/ | yt.toml, the locked yt.limits.toml, and pending |
-| benches/ | SPICE benches of the specification rows: nslope and gain |
+| benches/ | SPICE benches of the specification rows (nslope, gain, bias and swing) and the Tcl scripts that turn the bias and swing runs into figures |
 | study/ | the sizing study, its schematic cells and its candidates |
-| doc/ | the template datasheet, the sizing study, the cell list and the project's design review table |
+| doc/ | the template datasheet, the sizing study, the replica bias, the cell list and the project's design review table |
 | tests/ | tcltest units and their inputs in tests/cases/ |
 | .ci/run | the CI entry, which calls `make test` |
 

@@ -15,11 +15,15 @@ lvs, pex, lef and original in `signoff run signoff/yt.toml`.
 
 The device sizes are those that the sizing study chose (the yt sizing study, Section 1). The
 tails are 8.00 µm long, 0.60 µm wide in yt_buf_x1 and 0.62 µm in yt_maj3_x1, and the loads are
-1.00 µm wide, 2.00 µm long in yt_buf_x1 and 2.30 µm in yt_maj3_x1. The pair of yt_buf_x1 is
+1.00 µm wide, 2.00 µm long in yt_buf_x1 and 2.25 µm in yt_maj3_x1. The pair of yt_buf_x1 is
 0.15 by 0.25 µm, and the A, B and C pairs of yt_maj3_x1 are 0.40 by 0.20, 0.25 by 0.25 and
 0.25 by 0.30 µm. The narrow, short pairs keep the swing of both cells at tt_100p, the longer
 maj3 loads and the wider maj3 tail make up for the current that its three levels steer less
 well, and the long tails give each gate's current the area that its matching needs.
+
+yt_bias, the replica bias of a row, exists as a circuit: its CDL is cdl/yt_bias.cdl, and
+sign-off judges the bias and swing rows on its schematic with the extracted gates around it
+until its layout is drawn. The yt replica bias describes it and gives its figures.
 
 ## 2. Cells to be built
 
@@ -30,7 +34,7 @@ Sections 2 and 4).
 
 | cell | function | rules it must keep |
 |---|---|---|
-| yt_bias | replica bias, IREF and VREF in, VBN and VBP out | a regulated tail mirror, a folded-cascode first stage and a common-source second stage, and a start-up path; the upset_bias bench hits its nets in the band of yt_tmrdff_x1 that it serves |
+| yt_bias | replica bias, IREF and VREF in, VBN and VBP out | the layout of the circuit in cdl/yt_bias.cdl, with its pMOS wells tied to VDD except the replica's load island and the well of MCF, which lie on their own nets; the upset_bias bench hits its nets in the band of yt_tmrdff_x1 that it serves |
 | yt_latch_x1 | transparent when CK = 1, holds when CK = 0 | two levels over the tail |
 | yt_dff_x1 | Q takes D at the rising edge of CK | two latches, the master transparent at CK = 0 |
 | yt_buf_x4 | Y = A at four times the tail current | tail, pair and loads four times wider |

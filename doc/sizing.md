@@ -13,7 +13,7 @@ The defaults of gen/params.tcl, which every committed cell is drawn at, are give
 | both B pairs of yt_maj3_x1, second level | level2_w, level2_l | 0.25 µm | 0.25 µm |
 | C pair of yt_maj3_x1, third level | level3_w, level3_l | 0.25 µm | 0.30 µm |
 | loads of yt_buf_x1 | load_w, load_l | 1.00 µm | 2.00 µm |
-| loads of yt_maj3_x1 | load_w, maj3_load_l | 1.00 µm | 2.30 µm |
+| loads of yt_maj3_x1 | load_w, maj3_load_l | 1.00 µm | 2.25 µm |
 
 At these sizes yt_buf_x1 is 12.96 µm wide (97.98 µm²) and yt_maj3_x1 20.16 µm wide
 (152.41 µm²), and both are clean in drc, lvs, pex, lef and original of `signoff run
@@ -22,15 +22,15 @@ signoff/yt.toml` and in klayout/wells.py.
 The table below gives the swing figures of the drawn cells, measured by the study on the
 netlists that `signoff extract` writes from the committed layout (candidate `drawn`). The
 driven figures are those of cells whose inputs come from the row's own cells (Section 2). Every
-figure holds its mark at every corner, and the least driven margin is 4.1 mV at tt_100p. Under
+figure holds its mark at every corner, and the least driven margin is 3.5 mV at tt_100p. Under
 device mismatch the margin is negative at both tt corners, and Section 5 gives the reason.
 
 | corner | mark 4·n_n·U_T | least yt_buf_x1 swing | least yt_maj3_x1 swing | least margin | least driven yt_buf_x1 swing | least driven yt_maj3_x1 swing | least driven margin | largest distance from 150 mV | lowest 1 | highest 0 | least margin under mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_10n | 127.6 mV | 147.7 mV | 159.3 mV | 20.1 mV | 147.0 mV | 157.1 mV | 19.3 mV | 19.4 mV | 0.3962 V | 0.2522 V | −17.2 mV |
-| tt_100p | 129.1 mV | 144.6 mV | 140.2 mV | 11.1 mV | 142.3 mV | 133.2 mV | 4.1 mV | 16.8 mV | 0.3858 V | 0.2551 V | −20.4 mV |
-| ss_10n | 124.1 mV | 148.2 mV | 147.3 mV | 23.3 mV | 146.0 mV | 142.7 mV | 18.6 mV | 10.1 mV | 0.3970 V | 0.2544 V | not run |
-| ss_100p | 125.1 mV | 148.0 mV | 160.7 mV | 22.9 mV | 147.3 mV | 158.8 mV | 22.2 mV | 18.8 mV | 0.3956 V | 0.2518 V | not run |
+| tt_10n | 127.6 mV | 147.7 mV | 156.4 mV | 20.1 mV | 147.0 mV | 154.2 mV | 19.4 mV | 16.4 mV | 0.3963 V | 0.2522 V | −17.6 mV |
+| tt_100p | 129.1 mV | 144.6 mV | 139.2 mV | 10.1 mV | 142.4 mV | 132.6 mV | 3.5 mV | 17.4 mV | 0.3868 V | 0.2550 V | −18.7 mV |
+| ss_10n | 124.1 mV | 148.2 mV | 144.4 mV | 20.3 mV | 145.5 mV | 138.2 mV | 14.1 mV | 11.8 mV | 0.3967 V | 0.2585 V | not run |
+| ss_100p | 125.1 mV | 148.0 mV | 158.3 mV | 22.9 mV | 147.4 mV | 156.5 mV | 22.2 mV | 16.4 mV | 0.3957 V | 0.2518 V | not run |
 
 The bias, the headroom behind these figures and the speed of the same run are given below: the
 least V_DS of the top pair device that is on and of the tail over every input vector, the
@@ -40,10 +40,10 @@ fanout of one.
 
 | corner | VBN | VBP | top device, yt_buf_x1 | top device, yt_maj3_x1 | tail, yt_buf_x1 | tail, yt_maj3_x1 | largest tail error | largest tail error, maj3 replica | gain at the crossing | delay at fanout 1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_10n | 0.173 V | 0.142 V | 106.9 mV | 77.1 mV | 144.7 mV | 110.7 mV | 0.9 % | 0.6 % | 2.42 | 87.1 ns |
-| tt_100p | 0.023 V | 0.290 V | 11.0 mV | 5.0 mV | 242.5 mV | 224.7 mV | 2.3 % | 1.2 % | 2.60 | 8.59 µs |
-| ss_10n | 0.220 V | 0.093 V | 185.1 mV | 152.8 mV | 66.2 mV | 47.5 mV | 8.0 % | 11.0 % | 1.48 | 87.7 ns |
-| ss_100p | 0.067 V | 0.240 V | 65.6 mV | 29.1 mV | 185.7 mV | 169.1 mV | 3.3 % | 2.7 % | 2.70 | 8.76 µs |
+| tt_10n | 0.173 V | 0.142 V | 106.9 mV | 79.9 mV | 144.7 mV | 110.7 mV | 0.9 % | 0.6 % | 2.42 | 87.1 ns |
+| tt_100p | 0.023 V | 0.290 V | 11.0 mV | 5.3 mV | 242.5 mV | 225.6 mV | 2.3 % | 1.3 % | 2.60 | 8.59 µs |
+| ss_10n | 0.220 V | 0.093 V | 185.1 mV | 155.6 mV | 66.2 mV | 47.5 mV | 7.9 % | 11.0 % | 1.48 | 87.7 ns |
+| ss_100p | 0.067 V | 0.240 V | 65.6 mV | 30.8 mV | 185.7 mV | 169.3 mV | 3.3 % | 2.7 % | 2.70 | 8.76 µs |
 
 ## 2. Method
 
@@ -126,7 +126,7 @@ in build/sizing/table.md.
 | chosen_half_load | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 0.50/1.00 | 1.15 | 97.98 | 145.15 | holds | misses |
 | chosen_long_load | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1.00/4.00 | 4.60 | 112.49 | 170.55 | misses | misses |
 | large_pairs | 0.60/8.00 | 0.60 | 0.60/1.00 | 0.60/1.00 | 0.60/1.00 | 0.60/1.00 | 1.00/2.00 | 2.00 | 108.86 | 174.18 | misses | misses |
-| drawn | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1.00/2.00 | 2.30 | 97.98 | 152.41 | holds | misses |
+| drawn | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1.00/2.00 | 2.25 | 97.98 | 152.41 | holds | misses |
 
 The worst figure of each candidate over the four corners is given below, with the corner that
 sets it.
@@ -152,7 +152,7 @@ sets it.
 | chosen_half_load | 144.5 mV tt_100p | 139.6 mV tt_100p | 10.5 mV tt_100p | 3.8 mV tt_100p | 17.1 mV tt_100p | 0.2602 V ss_10n | 7.9 % ss_10n | 11.0 % ss_10n | −45.1 mV tt_10n | 0.086 to 0.287 V | 21.7 ns |
 | chosen_long_load | 144.5 mV tt_100p | 140.8 mV tt_100p | 11.7 mV tt_100p | 4.5 mV tt_100p | 23.0 mV tt_10n | 0.2552 V tt_100p | 8.0 % ss_10n | 11.0 % ss_10n | −20.7 mV tt_100p | 0.071 to 0.270 V | 117.4 ns |
 | large_pairs | 123.3 mV tt_100p | 98.1 mV tt_100p | −29.9 mV tt_100p | −130.2 mV tt_100p | 152.2 mV tt_100p | 0.3373 V tt_100p | 1.8 % ss_10n | 2.0 % ss_10n | −43.0 mV tt_100p | 0.093 to 0.290 V | 90.0 ns |
-| drawn | 144.6 mV tt_100p | 140.2 mV tt_100p | 11.1 mV tt_100p | 4.1 mV tt_100p | 19.4 mV tt_10n | 0.2551 V tt_100p | 8.0 % ss_10n | 11.0 % ss_10n | −20.4 mV tt_100p | 0.093 to 0.290 V | 87.1 ns |
+| drawn | 144.6 mV tt_100p | 139.2 mV tt_100p | 10.1 mV tt_100p | 3.5 mV tt_100p | 17.4 mV tt_100p | 0.2585 V ss_10n | 7.9 % ss_10n | 11.0 % ss_10n | −18.7 mV tt_100p | 0.093 to 0.290 V | 87.1 ns |
 
 ## 4. Choice
 
@@ -170,7 +170,10 @@ V_DS. Driven by its own cells, the maj3 output 0 then climbs to 0.293 V and the 
 falls to 81 mV after eight runs, still falling. The chosen set answers this in three ways. The
 maj3 loads are 2.30 µm long where the buffer's are 2.00 µm, so that on the common VBP a maj3
 output drops more for the same current and its swing holds where its stack steers less
-(`chosen_even_load` misses by 17.9 mV without it). The maj3 tail is 0.62 µm wide where the
+(`chosen_even_load` misses by 17.9 mV without it). The drawn cells take 2.25 µm: under yt_bias
+the swing bench put the maj3 swing at tt_10n 20.1 mV from 150 mV with 2.30 µm loads (the yt
+replica bias, Section 5), and at 2.25 µm the study gives 17.4 mV at worst for a least margin of
+10.1 mV at tt_100p, 1.0 mV less than the chosen candidate's. The maj3 tail is 0.62 µm wide where the
 buffer's is 0.60 µm, which lifts the maj3 current by a few percent and keeps its tail within 8.0
 % of ISS at ss_10n, while the wider 0.64 µm tail of `uniform_maj3_tail` alone still misses the
 driven margin by 18.9 mV. The levels are graded, 0.40 µm wide and 0.20 µm long at the A level
@@ -196,26 +199,27 @@ take the tails to 11.0 % at ss_10n, so the replica of yt_bias stays a buffer rep
 
 ## 5. Open items
 
-1. The swing margin under mismatch is −17.2 mV at tt_10n and −20.4 mV at tt_100p for the drawn
+1. The swing margin under mismatch is −17.6 mV at tt_10n and −18.7 mV at tt_100p for the drawn
    cells, and no candidate holds it. A longer load (`chosen_long_load`) gains about 3 mV, the
    tail and the load cannot grow much further in the template's height, and the pairs large
    enough to match well (`large_pairs`) lose the nominal swing at tt_100p by 29.9 mV. The row
    swing_margin_mismatch stands on signoff/pending with these figures.
-2. The driven margin at tt_100p (4.1 mV) and the distance of the tt_10n swing from 150 mV
-   (19.4 mV against 20 mV) are thin. The swing bench of the yt_bias issue judges them again under
-   the real replica loop.
+2. The driven margin at tt_100p (3.5 mV) is thin. The swing bench judges the swing again under
+   yt_bias, whose figures the yt replica bias gives.
 3. The study's bias is ideal: the replica's sink is exactly ISS, the mirror holds its drain
-   exactly, and the bias carries no mismatch. yt_bias brings the amplifier, its range and its
-   offset.
+   exactly, and the bias carries no mismatch. The yt replica bias gives the amplifier's range
+   and the swing under yt_bias with its own mismatch.
 4. Only VDD = 0.40 V and 25 °C were run, as the specification names. VBN lies 23 mV above VSS at
    tt_100p, which leaves a warmer die little room.
 5. The gain at the crossing and the delay were measured on yt_buf_x1 only.
 
 ## 6. Runs
 
-Every figure above was made by one `make sizing` run on this machine from the sources of this
-step, in about two minutes on eight cores. A second run in a fresh clone on two cores
-(`taskset -c 0,1 make -j2 sizing`, eight minutes) wrote a byte-equal table. The tables are
+Every figure above was made by one `make -j6 sizing` run on this machine from the sources of
+this step, in 2 min 54 s while other runs shared the machine. Only the rows of the candidate
+`drawn` differ from the run before it, whose maj3 loads were 2.30 µm long, and a second run of
+that earlier set in a fresh clone on two cores (`taskset -c 0,1 make -j2 sizing`, eight
+minutes) had written a byte-equal table. The tables are
 copied from build/sizing/table.md, which the run writes. `make sizing` is not part of `make test`. The tests of the study's code in
 tests/sizing.test are, and they compare the study's VBP, swing, gain at the crossing and delay
 at tt_10n with second simulations or with the replica's 150 mV.
