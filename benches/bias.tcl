@@ -130,19 +130,5 @@ proc yt::bias::figures {folder} {
 # ============================================================================
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "usage: tclsh benches/bias.tcl FOLDER"
-        exit 2
-    }
-    if {[catch {yt::bias::figures $folder} result]} {
-        puts stderr "bias.tcl: $result"
-        exit 1
-    }
-    dict for {name value} $result {
-        yt::post::figure $name $value
-    }
+    yt::post::main bias.tcl yt::bias::figures $argv
 }

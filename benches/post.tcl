@@ -2,7 +2,9 @@
 # post.tcl  Readers and picks shared by the bench post scripts
 # ============================================================================
 
-namespace eval yt::post {}
+namespace eval yt::post {
+    namespace export is_number
+}
 
 # ============================================================================
 # Input
@@ -296,4 +298,26 @@ proc yt::post::held_range {points start limit} {
 
 proc yt::post::figure {name value} {
     puts [format "%s = %.6g" $name $value]
+}
+
+# Entry of a post script: the run folder is the one argument, or else
+# SIGNOFF_DIR, as sign-off sets it. Prints every figure of the dict that the
+# command returns for that folder, or the reason on stderr and exits 1.
+proc yt::post::main {script command arguments} {
+    global env
+    if {[llength $arguments] == 1} {
+        set folder [lindex $arguments 0]
+    } elseif {[llength $arguments] == 0 && [info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        puts stderr "usage: tclsh benches/$script FOLDER"
+        exit 2
+    }
+    if {[catch {{*}$command $folder} result]} {
+        puts stderr "$script: $result"
+        exit 1
+    }
+    dict for {name value} $result {
+        figure $name $value
+    }
 }

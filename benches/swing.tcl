@@ -70,19 +70,5 @@ proc yt::swing::figures {folder} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "usage: tclsh benches/swing.tcl FOLDER"
-        exit 2
-    }
-    if {[catch {yt::swing::figures $folder} result]} {
-        puts stderr "swing.tcl: $result"
-        exit 1
-    }
-    dict for {name value} $result {
-        yt::post::figure $name $value
-    }
+    yt::post::main swing.tcl yt::swing::figures $argv
 }

@@ -44,9 +44,10 @@ namespace eval yt::sizing {
 # Candidates
 # ============================================================================
 
-# A finite decimal number; Tcl's own test takes nan, inf and hexadecimal too.
-proc yt::sizing::is_number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+# A finite decimal number, as the bench scripts read one.
+source [file join $yt::sizing::root benches post.tcl]
+namespace eval yt::sizing {
+    namespace import ::yt::post::is_number
 }
 
 # One candidate a line: its name and the fourteen sizes in micrometres.

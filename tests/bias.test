@@ -388,4 +388,20 @@ test swing-missing-log {a run folder with no run.log stops the script} -body {
     yt::swing::figures [case_with $swing_case run.log "" 1]
 } -returnCodes error -match glob -result {*cannot read*}
 
+# ============================================================================
+# Entry of the scripts
+# ============================================================================
+
+test entry-missing-folder {a script run on a missing folder exits 1} -body {
+    set status [catch {exec tclsh [file join $project benches swing.tcl] \
+                           [file join [temporary_folder] none]} output]
+    list $status [lindex $::errorCode 0] [lindex $::errorCode 2]
+} -result {1 CHILDSTATUS 1}
+
+test entry-prints-figures {a script run on a case prints its figures as name = number} -body {
+    set output [exec tclsh [file join $project benches bias.tcl] $bias_case]
+    list [regexp -line {^replica_error_mv = [0-9.e+-]+$} $output] \
+         [regexp -line {^phase_margin_deg = [0-9.e+-]+$} $output]
+} -result {1 1}
+
 cleanupTests
