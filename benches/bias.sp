@@ -17,6 +17,7 @@
 .param ramp  = {100 * guess}
 .param edge  = {5 * guess}
 .param start = 1
+.param limited = 0
 .csparam guess = {guess}
 
 * ----------------------------------------------------------------------------
@@ -24,10 +25,15 @@
 * ----------------------------------------------------------------------------
 
 * Each source holds its DC value for op and ac. In tran it starts at that
-* value while start is 1, and ramps from zero once start is set to 0.
+* value while start is 1, and ramps from zero once start is set to 0. IREF
+* then also falls as its node nears VDD, as a pMOS source's current does
+* within a few U_T of its supply, once limited is set to 1.
 VDD   vdd   0     dc {vdd} pwl(0 {start * vdd} {ramp} {vdd})
-IREF  vdd   iref  dc {iss} ac {iss} pwl(0 {start * iss} {ramp} {iss})
-BREF  vref  0     V = max(v(vdd) - 0.15, 0)
+BIREF vdd   irefs I = {iss} * ({start} + (1 - {start}) * min(time / {ramp}, 1))
++                     * (1 - {limited} * exp(-max(v(vdd) - v(irefs), 0) / 0.025693))
+VIREF irefs iref  0
+BREF  vref0 0     V = max(v(vdd) - 0.15, 0)
+VRAC  vref  vref0 dc 0 ac 0
 BHI   hi    0     V = v(vdd)
 BLO   lo    0     V = max(v(vdd) - 0.15, 0)
 
@@ -123,12 +129,14 @@ let error = 1000 * (v(xrng.r2) - v(vrng))
 let level = v(vbph)
 wrdata bias_range.txt error level
 
-* VBN loop: a test current on IREF
-ac dec 10 1e-4 1e8
-wrdata bias_vbn.txt v(vbn) i(vrown)
+* VBN loop: a test voltage on VREF, which the IREF node follows as
+* T / (1 + T) with T the return ratio at the regulator's input
+alter @vrac[acmag] = 1
+ac dec 10 1e-2 1e8
+wrdata bias_vbn.txt v(iref) v(vbn) i(vrown)
 
 * VBP loop: a test current into VBP, split between the pin and the row
-alter @iref[acmag] = 0
+alter @vrac[acmag] = 0
 alter @iinj[acmag] = $&iss
 ac dec 10 1e-2 1e8
 wrdata bias_vbp.txt v(vbp) i(vpin) i(vrow)
@@ -156,17 +164,28 @@ set step = "$&value"
 let value = 5 * delay
 set step_max = "$&value"
 
-* Start-up: supply and IREF ramp from zero, then 1000 delays; the edge is
-* moved out of the run
+* Start-up: supply and IREF ramp from zero, IREF limited by its supply,
+* then 1000 delays; the edge is moved out of the run
 alterparam start = 0
+alterparam limited = 1
 alterparam edge = 1
 reset
 tran $step $stop_at 0 $step_max
 let error = 1000 * (v(xbias.r2) - v(vref))
 meas tran startup find error at=$settled
+meas tran startup_vbn find v(vbn) at=$settled
+let reference = i(viref)
+meas tran startup_iref find reference at=$settled
 echo "bias_settled_s $settled"
 echo "bias_stop_s $stop_at"
 echo "bias_startup_mv $&startup"
+echo "bias_startup_vbn_v $&startup_vbn"
+echo "bias_startup_iref_a $&startup_iref"
+foreach cell b0 b1 m0 m1 m2 m3 m4 m5 m6 m7
+  let tail = i(vs$cell)
+  meas tran startup_tail find tail at=$settled
+  echo "bias_startup_tail $cell $&startup_tail"
+end
 .endc
 
 .end

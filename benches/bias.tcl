@@ -61,17 +61,19 @@ proc yt::bias::figures {folder} {
     }
     dict set result tail_error_pct [lindex [yt::post::greatest $errors] 1]
 
-    # Loops
-    set vbn_points [yt::post::table [file join $folder bias_vbn.txt] 6]
+    # Loops: the VBN loop from the IREF node's response to VREF, whose first
+    # point must show a negative feedback over 1
+    set vbn_points [yt::post::table [file join $folder bias_vbn.txt] 9]
     set closed [list]
     foreach row $vbn_points {
         lassign $row frequency real imaginary
         lappend closed [list $frequency $real $imaginary]
     }
-    if {[lindex $closed 0 1] <= 0} {
-        error "bias: VBN falls as IREF rises at [lindex $closed 0 0] Hz, so the VBN loop's sense is wrong"
+    set loop [yt::post::loop_from_closed $closed]
+    if {[lindex $loop 0 1] <= 1.0} {
+        error "bias: the VBN loop gain is [lindex $loop 0 1] at [lindex $loop 0 0] Hz, not a negative feedback over 1"
     }
-    lassign [yt::post::phase_margin [yt::post::loop_from_closed $closed]] vbn_margin vbn_crossing
+    lassign [yt::post::phase_margin $loop] vbn_margin vbn_crossing
 
     set vbp_points [yt::post::table [file join $folder bias_vbp.txt] 9]
     set split [list]
@@ -89,7 +91,7 @@ proc yt::bias::figures {folder} {
 
     set vbn_branch [list]
     foreach row $vbn_points {
-        lassign $row frequency vr vi - ir ii
+        lassign $row frequency - - - vr vi - ir ii
         lappend vbn_branch [list $frequency $vr $vi $ir $ii]
     }
     dict set result phase_margin_deg     [expr {min($vbn_margin, $vbp_margin)}]
@@ -113,7 +115,8 @@ proc yt::bias::figures {folder} {
     dict set result vbp_greatest_v $greatest
     dict set result vbp_held_to_end $open
 
-    # Start-up after 1000 delays
+    # Start-up after 1000 delays: the replica error, the tails against ISS
+    # and VBN against the operating point's
     set delay   [yt::post::single $log bias_delay_s]
     set settled [yt::post::single $log bias_settled_s]
     set stop    [yt::post::single $log bias_stop_s]
@@ -122,6 +125,20 @@ proc yt::bias::figures {folder} {
     }
     dict set result delay_ns         [expr {$delay * 1e9}]
     dict set result startup_error_mv [expr {abs([yt::post::single $log bias_startup_mv])}]
+    dict set result startup_vbn_mv   [expr {1000.0 * ([yt::post::single $log bias_startup_vbn_v] \
+                                                      - [dict get $result vbn_v])}]
+    set errors [dict create]
+    foreach fields [yt::post::tagged $log bias_startup_tail 2] {
+        lassign $fields cell current
+        dict set errors $cell [expr {abs([yt::post::number $current "the start-up tail of $cell"] \
+                                         / $iref - 1.0) * 100.0}]
+    }
+    foreach cell $tail_cells {
+        if {![dict exists $errors $cell]} {
+            error "bias: no start-up tail is printed for $cell"
+        }
+    }
+    dict set result startup_tail_error_pct [lindex [yt::post::greatest $errors] 1]
     return $result
 }
 

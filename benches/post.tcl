@@ -203,23 +203,22 @@ proc yt::post::phase_margin {points} {
     return [lindex [lsort -real -index 0 [crossings $points]] 0]
 }
 
-# Loop gain from a closed-loop transfer H normalised to its first point:
-# T = H / (1 - H). Points where 1 - H is under 1e-4 are left out, the first
-# among them, since the eight digits that wrdata prints leave 1 - H too
-# coarse there; the loop gain is over 1e4 at such points.
+# Loop gain from a closed-loop transfer H = T / (1 + T), as T = H / (1 - H).
+# Points where 1 - H is under 1e-4 are left out, since the eight digits that
+# wrdata prints leave 1 - H too coarse there; the loop gain is over 1e4 at
+# such points.
 proc yt::post::loop_from_closed {points} {
-    lassign [lindex $points 0] frequency real imaginary
-    set reference [list $real $imaginary]
     set result [list]
     foreach point $points {
         lassign $point frequency real imaginary
-        set closed [divide [list $real $imaginary] $reference]
-        lassign $closed cr ci
-        set rest [list [expr {1.0 - $cr}] [expr {-$ci}]]
+        set rest [list [expr {1.0 - $real}] [expr {-$imaginary}]]
         if {[magnitude $rest] < 1e-4} {
             continue
         }
-        lappend result [list $frequency {*}[divide $closed $rest]]
+        lappend result [list $frequency {*}[divide [list $real $imaginary] $rest]]
+    }
+    if {[llength $result] == 0} {
+        error "post: the closed-loop transfer stays within 1e-4 of 1"
     }
     return $result
 }

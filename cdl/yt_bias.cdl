@@ -20,7 +20,7 @@ MT2   C2   VBN  VSS VSS  sg13_lv_nmos W=0.6u  L=8.0u  m=4
 * Bias of the pMOS sources and the cascode gates
 * ----------------------------------------------------------------------------
 MTB   PB   VBN  VSS VSS  sg13_lv_nmos W=0.6u  L=8.0u
-MPB   PB   PB   VDD VDD  sg13_lv_pmos W=2.0u  L=1.0u
+MPB   PB   PB   VDD VDD  sg13_lv_pmos W=4.0u  L=2.0u
 MTG   CG   VBN  VSS VSS  sg13_lv_nmos W=0.6u  L=8.0u
 MCG   CG   CG   VDD VDD  sg13_lv_pmos W=0.2u  L=0.5u
 * ----------------------------------------------------------------------------
@@ -43,20 +43,20 @@ MCF   IREF VBN  IREF IREF sg13_lv_pmos W=12.0u L=12.0u
 * ----------------------------------------------------------------------------
 * VBP amplifier: folded cascode with diode loads
 * ----------------------------------------------------------------------------
-MA1   D1   R2   TA  VSS  sg13_lv_nmos W=0.6u  L=8.0u
-MA2   D2   VREF TA  VSS  sg13_lv_nmos W=0.6u  L=8.0u
+MA1   D1   R2   TA  VSS  sg13_lv_nmos W=1.2u  L=16.0u
+MA2   D2   VREF TA  VSS  sg13_lv_nmos W=1.2u  L=16.0u
 MTA   TA   VBN  VSS VSS  sg13_lv_nmos W=0.6u  L=8.0u
-MS1   D1   PB   VDD VDD  sg13_lv_pmos W=2.4u  L=1.0u
-MS2   D2   PB   VDD VDD  sg13_lv_pmos W=2.4u  L=1.0u
+MS1   D1   PB   VDD VDD  sg13_lv_pmos W=4.8u  L=2.0u
+MS2   D2   PB   VDD VDD  sg13_lv_pmos W=4.8u  L=2.0u
 MC1   O1   CG   D1  VDD  sg13_lv_pmos W=2.2u  L=0.5u
 MC2   O2   CG   D2  VDD  sg13_lv_pmos W=2.2u  L=0.5u
-MM1   O1   O1   VSS VSS  sg13_lv_nmos W=0.3u  L=12.0u
-MM2   O2   O2   VSS VSS  sg13_lv_nmos W=0.3u  L=12.0u
+MM1   O1   O1   VSS VSS  sg13_lv_nmos W=0.5u  L=20.0u
+MM2   O2   O2   VSS VSS  sg13_lv_nmos W=0.5u  L=20.0u
 * ----------------------------------------------------------------------------
 * Output stage: common source to either rail
 * ----------------------------------------------------------------------------
-MCS   VBP  O1   VSS VSS  sg13_lv_nmos W=0.6u  L=12.0u
-MM3   PD   O2   VSS VSS  sg13_lv_nmos W=0.6u  L=12.0u
-MPD   PD   PD   VDD VDD  sg13_lv_pmos W=2.0u  L=1.0u
-MPO   VBP  PD   VDD VDD  sg13_lv_pmos W=2.0u  L=1.0u
+MCS   VBP  O1   VSS VSS  sg13_lv_nmos W=1.0u  L=20.0u
+MM3   PD   O2   VSS VSS  sg13_lv_nmos W=1.0u  L=20.0u
+MPD   PD   PD   VDD VDD  sg13_lv_pmos W=4.0u  L=2.0u
+MPO   VBP  PD   VDD VDD  sg13_lv_pmos W=4.0u  L=2.0u
 .ENDS yt_bias

@@ -28,8 +28,8 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
        0.290 V over the four corners on the extracted cells (the yt sizing study, Section 1).
        yt_bias (cdl/yt_bias.cdl) drives VBP through a folded cascode and a common-source output
        stage to either rail. On its schematic with the extracted gates the bias bench gives a
-       replica error of at most 1.37 mV and a VBP headroom of at least 92.5 mV, and the swing
-       bench a yt_buf_x1 swing at most 4.4 mV from 150 mV, at all four corners (the yt replica
+       replica error of at most 0.91 mV and a VBP headroom of at least 92.5 mV, and the swing
+       bench a yt_buf_x1 swing at most 4.8 mV from 150 mV, at all four corners (the yt replica
        bias, Section 5). The rows stand on signoff/pending until yt_bias is drawn
        (``unbuilt:review:finding_1``).
    * - 2
@@ -49,8 +49,8 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
        tt_10n on the drawn cells, from −170.7 mV at the first sizes, and the narrow pairs
        keep it negative (the yt sizing study, Section 5). The swing bench runs
        swing_margin_mismatch under yt_bias, whose own mismatch moves every gate of a row at
-       once: four parallel replica half-gates in yt_bias bring it to −29.5 mV at tt_10n on the
-       schematic of yt_bias, from −43.7 mV with one. The row is missed and stands on
+       once: four parallel replica half-gates and larger amplifier devices in yt_bias bring it
+       to −25.9 mV at tt_10n on the schematic of yt_bias, from −43.7 mV. The row is missed and stands on
        signoff/pending (``unbuilt:review:finding_3``).
    * - 4
      - A diode-connected tail reference misses the 10 % tail limit by up to +141 % and −39 %.
@@ -496,10 +496,10 @@ says so.
        where the loop gain crossed 1.
      - high
      - A push-pull regulator into VBN, which balances at zero output, and MCF between the
-       IREF node and VBN for the zero. The VBN loop margin is 65.0° at tt_10n and more
-       elsewhere.
+       IREF node and VBN for the zero. The VBN loop margin, read at the regulator's input
+       (finding 3 of Section 7), is 63.6° at tt_10n and more elsewhere.
      - Row bias_phase_margin on the schematic; tests/bias_sim.test, margin-vbn-broken, which
-       breaks the loop at the reference tail's gate and agrees within 3°.
+       breaks the loop at the gate of MN1 and agrees within 3°.
    * - 2
      - A regulator that compared the reference tail's drain with the replica's common-source
        node fed back positively through the replica, whose common source falls as VBN
@@ -523,14 +523,14 @@ says so.
      - high
      - Every current-carrying nMOS of the amplifier is long, from 8 to 20 µm, so that it
        carries a fraction of ISS at a V_GS of zero.
-     - Row bias_replica_error on the schematic, at most 1.37 mV.
+     - Row bias_replica_error on the schematic, at most 0.91 mV.
    * - 5
      - At tt_100p the 128 load gates of a 64-gate row leaked 6.5 pA into VBP, which a
        output stage of gain one turned into 4.5 mV of replica error.
      - medium
      - The output stage mirrors the first stage with a gain of two and the fold sources carry
-       1.2 times the pair's tail, which brings the error to 1.37 mV on the schematic of
-       yt_bias with the extracted gates.
+       1.2 times the pair's tail, which brought the error to 1.37 mV on the schematic of
+       yt_bias with the extracted gates, and 0.91 mV once the amplifier's devices grew.
      - Row bias_replica_error; the bench's row of 64 gates carries the leakage.
    * - 6
      - A test voltage on VREF, with VBN held, put the VBP loop's crossing at 97 kHz at
@@ -539,8 +539,9 @@ says so.
        T = H / (1 − H) did not hold for the VBP loop.
      - medium
      - The VBP loop gain comes from a test current into VBP split between the bias pin and
-       the row, T = −i_pin / i_row. The VBN loop keeps the closed-loop response to a test
-       current on IREF, which no other input reaches.
+       the row, T = −i_pin / i_row. The VBN loop takes the IREF node's response to a test
+       voltage on VREF (finding 3 of Section 7), which the loop broken at the regulator's
+       input matches.
      - tests/bias_sim.test, margin-vbp-broken, which breaks the loop at the replica load's
        gate and agrees within 3°; the loop-gain cases of tests/bias.test.
    * - 7
@@ -566,9 +567,10 @@ says so.
        replica half-gate the least margin at tt_10n had a standard deviation of 15.9 mV over
        30 samples of a schematic run apart from the benches.
      - medium
-     - Four parallel replica half-gates, which gave 11.6 mV in the same run and bring the
-       bench's mean less three sigma from −43.7 mV to −29.5 mV. The row stays missed, since
-       the gates' own mismatch takes the margin (finding 3 of Section 1).
+     - Four parallel replica half-gates, which gave 11.6 mV in the same run, and amplifier
+       devices of four times the area (finding 4 of Section 7), which gave 9.2 mV; the bench's
+       mean less three sigma went from −43.7 mV to −25.9 mV. The row stays missed, since the
+       gates' own mismatch takes the margin (finding 3 of Section 1).
      - Row swing_margin_mismatch on the schematic (``yt:spec:swing_margin_mismatch``).
    * - 10
      - The amplifier's rails cannot be reached in place: with VBN held, the replica runs out
@@ -588,5 +590,98 @@ says so.
        flat within 1 % from 300 Hz to 10 kHz at ss_10n, with no resonance, and the bench's
        loop gain has no dip. The second simulation compares the margins at the crossing where
        the loop runs out of gain.
+     - tests/bias_sim.test, margin-vbp-broken.
+
+7. Findings of the review of the replica bias
+=============================================
+
+yt_bias and its two benches went to one reviewer who had no part in them, briefed with the
+replica bias issue, the plan's Sections 3, 6, 8 and 13 and the plan review's findings 1, 3
+and 4. The reviewer worked cases with ngspice decks of its own on the schematic cells at 25 °C,
+on the design as it stood with four replica half-gates and 2.25 µm maj3 loads. Its eight
+findings, the fixes made and the run or test that covers each are listed below; the figures
+of the failing cases are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - yt_maj3_x1 does not restore its levels at tt_100p. Fed its own output swing on every
+       input in vectors (0,1,0) and (1,0,1), it gives 139.6, 132.6 and 127.1 mV and falls to
+       0.02 mV after 18 stages; with only C taken from a maj3 it settles at 134.9 mV, 5.9 mV
+       over the mark. The other corners restore. The swing bench's ideal inputs do not show
+       it.
+     - high
+     - None yet. The maj3 pair and tail sizes need the headroom at 100 pA that the plan's
+       risk R6 names; that is a change of the sizing study's choice and of the drawn cell.
+     - Open (``unbuilt:review3:finding_1``).
+   * - 2
+     - The start-up row passed while VBN was wrong: with the ideal IREF the tails were 11 %
+       high at tt_10n and 9 % at ss_10n at the end of the run. With a source that cannot drive
+       its node above VDD the replica error at ss_10n was −28 mV, the tails at 11 % of ISS.
+     - high
+     - The bench now limits IREF as a pMOS source does and prints VBN and the tails at the end
+       of the run. The row misses at ss_10n, 43.0 mV, and stands on signoff/pending. A
+       start-up path that needs no node above VDD is still to be made.
+     - Row bias_startup (``yt:spec:bias_startup``, ``unbuilt:review3:finding_2``).
+   * - 3
+     - The VBN margin came from the return ratio at the gate of MT1, which is negative at DC,
+       so its crossing told nothing of stability; the second simulation broke the loop at the
+       same point. Broken at the gate of MN1 the review read 57.6° at tt_10n and 60.4° at
+       ss_10n, against 68.9° and 75.1° printed, and a 2 % step of IREF overshot by 22 % and
+       16 % without ringing.
+     - medium
+     - The bench now takes the IREF node's response to a test voltage on VREF, whose
+       T = H / (1 − H) is the return ratio at the gate of MN1, positive at DC; the second
+       simulation breaks the loop at that gate. The bench reads 63.6° at tt_10n and 69.3° at
+       ss_10n; on the schematic cells at ss_10n the project's break reads 72.0° against the
+       bench's 71.8°. The review's
+       lower figures were made with its own decks, which this step did not rerun.
+     - Row bias_phase_margin; tests/bias_sim.test, margin-vbn-broken.
+   * - 4
+     - The amplifier's offset under mismatch had a standard deviation of 8.5 mV on the replica
+       error, more than the replica's own part, and moved yt_buf_x1's swing up to 21.9 mV from
+       150 mV at tt_100p. One sample of 120 found no operating point.
+     - medium
+     - The input pair, fold sources, diode loads and output mirrors have four times the area
+       at the same W/L. In 30 samples of a schematic run at tt_10n the standard deviation of
+       the least margin went from 11.6 mV to 9.2 mV, and all 60 runs at tt_10n and tt_100p
+       found their operating point; the bench's mean less three sigma is −25.9 mV.
+     - Row swing_margin_mismatch (``yt:spec:swing_margin_mismatch``).
+   * - 5
+     - The tail error holds only with inputs at VDD: the maj3 at ss_10n reads −9.32 % with a
+       1 at a maj3's own high output, VDD − 2.4 mV, −10.85 % at VDD − 5 mV and −13.9 % at
+       VDD − 10 mV, where the output levels allow a 1 down to VDD − 15 mV.
+     - medium
+     - None yet. The bench keeps the specification's input levels, and the maj3 tail's
+       47 mV at ss_10n is a sizing matter.
+     - Open (``unbuilt:review3:finding_5``).
+   * - 6
+     - MCF's gate leaks 3.2 pA of the 100 pA reference at tt_100p, so MT1 carries 96.76 pA
+       and the buffer's tail error is −3.05 % where it is −0.51 % without MCF.
+     - low
+     - None yet: a MIM capacitor or less gate voltage across MCF.
+     - Open (``unbuilt:review3:finding_6``).
+   * - 7
+     - The bench's VBP range is set by the VREF sweep and the replica, not by the amplifier.
+       With R2 driven from outside, the review found 0.073 to 0.298 V at tt_10n, 0.214 to
+       0.330 V or more at tt_100p, 0.067 to 0.189 V at ss_10n and 0.165 to 0.325 V or more
+       at ss_100p.
+     - low
+     - None yet; the bench reports the span that the loop holds and says so.
+     - Open (``unbuilt:review3:finding_7``).
+   * - 8
+     - The VBP margin from the split test current read 2.2° to 3.5° above a loop broken at
+       the replica load's gate at the four corners, more than the second simulation's 3° at
+       ss_100p, where that test does not run.
+     - low
+     - None: the split neglects the bias pin's own admittance, and the difference is small
+       against the 45° limit. The second simulation runs at ss_10n.
      - tests/bias_sim.test, margin-vbp-broken.
 

@@ -197,7 +197,7 @@ test closed-loop-recovers {T from H = T / (1 + T) gives the margin of T itself} 
         lassign $point frequency real imaginary
         set loop [list $real $imaginary]
         set h [yt::post::divide $loop [list [expr {1 + $real}] $imaginary]]
-        lappend closed [list $frequency {*}[yt::post::divide $h {0.5 0.0}]]
+        lappend closed [list $frequency {*}$h]
     }
     lassign [yt::post::phase_margin [yt::post::loop_from_closed $closed]] margin
     near $margin [lindex [exact_margin 1e5 {2e5} 1] 0] 0.2
@@ -290,6 +290,10 @@ test bias-tail-twice {a cell printed twice stops the script} -body {
     yt::bias::figures [case_with $bias_case run.log $text]
 } -returnCodes error -match glob -result {*printed twice*}
 
+test bias-startup-tail-missing {a cell with no start-up tail line stops the script} -body {
+    yt::bias::figures [case_with $bias_case run.log [log_with $bias_case {^bias_startup_tail m0 .*$} ""]]
+} -returnCodes error -match glob -result {*no start-up tail is printed for m0*}
+
 test bias-table-missing {a missing AC table stops the script} -body {
     yt::bias::figures [case_with $bias_case bias_vbp.txt "" 1]
 } -returnCodes error -match glob -result {*cannot read*}
@@ -302,18 +306,18 @@ test bias-startup-short {a start-up run that ends before 1000 delays stops the s
          [catch {yt::bias::figures [case_with $bias_case run.log $equal]}]
 } -result {1 0}
 
-test bias-vbn-sense {a VBN that falls as IREF rises stops the script} -body {
+test bias-vbn-sense {an IREF node that moves against VREF stops the script} -body {
     set rows [list]
     foreach line [split [read_bytes [file join $bias_case bias_vbn.txt]] "\n"] {
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 6} {
+        if {[llength $words] == 9} {
             lset words 1 [expr {-[lindex $words 1]}]
             lset words 2 [expr {-[lindex $words 2]}]
         }
         lappend rows [join $words " "]
     }
     yt::bias::figures [case_with $bias_case bias_vbn.txt [join $rows "\n"]]
-} -returnCodes error -match glob -result {*sense is wrong*}
+} -returnCodes error -match glob -result {*not a negative feedback over 1*}
 
 test bias-garbled-replica {a replica line that is no number stops the script} -body {
     yt::bias::figures [case_with $bias_case run.log \

@@ -19,8 +19,8 @@ set bench_figures [yt::bias::figures $folder]
 # Modified copies of the cells
 # ============================================================================
 
-# yt_bias with the replica load's gate on port BRKP and the reference
-# tail's gate on port BRKN.
+# yt_bias with the replica load's gate on port BRKP and the gate of the tail
+# regulator's input device MN1 on port BRKN.
 proc broken_bias {} {
     set text [schematic_cells yt_bias]
     set text [string map {
@@ -28,9 +28,9 @@ proc broken_bias {} {
         ".ENDS yt_bias" ".ENDS yt_bias_broken"} $text]
     set count 0
     incr count [regsub -line {^(XML2\s+R2\s+)VBP(\s)} $text {\1BRKP\2} text]
-    incr count [regsub -line {^(XMT1\s+C1\s+)VBN(\s)} $text {\1BRKN\2} text]
+    incr count [regsub -line {^(XMN1\s+P1\s+)IREF(\s)} $text {\1BRKN\2} text]
     if {$count != 2} {
-        error "bias_sim: the replica load or the reference tail of cdl/yt_bias.cdl has moved"
+        error "bias_sim: the replica load or the regulator input of cdl/yt_bias.cdl has moved"
     }
     return $text
 }
@@ -73,12 +73,12 @@ wrdata broken_vbp.txt loop
 alter @vtp[acmag] = 0
 alter @vtn[acmag] = 1
 ac dec 20 1e-2 1e8
-let loop = -v(vbn) / v(brkn)
+let loop = -v(iref) / v(brkn)
 wrdata broken_vbn.txt loop
 .endc
 }]
 set count [regsub -line {^XBIAS(\s.*\s)yt_bias\s*$} $netlist \
-               "XBIAS\\1brkp brkn yt_bias_broken\nLBP brkp vbp 1e15\nCBP brkp testp 1e6\nVTP testp 0 dc 0 ac 0\nLBN brkn vbn 1e15\nCBN brkn testn 1e6\nVTN testn 0 dc 0 ac 0" \
+               "XBIAS\\1brkp brkn yt_bias_broken\nLBP brkp vbp 1e15\nCBP brkp testp 1e6\nVTP testp 0 dc 0 ac 0\nLBN brkn iref 1e15\nCBN brkn testn 1e6\nVTN testn 0 dc 0 ac 0" \
                netlist]
 if {$count != 1} {
     error "bias_sim: no XBIAS line in benches/bias.sp"
