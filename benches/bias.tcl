@@ -14,13 +14,47 @@ namespace eval yt::bias {
 }
 
 # ============================================================================
+# Picks
+# ============================================================================
+
+# Largest distance in percent of a tail from the reference, over the lines
+# tagged with a cell and a current; each cell of tail_cells must be printed
+# once.
+proc yt::bias::greatest_tail_error {log tag reference} {
+    variable tail_cells
+    set errors [dict create]
+    foreach fields [yt::post::tagged $log $tag 2] {
+        lassign $fields cell current
+        if {[dict exists $errors $cell]} {
+            error "bias: $tag of $cell is printed twice"
+        }
+        set current [yt::post::number $current "$tag of $cell"]
+        dict set errors $cell [expr {abs($current / $reference - 1.0) * 100.0}]
+    }
+    foreach cell $tail_cells {
+        if {![dict exists $errors $cell]} {
+            error "bias: no $tag is printed for $cell"
+        }
+    }
+    return [lindex [yt::post::greatest $errors] 1]
+}
+
+# Least margin of a loop gain whose first point must be a negative feedback
+# over 1, and its crossing.
+proc yt::bias::loop_margin {name loop} {
+    if {[lindex $loop 0 1] <= 1.0} {
+        error "bias: the $name loop gain is [lindex $loop 0 1] at [lindex $loop 0 0] Hz, not a negative feedback over 1"
+    }
+    return [yt::post::phase_margin $loop]
+}
+
+# ============================================================================
 # Figures
 # ============================================================================
 
 # Every figure of one run folder, as a dict in print order.
 proc yt::bias::figures {folder} {
     variable replica_limit
-    variable tail_cells
     set log [yt::post::read_log [file join $folder run.log]]
     set result [dict create]
 
@@ -45,21 +79,7 @@ proc yt::bias::figures {folder} {
     dict set result current_iss [expr {($own + $iref) / $iref}]
 
     # Tails, each cell once
-    set errors [dict create]
-    foreach fields [yt::post::tagged $log bias_tail 2] {
-        lassign $fields cell current
-        if {[dict exists $errors $cell]} {
-            error "bias: the tail of $cell is printed twice"
-        }
-        set current [yt::post::number $current "the tail of $cell"]
-        dict set errors $cell [expr {abs($current / $iref - 1.0) * 100.0}]
-    }
-    foreach cell $tail_cells {
-        if {![dict exists $errors $cell]} {
-            error "bias: no tail is printed for $cell"
-        }
-    }
-    dict set result tail_error_pct [lindex [yt::post::greatest $errors] 1]
+    dict set result tail_error_pct [greatest_tail_error $log bias_tail $iref]
 
     # Loops: the VBN loop from the IREF node's response to VREF, whose first
     # point must show a negative feedback over 1
@@ -69,11 +89,7 @@ proc yt::bias::figures {folder} {
         lassign $row frequency real imaginary
         lappend closed [list $frequency $real $imaginary]
     }
-    set loop [yt::post::loop_from_closed $closed]
-    if {[lindex $loop 0 1] <= 1.0} {
-        error "bias: the VBN loop gain is [lindex $loop 0 1] at [lindex $loop 0 0] Hz, not a negative feedback over 1"
-    }
-    lassign [yt::post::phase_margin $loop] vbn_margin vbn_crossing
+    lassign [loop_margin VBN [yt::post::loop_from_closed $closed]] vbn_margin vbn_crossing
 
     set vbp_points [yt::post::table [file join $folder bias_vbp.txt] 9]
     set split [list]
@@ -83,11 +99,7 @@ proc yt::bias::figures {folder} {
         lappend split [list $frequency $pr $pi $rr $ri]
         lappend vbp_branch [list $frequency $vr $vi $rr $ri]
     }
-    set loop [yt::post::loop_from_split $split]
-    if {[lindex $loop 0 1] <= 1.0} {
-        error "bias: the VBP loop gain is [lindex $loop 0 1] at [lindex $loop 0 0] Hz, not a negative feedback over 1"
-    }
-    lassign [yt::post::phase_margin $loop] vbp_margin vbp_crossing
+    lassign [loop_margin VBP [yt::post::loop_from_split $split]] vbp_margin vbp_crossing
 
     set vbn_branch [list]
     foreach row $vbn_points {
@@ -127,18 +139,7 @@ proc yt::bias::figures {folder} {
     dict set result startup_error_mv [expr {abs([yt::post::single $log bias_startup_mv])}]
     dict set result startup_vbn_mv   [expr {1000.0 * ([yt::post::single $log bias_startup_vbn_v] \
                                                       - [dict get $result vbn_v])}]
-    set errors [dict create]
-    foreach fields [yt::post::tagged $log bias_startup_tail 2] {
-        lassign $fields cell current
-        dict set errors $cell [expr {abs([yt::post::number $current "the start-up tail of $cell"] \
-                                         / $iref - 1.0) * 100.0}]
-    }
-    foreach cell $tail_cells {
-        if {![dict exists $errors $cell]} {
-            error "bias: no start-up tail is printed for $cell"
-        }
-    }
-    dict set result startup_tail_error_pct [lindex [yt::post::greatest $errors] 1]
+    dict set result startup_tail_error_pct [greatest_tail_error $log bias_startup_tail $iref]
     return $result
 }
 

@@ -71,14 +71,7 @@ proc wrapped_bench {deck {changed {}}} {
 # Runs a deck in its own folder under build/tests; returns what ngspice printed.
 proc run_ngspice {name text} {
     global env
-    set folder [file join [temporary_folder] $name]
-    file mkdir $folder
-
-    # Kit start-up file, one thread
-    set init [read_bytes [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "$init\nset num_threads=1"
-    close $channel
+    set folder [spice_folder $name]
 
     # Deck and run
     set channel [open [file join $folder run.sp] w]

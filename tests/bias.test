@@ -283,7 +283,7 @@ test bias-tail-both-orders {the greatest tail error, set on either cell} -body {
 
 test bias-tail-missing {a cell with no tail line stops the script} -body {
     yt::bias::figures [case_with $bias_case run.log [log_with $bias_case {^bias_tail m5 .*$} ""]]
-} -returnCodes error -match glob -result {*no tail is printed for m5*}
+} -returnCodes error -match glob -result {*no bias_tail is printed for m5*}
 
 test bias-tail-twice {a cell printed twice stops the script} -body {
     set text [log_with $bias_case {^bias_tail m5 (.*)$} "bias_tail m5 \\1\nbias_tail m5 \\1"]
@@ -292,7 +292,7 @@ test bias-tail-twice {a cell printed twice stops the script} -body {
 
 test bias-startup-tail-missing {a cell with no start-up tail line stops the script} -body {
     yt::bias::figures [case_with $bias_case run.log [log_with $bias_case {^bias_startup_tail m0 .*$} ""]]
-} -returnCodes error -match glob -result {*no start-up tail is printed for m0*}
+} -returnCodes error -match glob -result {*no bias_startup_tail is printed for m0*}
 
 test bias-table-missing {a missing AC table stops the script} -body {
     yt::bias::figures [case_with $bias_case bias_vbp.txt "" 1]

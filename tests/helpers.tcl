@@ -98,6 +98,20 @@ proc schematic_cells {cells} {
     return $text
 }
 
+# A fresh folder under build/tests for one ngspice run, with the kit's
+# start-up file set to one thread; returns its path.
+proc spice_folder {name} {
+    global env
+    set folder [file join [temporary_folder] $name]
+    file delete -force $folder
+    file mkdir $folder
+    set init [read_bytes [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "$init\nset num_threads=1"
+    close $channel
+    return $folder
+}
+
 # A corner of the specification as process and ISS.
 proc corner_values {corner} {
     switch -- $corner {
@@ -116,15 +130,7 @@ proc corner_values {corner} {
 proc run_schematic {name body corner {cells {yt_bias yt_buf_x1 yt_maj3_x1}}} {
     global env
     lassign [corner_values $corner] process iss
-    set folder [file join [temporary_folder] $name]
-    file delete -force $folder
-    file mkdir $folder
-
-    # Kit start-up file, one thread
-    set init [read_bytes [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "$init\nset num_threads=1"
-    close $channel
+    set folder [spice_folder $name]
 
     # Deck: models, corner, cells and body
     set channel [open [file join $folder run.sp] w]
