@@ -14,7 +14,7 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 NWELL_EDGE   := $(shell sed -n 's/^ *variable nwell_edge *\([0-9.]*\).*/\1/p' gen/template.tcl)
 ISLAND_SPACE := $(shell sed -n 's/^ *variable island_space *\([0-9.]*\).*/\1/p' gen/template.tcl)
 
-.PHONY: all build views test unit wells signoff sizing clean
+.PHONY: all build views lib test unit wells signoff sizing clean
 
 # ----------------------------------------------------------------------------
 # Cells and views at the defaults
@@ -32,6 +32,21 @@ build/.stamp: $(SOURCES)
 
 views: build
 	for kind in $(VIEWS); do cp build/$$kind/* $$kind/; done
+
+# ----------------------------------------------------------------------------
+# Liberty of the logic cells, one file per corner of the specification
+# ----------------------------------------------------------------------------
+
+LIMITS    := signoff/yt.limits.toml
+LIB_CELLS := yt_buf_x1 yt_maj3_x1
+
+lib: build/lib/.stamp
+	@mkdir -p lib
+	cp build/lib/*.lib lib/
+
+build/lib/.stamp: build/.stamp char/liberty.tcl $(LIMITS)
+	tclsh char/liberty.tcl $(LIMITS) build build/lib $(LIB_CELLS)
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -52,7 +67,7 @@ wells: build
 	    $(foreach cell,$(CELLS),build/gds/$(cell).gds:lef/$(cell).lef)
 
 # OPEN, with every miss on signoff/pending, is accepted; FAIL and ERROR are not.
-signoff: build
+signoff: build build/lib/.stamp
 	signoff run signoff/yt.toml | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

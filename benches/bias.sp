@@ -3,7 +3,8 @@
 * ============================================================================
 *
 * benches/bias.tcl reads the lines that begin with bias_ and the files
-* bias_vbn.txt and bias_vbp.txt that this deck writes in its run folder.
+* bias_vbn.txt, bias_vbp.txt, bias_range_down.txt and bias_range_up.txt that
+* this deck writes in its run folder.
 
 .options gmin=1e-15 reltol=1e-5
 .csparam iss    = {iss}
@@ -122,12 +123,20 @@ foreach cell b0 b1 m0 m1 m2 m3 m4 m5 m6 m7
   echo "bias_tail $cell $&tail"
 end
 
-* VBP range: VREF of the second cell swept with its VBN held
+* VBP range: VREF of the second cell swept with its VBN held, from its
+* operating point down to 0 V and up to VDD, so that each sweep starts where
+* the cell's operating point lies
 alter vhold dc = $&vbn_op
-dc vrng 0 $&supply 0.005
+let value = supply - 0.15
+set from = "$&value"
+dc vrng $from 0 -0.005
 let error = 1000 * (v(xrng.r2) - v(vrng))
 let level = v(vbph)
-wrdata bias_range.txt error level
+wrdata bias_range_down.txt error level
+dc vrng $from $&supply 0.005
+let error = 1000 * (v(xrng.r2) - v(vrng))
+let level = v(vbph)
+wrdata bias_range_up.txt error level
 
 * VBN loop: a test voltage on VREF, which the IREF node follows as
 * T / (1 + T) with T the return ratio at the regulator's input

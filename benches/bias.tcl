@@ -49,8 +49,146 @@ proc yt::bias::loop_margin {name loop} {
 }
 
 # ============================================================================
+# VBP loop, broken at the replica loads' gates
+# ============================================================================
+
+# The VBP loop closes inside yt_bias, where VBP drives the replica loads, so
+# the split of a test current at the VBP pin counts the cell's own
+# capacitance on VBP as part of the amplifier and reads the margin high. A
+# copy of the run's deck takes yt_bias with the replica loads' gates on a
+# port of their own, which keeps the DC of VBP through a huge inductor and
+# takes a test voltage through a huge capacitor; T = -v(vbp) / v(brkp).
+
+# The cells' text with a copy of yt_bias, yt_bias_broken, whose replica
+# loads (pMOS on VBP with a drain or source on R2) have their gate on BRKP.
+# A dummy of each load keeps its gate on VBP, with its drain and well on a
+# copy of R2 from a voltage source, so that VBP still carries the loads' gate
+# capacitance and its Miller part.
+proc yt::bias::broken_cells {text} {
+    set result [list]
+    set inside 0
+    set found 0
+    set count 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside && [string equal -nocase [lindex $words 0] .subckt]
+                && [lindex $words 1] eq "yt_bias"} {
+            set inside 1
+            set found 1
+            lappend result [join [concat .subckt yt_bias_broken [lrange $words 2 end] BRKP] " "]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[string equal -nocase [lindex $words 0] .ends]} {
+            if {$count > 0} {
+                lappend result "E_R2_COPY R2_COPY 0 R2 0 1"
+            }
+            lappend result $line
+            set inside 0
+            continue
+        }
+        if {[llength $words] >= 6
+                && [string equal -nocase [lindex $words 5] sg13_lv_pmos]
+                && [string equal -nocase [lindex $words 2] VBP]
+                && ([string equal -nocase [lindex $words 1] R2]
+                    || [string equal -nocase [lindex $words 3] R2])} {
+            set dummy [lmap word $words {
+                expr {[string equal -nocase $word R2] ? "R2_COPY" : $word}
+            }]
+            lset dummy 0 "[lindex $dummy 0]_DUMMY"
+            lappend result [join $dummy " "]
+            set line [join [lreplace $words 2 2 BRKP] " "]
+            incr count
+        }
+        lappend result $line
+    }
+    if {!$found} {
+        error "bias: the cells hold no subcircuit yt_bias"
+    }
+    if {$inside} {
+        error "bias: the subcircuit yt_bias has no .ends"
+    }
+    if {$count == 0} {
+        error "bias: yt_bias holds no replica load, a pMOS from R2 with its gate on VBP"
+    }
+    return "$text\n* yt_bias with its replica loads' gates on BRKP\n[join $result "\n"]\n"
+}
+
+# The run's deck with the broken cell in place of XBIAS and a control block
+# of its own.
+proc yt::bias::broken_deck {text} {
+    set start [string first ".control" $text]
+    if {$start < 0} {
+        error "bias: the deck has no .control block"
+    }
+    set deck [string range $text 0 [expr {$start - 1}]]
+    if {![regsub -nocase -line {^(\.include\s+)cells\.spice\s*$} $deck {\1cells_broken.spice} deck]} {
+        error "bias: the deck does not include cells.spice"
+    }
+    set break "XBIAS\\1brkp yt_bias_broken\nLBRK brkp vbp 1e15\nCBRK brkp vtest 1e6\nVBRK vtest 0 dc 0 ac 1"
+    if {[regsub -nocase -line {^XBIAS(\s.*\s)yt_bias\s*$} $deck $break deck] != 1} {
+        error "bias: the deck has no instance XBIAS of yt_bias"
+    }
+    return "$deck.control\nop\nac dec 20 1e-2 1e8\nlet loop = -v(vbp) / v(brkp)\nwrdata broken_vbp.txt loop\n.endc\n.end\n"
+}
+
+# Runs the broken loop in the run folder, on one thread, into
+# broken_vbp.txt; its log is broken.log.
+proc yt::bias::break_loop {folder} {
+    set cells [yt::post::read_text [file join $folder cells.spice]]
+    set deck  [yt::post::read_text [file join $folder run.sp]]
+    foreach {name text} [list cells_broken.spice [broken_cells $cells] \
+                              broken.sp [broken_deck $deck]] {
+        set channel [open [file join $folder $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    # The kit's start-up file loads its device models; a folder that has a
+    # start-up file of its own keeps it.
+    set init [file join $folder .spiceinit]
+    if {![file exists $init]} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            error "bias: PDK_ROOT is not set, so the broken VBP loop has no device models"
+        }
+        set kit [yt::post::read_text \
+                     [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+        set channel [open $init w]
+        puts $channel "$kit\nset num_threads=1"
+        close $channel
+    }
+    file delete -force [file join $folder broken_vbp.txt]
+    if {[catch {exec env PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$folder \
+                    sh -c {cd "$1" && ngspice -b broken.sp > broken.log 2>&1} sh $folder} message]} {
+        error "bias: ngspice on the broken VBP loop failed: $message"
+    }
+    yt::post::read_log [file join $folder broken.log]
+}
+
+# ============================================================================
 # Figures
 # ============================================================================
+
+# The VBP range sweep in rising VREF: the sweep down from the operating
+# point reversed, then the sweep up without its first point, which both
+# sweeps share.
+proc yt::bias::range_points {folder} {
+    set down [list]
+    foreach row [yt::post::table [file join $folder bias_range_down.txt] 4] {
+        lassign $row sweep error - level
+        set down [linsert $down 0 [list $sweep $error $level]]
+    }
+    set up [list]
+    foreach row [yt::post::table [file join $folder bias_range_up.txt] 4] {
+        lassign $row sweep error - level
+        lappend up [list $sweep $error $level]
+    }
+    if {abs([lindex $down end 0] - [lindex $up 0 0]) > 1e-9} {
+        error "bias: the range sweeps start at [lindex $down end 0] V and [lindex $up 0 0] V"
+    }
+    return [concat $down [lrange $up 1 end]]
+}
 
 # Every figure of one run folder, as a dict in print order.
 proc yt::bias::figures {folder} {
@@ -99,7 +237,9 @@ proc yt::bias::figures {folder} {
         lappend split [list $frequency $pr $pi $rr $ri]
         lappend vbp_branch [list $frequency $vr $vi $rr $ri]
     }
-    lassign [loop_margin VBP [yt::post::loop_from_split $split]] vbp_margin vbp_crossing
+    lassign [loop_margin VBP [yt::post::loop_from_split $split]] split_margin split_crossing
+    lassign [loop_margin VBP [yt::post::table [file join $folder broken_vbp.txt] 3]] \
+        vbp_margin vbp_crossing
 
     set vbn_branch [list]
     foreach row $vbn_points {
@@ -109,6 +249,7 @@ proc yt::bias::figures {folder} {
     dict set result phase_margin_deg     [expr {min($vbn_margin, $vbp_margin)}]
     dict set result phase_margin_vbn_deg $vbn_margin
     dict set result phase_margin_vbp_deg $vbp_margin
+    dict set result phase_margin_pin_deg $split_margin
     dict set result crossing_vbn_hz      $vbn_crossing
     dict set result crossing_vbp_hz      $vbp_crossing
     dict set result vbn_row_pf [yt::post::capacitance_pf $vbn_branch $vbn_crossing]
@@ -117,11 +258,7 @@ proc yt::bias::figures {folder} {
     # VBP that the loop holds with VBN held, VREF swept from 0 V to VDD; a
     # range that reaches an end of the sweep is flagged, since the loop did
     # not run out on that side
-    set range [list]
-    foreach row [yt::post::table [file join $folder bias_range.txt] 4] {
-        lassign $row sweep error - level
-        lappend range [list $sweep $error $level]
-    }
+    set range [range_points $folder]
     lassign [yt::post::held_range $range [expr {$supply - 0.15}] $replica_limit] least greatest open
     dict set result vbp_least_v    $least
     dict set result vbp_greatest_v $greatest
@@ -147,6 +284,12 @@ proc yt::bias::figures {folder} {
 # Entry
 # ============================================================================
 
+# The broken VBP loop first, then every figure of the folder.
+proc yt::bias::post {folder} {
+    break_loop $folder
+    return [figures $folder]
+}
+
 if {[info script] eq $::argv0} {
-    yt::post::main bias.tcl yt::bias::figures $argv
+    yt::post::main bias.tcl yt::bias::post $argv
 }

@@ -59,4 +59,10 @@ MCS   VBP  O1   VSS VSS  sg13_lv_nmos W=1.0u  L=20.0u
 MM3   PD   O2   VSS VSS  sg13_lv_nmos W=1.0u  L=20.0u
 MPD   PD   PD   VDD VDD  sg13_lv_pmos W=4.0u  L=2.0u
 MPO   VBP  PD   VDD VDD  sg13_lv_pmos W=4.0u  L=2.0u
+* ----------------------------------------------------------------------------
+* VBP capacitor to VDD
+* ----------------------------------------------------------------------------
+* It damps the VBP loop where a short row puts little gate capacitance on
+* VBP; a row still needs about 20 gates for a margin of 45 degrees at 10 nA.
+MCP   VDD  VBP  VDD VDD  sg13_lv_pmos W=9.0u  L=10.0u
 .ENDS yt_bias

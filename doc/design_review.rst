@@ -24,14 +24,13 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
        0.15 to 0.25 V of a folded-cascode output at 0.40 V.
      - high
      - Two-stage amplifier in yt_bias, load size fixed by measurement, VBP headroom row.
-     - In part. The sizing study chose a load of 1.00 by 2.00 µm, whose VBP spans 0.093 to
-       0.290 V over the four corners on the extracted cells (the yt sizing study, Section 1).
-       yt_bias (cdl/yt_bias.cdl) drives VBP through a folded cascode and a common-source output
-       stage to either rail. On its schematic with the extracted gates the bias bench gives a
-       replica error of at most 0.91 mV and a VBP headroom of at least 92.5 mV, and the swing
-       bench a yt_buf_x1 swing at most 4.8 mV from 150 mV, at all four corners (the yt replica
-       bias, Section 5). The rows stand on signoff/pending until yt_bias is drawn
-       (``unbuilt:review:finding_1``).
+     - Rows bias_replica_error, bias_vbp_headroom and swing_target on the netlists extracted
+       from the layouts of yt_bias and the gates. The sizing study chose a load of 1.00 by
+       2.00 µm, whose VBP spans 0.093 to 0.290 V over the four corners (the yt sizing study,
+       Section 1). yt_bias drives VBP through a folded cascode and a common-source output stage
+       to either rail, and in the sign-off run of this step the replica error is at most
+       1.27 mV, the VBP headroom at least 92.6 mV and yt_buf_x1's swing at most 4.5 mV from
+       150 mV at all four corners (the yt replica bias, Section 6).
    * - 2
      - The leakage floor would measure the amplifier's ceiling rather than junction leakage.
      - high
@@ -49,20 +48,20 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
        tt_10n on the drawn cells, from −170.7 mV at the first sizes, and the narrow pairs
        keep it negative (the yt sizing study, Section 5). The swing bench runs
        swing_margin_mismatch under yt_bias, whose own mismatch moves every gate of a row at
-       once: four parallel replica half-gates and larger amplifier devices in yt_bias bring it
-       to −25.9 mV at tt_10n on the schematic of yt_bias, from −43.7 mV. The row is missed and stands on
-       signoff/pending (``unbuilt:review:finding_3``).
+       once: four parallel replica half-gates and larger amplifier devices in yt_bias brought
+       it to −25.9 mV at tt_10n on the schematic of yt_bias, from −43.7 mV, and it reads
+       −23.9 mV on the extracted cells. The row is missed and stands on signoff/pending
+       (``unbuilt:review:finding_3``).
    * - 4
      - A diode-connected tail reference misses the 10 % tail limit by up to +141 % and −39 %.
      - high
      - Regulated mirror that holds the reference drain at the replica's common-source voltage.
-     - In part. yt_bias holds the reference tail's drain at a gate's common-source voltage
-       with a pair copy over the tail copy and a regulator that holds the pair copy's drain at
-       VREF. On its schematic with the extracted gates, every tail of yt_buf_x1 and yt_maj3_x1
-       in every vector stays within 7.96 % of IREF (ss_10n) at all four corners, and a second
-       simulation of that cell's own tail device agrees within 0.2 points (tests/bias_sim.test,
-       tail-second). The row stands on signoff/pending until yt_bias is drawn
-       (``unbuilt:review:finding_4``).
+     - Row bias_tail_error on the extracted cells. yt_bias holds the reference tail's drain
+       at a gate's common-source voltage with a pair copy over the tail copy and a regulator
+       that holds the pair copy's drain at VREF. In the sign-off run of this step every tail of
+       yt_buf_x1 and yt_maj3_x1 in every vector stays within 7.96 % of IREF (ss_10n) at all four
+       corners, and a second simulation of that cell's own tail device agrees within 0.2 points
+       on the schematic (tests/bias_sim.test, tail-second).
    * - 5
      - With t_f of four buffers the voter sees two 18 ns windows, shorter than the 40 ns one
        stage needs to cross, so no pulse of 1.1·t_f passes.
@@ -94,7 +93,13 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
        cells does not move and the fault is not caught.
      - high
      - The fault's second entry fails spec:swing_target, which is two-sided.
-     - Not built yet. The fault entry nwell_tap_to_vdd (``unbuilt:review:finding_9``).
+     - The [[fault]] entries nwell_tap_to_vdd_lvs and nwell_tap_to_vdd_swing, which plant
+       tests/faults/nwell_tap_to_vdd.patch: the ntap1 of yt_buf_x1's Y_N load island moves from
+       the load drain to the VDD rail. lvs fails on yt_buf_x1, and spec:swing_target fails by
+       its figure, 226.6 mV from 150 mV at ss_10n (167.2 mV at tt_10n, 102.0 mV at ss_100p,
+       10.1 mV at tt_100p), on the netlist that sign-off extracts from the faulted layout. The
+       least margin stays at 20.3 mV at tt_10n. tests/faults.test checks that the patch
+       applies to the committed files.
    * - 10
      - Cells are row cells by default in sign-off, and with ``row = false`` abutment is no
        longer checked, so a VDD well at a cell edge can break NW.b1 against a neighbour.
@@ -538,12 +543,13 @@ says so.
        reaches VBP through paths of its own (the pull-up mirror and the tail regulator), so
        T = H / (1 − H) did not hold for the VBP loop.
      - medium
-     - The VBP loop gain comes from a test current into VBP split between the bias pin and
-       the row, T = −i_pin / i_row. The VBN loop takes the IREF node's response to a test
-       voltage on VREF (finding 3 of Section 7), which the loop broken at the regulator's
-       input matches.
-     - tests/bias_sim.test, margin-vbp-broken, which breaks the loop at the replica load's
-       gate and agrees within 3°; the loop-gain cases of tests/bias.test.
+     - The VBP loop gain came from a test current into VBP split between the bias pin and
+       the row, T = −i_pin / i_row, until MCP made that split read high (finding 2 of
+       Section 8); it now comes from the loop broken at the replica loads' gates in a copy of
+       yt_bias. The VBN loop takes the IREF node's response to a test voltage on VREF
+       (finding 3 of Section 7), which the loop broken at the regulator's input matches.
+     - tests/bias_sim.test, margin-vbp-split and margin-vbn-broken; the loop-gain cases of
+       tests/bias.test.
    * - 7
      - A swing bench that swept the slope device's gate solved the whole row at every step
        and failed its operating points on the extracted netlists at tt_100p; holding the drain
@@ -587,10 +593,11 @@ says so.
        of −20° there.
      - low
      - No change to the circuit: the VBP node's closed-loop response in the bias bench stays
-       flat within 1 % from 300 Hz to 10 kHz at ss_10n, with no resonance, and the bench's
-       loop gain has no dip. The second simulation compares the margins at the crossing where
-       the loop runs out of gain.
-     - tests/bias_sim.test, margin-vbp-broken.
+       flat within 1 % from 300 Hz to 10 kHz at ss_10n, with no resonance. With MCP on VBP
+       the broken loop crossed 1 once at each of the four corners in schematic runs of this
+       step made apart from the benches, and the bench, which now reads the broken loop,
+       takes the least margin over every crossing.
+     - Row bias_phase_margin; tests/bias_sim.test, margin-vbp-split.
 
 7. Findings of the review of the replica bias
 =============================================
@@ -681,7 +688,193 @@ of the failing cases are the reviewer's.
        the replica load's gate at the four corners, more than the second simulation's 3° at
        ss_100p, where that test does not run.
      - low
-     - None: the split neglects the bias pin's own admittance, and the difference is small
-       against the 45° limit. The second simulation runs at ss_10n.
-     - tests/bias_sim.test, margin-vbp-broken.
+     - The split neglects the bias pin's own admittance. With MCP in the cell the difference
+       grew to 7 to 8°, and the bench now reads the loop broken at the replica loads' gates
+       (finding 2 of Section 8).
+     - tests/bias_sim.test, margin-vbp-split.
+
+8. Findings of the layout of yt_bias
+====================================
+
+The failing cases below came up while yt_bias was drawn and its rows, the logic check of
+yt_buf_x1 and the NWell-tap fault were first run on the extracted netlists. The figures are
+from the sign-off runs of this step, or from the ngspice runs apart from the benches that the
+row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With one yt_buf_x1 on the tracks, as sign-off's logic check has it, the VBP loop
+       oscillated at tt_10n: the low output swung between 0.14 and 0.34 V with a period of
+       4.2 µs, while the 64-gate row of the bias bench keeps the loop stable. In runs of the check's deck apart from the benches an ideal capacitor on VBP stopped
+       the ringing between 50 and 100 fF.
+     - high
+     - In part. MCP, a pMOS of 9.0 by 10.0 µm from VBP to VDD in five fingers that fill gaps
+       of the upper half, about 270 fF at tt_10n, damps the ringing, and the cell keeps its
+       width of 281.76 µm. The margin with one gate stays under 10° at three corners (finding 1
+       of Section 9).
+     - The logic check of yt_buf_x1 in sign-off, which passes at all four corners with a
+       single gate on the tracks; the short-row margins stay open
+       (``unbuilt:review4:finding_1``).
+   * - 2
+     - With MCP in the cell, the split of the bench's test current at the VBP pin counted
+       MCP with the amplifier and read the VBP margin 6.5° above the loop broken at the
+       replica loads' gates at ss_10n on the schematic (73.9° against 67.4°), and 7 to 8°
+       above it on the extracted cells.
+     - medium
+     - benches/bias.tcl breaks the loop itself: it copies the run's deck and cells, moves the
+       gates of the replica loads to a port of their own in a copy of yt_bias, keeps a dummy
+       of each load on VBP (finding 2 of Section 9) and runs that copy in ngspice before it
+       reads the figures. The split stays printed as phase_margin_pin_deg.
+     - tests/bias_sim.test, margin-vbp-split, which counts MCP with the row through an ammeter
+       of its own in a copy of the CDL and agrees within 3° (69.4° against 69.0°); the
+       broken-cells, broken-deck and broken-cells-dummies cases of tests/bias.test.
+   * - 3
+     - Sign-off's logic check could not start without a Liberty file for each corner, which
+       the characteriser was to bring.
+     - medium
+     - char/liberty.tcl writes lib/yt_stscl_CORNER.lib with each corner's conditions and the
+       logic cells' areas, pins and functions from the LEF and Verilog views, and no timing
+       yet, which stands on signoff/pending as ``unbuilt:view:liberty``.
+     - tests/liberty.test; sign-off's liberty and rebuilt checks.
+   * - 4
+     - The inner nets of yt_bias cannot run on Metal2 between the two bias tracks, which
+       cross the whole cell, and Metal1 is taken by the devices, the ring and the rails.
+     - medium
+     - Its 18 inner nets run on Metal3 tracks, and its LEF blocks Metal3 over the cell, where
+       the template keeps Metal3 free in every other cell (the yt cell template, Sections 5
+       and 6). A router crosses yt_bias on Metal2 between the bias tracks and on Metal4 and up.
+     - Sign-off's lef check, which finds all metal under a pin or an obstruction; the routed
+       block of a later step.
+   * - 5
+     - The start-up miss at ss_10n grew from 43.0 mV on the schematic to 52.0 mV on the first
+       layout and to 89.4 mV with MCP, whose charge the amplifier must also supply after the
+       ramp.
+     - high
+     - None yet: a start-up path that needs no node above VDD, or a regulator that slews
+       faster for large errors.
+     - Open (``yt:spec:bias_startup``, ``unbuilt:review3:finding_2``).
+   * - 6
+     - The VBP range sweep at ss_100p found no operating point by gmin or source stepping on
+       the extracted cells, and the bias script refused the log, although ngspice's transient
+       operating point that followed finished.
+     - low
+     - The range sweep starts at the second cell's operating point and runs down to 0 V and
+       up to VDD, so that each sweep starts where an operating point is found at once, and
+       the scripts refuse any failed stepping (finding 4 of Section 9).
+     - tests/bias.test, log-transient-op, log-failed-op and the range cases.
+   * - 7
+     - Placed against the column stubs of both halves, the gate Via1 of a pair copy at the
+       room sizes of the generator tests (0.60 by 0.50 µm) found no place, and the generator
+       stopped for every parameter.
+     - medium
+     - A gate Via1 keeps its space from the column stubs of its own half only, since the
+       router keeps the stubs of the two halves apart.
+     - The room tests of tests/generator.test, which now draw yt_bias at each size.
+   * - 8
+     - Two VDD wells of yt_bias 1.56 µm apart are legal in the kit's rules for wells of one
+       net, but klayout/wells.py, which measures by geometry alone, refused them.
+     - low
+     - Wells of one net that stand closer than 1.80 µm are drawn as one well.
+     - ``make wells``, which finds the six wells of yt_bias 1.80 µm apart.
+   * - 9
+     - yt_bias has an outline of 2130 µm², 22 % of the outline of the bias bench's row of 5
+       yt_buf_x1 and 59 yt_maj3_x1 (9482 µm²), since its nMOS add up to 289 µm of gate length
+       in the lower half.
+     - low
+     - None in this step. The cell draws what cdl/yt_bias.cdl holds; a shorter layout needs
+       shorter devices in the circuit.
+     - Sign-off's area figure, yt_bias.area_um2.
+   * - 10
+     - An obstruction band of Magic's obsm3 type drawn in the layout, meant for the LEF
+       alone, changed Magic's extraction of the wires under it: the coupling of IREF to VBN
+       fell from 35.5 to 30.2 fF, the phase margin figure at tt_10n moved from 59.6° to 61.5° and the
+       start-up error at ss_10n from 89.4 to 96.4 mV.
+     - medium
+     - The generator writes the obstruction into the LEF text after Magic writes it, and the
+       layout holds no obstruction type.
+     - The obstruction cases of tests/generator.test; the last sign-off run of this step,
+       which gives the figures of the runs before the band.
+
+9. Findings of the review of the yt_bias layout
+===============================================
+
+The layout of yt_bias, MCP, the broken VBP loop of the bias bench, the Liberty writer and the
+change to the log reader went to one reviewer who had no part in them, briefed with the issue
+of this step and the plan's Sections 2, 4, 5, 6 and 9. The reviewer ran ``make build``,
+``make wells``, one full sign-off run, KLayout probes of the GDS and ngspice decks of its own
+on the extracted netlists, one thread each, and did not run the tcltest files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With one yt_buf_x1 on the tracks the VBP loop, broken at the replica loads with their
+       gate load kept on VBP, has 1.6°, 21.5°, 3.0° and 4.5° of margin at tt_10n, tt_100p,
+       ss_10n and ss_100p on the extracted cells, a VREF step rings with a 4.5 µs period
+       decaying over 71 µs at tt_10n, and with no gate on the tracks the ringing grows to
+       13.7 mV on VBP. An ideal capacitor of 2 pF in place of MCP gave 55°. The logic check
+       passes because its steps of up to 16.7 µs do not resolve the ringing, and the
+       claim that 50 to 100 fF stopped it rested on that check's deck alone.
+     - high
+     - None in this step beyond MCP, since about 1.5 pF more does not fit the cell as MOS
+       capacitance; a MIM capacitor over the cell is the fix to be made. The CDL comment and
+       the yt replica bias, Sections 4 and 7, now give the margin against the number of gates,
+       from schematic runs apart from the benches: about 20 gates give 45° at the 10 nA
+       corners.
+     - Open (``unbuilt:review4:finding_1``).
+   * - 2
+     - Moving the replica loads' gates to the break port took their gate load off VBP, so the
+       bench read the VBP margin low: 63.8° against 65.4° at tt_10n with the loads kept, and
+       −10.2° against +1.6° with one gate.
+     - medium
+     - A dummy of each load keeps its gate on VBP, with its drain and well on a copy of R2
+       from a voltage source; the margin at tt_10n moved from 63.3° to 65.0° in this step's
+       runs.
+     - The broken-cells-dummies case of tests/bias.test; tests/bias_sim.test,
+       margin-vbp-split.
+   * - 3
+     - yt_bias runs Metal3 where the template keeps Metal3 free, with no record, and its LEF
+       obstructed only the drawn Metal3, so a router could lay signals beside the cell's
+       high-impedance nets on Metal3.
+     - medium
+     - The yt cell template, Sections 1, 5 and 6, states the departure, and the LEF blocks
+       Metal3 across the cell over the band of the tracks, from 0.76 to 6.60 µm.
+     - Sign-off's lef check; the obstruction cases of tests/generator.test.
+   * - 4
+     - The log reader's acceptance of a transient operating point after failed source
+       stepping held for every analysis of every bench, where only the range sweep's first
+       point at VREF = 0 V needed it.
+     - low
+     - The range sweep starts at the operating point and runs each way, and the acceptance
+       is gone (finding 6 of Section 8).
+     - tests/bias.test, log-transient-op and the range cases.
+   * - 5
+     - The reviewed copy's documents and the pending row of bias_startup gave figures of
+       earlier runs.
+     - low
+     - The yt replica bias, Section 6, and signoff/pending give the figures of the last
+       sign-off run of this step.
+     - The closing note of this step.
+   * - 6
+     - The Liberty files leave out yt_bias and the bias tracks of every cell, and MCP's gate
+       leaks 0.77 pA into VBP at tt_100p, which no document stated.
+     - low
+     - The Liberty's header states that VBN and VBP are left out; a Liberty cell of yt_bias
+       with its area and pins comes with the characteriser (``unbuilt:view:liberty``). The
+       yt replica bias, Section 7, gives MCP's leakage.
+     - Open for the Liberty (``unbuilt:view:liberty``).
 

@@ -8,14 +8,14 @@
 # output folder (default build) and YT_CELLS the cells (default all).
 
 set yt_root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {template.tcl check.tcl draw.tcl views/views.tcl
+foreach part {template.tcl check.tcl draw.tcl route.tcl views/views.tcl
               cells/yt_tap.tcl cells/yt_fill.tcl cells/yt_buf_x1.tcl
-              cells/yt_maj3_x1.tcl} {
+              cells/yt_maj3_x1.tcl cells/yt_bias.tcl} {
     source [file join $yt_root gen $part]
 }
 
 namespace eval yt {
-    variable cells {yt_tap yt_fill yt_buf_x1 yt_maj3_x1}
+    variable cells {yt_tap yt_fill yt_buf_x1 yt_maj3_x1 yt_bias}
 }
 
 # ============================================================================

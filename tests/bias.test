@@ -298,6 +298,127 @@ test bias-table-missing {a missing AC table stops the script} -body {
     yt::bias::figures [case_with $bias_case bias_vbp.txt "" 1]
 } -returnCodes error -match glob -result {*cannot read*}
 
+test bias-broken-missing {a missing broken-loop table stops the script} -body {
+    yt::bias::figures [case_with $bias_case broken_vbp.txt "" 1]
+} -returnCodes error -match glob -result {*cannot read*broken_vbp.txt*}
+
+# ============================================================================
+# VBP range sweeps
+# ============================================================================
+
+proc range_case {down up} {
+    set rows(down) $down
+    set rows(up) $up
+    set folder [file join [temporary_folder] range_[incr ::copies]]
+    file mkdir $folder
+    foreach side {down up} {
+        set channel [open [file join $folder bias_range_$side.txt] w]
+        foreach row $rows($side) {
+            lassign $row sweep error level
+            puts $channel " $sweep $error $sweep $level"
+        }
+        close $channel
+    }
+    return $folder
+}
+
+test range-merge {the sweep down is reversed and the shared start kept once} -body {
+    yt::bias::range_points [range_case {{0.25 0 0.14} {0.245 -1 0.13} {0.24 -2 0.12}} \
+                                       {{0.25 0 0.14} {0.255 1 0.15}}]
+} -result {{0.24 -2.0 0.12} {0.245 -1.0 0.13} {0.25 0.0 0.14} {0.255 1.0 0.15}}
+
+test range-starts-differ {sweeps that start at different points stop the script} -body {
+    yt::bias::range_points [range_case {{0.25 0 0.14} {0.245 -1 0.13}} \
+                                       {{0.2501 0 0.14} {0.255 1 0.15}}]
+} -returnCodes error -match glob -result {*range sweeps start at*}
+
+test range-missing {a missing sweep stops the script} -body {
+    set folder [range_case {{0.25 0 0.14} {0.245 -1 0.13}} {{0.25 0 0.14} {0.255 1 0.15}}]
+    file delete [file join $folder bias_range_up.txt]
+    yt::bias::range_points $folder
+} -returnCodes error -match glob -result {*cannot read*}
+
+# ============================================================================
+# VBP loop broken at the replica loads' gates
+# ============================================================================
+
+set broken_cells_text {* cells
+.subckt yt_buf_x1 A A_N Y Y_N VBN VBP VDD VSS
+X1 Y VBP VDD Y sg13_lv_pmos w=1u l=2u
+.ends
+.subckt yt_bias IREF VREF VBN VBP VDD VSS
+X7 r2 VBP VDD r2 sg13_lv_pmos w=1u l=2u
+X8 VDD VBP r2 r2 sg13_lv_pmos w=1u l=2u
+X9 VDD VBP VDD VDD sg13_lv_pmos w=1.8u l=10u
+X10 VBP pd VDD VDD sg13_lv_pmos w=1.34u l=2u
+X11 r2 VDD c2 VSS sg13_lv_nmos w=0.15u l=0.25u
+.ends
+}
+
+test broken-cells-loads {only the pMOS from R2 with a gate on VBP move to BRKP, in a copy} -body {
+    set text [yt::bias::broken_cells $broken_cells_text]
+    list [regexp -all -line {^X\d+ .*BRKP} $text] \
+         [regexp -line {^\.subckt yt_bias_broken IREF VREF VBN VBP VDD VSS BRKP$} $text] \
+         [regexp -line {^X7 r2 BRKP VDD r2 } $text] [regexp -line {^X8 VDD BRKP r2 r2 } $text] \
+         [string first $broken_cells_text $text]
+} -result {2 1 1 1 0}
+
+test broken-cells-dummies {a dummy of each load stays on VBP with its drain and well on a copy of R2} -body {
+    set text [yt::bias::broken_cells $broken_cells_text]
+    list [regexp -line {^X7_DUMMY R2_COPY VBP VDD R2_COPY } $text] \
+         [regexp -line {^X8_DUMMY VDD VBP R2_COPY R2_COPY } $text] \
+         [regexp -line {^E_R2_COPY R2_COPY 0 R2 0 1\n\.ends} $text]
+} -result {1 1 1}
+
+test broken-cells-case {names of other case, as a schematic writes them, are found too} -body {
+    set text [string map {r2 R2 .subckt .SUBCKT .ends .ENDS sg13_lv_pmos SG13_LV_PMOS} \
+                  $broken_cells_text]
+    regexp -all -line {^X\d+ .*BRKP} [yt::bias::broken_cells $text]
+} -result 2
+
+test broken-cells-no-load {a yt_bias with no replica load stops the script} -body {
+    yt::bias::broken_cells [regsub -all -line {^X[78] .*$} $broken_cells_text ""]
+} -returnCodes error -match glob -result {*no replica load*}
+
+test broken-cells-no-cell {cells without yt_bias stop the script} -body {
+    yt::bias::broken_cells [string map {yt_bias yt_other} $broken_cells_text]
+} -returnCodes error -match glob -result {*no subcircuit yt_bias*}
+
+test broken-cells-no-end {a yt_bias without .ends stops the script} -body {
+    yt::bias::broken_cells [string range $broken_cells_text 0 \
+                                [expr {[string last ".ends" $broken_cells_text] - 1}]]
+} -returnCodes error -match glob -result {*no .ends*}
+
+set broken_deck_text {* bench
+.include cells.spice
+XBIAS iref  vref  vbn   vbpb  vddb  0     yt_bias
+XRNG  irng  vrng  vbnh  vbph  vddr  0     yt_bias
+.control
+op
+.endc
+.end
+}
+
+test broken-deck {the deck takes the broken cell, the break and a control block of its own} -body {
+    set text [yt::bias::broken_deck $broken_deck_text]
+    list [regexp -line {^\.include cells_broken\.spice$} $text] \
+         [regexp -line {^XBIAS iref  vref  vbn   vbpb  vddb  0     brkp yt_bias_broken$} $text] \
+         [regexp -line {^XRNG .* yt_bias$} $text] [regexp -line {^LBRK brkp vbp 1e15$} $text] \
+         [regexp {let loop = -v\(vbp\) / v\(brkp\)} $text] [regexp -all {\.control} $text]
+} -result {1 1 1 1 1 1}
+
+test broken-deck-no-instance {a deck without XBIAS stops the script} -body {
+    yt::bias::broken_deck [regsub -line {^XBIAS .*$} $broken_deck_text ""]
+} -returnCodes error -match glob -result {*no instance XBIAS*}
+
+test broken-deck-no-include {a deck that does not include cells.spice stops the script} -body {
+    yt::bias::broken_deck [string map {cells.spice other.spice} $broken_deck_text]
+} -returnCodes error -match glob -result {*does not include cells.spice*}
+
+test broken-deck-no-control {a deck without a control block stops the script} -body {
+    yt::bias::broken_deck [string map {.control .ctl} $broken_deck_text]
+} -returnCodes error -match glob -result {*no .control block*}
+
 test bias-startup-short {a start-up run that ends before 1000 delays stops the script} -body {
     set stop [yt::post::single [read_bytes [file join $bias_case run.log]] bias_settled_s]
     set short [log_with $bias_case {^bias_stop_s .*$} "bias_stop_s [expr {$stop * (1 - 1e-9)}]"]
@@ -388,6 +509,17 @@ test log-failed-op {a log of an operating point that failed stops the script} -b
     set result
 } -result {1 1 1 0}
 
+test log-transient-op {source stepping that fails stops the script, whatever ngspice tries after it} -body {
+    set result [list]
+    set failed "Warning: source stepping failed\nNote: Transient op started"
+    foreach tail [list "$failed\nNote: Transient op finished successfully" $failed \
+                       "$failed\nWarning: Transient op failed"] {
+        set text "[read_bytes [file join $swing_case run.log]]\n$tail\n"
+        lappend result [catch {yt::swing::figures [case_with $swing_case run.log $text]}]
+    }
+    set result
+} -result {1 1 1}
+
 test swing-missing-log {a run folder with no run.log stops the script} -body {
     yt::swing::figures [case_with $swing_case run.log "" 1]
 } -returnCodes error -match glob -result {*cannot read*}
@@ -403,9 +535,16 @@ test entry-missing-folder {a script run on a missing folder exits 1} -body {
 } -result {1 CHILDSTATUS 1}
 
 test entry-prints-figures {a script run on a case prints its figures as name = number} -body {
-    set output [exec tclsh [file join $project benches bias.tcl] $bias_case]
-    list [regexp -line {^replica_error_mv = [0-9.e+-]+$} $output] \
-         [regexp -line {^phase_margin_deg = [0-9.e+-]+$} $output]
+    set output [exec tclsh [file join $project benches swing.tcl] $swing_case]
+    list [regexp -line {^least_margin_mv = [0-9.e+-]+$} $output] \
+         [regexp -line {^target_error_mv = [0-9.e+-]+$} $output]
+} -result {1 1}
+
+# The bias script's entry runs the broken VBP loop before the figures, and a
+# case holds no cells to run it on.
+test entry-bias-breaks-first {the bias script on a case without cells exits 1 and names them} -body {
+    set status [catch {exec tclsh [file join $project benches bias.tcl] $bias_case} output]
+    list $status [string match "*cells.spice*" $output]
 } -result {1 1}
 
 cleanupTests

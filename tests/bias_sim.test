@@ -2,9 +2,12 @@
 # bias_sim.test  Bias bench figures against second simulations at ss_10n
 # ============================================================================
 #
-# The bench runs once on the schematic cells. Its phase margins are compared
-# with a loop broken at the gate that closes it, and its largest tail error
-# with the current through that cell's tail device.
+# The bench runs once on the schematic cells. Its VBN margin is compared
+# with the loop broken at the gate that closes it, its VBP margin, which the
+# bench takes from the loop broken at the replica loads' gates, with the
+# split of a test current at VBP that counts the VBP capacitor MCP with the
+# row, and its largest tail error with the current through that cell's tail
+# device.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project benches post.tcl]
@@ -13,24 +16,33 @@ source [file join $project benches bias.tcl]
 set corner ss_10n
 set bench  [deck_body [file join $project benches bias.sp]]
 set folder [run_schematic bias_$corner $bench $corner]
-set bench_figures [yt::bias::figures $folder]
+set bench_figures [yt::bias::post $folder]
 
 # ============================================================================
 # Modified copies of the cells
 # ============================================================================
 
-# yt_bias with the replica load's gate on port BRKP and the gate of the tail
-# regulator's input device MN1 on port BRKN.
+# yt_bias with the gate of the tail regulator's input device MN1 on port
+# BRKN.
 proc broken_bias {} {
     set text [schematic_cells yt_bias]
     set text [string map {
-        ".SUBCKT yt_bias IREF VREF VBN VBP VDD VSS" ".SUBCKT yt_bias_broken IREF VREF VBN VBP VDD VSS BRKP BRKN"
+        ".SUBCKT yt_bias IREF VREF VBN VBP VDD VSS" ".SUBCKT yt_bias_broken IREF VREF VBN VBP VDD VSS BRKN"
         ".ENDS yt_bias" ".ENDS yt_bias_broken"} $text]
-    set count 0
-    incr count [regsub -line {^(XML2\s+R2\s+)VBP(\s)} $text {\1BRKP\2} text]
-    incr count [regsub -line {^(XMN1\s+P1\s+)IREF(\s)} $text {\1BRKN\2} text]
-    if {$count != 2} {
-        error "bias_sim: the replica load or the regulator input of cdl/yt_bias.cdl has moved"
+    if {![regsub -line {^(XMN1\s+P1\s+)IREF(\s)} $text {\1BRKN\2} text]} {
+        error "bias_sim: the regulator input of cdl/yt_bias.cdl has moved"
+    }
+    return $text
+}
+
+# yt_bias with the gate of the VBP capacitor MCP on port CAPG.
+proc capped_bias {} {
+    set text [schematic_cells yt_bias]
+    set text [string map {
+        ".SUBCKT yt_bias IREF VREF VBN VBP VDD VSS" ".SUBCKT yt_bias_capped IREF VREF VBN VBP VDD VSS CAPG"
+        ".ENDS yt_bias" ".ENDS yt_bias_capped"} $text]
+    if {![regsub -line {^(XMCP\s+VDD\s+)VBP(\s)} $text {\1CAPG\2} text]} {
+        error "bias_sim: the VBP capacitor MCP of cdl/yt_bias.cdl has moved"
     }
     return $text
 }
@@ -56,21 +68,16 @@ proc bench_netlist {control} {
 }
 
 # ============================================================================
-# Phase margins against the broken loops
+# Phase margins against second simulations
 # ============================================================================
 
-# Each loop is broken at a gate; the gate keeps its DC through a huge
-# inductor from the node it came from and takes the test voltage through a
-# huge capacitor. T = -v(return) / v(gate).
+# The VBN loop is broken at MN1's gate, which keeps its DC through a huge
+# inductor from the IREF node and takes the test voltage through a huge
+# capacitor; T = -v(iref) / v(brkn).
 set netlist [bench_netlist {
 .control
 set noaskquit
 op
-alter @vtp[acmag] = 1
-ac dec 20 1e-2 1e8
-let loop = -v(vbp) / v(brkp)
-wrdata broken_vbp.txt loop
-alter @vtp[acmag] = 0
 alter @vtn[acmag] = 1
 ac dec 20 1e-2 1e8
 let loop = -v(iref) / v(brkn)
@@ -78,30 +85,46 @@ wrdata broken_vbn.txt loop
 .endc
 }]
 set count [regsub -line {^XBIAS(\s.*\s)yt_bias\s*$} $netlist \
-               "XBIAS\\1brkp brkn yt_bias_broken\nLBP brkp vbp 1e15\nCBP brkp testp 1e6\nVTP testp 0 dc 0 ac 0\nLBN brkn iref 1e15\nCBN brkn testn 1e6\nVTN testn 0 dc 0 ac 0" \
+               "XBIAS\\1brkn yt_bias_broken\nLBN brkn iref 1e15\nCBN brkn testn 1e6\nVTN testn 0 dc 0 ac 0" \
                netlist]
 if {$count != 1} {
     error "bias_sim: no XBIAS line in benches/bias.sp"
 }
 set broken [run_schematic broken_$corner "[broken_bias]\n$netlist" $corner]
+set direct(vbn) [lindex [yt::post::phase_margin \
+                             [yt::post::table [file join $broken broken_vbn.txt] 3]] 0]
 
-# The margin at the loop's last crossing of 1. Broken at the replica load's
-# gate, the VBP loop keeps a second path through the row and VBN, which
-# nearly cancels the first near 2.5 kHz at ss_10n and dips the broken
-# loop's gain under 1 there; the bench's own loop gain and the VBP node's
-# closed-loop response show no such dip, so the comparison is made at the
-# crossing where the loop runs out of gain.
-proc broken_margin {folder name} {
-    return [lindex [yt::post::crossings [yt::post::table [file join $folder $name] 3]] end 0]
+# The VBP loop from the bench's test current into VBP, split between the
+# cell's pin and the row with MCP fed through an ammeter of its own and
+# counted with the row, T = -i_pin / (i_row + i_mcp).
+set netlist [bench_netlist {
+.control
+set noaskquit
+op
+alter @iinj[acmag] = 1e-9
+ac dec 20 1e-2 1e8
+wrdata capped_vbp.txt i(vpin) i(vrow) i(vmcp)
+.endc
+}]
+set count [regsub -line {^XBIAS(\s.*\s)yt_bias\s*$} $netlist \
+               "XBIAS\\1capg yt_bias_capped\nVMCP vbp capg 0" netlist]
+if {$count != 1} {
+    error "bias_sim: no XBIAS line in benches/bias.sp"
 }
+set capped [run_schematic capped_$corner "[capped_bias]\n$netlist" $corner]
+set split [list]
+foreach row [yt::post::table [file join $capped capped_vbp.txt] 9] {
+    lassign $row frequency pr pi - rr ri - mr mi
+    lappend split [list $frequency $pr $pi [expr {$rr + $mr}] [expr {$ri + $mi}]]
+}
+set direct(vbp) [lindex [yt::post::phase_margin [yt::post::loop_from_split $split]] 0]
 
 foreach loop {vbp vbn} {
-    set direct($loop) [broken_margin $broken broken_$loop.txt]
-    puts [format "bias_sim: %s margin %.1f deg from the bench, %.1f deg from the broken loop" \
+    puts [format "bias_sim: %s margin %.1f deg from the bench, %.1f deg from the second simulation" \
               $loop [dict get $bench_figures phase_margin_${loop}_deg] $direct($loop)]
 }
 
-test margin-vbp-broken {the VBP margin within 3 degrees of the broken loop} -body {
+test margin-vbp-split {the VBP margin within 3 degrees of the split that counts MCP with the row} -body {
     expr {abs([dict get $bench_figures phase_margin_vbp_deg] - $direct(vbp)) <= 3.0}
 } -result 1
 

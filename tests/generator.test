@@ -110,7 +110,7 @@ foreach {name inside past reach limit} {
     test room-inside-$name "$name at the room of the template is drawn" \
         -body {
         accepted $name $inside sized_with
-    } -result {0 4}
+    } -result {0 5}
 }
 
 # ============================================================================
@@ -156,7 +156,7 @@ test deterministic {two runs give byte-equal views} -body {
         }
     }
     list $code1 $code2 $count $differ
-} -result {0 0 12 {}}
+} -result {0 0 15 {}}
 
 # ============================================================================
 # Deepest stack
@@ -193,5 +193,36 @@ test maj3-long-load {a long load widens yt_maj3_x1 and keeps its height} -body {
     close $channel
     list $code [expr {$width > 12.48}] $height
 } -result {0 1 7.560}
+
+# ============================================================================
+# Obstructions added to a written LEF
+# ============================================================================
+
+# add_obstruction is plain Tcl and runs here without Magic.
+source [file join $project gen views views.tcl]
+
+proc lef_case {text} {
+    set path [file join [temporary_folder] obstruction_[incr ::lef_cases].lef]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test obstruction-into-obs {a block goes first into the OBS that the LEF has} -body {
+    set path [lef_case "MACRO c\n  PIN A\n  END A\n  OBS\n      LAYER Metal1 ;\n        RECT 0 0 1 1 ;\n  END\nEND c\n"]
+    yt::views::add_obstruction $path c Metal3 0 760 281760 6600
+    read_bytes $path
+} -result "MACRO c\n  PIN A\n  END A\n  OBS\n      LAYER Metal3 ;\n        RECT 0.000 0.760 281.760 6.600 ;\n      LAYER Metal1 ;\n        RECT 0 0 1 1 ;\n  END\nEND c\n"
+
+test obstruction-new-obs {a LEF without OBS gets one before its END} -body {
+    set path [lef_case "MACRO c\n  PIN A\n  END A\nEND c\nEND LIBRARY\n"]
+    yt::views::add_obstruction $path c Metal3 0 0 1000 2000
+    read_bytes $path
+} -result "MACRO c\n  PIN A\n  END A\n  OBS\n      LAYER Metal3 ;\n        RECT 0.000 0.000 1.000 2.000 ;\n  END\nEND c\nEND LIBRARY\n"
+
+test obstruction-no-end {a LEF without the cell's END stops the generator} -body {
+    yt::views::add_obstruction [lef_case "MACRO c\n  PIN A\n  END A\n"] c Metal3 0 0 1 1
+} -returnCodes error -match glob -result {views: no END c in *}
 
 cleanupTests

@@ -126,17 +126,21 @@ proc corner_values {corner} {
 # Runs a deck body (a bench without its title line) at a corner on the
 # schematic cells, in its own folder under build/tests with the kit's
 # start-up file and one thread; ngspice's output goes to run.log there.
-# Returns the folder.
+# The cells stand in cells.spice, which the deck includes, as sign-off
+# lays out a run folder. Returns the folder.
 proc run_schematic {name body corner {cells {yt_bias yt_buf_x1 yt_maj3_x1}}} {
     global env
     lassign [corner_values $corner] process iss
     set folder [spice_folder $name]
 
-    # Deck: models, corner, cells and body
+    # Cells, then the deck: models, corner, cells and body
+    set channel [open [file join $folder cells.spice] w]
+    puts $channel [schematic_cells $cells]
+    close $channel
     set channel [open [file join $folder run.sp] w]
     puts $channel [join [list "* $name at $corner" ".lib cornerMOSlv.lib mos_$process" \
                              ".temp 25" ".param vdd=0.4" ".param iss=$iss" \
-                             [schematic_cells $cells] $body] "\n"]
+                             ".include cells.spice" $body] "\n"]
     close $channel
     set env(PDK) ihp-sg13g2
     exec sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1} sh $folder

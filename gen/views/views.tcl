@@ -4,6 +4,8 @@
 
 namespace eval yt::views {
     variable generator "gen/yt.tcl"
+    variable blocked
+    array set blocked {}
 }
 
 # ============================================================================
@@ -61,7 +63,36 @@ proc yt::views::write_layout {cell width pins dir} {
     cd $dir/lef
     lef write $cell
     add_header $dir/lef/$cell.lef "#"
+    variable blocked
+    if {[info exists blocked($cell)]} {
+        add_obstruction $dir/lef/$cell.lef $cell {*}$blocked($cell)
+    }
     cd $here
+}
+
+# A rectangle of obstruction on one layer, in nanometres, added to the OBS
+# of a written LEF, or as an OBS of its own where the LEF has none.
+proc yt::views::add_obstruction {path cell layer x1 y1 x2 y2} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rect [format "      LAYER %s ;\n        RECT %.3f %.3f %.3f %.3f ;\n" $layer \
+                  [expr {$x1 / 1000.0}] [expr {$y1 / 1000.0}] \
+                  [expr {$x2 / 1000.0}] [expr {$y2 / 1000.0}]]
+    set obs [string first "\n  OBS\n" $text]
+    if {$obs >= 0} {
+        set at [expr {$obs + [string length "\n  OBS\n"]}]
+        set text "[string range $text 0 [expr {$at - 1}]]$rect[string range $text $at end]"
+    } else {
+        set end [string first "\nEND $cell\n" $text]
+        if {$end < 0} {
+            error "views: no END $cell in [file tail $path]"
+        }
+        set text "[string range $text 0 $end]  OBS\n$rect  END\n[string range $text [expr {$end + 1}] end]"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 proc yt::views::add_header {path comment} {

@@ -9,8 +9,9 @@ matter.
 
 The generator draws every cell from Magic's device generators (sg13_lv_nmos, sg13_lv_pmos)
 and writes its layout (.mag), a LEF abstract of CLASS BLOCK and a Verilog functional model.
-The CDL of each cell is written by hand. Liberty from the project's own ngspice runs and a
-one-page datasheet per cell are to follow.
+The CDL of each cell is written by hand. char/liberty.tcl writes one Liberty file per corner
+with the corner's conditions and each logic cell's area, pins and functions. The timing tables
+from the project's own ngspice runs and a one-page datasheet per cell are to follow.
 
 ## 1. Use
 
@@ -24,6 +25,10 @@ The generator runs as
     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/yt.tcl
 
 with YT_PARAMS naming a parameter file, YT_OUT the output folder and YT_CELLS the cells.
+
+`make lib` writes the Liberty files of the logic cells from the built LEF and Verilog views
+and the corners of the specification into build/lib/ and copies them into lib/. Sign-off
+compares the committed files with the built ones.
 
 `make sizing` runs the sizing study of study/sizing.tcl, which measures the candidate device
 sizes of study/candidates.txt and the drawn cells at the four corners in ngspice and writes
@@ -43,19 +48,21 @@ signoff/pending holds a row.
 
 | folder | contents |
 |---|---|
-| gen/ | the generator: yt.tcl, template.tcl, params.tcl, check.tcl, draw.tcl, cells/, views/ |
+| gen/ | the generator: yt.tcl, template.tcl, params.tcl, check.tcl, draw.tcl, route.tcl (the Metal3 track router of yt_bias), cells/, views/ |
 | cdl/ | hand-written CDL, one file per cell |
 | klayout/ | wells.py, the NWell spacing check that the kit's DRC deck cannot make for load islands |
 | mag/, lef/, verilog/ | generated views, committed with a header that names the generator |
+| char/ | liberty.tcl, the Liberty writer of the characteriser |
+| lib/ | generated Liberty, one file per corner, with a header that names its writer |
 | signoff/ | yt.toml, the locked yt.limits.toml, and pending |
-| benches/ | SPICE benches of the specification rows (nslope, gain, bias and swing) and the Tcl scripts that turn the bias and swing runs into figures |
+| benches/ | SPICE benches of the specification rows (nslope, gain, bias and swing) and the Tcl scripts that turn the bias and swing runs into figures; the bias script also runs the VBP loop broken inside a copy of yt_bias |
 | study/ | the sizing study, its schematic cells and its candidates |
 | doc/ | the template datasheet, the sizing study, the replica bias, the cell list and the project's design review table |
-| tests/ | tcltest units and their inputs in tests/cases/ |
+| tests/ | tcltest units, their inputs in tests/cases/, and the planted fault patches of the [[fault]] entries in tests/faults/ |
 | .ci/run | the CI entry, which calls `make test` |
 
 ## 4. Tools
 
 The tests and the build use Magic, Netgen, KLayout, ngspice, Icarus Verilog and the IHP SG13G2
-kit under PDK_ROOT as the machine provides them, and tclsh, make and rsync from Debian's
+kit under PDK_ROOT as the machine provides them, and tclsh, make, rsync and patch from Debian's
 packages, which .ci/run installs.

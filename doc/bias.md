@@ -6,8 +6,9 @@ yt_bias sets the two bias tracks of a row of yt cells. It takes a reference curr
 to the tail current ISS and a reference voltage VREF = VDD − 150 mV, and drives VBN, on which
 every gate's tail carries ISS, and VBP, at which every gate's load drops 150 mV at ISS. One
 yt_bias serves a row through the tracks. The circuit follows the plan of record, Section 3, and
-is written by hand in cdl/yt_bias.cdl. Its layout is not drawn yet, so sign-off judges the
-bias and swing rows on its schematic with the extracted logic cells around it.
+is written by hand in cdl/yt_bias.cdl. The generator draws its layout on the yt cell template
+(Section 3), and sign-off judges the bias and swing rows on the netlists that it extracts from
+the layouts of yt_bias and of the logic cells.
 
 ## 2. Circuit
 
@@ -27,13 +28,46 @@ Two more devices close the design. MSU, a 0.15 by 2 µm pMOS from the IREF node 
 gate on VREF, carries current only while the IREF node lies a threshold above VREF, as it does
 at power-up before VBN has risen, and is off once the loop has settled. MCF, a 12 by 12 µm
 pMOS whose gate is on VBN and whose well, source and drain are on the IREF node, couples the
-two nodes of the tail loop and gives it the zero that makes it stable. The bias cell draws 11.9
-to 13.1 times ISS, IREF included (Section 5), which is 19 to 21 % of what a row of 64 gates
-draws. The amplifier's input pair, fold sources, diode loads and output mirrors have four
+two nodes of the tail loop and gives it the zero that makes it stable. MCP, a 9 by 10 µm pMOS whose gate is on VBP and whose
+source, drain and well are on VDD, adds about 270 fF to VBP for rows with few gates (Section 4). The bias cell draws 11.9 to 13.2 times ISS, IREF included (Section 6), which is 19
+to 21 % of what a row of 64 gates draws. The amplifier's input pair, fold sources, diode loads and output mirrors have four
 times the area that their currents need, at the same W/L, since their mismatch sets the
 replica's offset.
 
-## 3. Loops
+## 3. Layout
+
+gen/cells/yt_bias.tcl draws the cell from Magic's device generators on the template, 281.76 by
+7.56 µm, with the rails, bias tracks and ptap1 strips of every yt cell. Every nMOS stands in
+one row of the lower half inside one ptap1 ring. Tails and the regulator's tail stand with
+their gate strips on the VBN track, which their Via1s meet directly, and the regulator's input
+pair MN1 and MN2 stands in a second row over its tail, MTN1 and MTN2. The pMOS stand in the
+upper half, in wells of three nets that keep 0.90 µm from every edge of the outline and 1.80
+µm from each other.
+
+| well | devices | tie |
+|---|---|---|
+| VDD wells | MSU, MP1 to MP3 and MPV, the amplifier's pMOS and MCP | ntap1 to the VDD rail at each end of a group and between groups |
+| replica island | ML2, four loads | ntap1 between each two drains, on R2, as a load island of a logic cell has |
+| MCF islands | MCF, eight fingers in two islands | ntap1 between each two fingers, with a Metal1 strap along the lower ends of the columns on the IREF node |
+
+Wide pMOS are split into fingers of one length, at most 1.80 µm wide, since the upper half holds
+no taller device under the VBP track; their widths add up to the schematic's. Facing columns of
+one net and the gate strips of neighbours on one gate net are joined on Metal1. The 18 nets
+that join devices apart leave through Via1s on their contact columns or gate strips and run on
+vertical Metal2 stubs to horizontal Metal3 tracks between 1.26 and 6.30 µm (gen/route.tcl). The
+router keeps the kit's Metal2 and Metal3 space between the shapes of different nets, keeps
+every track 0.30 µm from the Via1s of its own net, and stops the generator with the name of a
+net that finds no track. The replica loads' and MCP's gates rise on Metal1 to the VBP track,
+and one stub from there, or from a tail's gate on VBN, joins each bias track to its Metal3
+track. The pins IREF and VREF are Metal1 pads on the gate strips of MN1 and MN2.
+
+The layout is clean in the kit's DRC, matches cdl/yt_bias.cdl in LVS, and passes pex, lef and
+original in sign-off; klayout/wells.py finds its six wells 0.90 µm from the outline and 1.80 µm
+apart. The generator adds to its LEF an obstruction on Metal3 across the whole width from 0.76
+to 6.60 µm, the band of its tracks, so that no router runs a signal on Metal3 beside its
+high-impedance nets; the yt cell template states this as the cell's departure.
+
+## 4. Loops
 
 The tail loop runs from VBN through MT1 and MPR1 to the IREF node and back through the tail
 regulator. The IREF node and VBN are both high-impedance nodes, and every current that enters
@@ -47,9 +81,31 @@ that is where the margin is read.
 The VBP loop runs from VBP through the replica's load to R2, through the amplifier and back to
 VBP. The row's load gates on VBP, with the Miller effect of their outputs, make VBP the
 dominant pole, 2.5 to 2.8 pF at the loop's crossing for the bench's row of 64 gates, and the
-amplifier's inner nodes are diodes or folding nodes of low impedance.
+amplifier's inner nodes are diodes or folding nodes of low impedance. With few gates on
+the tracks that pole moves up and the margin falls. Without MCP the loop oscillated at tt_10n
+in sign-off's logic check of yt_buf_x1, a single gate on the tracks: the buffer's low output
+swung between 0.14 and 0.34 V with a period of 4.2 µs. MCP damps that ringing, and the check
+passes at all four corners, but it does not make a short row safe. An AC run of one
+sg13_lv_pmos with the tt model gave 3.0 fF/µm² with its gate 0.26 V under its well, as MCP's is
+at tt_10n, 4.9 fF/µm² at 0.31 V (ss_10n) and 2.2 fF/µm² at 0.11 to 0.16 V (the 100 pA corners),
+so that MCP's 90 µm² give about 270, 440 and 200 fF there.
 
-## 4. Benches
+The table below gives the VBP loop margin against the number of gates on the tracks, from
+runs of the bias bench's broken loop made apart from the benches on the schematic cells: one
+yt_buf_x1 and as many yt_maj3_x1 as make up the number, with MCP in the cell. A margin of 45°
+needs about 20 gates at the 10 nA corners. The review of the layout found 1.6°, 21.5°, 3.0°
+and 4.5° with one gate on the extracted cells at tt_10n, tt_100p, ss_10n and ss_100p, and
+ringing that grows to 13.7 mV on VBP with no gate at tt_10n (the yt design review table,
+Section 9).
+
+| gates on the tracks | tt_10n | tt_100p | ss_10n | ss_100p |
+|---|---|---|---|---|
+| 1 | 8.0° | 37.4° | 8.7° | 20.4° |
+| 4 | 18.8° | 47.7° | 18.7° | 32.7° |
+| 16 | 42.3° | 66.4° | 41.1° | 56.2° |
+| 32 | 57.1° | 75.7° | 55.7° | 68.6° |
+
+## 5. Benches
 
 Two benches judge the cell, each on the netlists that sign-off supplies.
 
@@ -60,10 +116,19 @@ Two benches judge the cell, each on the netlists that sign-off supplies.
    own supply current, and VBN and VBP. The VBN loop gain T comes from the closed-loop response
    H of the IREF node to a test voltage on VREF, as T = H / (1 − H), which is the return ratio
    at the gate of MN1.
-   The VBP loop gain comes from a test current into VBP, as the current that the bias pin
-   returns over the current that the row takes, T = −i_pin / i_row, which neglects the pin's own
-   admittance. The VBP range is the span of VBP over which the loop holds R2 within 5 mV of
-   VREF when VREF of a second yt_bias, whose VBN is held, is swept from 0 V to VDD. The delay of
+   The VBP loop closes inside the cell, so benches/bias.tcl breaks it there: it copies the run's
+   deck and cells, moves the gates of the replica loads (the pMOS from R2 with their gate on
+   VBP) to a port of their own in a copy of yt_bias, feeds that port the DC of VBP through a
+   huge inductor and a test voltage through a huge capacitor, runs the copy in ngspice on one
+   thread, and takes T = −v(VBP) / v(break). A dummy of each load keeps its gate on VBP, with
+   its drain and well on a copy of R2 from a voltage source, so that VBP keeps the loads' gate
+   capacitance and its Miller part; without the dummies the margin read 1.7° low at tt_10n in this
+   step's runs. The bench's own test current into VBP gives the
+   split T = −i_pin / i_row at the pin as well, which counts MCP with the amplifier and reads
+   the margin 5 to 7° high. It is printed as phase_margin_pin_deg and gives the row's
+   capacitance on VBP. The VBP range is the span of VBP over which the loop holds R2 within 5 mV of
+   VREF when VREF of a second yt_bias, whose VBN is held, is swept from VDD − 150 mV down to
+   0 V and up to VDD; each sweep starts where the cell's operating point lies. The delay of
    the middle buffer of the chain at a fanout of one sets the time unit. The start-up run ramps
    VDD and IREF from zero over 100 delay guesses of ln2·8 fF·150 mV/ISS, with IREF falling as
    its node nears VDD as a pMOS source's current does within a few U_T of its supply, and reads
@@ -77,68 +142,74 @@ Two benches judge the cell, each on the netlists that sign-off supplies.
    distance of yt_buf_x1's swing from 150 mV and the largest such distance over every cell. The
    same bench runs as the 30-sample mismatch row.
 
-tests/bias.test covers the scripts' readers and picks, and tests/bias_sim.test compares the
-phase margins at ss_10n with loops broken at the gate of the replica's load and at the gate of
-MN1 in a copy of the CDL, within 3°, and the largest tail error with the current through that
-cell's own tail device, within 0.2 points. Broken at the load's gate, the VBP loop keeps a
-second path through the row and VBN, which dips its gain under 1 near 2.5 kHz at ss_10n, so
-that comparison is made at the crossing where the loop runs out of gain (the yt design review
-table, Section 6).
+tests/bias.test covers the scripts' readers, picks and the copy that breaks the VBP loop, and
+tests/bias_sim.test runs the bench on the schematic at ss_10n and compares three figures with
+second simulations. The VBN margin is compared with the loop broken at the gate of MN1 in a
+copy of the CDL, and the VBP margin with the split of the test current at VBP in a copy of the
+CDL whose MCP takes its gate through an ammeter of its own, so that MCP counts with the row,
+T = −i_pin / (i_row + i_MCP); each must agree within 3°. The largest tail error is compared with
+the current through that cell's own tail device, within 0.2 points. In its last run the VBP
+margin read 69.4° from the bench and 69.0° from the split, and the VBN margin 71.8° and 72.3°.
 
-## 5. Figures
+## 6. Figures
 
-The tables below give the figures of one `signoff run signoff/yt.toml` of this step, on the
-schematic of yt_bias with the extracted yt_buf_x1 and yt_maj3_x1. The first gives the DC
-figures of the bias bench. The largest tail error is over yt_buf_x1 in both states and
-yt_maj3_x1 in all eight vectors, and the own current counts IREF.
+The tables below give the figures of the last `signoff run signoff/yt.toml` of this step,
+on the netlists that sign-off extracted from the layouts of yt_bias, yt_buf_x1 and yt_maj3_x1.
+The first gives the DC figures of the bias bench. The largest tail error is over yt_buf_x1 in
+both states and yt_maj3_x1 in all eight vectors, and the own current counts IREF.
 
 | corner | VBN | VBP | replica error | largest tail error | VBP headroom | VBP held | own current / ISS |
 |---|---|---|---|---|---|---|---|
-| tt_10n | 0.173 V | 0.142 V | 0.21 mV | 0.88 % | 141.7 mV | 0.079 to 0.174 V | 11.9 |
-| tt_100p | 0.022 V | 0.291 V | 0.91 mV | 3.06 % | 109.2 mV | 0.234 to 0.326 V | 12.9 |
-| ss_10n | 0.220 V | 0.093 V | 0.04 mV | 7.96 % | 92.5 mV | 0.064 to 0.108 V | 12.5 |
-| ss_100p | 0.066 V | 0.240 V | 0.22 mV | 2.81 % | 159.8 mV | 0.150 to 0.298 V (sweep end) | 13.1 |
+| tt_10n | 0.173 V | 0.142 V | 0.31 mV | 0.88 % | 141.7 mV | 0.079 to 0.175 V | 11.9 |
+| tt_100p | 0.022 V | 0.291 V | 1.27 mV | 2.55 % | 109.3 mV | 0.235 to 0.328 V | 13.0 |
+| ss_10n | 0.220 V | 0.093 V | 0.27 mV | 7.96 % | 92.6 mV | 0.064 to 0.108 V | 12.5 |
+| ss_100p | 0.066 V | 0.240 V | 0.33 mV | 2.96 % | 159.8 mV | 0.152 to 0.299 V (sweep end) | 13.2 |
 
-The next table gives the two loops: the margin and crossing of each, the capacitance that the
-row puts on each track at that crossing, which is the load of the loop, and the gate delay that
-sets the start-up run's length.
+The next table gives the two loops: the margin and crossing of each, the margin of the split at
+the VBP pin beside them, the capacitance that the row puts on each track at the crossing, and
+the gate delay that sets the start-up run's length.
 
-| corner | VBN loop margin | VBN loop crossing | VBP loop margin | VBP loop crossing | row on VBN at the crossing | row on VBP at the crossing | gate delay, fanout 1 |
-|---|---|---|---|---|---|---|---|
-| tt_10n | 63.6° | 9.9 kHz | 72.0° | 60.4 kHz | 1.34 pF | 2.78 pF | 87.5 ns |
-| tt_100p | 94.4° | 69 Hz | 84.5° | 658 Hz | 1.19 pF | 2.47 pF | 8.93 µs |
-| ss_10n | 69.3° | 5.8 kHz | 70.7° | 67.9 kHz | 1.57 pF | 2.73 pF | 88.7 ns |
-| ss_100p | 79.6° | 58 Hz | 80.1° | 912 Hz | 1.09 pF | 2.54 pF | 8.84 µs |
+| corner | VBN loop margin | VBN crossing | VBP loop margin | VBP crossing | split at the VBP pin | row on VBN | row on VBP | gate delay, fanout 1 |
+|---|---|---|---|---|---|---|---|---|
+| tt_10n | 59.6° | 8.8 kHz | 65.0° | 54.2 kHz | 70.9° | 1.33 pF | 2.80 pF | 87.5 ns |
+| tt_100p | 92.8° | 63 Hz | 77.2° | 623 Hz | 83.8° | 1.16 pF | 2.49 pF | 8.90 µs |
+| ss_10n | 65.7° | 5.3 kHz | 65.0° | 59.3 kHz | 70.1° | 1.56 pF | 2.74 pF | 88.8 ns |
+| ss_100p | 76.0° | 53 Hz | 70.4° | 839 Hz | 76.3° | 1.07 pF | 2.57 pF | 8.84 µs |
 
 The start-up run's figures 1000 delays after the ramp's end are given below. The row
 bias_startup judges the replica error alone, which misses at ss_10n, and at tt_10n it passes
-while VBN and the tails have not settled (Section 6).
+while VBN and the tails have not settled (Section 7).
 
 | corner | replica error | VBN against the operating point | largest tail error against ISS |
 |---|---|---|---|
-| tt_10n | 3.68 mV | −25.5 mV | 51.6 % |
-| tt_100p | 0.95 mV | −0.2 mV | 3.8 % |
-| ss_10n | 43.00 mV | −95.2 mV | 93.5 % |
-| ss_100p | 0.23 mV | −0.2 mV | 2.2 % |
+| tt_10n | 4.21 mV | −27.0 mV | 53.7 % |
+| tt_100p | 1.37 mV | −0.5 mV | 4.1 % |
+| ss_10n | 89.38 mV | −93.4 mV | 93.2 % |
+| ss_100p | 0.35 mV | −0.3 mV | 2.0 % |
 
 The last table gives the swing bench. Under 30 samples of device mismatch at tt_10n the least
-margin has a mean less three standard deviations of −25.9 mV, so the row
-swing_margin_mismatch is missed (Section 6).
+margin has a mean less three standard deviations of −23.9 mV, so the row
+swing_margin_mismatch is missed (Section 7).
 
-| corner | mark 4·n_n·U_T | least swing | least margin | yt_buf_x1 from 150 mV | largest distance from 150 mV |
+| corner | mark 4·n_n·U_T | least swing | least margin | swing of yt_buf_x1 | largest distance from 150 mV |
 |---|---|---|---|---|---|
-| tt_10n | 127.7 mV | 147.9 mV | 20.2 mV | 2.1 mV | 17.1 mV |
-| tt_100p | 129.0 mV | 139.1 mV | 10.1 mV | 4.8 mV | 10.9 mV |
-| ss_10n | 124.0 mV | 144.4 mV | 20.4 mV | 1.8 mV | 9.7 mV |
-| ss_100p | 125.2 mV | 148.2 mV | 23.0 mV | 1.8 mV | 16.9 mV |
+| tt_10n | 127.7 mV | 148.0 mV | 20.3 mV | 148.0 mV | 17.2 mV |
+| tt_100p | 129.0 mV | 139.3 mV | 10.3 mV | 145.5 mV | 10.7 mV |
+| ss_10n | 124.0 mV | 144.6 mV | 20.6 mV | 148.4 mV | 9.9 mV |
+| ss_100p | 125.2 mV | 148.3 mV | 23.1 mV | 148.3 mV | 17.0 mV |
 
-## 6. Special cases
+Sign-off's logic check runs yt_buf_x1 with a yt_bias around it as a fixture, IREF = ISS and
+VREF = VDD − 0.15 V, and a single gate on the tracks, and it passes at all four corners.
+
+## 7. Special cases
 
 Start-up depends on the reference source. With an IREF that falls as its node nears VDD, as a
 pMOS source does, the IREF node cannot rise the pMOS threshold above VREF that MSU needs, so
 the start-up path stays off, and the tail regulator raises VBN at a twentieth of ISS into the
-row's 1.1 to 1.6 pF. At ss_10n VBN is still 95 mV low 1000 delays after the ramp, and the row
-bias_startup misses by 38 mV; at tt_10n the replica error passes while VBN is 25 mV low. With
+row's 1.1 to 1.6 pF. At ss_10n VBN is still 93 mV low 1000 delays after the ramp, and the row
+bias_startup misses by 84 mV; at tt_10n the replica error passes while VBN is 27 mV low. On
+the schematic without MCP the miss at ss_10n was 43.0 mV, and on the first layout without MCP
+it was 52.0 mV. With
 an ideal IREF, which can drive its node above VDD, the replica error met the row at every
 corner in the runs made before the source was limited, while the review found the tails still
 11 % high at tt_10n and 9 % at ss_10n then (the yt design review table, Section 7). The fix, a
@@ -149,6 +220,17 @@ At tt_100p the gates of the 128 loads of a row of 64 yt_maj3_x1 leaked 6.5 pA in
 through their thin oxide in a schematic run apart from the benches, 6.5 % of ISS, and the
 amplifier must sink it. The gate of MCF leaks part of the reference in the same way: the review
 measured 3.2 pA at tt_100p, which leaves the tails 3 % low there.
+
+MCP's gate leaks into VBP in the same way as the loads' gates do, from its 90 µm² of thin
+oxide; the review of the layout measured 0.77 pA at tt_100p, 0.8 % of ISS, beside the row's
+6.5 pA. No bench measures it.
+
+A row needs about 20 gates on its tracks for a VBP loop margin of 45° at the 10 nA corners
+(Section 4). A shorter row, such as a band with few gates, rings after every disturbance, and
+with no gate at all the loop oscillates. About 1.5 pF more on VBP, which the cell has no room
+for as MOS capacitance, or a MIM capacitor over the cell is the fix still to be made; the
+logic check of yt_buf_x1 passes with one gate since its steps of up to 16.7 µs do not resolve
+ringing of a 4.5 µs period.
 
 Under device mismatch the bias moves the swing of every gate on the row at once. In 30
 samples of a schematic run apart from the benches at tt_10n, four parallel replica half-gates

@@ -12,6 +12,7 @@ lvs, pex, lef and original in `signoff run signoff/yt.toml`.
 | yt_fill | filler and spacer | rails, ptap1 strips and bias tracks, 1.44 µm wide, so that one yt_fill between a yt cell and a kit cell keeps NW.b1 |
 | yt_buf_x1 | Y = A, Y_N = !A | tail on VBN, one source-coupled pair, two loads on VBP in NWell islands tied to their drains |
 | yt_maj3_x1 | Y = maj(A, B, C), Y_N = !Y | the merged maj3 of the STSCL paper, Section IV-C: tail, A pair and two B pairs in the lower ring, the C pair in an upper ring between the load islands |
+| yt_bias | replica bias of a row, IREF and VREF in, VBN and VBP out | the circuit of cdl/yt_bias.cdl, 281.76 µm wide: every nMOS in one lower ring, the pMOS in VDD wells beside the replica's load island on R2 and two MCF islands on the IREF node, and its inner nets on Metal3 tracks |
 
 The device sizes are those that the sizing study chose (the yt sizing study, Section 1). The
 tails are 8.00 µm long, 0.60 µm wide in yt_buf_x1 and 0.62 µm in yt_maj3_x1, and the loads are
@@ -21,9 +22,10 @@ tails are 8.00 µm long, 0.60 µm wide in yt_buf_x1 and 0.62 µm in yt_maj3_x1, 
 maj3 loads and the wider maj3 tail make up for the current that its three levels steer less
 well, and the long tails give each gate's current the area that its matching needs.
 
-yt_bias, the replica bias of a row, exists as a circuit: its CDL is cdl/yt_bias.cdl, and
-sign-off judges the bias and swing rows on its schematic with the extracted gates around it
-until its layout is drawn. The yt replica bias describes it and gives its figures.
+yt_bias copies the tail, pair and load of yt_buf_x1 into its reference and replica, and the
+rest of its devices have the sizes of cdl/yt_bias.cdl. The yt replica bias describes its
+circuit, its layout and its figures, and the yt cell template states where it departs from the
+template.
 
 ## 2. Cells to be built
 
@@ -34,7 +36,6 @@ Sections 2 and 4).
 
 | cell | function | rules it must keep |
 |---|---|---|
-| yt_bias | replica bias, IREF and VREF in, VBN and VBP out | the layout of the circuit in cdl/yt_bias.cdl, with its pMOS wells tied to VDD except the replica's load island and the well of MCF, which lie on their own nets; the upset_bias bench hits its nets in the band of yt_tmrdff_x1 that it serves |
 | yt_latch_x1 | transparent when CK = 1, holds when CK = 0 | two levels over the tail |
 | yt_dff_x1 | Q takes D at the rising edge of CK | two latches, the master transparent at CK = 0 |
 | yt_buf_x4 | Y = A at four times the tail current | tail, pair and loads four times wider |

@@ -14,7 +14,7 @@ The bias tracks VBN and VBP run on Metal2 across the full width on fixed 0.42 µ
 continue by abutment. VBN lies in the lower half, under the tail gates. VBP lies in the upper
 half, over the load islands. The Metal2 jumpers that carry the outputs from the nMOS network
 in the lower half to the loads in the upper half run between the two tracks and cross neither.
-Metal3 and up stay free for the assembler.
+Metal3 and up stay free for the assembler in every cell but yt_bias (Section 5).
 
 A yt cell may be placed as drawn (R0) or mirrored about its vertical axis (MY), and its LEF
 says SYMMETRY Y. It must not be mirrored about its horizontal axis, since that would put VBP on
@@ -108,6 +108,10 @@ and the pSD that Magic grows past the side edges.
 | yt_fill | 1.44 µm | 10.89 µm² | 12.00 µm² |
 | yt_buf_x1 | 12.96 µm | 97.98 µm² | 104.16 µm² |
 | yt_maj3_x1 | 20.16 µm | 152.41 µm² | 161.76 µm² |
+| yt_bias | 281.76 µm | 2130.11 µm² | 2254.56 µm² |
+
+yt_bias copies the generator's tail, pair and load sizes into its reference and replica, and
+the room tests draw it too at each size they try.
 
 The generator stops with a message naming the parameter when a drawing leaves its room. The room
 tests in tests/generator.test draw every pair and level at 0.60 by 0.50 µm, both tails at 0.60
@@ -159,6 +163,19 @@ every NWell keeps 0.90 µm from the outline and that any two NWells keep 1.80 µ
 `make test` runs it on every committed cell. signoff/pending carries this as a 'tool:' row of
 drc.
 
+yt_bias keeps the rails, the bias tracks, the ptap1 strips and the 0.90 µm from every NWell
+to the outline, and differs from the logic cells in three ways. Its nMOS stand in one ptap1
+ring across the lower half, and its pMOS in VDD wells tied through ntap1 to the VDD rail, beside
+two kinds of island: the replica loads in an island tied to their drain R2, as a load island
+is, and the compensation device MCF in islands on the IREF node. Wells of one net that stand
+closer than 1.80 µm are drawn as one well, so that klayout/wells.py still finds any two wells
+1.80 µm apart. Its inner nets run on horizontal Metal3 tracks between 1.26 and 6.30 µm, reached
+by vertical Metal2 stubs from Via1s on the contact columns and gate strips (gen/route.tcl), and
+its LEF blocks Metal3 across the whole width from 0.76 to 6.60 µm, so that no router lays a
+signal beside its high-impedance nets. A router crosses yt_bias on Metal2 between the bias
+tracks and on Metal4 and up. The cell's own pins are IREF and VREF on Metal1 gate pads of the
+tail regulator's input pair.
+
 ## 6. Departures from the plan
 
 This template departs from the plan in the points below, which the template review of this
@@ -177,3 +194,7 @@ step examined (the yt design review table, Section 3).
    rising kit row.
 6. yt_maj3_x1 splits its network into a lower and an upper guard ring. Each group of its
    nMOS still lies inside a ptap1 ring.
+7. yt_bias wires its inner nets on Metal3, where Section 1 keeps Metal3 and up free for the
+   assembler. Its 73 device fingers, up to 20 µm long, fill both halves of the cell, and the
+   two Metal2 bias tracks leave no horizontal Metal2 between the halves for the 18 nets that
+   join devices apart (the generator prints the count in its room line).
