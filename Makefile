@@ -44,7 +44,7 @@ lib: build/lib/.stamp
 	@mkdir -p lib
 	cp build/lib/*.lib lib/
 
-build/lib/.stamp: build/.stamp char/liberty.tcl $(LIMITS)
+build/lib/.stamp: build/.stamp char/liberty.tcl benches/post.tcl $(LIMITS)
 	tclsh char/liberty.tcl $(LIMITS) build build/lib $(LIB_CELLS)
 	@touch $@
 

@@ -8,6 +8,8 @@
 # verilog/, and OUT the folder for the Liberty files. Each corner's file is
 # named as the corner's lib entry of the specification.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches post.tcl]
+
 namespace eval yt::liberty {
     variable generator "char/liberty.tcl"
     variable corner_keys {name process vdd temp params lib}
@@ -16,24 +18,6 @@ namespace eval yt::liberty {
 # ============================================================================
 # Input
 # ============================================================================
-
-# A finite decimal number; Tcl's own test takes nan, inf and hexadecimal too.
-proc yt::liberty::number {value what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        error "liberty: $what is not a number: '$value'"
-    }
-    return [expr {double($value)}]
-}
-
-proc yt::liberty::read_text {path} {
-    if {![file readable $path]} {
-        error "liberty: cannot read '$path'"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # A TOML string value, with the quotes taken off.
 proc yt::liberty::toml_string {value what} {
@@ -100,7 +84,7 @@ proc yt::liberty::corner_value {key value where} {
             return [toml_string $value "$key at $where"]
         }
         vdd - temp {
-            return [number $value "$key at $where"]
+            return [yt::post::number $value "$key at $where"]
         }
         params {
             if {![regexp {^\{(.*)\}$} $value -> inner]} {
@@ -111,7 +95,7 @@ proc yt::liberty::corner_value {key value where} {
                 if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $entry -> name item]} {
                     error "liberty: params at $where holds a garbled entry: '$entry'"
                 }
-                dict set params $name [number $item "params.$name at $where"]
+                dict set params $name [yt::post::number $item "params.$name at $where"]
             }
             return $params
         }
@@ -176,8 +160,8 @@ proc yt::liberty::macro {text cell} {
                 if {[llength $words] != 4 || [lindex $words 2] ne "BY"} {
                     error "liberty: the SIZE of $cell is garbled: '[string trim $line]'"
                 }
-                set width  [number [lindex $words 1] "the width of $cell"]
-                set height [number [lindex $words 3] "the height of $cell"]
+                set width  [yt::post::number [lindex $words 1] "the width of $cell"]
+                set height [yt::post::number [lindex $words 3] "the height of $cell"]
                 if {$width <= 0 || $height <= 0} {
                     error "liberty: $cell is $width by $height um, not above zero"
                 }
@@ -442,9 +426,9 @@ proc yt::liberty::current {value} {
 proc yt::liberty::read_cells {views cells} {
     set result [list]
     foreach cell $cells {
-        set macro [macro [read_text [file join $views lef $cell.lef]] $cell]
+        set macro [macro [yt::post::read_text [file join $views lef $cell.lef]] $cell]
         set kinds [pin_kinds $macro $cell]
-        set model [model [read_text [file join $views verilog $cell.v]] $cell]
+        set model [model [yt::post::read_text [file join $views verilog $cell.v]] $cell]
         lappend result [dict create name $cell \
                             area [expr {[dict get $macro width] * [dict get $macro height]}] \
                             kinds $kinds functions [functions $kinds $model $cell]]
@@ -566,7 +550,7 @@ proc yt::liberty::write {limits views out cells} {
     if {[llength $cells] == 0} {
         error "liberty: no cell is named"
     }
-    set corners [corners [read_text $limits]]
+    set corners [corners [yt::post::read_text $limits]]
     set read [read_cells $views $cells]
     set texts [dict create]
     foreach corner $corners {
