@@ -14,7 +14,7 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 NWELL_EDGE   := $(shell sed -n 's/^ *variable nwell_edge *\([0-9.]*\).*/\1/p' gen/template.tcl)
 ISLAND_SPACE := $(shell sed -n 's/^ *variable island_space *\([0-9.]*\).*/\1/p' gen/template.tcl)
 
-.PHONY: all build views lib test unit wells signoff sizing clean
+.PHONY: all build views lib netlists junction-table test unit wells signoff sizing clean
 
 # ----------------------------------------------------------------------------
 # Cells and views at the defaults
@@ -49,12 +49,42 @@ build/lib/.stamp: build/.stamp char/liberty.tcl benches/post.tcl $(LIMITS)
 	@touch $@
 
 # ----------------------------------------------------------------------------
+# Project netlists: Magic's extraction plus the NWell island junctions
+# ----------------------------------------------------------------------------
+
+# The kit's extraction gives an NWell no capacitance to the substrate, so
+# each island's junction is added from the kit's diode ddnwpsub at the
+# specification's VDD and the 150 mV swing that yt_bias holds.
+DIODES  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib
+VDD_V   := $(shell sed -n 's/^vdd *= *\([0-9.]*\).*/\1/p' $(LIMITS) | sort -u)
+SWING_V := 0.15
+
+netlists: build/netlist/.stamp
+
+build/netlist/.stamp: $(wildcard mag/*.mag cdl/*.cdl) klayout/islands.py char/junctions.tcl benches/post.tcl $(LIMITS)
+	@mkdir -p build/islands build/netlist
+	signoff extract signoff/yt.toml -D netlist= $(CELLS)
+	for cell in $(CELLS); do \
+	    $(PYTHON) klayout/islands.py build/extracted/$$cell.gds > build/islands/$$cell.txt \
+	        || { cat build/islands/$$cell.txt; exit 1; }; \
+	    tclsh char/junctions.tcl $(DIODES) "$(VDD_V)" $(SWING_V) build/islands/$$cell.txt \
+	        build/extracted/$$cell.spice build/netlist/$$cell.spice || exit 1; \
+	done
+	@touch $@
+
+# The island and its junction at each load size of the sizing study's
+# candidates, for the yt cell template, Section 7; not part of make test
+junction-table:
+	tclsh study/junctions.tcl build/junctions
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 test: unit wells signoff
 
-unit:
+# The delay test of tests/junctions.test simulates the project netlists.
+unit: netlists
 	@mkdir -p build
 	tclsh tests/all.tcl > build/unit.out 2>&1; status=$$?; cat build/unit.out; exit $$status
 
@@ -67,7 +97,7 @@ wells: build
 	    $(foreach cell,$(CELLS),build/gds/$(cell).gds:lef/$(cell).lef)
 
 # OPEN, with every miss on signoff/pending, is accepted; FAIL and ERROR are not.
-signoff: build build/lib/.stamp
+signoff: build build/lib/.stamp netlists
 	signoff run signoff/yt.toml | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
@@ -92,11 +122,8 @@ build/sizing/%/figures.txt: $(STUDY)
 build/sizing/%/area.txt: $(STUDY) $(SOURCES)
 	tclsh study/sizing.tcl area $*
 
-# The drawn candidate runs on the netlists that sign-off extracts
-$(filter build/sizing/drawn/%,$(FIGURES)): build/extracted/yt_maj3_x1.spice
-
-build/extracted/yt_maj3_x1.spice: $(wildcard mag/*.mag cdl/*.cdl)
-	signoff extract signoff/yt.toml yt_buf_x1 yt_maj3_x1
+# The drawn candidate runs on the project netlists that sign-off simulates
+$(filter build/sizing/drawn/%,$(FIGURES)): build/netlist/.stamp
 
 clean:
 	rm -rf build

@@ -350,6 +350,12 @@ proc yt::pin {name layer x1 y1 x2 y2 index use class} {
     port class $class
 }
 
+# A label that names a net on a box of the given layer, and is no port.
+# Flattening drops every label, so the layout writer draws it afterwards.
+proc yt::net_label {name layer x1 y1 x2 y2} {
+    lappend ::yt::views::net_labels [list $name $layer $x1 $y1 $x2 $y2]
+}
+
 # ============================================================================
 # STSCL parts: load islands, drain jumpers and pads
 # ============================================================================

@@ -712,13 +712,14 @@ proc yt::sizing::measure {name corner_name} {
     file delete -force $folder
     file mkdir $folder
 
-    # Netlists: the schematic at the candidate's sizes, or the extracted cells
+    # Netlists: the schematic at the candidate's sizes, or the project
+    # netlists of the drawn cells, with their island junctions
     if {$name eq "drawn"} {
         set netlist extracted
         foreach cell {yt_buf_x1 yt_maj3_x1} {
-            set path [file join $root build extracted $cell.spice]
+            set path [file join $root build netlist $cell.spice]
             if {![file exists $path]} {
-                error "sizing: $path is missing; run signoff extract first"
+                error "sizing: $path is missing; run make netlists first"
             }
             file copy -force $path $folder
         }

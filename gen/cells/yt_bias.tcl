@@ -697,7 +697,9 @@ proc yt::cell::yt_bias {params} {
     foreach entry $wells {
         lassign $entry net well placed
         ::yt::rect nwell {*}$well
-        ::yt::bias::upper_ties $placed $net $rail_top
+        # The replica island's net is labelled on its first tie, since no
+        # port names it and its junction is read from the GDS by that name.
+        ::yt::bias::upper_ties $placed $net $rail_top [expr {$net eq "R2"}]
         ::yt::bias::join_neighbours $placed
         foreach item $placed {
             if {[dict get $item kind] ne "device"} {
@@ -877,7 +879,7 @@ proc yt::bias::lower_rails {item ring_inner} {
 
 # ntap1 strips of an upper group: to the VDD rail in a VDD well, and to the
 # neighbouring columns of an island's own net.
-proc yt::bias::upper_ties {placed net rail_top} {
+proc yt::bias::upper_ties {placed net rail_top {named 0}} {
     upvar #0 ::yt::template::rule rule
     set count [llength $placed]
     for {set i 0} {$i < $count} {incr i} {
@@ -890,6 +892,10 @@ proc yt::bias::upper_ties {placed net rail_top} {
         set y1 [expr {$rail_top + [::yt::nm $rule(M1.b)] + 70}]
         set y2 [expr {$y1 + [::yt::nm $::yt::template::island_tie_height]}]
         ::yt::tap_strip ntap $x1 $y1 $x2 $y2
+        if {$named} {
+            ::yt::net_label $net metal1 $x1 $y1 $x2 $y2
+            set named 0
+        }
         if {$net eq "VDD"} {
             ::yt::rect metal1 $x1 [expr {$rail_top - 10}] $x2 $y2
             continue

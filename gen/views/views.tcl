@@ -6,6 +6,7 @@ namespace eval yt::views {
     variable generator "gen/yt.tcl"
     variable blocked
     array set blocked {}
+    variable net_labels {}
 }
 
 # ============================================================================
@@ -46,6 +47,15 @@ proc yt::views::write_layout {cell width pins dir} {
         incr index
     }
     frame_pins $width $index
+
+    # Inner nets named for the island record
+    variable net_labels
+    foreach entry $net_labels {
+        lassign $entry name layer x1 y1 x2 y2
+        box [::yt::um $x1] [::yt::um $y1] [::yt::um $x2] [::yt::um $y2]
+        label $name FreeSans 0.1um 0 0 0 c $layer
+    }
+    set net_labels {}
 
     set height [::yt::nm $::yt::template::height]
     property FIXED_BBOX "0 0 [expr {$width / 1000.0}] [expr {$height / 1000.0}]"

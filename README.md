@@ -16,8 +16,8 @@ from the project's own ngspice runs and a one-page datasheet per cell are to fol
 ## 1. Use
 
 `make` builds every cell and view at the defaults of gen/params.tcl and copies the views into
-mag/, lef/ and verilog/. `make test` runs the tests: the tcltest units in tests/, a fresh build
-into build/, the NWell spacing check klayout/wells.py on every committed cell, and
+mag/, lef/ and verilog/. `make test` runs the tests: the project netlists, the tcltest units in tests/, a fresh
+build into build/, the NWell spacing check klayout/wells.py on every committed cell, and
 `signoff run signoff/yt.toml`.
 
 The generator runs as
@@ -25,6 +25,17 @@ The generator runs as
     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/yt.tcl
 
 with YT_PARAMS naming a parameter file, YT_OUT the output folder and YT_CELLS the cells.
+
+`make netlists` writes the netlists that every bench and sign-off simulate into
+build/netlist/. The kit's Magic extraction, which `signoff extract` runs, gives an NWell no
+capacitance to the substrate, and each load's NWell island sits on a gate output, so Magic's
+netlist leaves out what is among the largest capacitances on the node. The target therefore
+extracts each cell with `signoff extract`, reads the NWell islands of its GDS with
+klayout/islands.py, and writes the project netlist with char/junctions.tcl: Magic's netlist
+with one capacitor per island between its net and VSS, from the kit's NWell to substrate diode
+ddnwpsub at the node's operating voltage. signoff/yt.toml names these files with sign-off's
+`extracted` key, so that sign-off matches them against the schematics and simulates them. The
+yt cell template, Section 7, gives the junction data, its source and what it may overstate.
 
 `make lib` writes the Liberty files of the logic cells from the built LEF and Verilog views
 and the corners of the specification into build/lib/ and copies them into lib/. Sign-off
@@ -50,12 +61,12 @@ signoff/pending holds a row.
 |---|---|
 | gen/ | the generator: yt.tcl, template.tcl, params.tcl, check.tcl, draw.tcl, route.tcl (the Metal3 track router of yt_bias), cells/, views/ |
 | cdl/ | hand-written CDL, one file per cell |
-| klayout/ | wells.py, the NWell spacing check that the kit's DRC deck cannot make for load islands |
+| klayout/ | wells.py, the NWell spacing check that the kit's DRC deck cannot make for load islands, and islands.py, the record of each cell's NWell islands and their nets |
 | mag/, lef/, verilog/ | generated views, committed with a header that names the generator |
-| char/ | liberty.tcl, the Liberty writer of the characteriser |
+| char/ | liberty.tcl, the Liberty writer of the characteriser, and junctions.tcl, the writer of the project netlists |
 | lib/ | generated Liberty, one file per corner, with a header that names its writer |
 | signoff/ | yt.toml, the locked yt.limits.toml, and pending |
-| benches/ | SPICE benches of the specification rows (nslope, gain, bias and swing) and the Tcl scripts that turn the bias and swing runs into figures; the bias script also runs the VBP loop broken inside a copy of yt_bias |
+| benches/ | SPICE benches of the specification rows (nslope, gain, bias and swing), the fanout-one delay bench of yt_buf_x1 and yt_maj3_x1 (run by `signoff sim`, since no row gates it), and the Tcl scripts that turn the bias and swing runs into figures; the bias script also runs the VBP loop broken inside a copy of yt_bias |
 | study/ | the sizing study, its schematic cells and its candidates |
 | doc/ | the template datasheet, the sizing study, the replica bias, the cell list and the project's design review table |
 | tests/ | tcltest units, their inputs in tests/cases/, and the planted fault patches of the [[fault]] entries in tests/faults/ |

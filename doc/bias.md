@@ -153,9 +153,12 @@ margin read 69.4° from the bench and 69.0° from the split, and the VBN margin 
 
 ## 6. Figures
 
-The tables below give the figures of the last `signoff run signoff/yt.toml` of this step,
-on the netlists that sign-off extracted from the layouts of yt_bias, yt_buf_x1 and yt_maj3_x1.
-The first gives the DC figures of the bias bench. The largest tail error is over yt_buf_x1 in
+The tables below give the figures of the last `signoff run signoff/yt.toml` of the step that
+added the island junctions, on the project netlists of yt_bias, yt_buf_x1 and yt_maj3_x1:
+Magic's extraction of each layout with the junction of every NWell island to the substrate
+(the yt cell template, Section 7). The DC figures are those of Magic's netlists alone, since a
+capacitance moves none of them by more than 0.001 mV. The first table gives the DC figures of
+the bias bench. The largest tail error is over yt_buf_x1 in
 both states and yt_maj3_x1 in all eight vectors, and the own current counts IREF.
 
 | corner | VBN | VBP | replica error | largest tail error | VBP headroom | VBP held | own current / ISS |
@@ -171,21 +174,26 @@ the gate delay that sets the start-up run's length.
 
 | corner | VBN loop margin | VBN crossing | VBP loop margin | VBP crossing | split at the VBP pin | row on VBN | row on VBP | gate delay, fanout 1 |
 |---|---|---|---|---|---|---|---|---|
-| tt_10n | 59.6° | 8.8 kHz | 65.0° | 54.2 kHz | 70.9° | 1.33 pF | 2.80 pF | 87.5 ns |
-| tt_100p | 92.8° | 63 Hz | 77.2° | 623 Hz | 83.8° | 1.16 pF | 2.49 pF | 8.90 µs |
-| ss_10n | 65.7° | 5.3 kHz | 65.0° | 59.3 kHz | 70.1° | 1.56 pF | 2.74 pF | 88.8 ns |
-| ss_100p | 76.0° | 53 Hz | 70.4° | 839 Hz | 76.3° | 1.07 pF | 2.57 pF | 8.84 µs |
+| tt_10n | 54.7° | 8.5 kHz | 65.2° | 54.0 kHz | 71.4° | 1.32 pF | 2.78 pF | 214.5 ns |
+| tt_100p | 90.7° | 62 Hz | 77.1° | 620 Hz | 84.4° | 1.09 pF | 2.47 pF | 21.2 µs |
+| ss_10n | 61.7° | 5.1 kHz | 65.4° | 59.1 kHz | 70.8° | 1.53 pF | 2.72 pF | 217.0 ns |
+| ss_100p | 73.3° | 52 Hz | 70.7° | 836 Hz | 77.0° | 1.01 pF | 2.54 pF | 21.5 µs |
+
+The junctions of the two MCF islands put 120 fF on the IREF node, which lowers the VBN
+margin by 2 to 5°: on Magic's netlists alone it was 59.6°, 92.8°, 65.7° and 76.0°, and the
+VBP margin moved by less than 0.4°. The gate delay grew 2.5 times (87.5 ns and 8.90 µs at the
+typical corners on Magic's netlists), and with it the length of the start-up run.
 
 The start-up run's figures 1000 delays after the ramp's end are given below. The row
-bias_startup judges the replica error alone, which misses at ss_10n, and at tt_10n it passes
-while VBN and the tails have not settled (Section 7).
+bias_startup judges the replica error alone. It now passes at every corner, but at ss_10n VBN
+and the tails have not started (Section 7).
 
 | corner | replica error | VBN against the operating point | largest tail error against ISS |
 |---|---|---|---|
-| tt_10n | 4.21 mV | −27.0 mV | 53.7 % |
-| tt_100p | 1.37 mV | −0.5 mV | 4.1 % |
-| ss_10n | 89.38 mV | −93.4 mV | 93.2 % |
-| ss_100p | 0.35 mV | −0.3 mV | 2.0 % |
+| tt_10n | 0.003 mV | −0.7 mV | 1.9 % |
+| tt_100p | 1.26 mV | −0.1 mV | 2.9 % |
+| ss_10n | 1.71 mV | −88.7 mV | 92.3 % |
+| ss_100p | 0.32 mV | −0.1 mV | 2.6 % |
 
 The last table gives the swing bench. Under 30 samples of device mismatch at tt_10n the least
 margin has a mean less three standard deviations of −23.9 mV, so the row
@@ -206,8 +214,13 @@ VREF = VDD − 0.15 V, and a single gate on the tracks, and it passes at all fou
 Start-up depends on the reference source. With an IREF that falls as its node nears VDD, as a
 pMOS source does, the IREF node cannot rise the pMOS threshold above VREF that MSU needs, so
 the start-up path stays off, and the tail regulator raises VBN at a twentieth of ISS into the
-row's 1.1 to 1.6 pF. At ss_10n VBN is still 93 mV low 1000 delays after the ramp, and the row
-bias_startup misses by 84 mV; at tt_10n the replica error passes while VBN is 27 mV low. On
+row's 1.0 to 1.5 pF. At ss_10n VBN is still 88.7 mV low and the tails 92.3 % low 1000 delays
+after the ramp. On Magic's netlists alone the replica error then was 89.4 mV and the row
+bias_startup missed. With the island junctions the 1000 delays last 2.5 times longer, long
+enough for the VBP loop to bring the replica to VREF at the starved tail current, so the
+replica error reads 1.71 mV and the row passes while the fault stands. A run of the bias bench
+at ss_10n on project netlists without the junctions of the MCF islands gave 1.76 mV, VBN
+88.4 mV low and the tails 92.2 % low, so the IREF node's junctions play no part in this. On
 the schematic without MCP the miss at ss_10n was 43.0 mV, and on the first layout without MCP
 it was 52.0 mV. With
 an ideal IREF, which can drive its node above VDD, the replica error met the row at every

@@ -198,3 +198,107 @@ step examined (the yt design review table, Section 3).
    assembler. Its 73 device fingers, up to 20 µm long, fill both halves of the cell, and the
    two Metal2 bias tracks leave no horizontal Metal2 between the halves for the 18 nets that
    join devices apart (the generator prints the count in its room line).
+
+## 7. Island junctions
+
+Each load's NWell island is tied to the load's drain, so its junction to the substrate sits on
+a gate output, and in yt_bias on R2 and IREF. The kit's Magic extraction gives an NWell no
+capacitance to the substrate: its extract section leaves the well values to be found. The
+netlist that every bench, the sizing study's drawn candidate and sign-off simulate is
+therefore the project's own. `make netlists` extracts each cell with `signoff extract`, reads
+every NWell of the cell's GDS with klayout/islands.py, and writes build/netlist/CELL.spice with
+char/junctions.tcl. That file is Magic's netlist with one capacitor per NWell between its net
+and VSS, and signoff/yt.toml names it with sign-off's `extracted` key.
+
+### 7.1 Junction data
+
+The kit's process specification gives no NWell to substrate junction; its MOS tables give
+only the source and drain junctions (Sections 2.1 and 2.2). The kit's SPICE models hold two
+NWell to p-substrate junctions, which are compared below.
+
+| model | where | bottom | side wall | fixed term | grading and built-in voltage |
+|---|---|---|---|---|---|
+| ddnwpsub | the isolation box's NWell to substrate diode in the kit's diode models | 70.13 aF/µm² | 471.3 aF/µm | 389.8 aF/µm over 14.4 µm per device | bottom 0.387 and 0.336 V, side 0.284 and 0.637 V, fixed 0.303 and 0.51 V |
+| dsub_2kv_mod | the NWell under the kit's ESD diodes | 99.77 aF/µm² | none | none | 0.5 and 0.455 V |
+
+The project takes ddnwpsub at xds = 0, the distance term of an isolation box, which a plain
+island does not have. It is the only model of the kit that separates the bottom from the side
+wall, and a yt island of a few µm² has most of its junction in its side wall. The ESD model
+lumps a well of 225 µm² and 81 µm of perimeter into a bottom term alone, and on an island of
+yt_buf_x1 it would give 0.6 fF where ddnwpsub gives 10.2 fF. The choice may overstate the
+junction in three ways. First, the fixed term, 5.6 fF at zero bias on every device, fits the
+corners of the kit's isolation-box test structures, and on a small island it is about half of
+the total. Second, the side wall of an isolation box's NWell ring may differ from that of a
+plain well. Third, the bottom of an isolation box is its buried layer. The choice leaves
+out three things. The kit's corner files do not scale ddnwpsub, so tt and ss take the same
+junction, and only 25 °C is specified. The model's temperature terms move it by about 0.2 %
+between its 27 °C and the corners' 25 °C. The junction's leakage is not in the netlist.
+The kit's diode leaks about 1.8 fA at 0.25 V on an island of 6 µm² and 10 µm, gmin
+included, in the operating point that tests/junctions.test runs (ngspice-diode), under
+2·10⁻⁵ of the 100 pA tail; the leakage-floor bench is to count it.
+
+A larger junction makes every delay longer, which errs on the safe side for timing, and makes
+every node's critical charge larger, which errs on the unsafe side for upsets. A figure of
+critical charge is therefore to be stated beside its value without the fixed term.
+
+### 7.2 Capacitance at the operating voltage
+
+Sign-off refuses a diode in the netlist that it takes through `extracted`: a kit instance of
+ddnwpsub is "not defined" in its models, and a diode element with a model of the project's
+own "is no kit device, resistor or capacitor". Each junction is therefore a capacitor. An
+output swings from VDD − 150 mV to VDD, so its island takes the charge that the junction
+takes over that step divided by the step. R2 and IREF, which yt_bias holds at VREF = VDD −
+150 mV, take the capacitance at that voltage, and a well on VDD takes it at VDD. Each part of
+the junction follows C₀/(1 + V/φ)^m with the kit's values above, and VDD is 0.40 V at every
+corner of the specification. tests/junctions.test compares one island's capacitance with a
+hand calculation and with the charge that the kit's own ddnwpsub takes in ngspice, which
+agrees within 0.3 %.
+
+### 7.3 Islands of the drawn cells
+
+The table below gives every NWell of the drawn cells as klayout/islands.py read it from the
+GDS that `signoff extract` writes, and the capacitor that char/junctions.tcl added for it, in
+the `make netlists` run of the step that added the junctions.
+
+| cell | island | net | area | perimeter | voltage | bottom | side wall | fixed term | total |
+|---|---|---|---|---|---|---|---|---|---|
+| yt_buf_x1 | 1 | Y_N | 8.26 µm² | 11.74 µm | 0.25 to 0.40 V | 0.45 fF | 4.92 fF | 4.84 fF | 10.21 fF |
+| yt_buf_x1 | 2 | Y | 8.26 µm² | 11.74 µm | 0.25 to 0.40 V | 0.45 fF | 4.92 fF | 4.84 fF | 10.21 fF |
+| yt_maj3_x1 | 1 | Y_N | 8.85 µm² | 12.24 µm | 0.25 to 0.40 V | 0.48 fF | 5.13 fF | 4.84 fF | 10.45 fF |
+| yt_maj3_x1 | 2 | Y | 8.85 µm² | 12.24 µm | 0.25 to 0.40 V | 0.48 fF | 5.13 fF | 4.84 fF | 10.45 fF |
+| yt_bias | 1 | VDD | 67.45 µm² | 75.88 µm | 0.40 V | 3.49 fF | 31.14 fF | 4.71 fF | 39.34 fF |
+| yt_bias | 2 | IREF | 115.71 µm² | 113.40 µm | 0.25 V | 6.54 fF | 48.65 fF | 4.98 fF | 60.16 fF |
+| yt_bias | 3 | R2 | 22.36 µm² | 30.84 µm | 0.25 V | 1.26 fF | 13.23 fF | 4.98 fF | 19.47 fF |
+| yt_bias | 4 | VDD | 194.81 µm² | 175.80 µm | 0.40 V | 10.08 fF | 72.14 fF | 4.71 fF | 86.93 fF |
+| yt_bias | 5 | IREF | 115.71 µm² | 113.40 µm | 0.25 V | 6.54 fF | 48.65 fF | 4.98 fF | 60.16 fF |
+| yt_bias | 6 | VDD | 57.31 µm² | 52.20 µm | 0.40 V | 2.97 fF | 21.42 fF | 4.71 fF | 29.10 fF |
+| yt_tap | 1 | VDD | 0.84 µm² | 3.72 µm | 0.40 V | 0.04 fF | 1.53 fF | 4.71 fF | 6.28 fF |
+
+yt_fill has no NWell. Each output of yt_buf_x1 thus gains 10.2 fF, and each output of
+yt_maj3_x1 10.4 fF; the IREF node gains 120.3 fF, R2 19.5 fF and VDD of yt_bias 155.4 fF.
+The fanout-one delay of yt_buf_x1 at tt_10n grew from 86 ns to 215 ns in the delay bench,
+and tests/junctions.test compares the growth with ln2·ΔC·V_SW/ISS.
+
+### 7.4 Junction at each load size
+
+The island grows with the load it holds. The table below gives the island of yt_buf_x1 at
+each load size of the sizing study's candidates, drawn by the generator, read from its GDS by
+klayout/islands.py, and its junction for an output that swings from 0.25 to 0.40 V, from the
+run `make junction-table` of the step that added the junctions. Both islands of the cell gave
+equal figures at every size.
+
+| load W | load L | island width | island height | area | perimeter | bottom | side wall | fixed term | total |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.15 µm | 0.13 µm | 1.72 µm | 1.64 µm | 2.82 µm² | 6.72 µm | 0.15 fF | 2.82 fF | 4.84 fF | 7.81 fF |
+| 0.15 µm | 0.15 µm | 1.74 µm | 1.64 µm | 2.85 µm² | 6.76 µm | 0.15 fF | 2.84 fF | 4.84 fF | 7.83 fF |
+| 0.50 µm | 1.00 µm | 2.53 µm | 1.84 µm | 4.66 µm² | 8.74 µm | 0.25 fF | 3.67 fF | 4.84 fF | 8.75 fF |
+| 0.50 µm | 1.15 µm | 2.68 µm | 1.84 µm | 4.93 µm² | 9.04 µm | 0.27 fF | 3.79 fF | 4.84 fF | 8.90 fF |
+| 1.00 µm | 2.00 µm | 3.53 µm | 2.34 µm | 8.26 µm² | 11.74 µm | 0.45 fF | 4.92 fF | 4.84 fF | 10.21 fF |
+| 1.00 µm | 2.30 µm | 3.83 µm | 2.34 µm | 8.96 µm² | 12.34 µm | 0.48 fF | 5.18 fF | 4.84 fF | 10.50 fF |
+| 1.00 µm | 4.00 µm | 5.53 µm | 2.34 µm | 12.94 µm² | 15.74 µm | 0.70 fF | 6.60 fF | 4.84 fF | 12.14 fF |
+| 1.00 µm | 4.60 µm | 6.13 µm | 2.34 µm | 14.34 µm² | 16.94 µm | 0.78 fF | 7.10 fF | 4.84 fF | 12.72 fF |
+
+The fixed term is 47 to 62 % of the total, so the junction moves little with the load's
+area: a minimum load still carries 7.8 fF, and a load of 4.6 µm² carries 12.7 fF. A load
+sized for matching costs delay mostly through its side wall, at about 0.42 fF per µm of
+island perimeter over the swing.
