@@ -106,7 +106,9 @@ signoff: build build/lib/.stamp netlists
 # ----------------------------------------------------------------------------
 
 STUDY      := study/sizing.tcl study/cells.sp study/candidates.txt
+ISLANDS    := study/junctions.tcl char/junctions.tcl klayout/islands.py benches/post.tcl
 CANDIDATES := $(shell sed -n 's/^\([a-z][a-z0-9_]*\) .*/\1/p' study/candidates.txt) drawn
+SCHEMATIC  := $(filter-out drawn,$(CANDIDATES))
 CORNERS    := tt_10n tt_100p ss_10n ss_100p
 FIGURES    := $(foreach name,$(CANDIDATES),$(foreach corner,$(CORNERS),build/sizing/$(name)/$(corner)/figures.txt))
 AREAS      := $(foreach name,$(CANDIDATES),build/sizing/$(name)/area.txt)
@@ -119,11 +121,16 @@ build/sizing/table.md: $(FIGURES) $(AREAS)
 build/sizing/%/figures.txt: $(STUDY)
 	tclsh study/sizing.tcl measure $(subst /, ,$*)
 
-build/sizing/%/area.txt: $(STUDY) $(SOURCES)
+# The area step also writes the junction record of a schematic candidate
+build/sizing/%/area.txt: $(STUDY) $(SOURCES) $(ISLANDS) $(DIODES)
 	tclsh study/sizing.tcl area $*
 
 # The drawn candidate runs on the project netlists that sign-off simulates
 $(filter build/sizing/drawn/%,$(FIGURES)): build/netlist/.stamp
+
+# A schematic candidate runs with the junctions of its own drawn islands
+$(foreach name,$(SCHEMATIC),$(eval \
+    $(filter build/sizing/$(name)/%,$(FIGURES)): build/sizing/$(name)/area.txt))
 
 clean:
 	rm -rf build

@@ -878,3 +878,104 @@ on the extracted netlists, one thread each, and did not run the tcltest files.
        yt replica bias, Section 7, gives MCP's leakage.
      - Open for the Liberty (``unbuilt:view:liberty``).
 
+
+10. Findings of the island junctions
+====================================
+
+The failing cases below came up while the project netlists with the NWell island junctions
+were built and first simulated. The figures are from the sign-off runs of this step on the
+project netlists and, for the figures without the junctions, on Magic's own netlists
+(``signoff run signoff/yt.toml -D netlist=``), from ``signoff sim`` runs of the delay bench
+at each corner in both ways, and from the tests that the rows name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The kit's Magic extraction gives an NWell no capacitance to the substrate, so no
+       netlist carried the junction of a load island, which sits on every gate output. The
+       fanout-one delay of yt_buf_x1 at tt_10n is 86 ns on Magic's netlist and 215 ns with
+       the junctions, and that of yt_maj3_x1 from input A 138 to 151 ns against 285 to
+       307 ns.
+     - high
+     - ``make netlists`` writes the project netlists: Magic's extraction, the island record
+       of klayout/islands.py read from the GDS, and one capacitor per island from the kit's
+       ddnwpsub at the node's operating voltage (char/junctions.tcl). signoff/yt.toml names
+       them with the ``extracted`` key, and sign-off's pex check matches them against the
+       schematics. The yt cell template, Section 7, gives the data and its source.
+     - tests/junctions.test: hand-swing and hand-held against hand calculations,
+       ngspice-diode against the kit's own diode in ngspice within 1 %, delay-shift against
+       ln2·ΔC·V_SW/ISS within 0.75 to 1.5 (it reads 1.22); tests/islands.test; sign-off's pex
+       check of every cell.
+   * - 2
+     - Sign-off refuses a diode in the netlist it takes through ``extracted``: a kit instance
+       of ddnwpsub "is not defined", and a diode element with a model of the project's own
+       "is no kit device, resistor or capacitor". The junction's voltage dependence and
+       leakage cannot be carried as a diode.
+     - medium
+     - Each junction is a capacitor at the operating voltage: the charge over the swing from
+       VDD − 150 mV to VDD for an output, the capacitance at VREF for R2 and IREF and at VDD
+       for a well on VDD. Over the swing the side wall, the largest part, moves by about 4 %.
+       The leakage, about 1.8 fA on a 6 µm² island at 0.25 V, is left out of the netlist.
+     - tests/junctions.test, ranges and hand-held; the leakage is open until the leakfloor
+       bench counts it (``unbuilt:bench:leakfloor``).
+   * - 3
+     - ddnwpsub is the isolation box's model, and its fixed term of 389.8 aF/µm over 14.4 µm
+       per device gives every island 4.84 fF over the swing, 47 to 62 % of the junction at
+       the load sizes of the sizing study. A plain island may have much less; the kit's
+       ESD-well model would give 0.6 fF on an island of yt_buf_x1 against 10.2 fF.
+     - medium
+     - None in this step, since the kit holds no better model; the template datasheet states
+       what the choice may overstate. A larger junction errs on the safe side for delay and
+       on the unsafe side for critical charge, so a critical charge is to be stated beside
+       its value without the fixed term.
+     - Open until the upset benches report both (``unbuilt:bench:upset_dff``).
+   * - 4
+     - The row bias_startup, which judges the replica error alone, passes on the project
+       netlists (1.71 mV at ss_10n) while VBN is 88.7 mV low and the tails 92.3 % low 1000
+       delays after the ramp. The delays are 2.5 times longer, which lets the VBP loop bring
+       the replica to VREF at the starved current. On Magic's netlists the row missed with
+       89.4 mV, and at tt_10n it passed there with the tails 53.7 % low.
+     - high
+     - None in this step beyond stating it: the pending row of bias_startup had to go, since
+       nothing fails under it, and the start-up fault stays open under the review's row.
+       The row's figure would need the tails too, which is a change to the locked
+       specification.
+     - Open (``unbuilt:review3:finding_2``); the bias bench prints startup_tail_error_pct.
+   * - 5
+     - ``signoff extract`` writes no netlist for a layout that fails LVS, so the planted
+       layout of the fault entry nwell_tap_to_vdd_swing has no project netlist, the entry's
+       build fails and spec:swing_target cannot be reached.
+     - medium
+     - A 'tool:' row on signoff/pending, as the plan's Section 9 provides. The entry keeps
+       ``build = "make netlists"``, so that it shows the tool's refusal.
+     - tests/fault_swing.test: on Magic's own extraction of the planted layout with its
+       junctions, yt_buf_x1 misses 150 mV by 226.6 mV at ss_10n and 167.2 mV at tt_10n, and
+       the clean layout by 1.6 and 2.0 mV.
+   * - 6
+     - Sign-off's logic check steps each vector by 100 µs, which were eleven delays at 100 pA
+       on Magic's netlists and are 4.7 with the junctions (21.2 µs at tt_100p).
+     - low
+     - step_ns is 250000, eleven delays again.
+     - Sign-off's logic check of yt_buf_x1, which passes at all four corners.
+   * - 7
+     - The two MCF islands put 120 fF on the IREF node, and the VBN loop margin with 64 gates
+       falls from 59.6° to 54.7° at tt_10n (65.7° to 61.7° at ss_10n).
+     - medium
+     - None needed for the 64-gate row, which keeps 45°. The bias issue judges both loops
+       with 1, 64 and 256 gates on the project netlists.
+     - Row bias_phase_margin, open until the bias bench runs those rows
+       (``yt:spec:bias_phase_margin``).
+   * - 8
+     - The replica island of yt_bias sits on R2, which no port names, so its net could not be
+       read from the GDS.
+     - low
+     - The generator labels R2 on the island's first tie, a label that is no port; the LEF
+       is unchanged and lvs passes.
+     - make netlists on yt_bias; the no-label case of tests/islands.test.

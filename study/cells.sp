@@ -4,6 +4,9 @@
 *
 * The devices and nets of cdl/yt_buf_x1.cdl and cdl/yt_maj3_x1.cdl, with every
 * size taken from the parameters that study/sizing.tcl writes into each deck.
+* The CDL has no junction of the load islands, so each output takes one here
+* from the parameters junction_buf and junction_maj3, the junction in farads
+* of the candidate's own drawn islands.
 
 .subckt yt_buf_x1 A A_N Y Y_N VBN VBP VDD VSS
 XMT   CS  VBN VSS VSS sg13_lv_nmos w={tail_w} l={tail_l}
@@ -11,6 +14,8 @@ XM1   Y_N A   CS  VSS sg13_lv_nmos w={pair_w} l={pair_l}
 XM2   Y   A_N CS  VSS sg13_lv_nmos w={pair_w} l={pair_l}
 XML1  Y_N VBP VDD Y_N sg13_lv_pmos w={load_w} l={load_l}
 XML2  Y   VBP VDD Y   sg13_lv_pmos w={load_w} l={load_l}
+CJ1   Y_N VSS {junction_buf}
+CJ2   Y   VSS {junction_buf}
 .ends yt_buf_x1
 
 .subckt yt_maj3_x1 A A_N B B_N C C_N Y Y_N VBN VBP VDD VSS
@@ -25,4 +30,6 @@ XMC    Y_N C   M   VSS sg13_lv_nmos w={level3_w} l={level3_l}
 XMCN   Y   C_N M   VSS sg13_lv_nmos w={level3_w} l={level3_l}
 XML1   Y_N VBP VDD Y_N sg13_lv_pmos w={load_w}   l={maj3_load_l}
 XML2   Y   VBP VDD Y   sg13_lv_pmos w={load_w}   l={maj3_load_l}
+CJ1    Y_N VSS {junction_maj3}
+CJ2    Y   VSS {junction_maj3}
 .ends yt_maj3_x1

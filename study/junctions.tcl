@@ -93,14 +93,6 @@ proc yt::junction_table::write_params {path width length} {
 # Generator, GDS and island record
 # ============================================================================
 
-proc yt::junction_table::rcfile {} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "junctions: PDK_ROOT is not set"
-    }
-    return [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-}
-
 # Draws the cell into the views folder; returns "" when it is drawn, or the
 # generator's message for a size that does not fit. Only a message of the
 # generator's own checks (parameter or generator) counts as such a size,
@@ -110,62 +102,19 @@ proc yt::junction_table::generate {params views log} {
     variable cell
     set status [catch {
         exec env YT_PARAMS=$params YT_OUT=$views YT_CELLS=$cell \
-            magic -dnull -noconsole -rcfile [rcfile] [file join $root gen yt.tcl] >& $log
+            magic -dnull -noconsole -rcfile [yt::sizing::rcfile] [file join $root gen yt.tcl] >& $log
     } message]
     if {!$status} {
         return ""
     }
     set refusal ""
     if {[lindex $::errorCode 0] eq "CHILDSTATUS" && [file readable $log]} {
-        set refusal [fit_message [yt::post::read_text $log]]
+        set refusal [yt::sizing::fit_message [yt::post::read_text $log]]
     }
     if {$refusal eq ""} {
         error "junctions: the generator failed ($message), see $log"
     }
     return $refusal
-}
-
-# The message of the generator's first yt: line when it is one of the
-# generator's own checks, else "".
-proc yt::junction_table::fit_message {text} {
-    set line [lsearch -inline -regexp [split $text "\n"] {^yt: }]
-    set message [string range $line 4 end]
-    if {[regexp {^(parameter |generator: )} $message]} {
-        return $message
-    }
-    return ""
-}
-
-# Magic writes the GDS from commands on its standard input. It answers a
-# .mag it cannot load with an empty cell and still exits 0, so the .mag is
-# checked first and the GDS after.
-proc yt::junction_table::write_gds {mag gds log} {
-    if {![file exists $mag]} {
-        error "junctions: the generator wrote no $mag"
-    }
-    set commands [join [list [list load $mag -silent] [list gds write $gds] "quit -noprompt"] "\n"]
-    if {[catch {exec magic -dnull -noconsole -rcfile [rcfile] << $commands >& $log} message]} {
-        error "junctions: Magic failed to write the GDS ($message), see $log"
-    }
-    if {![file exists $gds] || [file size $gds] == 0} {
-        error "junctions: Magic wrote no GDS $gds, see $log"
-    }
-}
-
-proc yt::junction_table::write_record {gds record} {
-    variable root
-    global env
-    set python python3
-    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
-        set python $env(PYTHON_EXE)
-    }
-    if {[catch {exec $python [file join $root klayout islands.py] $gds > $record 2>@ stderr} message]} {
-        set printed ""
-        if {[file readable $record]} {
-            set printed [string trim [yt::post::read_text $record]]
-        }
-        error "junctions: islands.py failed on $gds ($message): $printed"
-    }
 }
 
 # ============================================================================
@@ -300,9 +249,9 @@ proc yt::junction_table::size_row {out width length kit} {
 
     # GDS and island record
     set gds [file join $folder $cell.gds]
-    write_gds [file join $views mag $cell.mag] $gds [file join $folder gds.log]
+    yt::sizing::write_gds [file join $views mag $cell.mag] $gds [file join $folder gds.log]
     set record [file join $folder islands.txt]
-    write_record $gds $record
+    yt::sizing::write_record $gds $record
 
     set island [same_island [read_islands $record $cell]]
     return [row $width $length $island $kit]
@@ -318,7 +267,7 @@ proc yt::junction_table::run {out} {
     file delete [file join $out table.md]
 
     # Kit and sizes, read before any size is drawn
-    rcfile
+    yt::sizing::rcfile
     set sizes [load_sizes [file join $root $candidates]]
     set kit [yt::junctions::read_kit \
                  [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models diodes.lib]]

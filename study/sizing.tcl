@@ -4,11 +4,11 @@
 #
 # Run from the project root as
 #   tclsh study/sizing.tcl measure CANDIDATE CORNER   one candidate at one corner
-#   tclsh study/sizing.tcl area CANDIDATE             its area from the generator
+#   tclsh study/sizing.tcl area CANDIDATE             its area and output junctions
 #   tclsh study/sizing.tcl table                      the table of every result
 # `make sizing` runs every candidate of study/candidates.txt at every corner in
 # parallel and writes build/sizing/table.md. The candidate named drawn takes
-# its sizes from gen/params.tcl and its netlists from `signoff extract`.
+# its sizes from gen/params.tcl and its netlists from `make netlists`.
 
 namespace eval yt::sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -24,8 +24,16 @@ namespace eval yt::sizing {
         tail_w tail_l maj3_tail_w pair_w pair_l level1_w level1_l level2_w
         level2_l level3_w level3_l load_w load_l maj3_load_l
     }
+
+    # Deck parameter and cell of each output junction, in farads
+    variable junctions {
+        junction_buf   yt_buf_x1
+        junction_maj3  yt_maj3_x1
+    }
     variable vdd          0.40
     variable swing        0.150          ;# replica target, VDD less the output's 0
+    variable cells        {yt_buf_x1 yt_maj3_x1}
+    variable outputs      {Y Y_N}        ;# nets of the load islands
     variable samples      30             ;# mismatch samples at the tt corners
     variable seed         1
     variable least_margin 0              ;# mV, rows swing_margin and swing_margin_mismatch
@@ -180,22 +188,51 @@ proc yt::sizing::level {value} {
     return [expr {$value ? "hi" : "lo"}]
 }
 
+# Parameters of a deck: ISS, VDD, the candidate's sizes in micrometres and,
+# for the schematic cells, the junction of each output island in farads.
+# The project netlists carry their junctions already, so a candidate on
+# them that brings junctions of its own stops the study.
+proc yt::sizing::parameters {candidate corner netlist} {
+    variable vdd
+    variable sizes
+    variable junctions
+    set params [list "iss=[dict get $corner iss]" "vdd=$vdd"]
+    foreach size $sizes {
+        lappend params "$size=[dict get $candidate $size]u"
+    }
+    foreach {parameter cell} $junctions {
+        set given [dict exists $candidate $parameter]
+        if {$netlist ne "schematic"} {
+            if {$given} {
+                error "sizing: the project netlists carry the junctions, so a deck on them\
+                       takes no $parameter"
+            }
+            continue
+        }
+        if {!$given} {
+            error "sizing: the schematic deck lacks $parameter, the output junction of $cell"
+        }
+        set farads [dict get $candidate $parameter]
+        if {![is_number $farads] || $farads <= 0} {
+            error "sizing: $parameter of '$farads' is no capacitance"
+        }
+        lappend params "$parameter=$farads"
+    }
+    return $params
+}
+
 # Lines common to every deck: models, cells, sizes and supplies.
 proc yt::sizing::header {title candidate corner netlist library {options ""}} {
-    variable vdd
+    variable cells
     set lines [list "* $title" ".lib cornerMOSlv.lib $library"]
     if {$netlist eq "schematic"} {
         lappend lines ".include cells.sp"
     } else {
-        foreach cell {yt_buf_x1 yt_maj3_x1} {
+        foreach cell $cells {
             lappend lines ".include $cell.spice"
         }
     }
-    set params [list "iss=[dict get $corner iss]" "vdd=$vdd"]
-    dict for {size value} $candidate {
-        lappend params "$size=${value}u"
-    }
-    lappend lines ".param [join $params { }]"
+    lappend lines ".param [join [parameters $candidate $corner $netlist] { }]"
     lappend lines [string trim ".options gmin=1e-15 reltol=1e-6 $options"]
     lappend lines ".temp [dict get $corner temp]"
     lappend lines "" "VDD vdd 0 {vdd}" "VHI hi 0 {vdd}" "VLO lo 0 {vdd-0.15}"
@@ -706,17 +743,20 @@ proc yt::sizing::output_levels {figures names} {
 
 proc yt::sizing::measure {name corner_name} {
     variable root
+    variable cells
+    variable junctions
     set candidate [candidate $name]
     set corner [corner $corner_name]
     set folder [file join $root build sizing $name $corner_name]
     file delete -force $folder
     file mkdir $folder
 
-    # Netlists: the schematic at the candidate's sizes, or the project
-    # netlists of the drawn cells, with their island junctions
+    # Netlists: the schematic at the candidate's sizes with the junctions of
+    # its drawn output islands, or the project netlists of the drawn cells,
+    # which carry their island junctions
     if {$name eq "drawn"} {
         set netlist extracted
-        foreach cell {yt_buf_x1 yt_maj3_x1} {
+        foreach cell $cells {
             set path [file join $root build netlist $cell.spice]
             if {![file exists $path]} {
                 error "sizing: $path is missing; run make netlists first"
@@ -725,6 +765,16 @@ proc yt::sizing::measure {name corner_name} {
         }
     } else {
         set netlist schematic
+
+        # A candidate that the template cannot hold has no islands, and no run
+        if {[string match "does not fit*" [read_area $name]]} {
+            write_figures $folder [dict create fits 0]
+            return [dict create fits 0]
+        }
+        set record [read_junctions [file join $root build sizing $name junctions.txt]]
+        foreach {parameter cell} $junctions {
+            dict set candidate $parameter [dict get $record $cell]
+        }
         file copy -force [file join $root study cells.sp] $folder
     }
 
@@ -764,17 +814,74 @@ proc yt::sizing::write_figures {folder result} {
 }
 
 # ============================================================================
-# Area from the generator
+# Area and output junctions from the generator
 # ============================================================================
 
+# Junction model of the project netlist
+source [file join $yt::sizing::root char junctions.tcl]
+
+proc yt::sizing::rcfile {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "sizing: PDK_ROOT is not set"
+    }
+    return [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+}
+
+# The message of the generator's first yt: line when it is one of the
+# generator's own checks, else "".
+proc yt::sizing::fit_message {text} {
+    set line [lsearch -inline -regexp [split $text "\n"] {^yt: }]
+    set message [string range $line 4 end]
+    if {[regexp {^(parameter |generator: )} $message]} {
+        return $message
+    }
+    return ""
+}
+
+# Magic writes the GDS from commands on its standard input. It answers a
+# .mag it cannot load with an empty cell and still exits 0, so the .mag is
+# checked first and the GDS after.
+proc yt::sizing::write_gds {mag gds log} {
+    if {![file exists $mag]} {
+        error "sizing: the generator wrote no $mag"
+    }
+    set commands [join [list [list load $mag -silent] [list gds write $gds] "quit -noprompt"] "\n"]
+    if {[catch {exec magic -dnull -noconsole -rcfile [rcfile] << $commands >& $log} message]} {
+        error "sizing: Magic failed to write the GDS ($message), see $log"
+    }
+    if {![file exists $gds] || [file size $gds] == 0} {
+        error "sizing: Magic wrote no GDS $gds, see $log"
+    }
+}
+
+proc yt::sizing::write_record {gds record} {
+    variable root
+    global env
+    set python python3
+    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+        set python $env(PYTHON_EXE)
+    }
+    if {[catch {exec $python [file join $root klayout islands.py] $gds > $record 2>@ stderr} message]} {
+        set printed ""
+        if {[file readable $record]} {
+            set printed [string trim [yt::post::read_text $record]]
+        }
+        error "sizing: islands.py failed on $gds ($message): $printed"
+    }
+}
+
 # Width by height of each cell's LEF, in um2, drawn by the generator at the
-# candidate's sizes; a drawing the template cannot hold gives the message.
+# candidate's sizes, and for a schematic candidate the junction record of
+# its output islands beside it; a drawing the template cannot hold gives
+# the generator's message.
 proc yt::sizing::area {name} {
     variable root
+    variable cells
     global env
     set folder [file join $root build sizing $name]
     file mkdir $folder
-    set views [file join $folder views]
+    file delete [file join $folder area.txt] [file join $folder junctions.txt]
     if {$name eq "drawn"} {
         set lef [file join $root lef]
     } else {
@@ -792,26 +899,134 @@ proc yt::sizing::area {name} {
         }
         close $channel
 
-        set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+        # Drawing into a fresh views folder, so that no earlier drawing is read
+        set views [file join $folder views]
+        file delete -force $views
         set env(YT_PARAMS) $params
         set env(YT_OUT) $views
-        set env(YT_CELLS) "yt_buf_x1 yt_maj3_x1"
-        set status [catch {exec magic -dnull -noconsole -rcfile $rcfile \
+        set env(YT_CELLS) $cells
+        set status [catch {exec magic -dnull -noconsole -rcfile [yt::sizing::rcfile] \
                                [file join $root gen yt.tcl] 2>@1} output]
         unset env(YT_PARAMS) env(YT_OUT) env(YT_CELLS)
+
+        # Only a refusal by the generator's own checks means that the size
+        # does not fit, and any other failure stops the study
         if {$status} {
-            set message [lsearch -inline -regexp [split $output "\n"] {^yt:}]
-            set result "does not fit: [string range $message 4 end]"
+            set refusal [yt::sizing::fit_message $output]
+            if {$refusal eq ""} {
+                error "sizing: the generator failed on candidate $name:\
+                       [lindex [split [string trim $output] "\n"] end]"
+            }
+            set result "does not fit: $refusal"
             write_area $folder $result
             return $result
         }
         set lef [file join $views lef]
+        write_junctions $folder [drawn_junctions $folder $views]
     }
     set result [dict create]
-    foreach cell {yt_buf_x1 yt_maj3_x1} {
+    foreach cell $cells {
         dict set result $cell [lef_area [file join $lef $cell.lef]]
     }
     write_area $folder $result
+    return $result
+}
+
+# The output islands of each drawn cell: its GDS written by Magic from the
+# .mag, its islands read by klayout/islands.py, and their junction.
+proc yt::sizing::drawn_junctions {folder views} {
+    variable cells
+    global env
+    set kit [yt::junctions::read_kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice \
+                                          models diodes.lib]]
+    file mkdir [file join $folder gds] [file join $folder islands]
+    set result [dict create]
+    foreach cell $cells {
+        set gds [file join $folder gds $cell.gds]
+        yt::sizing::write_gds [file join $views mag $cell.mag] $gds \
+            [file join $folder gds $cell.log]
+        set record [file join $folder islands $cell.txt]
+        yt::sizing::write_record $gds $record
+        dict set result $cell [output_junction [yt::junctions::read_record $record $cell] \
+                                   $cell $kit]
+    }
+    return $result
+}
+
+# The junction of a cell's output islands, one island on each output and
+# both of equal area and perimeter, from the kit's ddnwpsub for an output
+# that swings from VDD less the swing to VDD. Returns the island's area,
+# perimeter and junction in farads.
+proc yt::sizing::output_junction {islands cell kit} {
+    variable outputs
+    variable vdd
+    variable swing
+    if {[llength $islands] != [llength $outputs]} {
+        error "sizing: $cell has [llength $islands] NWell islands, not one on each of\
+               [join $outputs { and }]"
+    }
+    set nets [lmap island $islands {string toupper [dict get $island net]}]
+    if {[lsort $nets] ne [lsort $outputs]} {
+        error "sizing: the NWell islands of $cell lie on [join $nets { and }], not on\
+               [join $outputs { and }]"
+    }
+    lassign $islands first second
+    if {[dict get $first area] != [dict get $second area]
+            || [dict get $first perimeter] != [dict get $second perimeter]} {
+        error [format "sizing: the output islands of %s differ: %s %.4f um2 and %.3f um,\
+                       %s %.4f um2 and %.3f um" $cell \
+                   [dict get $first net] [dict get $first area] [dict get $first perimeter] \
+                   [dict get $second net] [dict get $second area] [dict get $second perimeter]]
+    }
+    set farads [yt::junctions::island_farads $kit [dict get $first area] \
+                    [dict get $first perimeter] [expr {$vdd - $swing}] $vdd]
+    return [dict create area [dict get $first area] perimeter [dict get $first perimeter] \
+                junction [dict get $farads total]]
+}
+
+# One line a cell: its output island's area and perimeter, and the junction.
+proc yt::sizing::write_junctions {folder record} {
+    set channel [open [file join $folder junctions.txt] w]
+    dict for {cell island} $record {
+        puts $channel [format "%-11s area_um2 %.4f  perimeter_um %.3f  junction_f %.6g" $cell \
+                           [dict get $island area] [dict get $island perimeter] \
+                           [dict get $island junction]]
+    }
+    close $channel
+}
+
+# The junction of each cell's output islands in farads, by cell; a record
+# that is missing, garbled or short stops the study.
+proc yt::sizing::read_junctions {path} {
+    variable cells
+    if {![file readable $path]} {
+        error "sizing: no junction record '$path'; run make sizing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set result [dict create]
+    foreach line $lines {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+area_um2\s+(\S+)\s+perimeter_um\s+(\S+)\s+junction_f\s+(\S+)$} \
+                  $line -> cell area perimeter farads]
+                || $cell ni $cells
+                || ![is_number $area] || ![is_number $perimeter] || ![is_number $farads]
+                || $area <= 0 || $perimeter <= 0 || $farads <= 0} {
+            error "sizing: '$path' holds a garbled line: $line"
+        }
+        if {[dict exists $result $cell]} {
+            error "sizing: '$path' gives the junction of $cell twice"
+        }
+        dict set result $cell $farads
+    }
+    foreach cell $cells {
+        if {![dict exists $result $cell]} {
+            error "sizing: '$path' holds no junction of $cell"
+        }
+    }
     return $result
 }
 
@@ -832,6 +1047,18 @@ proc yt::sizing::write_area {folder result} {
     set channel [open [file join $folder area.txt] w]
     puts $channel $result
     close $channel
+}
+
+proc yt::sizing::read_area {name} {
+    variable root
+    set path [file join $root build sizing $name area.txt]
+    if {![file readable $path]} {
+        error "sizing: no area for '$name'; run make sizing"
+    }
+    set channel [open $path r]
+    set area [string trim [read $channel]]
+    close $channel
+    return $area
 }
 
 # ============================================================================
@@ -945,10 +1172,35 @@ proc yt::sizing::verdict {results} {
     return $result
 }
 
-# One summary row: each figure's worst corner, named beside it.
+# The figures of a candidate at each corner. A candidate that fits has
+# figures at every corner and one that does not fit has none, else the
+# results come from an earlier form of the candidate.
+proc yt::sizing::corner_results {name fits} {
+    variable root
+    variable corners
+    set results [dict create]
+    foreach {corner process iss temp} $corners {
+        set figures [read_figures [file join $root build sizing $name $corner figures.txt]]
+        if {$fits && [dict exists $figures fits]} {
+            error "sizing: '$name' fits, but was not measured at $corner; run make sizing again"
+        }
+        if {!$fits && $figures ne {fits 0}} {
+            error "sizing: '$name' does not fit, but has figures at $corner; run make sizing again"
+        }
+        dict set results $corner $figures
+    }
+    return $results
+}
+
+# One summary row: each figure's worst corner, named beside it, or a row
+# that says the candidate was not measured.
 proc yt::sizing::summary_row {name} {
     variable root
     variable corners
+    set figures [read_figures [file join $root build sizing $name tt_10n figures.txt]]
+    if {[dict exists $figures fits]} {
+        return "| $name | not measured |[string repeat { |} 10]"
+    }
     set row "| $name |"
     foreach {column pick unit} {
         buf_swing_mv least %.1f  maj3_swing_mv least %.1f  margin_mv least %.1f
@@ -1018,25 +1270,20 @@ proc yt::sizing::table {} {
             append row " [dict get $candidate ${device}_w]/[dict get $candidate ${device}_l] |"
         }
         append row " [dict get $candidate maj3_load_l] |"
-        set path [file join $root build sizing $name area.txt]
-        if {![file readable $path]} {
-            error "sizing: no area for '$name'; run make sizing"
-        }
-        set channel [open $path r]
-        set area [string trim [read $channel]]
-        close $channel
-        if {[string match "does not fit*" $area]} {
-            append row " $area | |"
-        } else {
+        set area [read_area $name]
+        set fits [expr {![string match "does not fit*" $area]}]
+        if {$fits} {
             append row [format " %.2f | %.2f |" [dict get $area yt_buf_x1] [dict get $area yt_maj3_x1]]
+        } else {
+            append row " $area | |"
         }
-        set results [dict create]
-        foreach {corner process iss temp} $corners {
-            dict set results $corner \
-                [read_figures [file join $root build sizing $name $corner figures.txt]]
+        set results [corner_results $name $fits]
+        if {$fits} {
+            lassign [verdict $results] nominal mismatch
+            append row " $nominal | $mismatch |"
+        } else {
+            append row " not measured | not measured |"
         }
-        lassign [verdict $results] nominal mismatch
-        append row " $nominal | $mismatch |"
         lappend lines $row
     }
 
@@ -1061,6 +1308,9 @@ proc yt::sizing::table {} {
     foreach name $names {
         foreach {corner process iss temp} $corners {
             set figures [read_figures [file join $root build sizing $name $corner figures.txt]]
+            if {[dict exists $figures fits]} {
+                continue
+            }
             set row "| $name | $corner |"
             foreach column $columns {
                 if {[dict exists $figures $column] && \

@@ -52,7 +52,7 @@ test refusal-kinds {a parameter or generator message is a refusal, a Tcl error i
         "yt: invalid command name \"rect\""
         "Segmentation fault"
     } {
-        yt::junction_table::fit_message $text
+        yt::sizing::fit_message $text
     }
 } -result {{parameter load_w: 0.10 um is under the minimum of 0.15 um}\
     {generator: load island layout needs 40 nm more} {} {}}

@@ -43,8 +43,11 @@ compares the committed files with the built ones.
 
 `make sizing` runs the sizing study of study/sizing.tcl, which measures the candidate device
 sizes of study/candidates.txt and the drawn cells at the four corners in ngspice and writes
-build/sizing/table.md. The yt sizing study reports its last run. It takes about
-a minute on eight cores and is not part of `make test`, which runs the study's unit tests.
+build/sizing/table.md. Each schematic candidate carries the junctions of its own drawn NWell
+islands. The yt sizing study reports its last run. It took 2 minutes with `make -j8 sizing`
+on eight cores and is not part of `make test`, which runs the study's unit tests.
+`make junction-table` writes the island and its junction at each load size of the study into
+build/junctions/table.md.
 
 ## 2. Sign-off
 

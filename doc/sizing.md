@@ -20,10 +20,12 @@ At these sizes yt_buf_x1 is 12.96 µm wide (97.98 µm²) and yt_maj3_x1 20.16 µ
 signoff/yt.toml` and in klayout/wells.py.
 
 The table below gives the swing figures of the drawn cells, measured by the study on the
-netlists that `signoff extract` writes from the committed layout (candidate `drawn`). The
-driven figures are those of cells whose inputs come from the row's own cells (Section 2). Every
-figure holds its mark at every corner, and the least driven margin is 3.5 mV at tt_100p. Under
-device mismatch the margin is negative at both tt corners, and Section 5 gives the reason.
+project netlists that `make netlists` writes from the committed layout, Magic's extraction
+with the junction of every NWell island (candidate `drawn`). The figures are those of the run
+of Section 6. The driven figures are those of cells whose inputs come from the row's own cells
+(Section 2). Every figure holds its mark at every corner, and the least driven margin is 3.5 mV
+at tt_100p. Under device mismatch the margin is negative at both tt corners, and Section 5
+gives the reason.
 
 | corner | mark 4·n_n·U_T | least yt_buf_x1 swing | least yt_maj3_x1 swing | least margin | least driven yt_buf_x1 swing | least driven yt_maj3_x1 swing | least driven margin | largest distance from 150 mV | lowest 1 | highest 0 | least margin under mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -40,20 +42,54 @@ fanout of one.
 
 | corner | VBN | VBP | top device, yt_buf_x1 | top device, yt_maj3_x1 | tail, yt_buf_x1 | tail, yt_maj3_x1 | largest tail error | largest tail error, maj3 replica | gain at the crossing | delay at fanout 1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_10n | 0.173 V | 0.142 V | 106.9 mV | 79.9 mV | 144.7 mV | 110.7 mV | 0.9 % | 0.6 % | 2.42 | 87.1 ns |
-| tt_100p | 0.023 V | 0.290 V | 11.0 mV | 5.3 mV | 242.5 mV | 225.6 mV | 2.3 % | 1.3 % | 2.60 | 8.59 µs |
-| ss_10n | 0.220 V | 0.093 V | 185.1 mV | 155.6 mV | 66.2 mV | 47.5 mV | 7.9 % | 11.0 % | 1.48 | 87.7 ns |
-| ss_100p | 0.067 V | 0.240 V | 65.6 mV | 30.8 mV | 185.7 mV | 169.3 mV | 3.3 % | 2.7 % | 2.70 | 8.76 µs |
+| tt_10n | 0.173 V | 0.142 V | 106.9 mV | 79.9 mV | 144.7 mV | 110.7 mV | 0.9 % | 0.6 % | 2.42 | 214.0 ns |
+| tt_100p | 0.023 V | 0.290 V | 11.0 mV | 5.3 mV | 242.5 mV | 225.6 mV | 2.3 % | 1.3 % | 2.60 | 20.52 µs |
+| ss_10n | 0.220 V | 0.093 V | 185.1 mV | 155.6 mV | 66.2 mV | 47.5 mV | 7.9 % | 11.0 % | 1.48 | 216.0 ns |
+| ss_100p | 0.067 V | 0.240 V | 65.6 mV | 30.8 mV | 185.7 mV | 169.3 mV | 3.3 % | 2.7 % | 2.70 | 21.36 µs |
+
+The delays are those of the project netlists, whose junction of 10.2 fF on each output of
+yt_buf_x1 more than doubles them (the yt cell template, Section 7.3). The swing, bias and gain
+figures do not depend on the junction. The chosen candidate, whose yt_buf_x1 has the sizes of
+the drawn one, gives 192.6 ns at tt_10n on the schematic cells with the same junction
+(Section 3). The remaining 21.4 ns, 11 %, come from what the extraction holds beyond the
+schematic cells, the wiring capacitance and the device diffusions.
 
 ## 2. Method
 
 The study is study/sizing.tcl, run by `make sizing`. It measures every candidate of
 study/candidates.txt at tt_10n, tt_100p, ss_10n and ss_100p (25 °C, VDD = 0.40 V) on schematic
 netlists written from study/cells.sp, which holds the devices and nets of the cells' CDL with
-the candidate's sizes. The candidate `drawn` takes the sizes of gen/params.tcl and the
-netlists that `signoff extract` writes from the committed layout. Each candidate and corner is
-one folder under build/sizing with its decks and logs, each ngspice run has one thread, every
-deck sets gmin to 1e-15 S, and `make -j` shares the runs among the cores.
+the candidate's sizes and the junction of each output's NWell island. The candidate `drawn`
+takes the sizes of gen/params.tcl and the project netlists that `make netlists` writes from the
+committed layout, which carry the junction of every island. Each candidate and corner is one
+folder under build/sizing with its decks and logs, each ngspice run has one thread, every deck
+sets gmin to 1e-15 S, and `make -j` shares the runs among the cores.
+
+Each schematic candidate carries the junction of its own drawn islands, so that its delay
+compares with that of the drawn cells. The area step draws both cells with the generator at
+the candidate's sizes, Magic writes the GDS of each, and klayout/islands.py reads its NWell
+islands. char/junctions.tcl gives the junction of each output island from the kit's diode
+ddnwpsub for an output that swings from 0.25 to 0.40 V, as in the project netlists (the yt cell
+template, Section 7). The two output islands of a cell must have equal area and perimeter, or
+the step stops. The step writes the junction of each cell into build/sizing/NAME/junctions.txt
+beside area.txt. The measure reads that record and writes it into every deck as the parameters
+junction_buf and junction_maj3, and study/cells.sp places each as a capacitor from each output
+of yt_buf_x1 and yt_maj3_x1 to VSS. A record that is missing or garbled stops the measure before
+any deck runs. The decks of the candidate `drawn` take neither parameter, since its netlists
+carry the junctions already. `make` runs the measures of a candidate after its area step.
+
+The junctions of the run of Section 6 are given below for each load size that the candidates
+use. Each island has the area and perimeter that the yt cell template, Section 7.4, gives for
+its load size, where that table holds the size.
+
+| load W/L | maj3 load L | candidates | yt_buf_x1 output | yt_maj3_x1 output |
+|---|---|---|---|---|
+| 0.15/0.13 µm | 0.13 µm | first | 7.81 fF | 7.81 fF |
+| 0.15/0.13 µm | 0.15 µm | chosen_min_load | 7.81 fF | 7.83 fF |
+| 0.50/1.00 µm | 1.15 µm | chosen_half_load | 8.75 fF | 8.89 fF |
+| 1.00/2.00 µm | 2.00 µm | first_load, narrow, graded_long, graded_short, wide_buffer, wide_levels, graded_tail4, small_tail, uniform, uniform_maj3_tail, chosen_even_load, large_pairs | 10.21 fF | 10.21 fF |
+| 1.00/2.00 µm | 2.30 µm | short_pair, chosen_even_tail, chosen | 10.21 fF | 10.50 fF |
+| 1.00/4.00 µm | 4.60 µm | chosen_long_load | 12.14 fF | 12.72 fF |
 
 Each run measures the quantities below.
 
@@ -83,9 +119,10 @@ Each run measures the quantities below.
    less three sigma of each sample's least margin over every vector of both cells.
 6. Speed. A buffer driven by a buffer and loaded by a third, from an ideal edge, gives the
    larger of the rising and falling differential delays, and a buffer swept through its
-   crossing gives the gain there.
+   crossing gives the gain there. Each output carries the junction of its island.
 7. Area. The generator draws both cells at the candidate's sizes, and the area is that of the
-   LEF outline. A candidate that the template cannot hold says so.
+   LEF outline. A candidate that the template cannot hold says so, has no islands and is not
+   measured, and the table gives it as not measured.
 
 A candidate holds at the four corners when its margin with ideal and with driven inputs is
 0 mV or more (row swing_margin), every driven swing lies within 20 mV of 150 mV (row
@@ -102,8 +139,9 @@ that the sizing issue gave. `wide_buffer`, `wide_levels`, `graded_tail4`, `small
 vectors under a similar replica bias, made with scratch scripts outside the project, and
 `uniform_maj3_tail` is a direction of the fresh review of this study (the yt design review
 table, Section 5). The rows named after `chosen` vary its tail and loads, and
-`chosen_min_load` puts the minimum-size load beside it. The misses of each candidate are listed
-in build/sizing/table.md.
+`chosen_min_load` puts the minimum-size load beside it. The areas and verdicts are those of
+the run of Section 6, and equal those of the run before this step. The misses of each candidate
+are listed in build/sizing/table.md.
 
 | candidate | tail W/L | maj3 tail W | pair W/L | level 1 W/L | level 2 W/L | level 3 W/L | load W/L | maj3 load L | yt_buf_x1 µm² | yt_maj3_x1 µm² | four corners | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -128,31 +166,32 @@ in build/sizing/table.md.
 | large_pairs | 0.60/8.00 | 0.60 | 0.60/1.00 | 0.60/1.00 | 0.60/1.00 | 0.60/1.00 | 1.00/2.00 | 2.00 | 108.86 | 174.18 | misses | misses |
 | drawn | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1.00/2.00 | 2.25 | 97.98 | 152.41 | holds | misses |
 
-The worst figure of each candidate over the four corners is given below, with the corner that
-sets it.
+The worst figure of each candidate over the four corners in the run of Section 6 is given
+below, with the corner that sets it. Against a run of the sources before this step, only the
+delays of the schematic candidates differ, since they now carry the junctions of their islands.
 
 | candidate | least yt_buf_x1 swing | least yt_maj3_x1 swing | least margin | least driven margin | largest distance from 150 mV | highest output 0 | largest tail error | largest tail error, maj3 replica | least mismatch margin | VBP span | delay at tt_10n |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| first | 128.1 mV tt_100p | 103.8 mV tt_100p | −26.5 mV tt_100p | −134.8 mV tt_100p | 154.5 mV tt_100p | 0.3335 V tt_100p | 3.7 % ss_10n | 4.1 % ss_10n | −170.7 mV tt_10n | −0.015 to 0.257 V | 26.2 ns |
-| first_load | 128.3 mV tt_100p | 104.8 mV tt_100p | −25.5 mV tt_100p | −134.5 mV tt_100p | 154.2 mV tt_100p | 0.3377 V tt_100p | 3.7 % ss_10n | 4.1 % ss_10n | −83.6 mV tt_10n | 0.093 to 0.290 V | 84.1 ns |
-| narrow | 146.3 mV tt_100p | 67.5 mV ss_10n | −58.7 mV ss_10n | −273.2 mV ss_10n | 297.0 mV ss_10n | 0.3999 V ss_10n | 40.0 % ss_10n | no VBN at ss_10n | −113.8 mV tt_10n | 0.093 to 0.290 V | 66.4 ns |
-| graded_long | 144.7 mV tt_100p | 120.0 mV ss_10n | −4.0 mV ss_10n | −52.2 mV ss_10n | 78.1 mV ss_10n | 0.3146 V ss_10n | 13.6 % ss_10n | 19.4 % ss_10n | −87.8 mV tt_10n | 0.093 to 0.290 V | 66.2 ns |
-| graded_short | 146.3 mV tt_100p | 95.9 mV ss_10n | −30.2 mV ss_10n | −147.3 mV ss_10n | 171.1 mV ss_10n | 0.3779 V ss_10n | 26.4 % ss_10n | 57.1 % ss_10n | −98.4 mV tt_10n | 0.093 to 0.290 V | 66.4 ns |
-| wide_buffer | 143.9 mV tt_100p | 134.9 mV tt_100p | −14.9 mV tt_100p | −26.4 mV tt_100p | 26.6 mV tt_100p | 0.2672 V tt_100p | 12.4 % ss_10n | 13.6 % ss_10n | −94.7 mV tt_100p | 0.093 to 0.290 V | 79.2 ns |
-| wide_levels | 145.2 mV tt_100p | 130.9 mV tt_100p | −12.8 mV tt_100p | −34.1 mV tt_100p | 40.3 mV tt_100p | 0.2760 V tt_100p | 3.1 % ss_10n | 6.7 % ss_10n | −118.1 mV tt_10n | 0.093 to 0.290 V | 72.1 ns |
-| graded_tail4 | 144.6 mV tt_100p | 128.9 mV tt_100p | −0.2 mV tt_100p | −35.3 mV tt_100p | 56.2 mV tt_100p | 0.2858 V tt_100p | 6.8 % ss_10n | 8.7 % ss_10n | −55.0 mV tt_10n | 0.093 to 0.290 V | 66.0 ns |
-| small_tail | 142.9 mV tt_100p | 127.8 mV tt_100p | 0.4 mV tt_100p | −45.8 mV tt_100p | 68.4 mV tt_100p | 0.2931 V tt_100p | 7.9 % ss_10n | 10.3 % ss_10n | −101.7 mV tt_10n | 0.093 to 0.290 V | 67.0 ns |
-| uniform | 143.0 mV tt_100p | 127.8 mV tt_100p | 0.4 mV tt_100p | −46.3 mV tt_100p | 68.9 mV tt_100p | 0.2934 V tt_100p | 8.3 % ss_10n | 10.8 % ss_10n | −42.4 mV tt_10n | 0.093 to 0.290 V | 66.0 ns |
-| uniform_maj3_tail | 143.0 mV tt_100p | 132.3 mV tt_100p | 4.8 mV tt_100p | −18.9 mV tt_100p | 41.4 mV tt_100p | 0.2731 V tt_100p | 7.2 % ss_100p | 6.1 % ss_100p | −34.7 mV tt_10n | 0.093 to 0.290 V | 66.0 ns |
-| short_pair | 145.9 mV tt_100p | 139.2 mV tt_100p | 7.1 mV tt_100p | 1.8 mV tt_100p | 16.1 mV tt_100p | 0.2543 V ss_10n | 6.8 % ss_10n | 9.0 % ss_10n | −31.0 mV tt_10n | 0.093 to 0.290 V | 65.8 ns |
-| chosen_even_tail | 144.5 mV tt_100p | 138.3 mV tt_100p | 9.2 mV tt_100p | 2.5 mV tt_100p | 18.4 mV tt_100p | 0.2608 V ss_10n | 10.6 % ss_10n | 14.6 % ss_10n | −25.8 mV tt_10n | 0.093 to 0.290 V | 65.9 ns |
-| chosen_even_load | 144.5 mV tt_100p | 128.9 mV ss_10n | 3.1 mV tt_100p | −17.9 mV ss_10n | 43.8 mV ss_10n | 0.2866 V ss_10n | 7.9 % ss_10n | 10.9 % ss_10n | −37.2 mV tt_10n | 0.093 to 0.290 V | 65.9 ns |
-| chosen | 144.5 mV tt_100p | 140.2 mV tt_100p | 11.1 mV tt_100p | 4.1 mV tt_100p | 19.4 mV tt_10n | 0.2551 V tt_100p | 8.0 % ss_10n | 11.0 % ss_10n | −23.7 mV tt_10n | 0.093 to 0.290 V | 65.9 ns |
-| chosen_min_load | 144.6 mV tt_100p | 51.9 mV ss_100p | −73.2 mV ss_100p | −273.1 mV ss_100p | 298.1 mV ss_10n | 0.4000 V ss_10n | 7.6 % ss_10n | 10.3 % ss_10n | −145.6 mV tt_10n | −0.015 to 0.257 V | 7.6 ns |
-| chosen_half_load | 144.5 mV tt_100p | 139.6 mV tt_100p | 10.5 mV tt_100p | 3.8 mV tt_100p | 17.1 mV tt_100p | 0.2602 V ss_10n | 7.9 % ss_10n | 11.0 % ss_10n | −45.1 mV tt_10n | 0.086 to 0.287 V | 21.7 ns |
-| chosen_long_load | 144.5 mV tt_100p | 140.8 mV tt_100p | 11.7 mV tt_100p | 4.5 mV tt_100p | 23.0 mV tt_10n | 0.2552 V tt_100p | 8.0 % ss_10n | 11.0 % ss_10n | −20.7 mV tt_100p | 0.071 to 0.270 V | 117.4 ns |
-| large_pairs | 123.3 mV tt_100p | 98.1 mV tt_100p | −29.9 mV tt_100p | −130.2 mV tt_100p | 152.2 mV tt_100p | 0.3373 V tt_100p | 1.8 % ss_10n | 2.0 % ss_10n | −43.0 mV tt_100p | 0.093 to 0.290 V | 90.0 ns |
-| drawn | 144.6 mV tt_100p | 139.2 mV tt_100p | 10.1 mV tt_100p | 3.5 mV tt_100p | 17.4 mV tt_100p | 0.2585 V ss_10n | 7.9 % ss_10n | 11.0 % ss_10n | −18.7 mV tt_100p | 0.093 to 0.290 V | 87.1 ns |
+| first | 128.1 mV tt_100p | 103.8 mV tt_100p | −26.5 mV tt_100p | −134.8 mV tt_100p | 154.5 mV tt_100p | 0.3335 V tt_100p | 3.7 % ss_10n | 4.1 % ss_10n | −170.7 mV tt_10n | −0.015 to 0.257 V | 121.1 ns |
+| first_load | 128.3 mV tt_100p | 104.8 mV tt_100p | −25.5 mV tt_100p | −134.5 mV tt_100p | 154.2 mV tt_100p | 0.3377 V tt_100p | 3.7 % ss_10n | 4.1 % ss_10n | −83.6 mV tt_10n | 0.093 to 0.290 V | 208.3 ns |
+| narrow | 146.3 mV tt_100p | 67.5 mV ss_10n | −58.7 mV ss_10n | −273.2 mV ss_10n | 297.0 mV ss_10n | 0.3999 V ss_10n | 40.0 % ss_10n | no VBN at ss_10n | −113.8 mV tt_10n | 0.093 to 0.290 V | 193.9 ns |
+| graded_long | 144.7 mV tt_100p | 120.0 mV ss_10n | −4.0 mV ss_10n | −52.2 mV ss_10n | 78.1 mV ss_10n | 0.3146 V ss_10n | 13.6 % ss_10n | 19.4 % ss_10n | −87.8 mV tt_10n | 0.093 to 0.290 V | 193.2 ns |
+| graded_short | 146.3 mV tt_100p | 95.9 mV ss_10n | −30.2 mV ss_10n | −147.3 mV ss_10n | 171.1 mV ss_10n | 0.3779 V ss_10n | 26.4 % ss_10n | 57.1 % ss_10n | −98.4 mV tt_10n | 0.093 to 0.290 V | 193.9 ns |
+| wide_buffer | 143.9 mV tt_100p | 134.9 mV tt_100p | −14.9 mV tt_100p | −26.4 mV tt_100p | 26.6 mV tt_100p | 0.2672 V tt_100p | 12.4 % ss_10n | 13.6 % ss_10n | −94.7 mV tt_100p | 0.093 to 0.290 V | 205.5 ns |
+| wide_levels | 145.2 mV tt_100p | 130.9 mV tt_100p | −12.8 mV tt_100p | −34.1 mV tt_100p | 40.3 mV tt_100p | 0.2760 V tt_100p | 3.1 % ss_10n | 6.7 % ss_10n | −118.1 mV tt_10n | 0.093 to 0.290 V | 198.8 ns |
+| graded_tail4 | 144.6 mV tt_100p | 128.9 mV tt_100p | −0.2 mV tt_100p | −35.3 mV tt_100p | 56.2 mV tt_100p | 0.2858 V tt_100p | 6.8 % ss_10n | 8.7 % ss_10n | −55.0 mV tt_10n | 0.093 to 0.290 V | 192.8 ns |
+| small_tail | 142.9 mV tt_100p | 127.8 mV tt_100p | 0.4 mV tt_100p | −45.8 mV tt_100p | 68.4 mV tt_100p | 0.2931 V tt_100p | 7.9 % ss_10n | 10.3 % ss_10n | −101.7 mV tt_10n | 0.093 to 0.290 V | 193.7 ns |
+| uniform | 143.0 mV tt_100p | 127.8 mV tt_100p | 0.4 mV tt_100p | −46.3 mV tt_100p | 68.9 mV tt_100p | 0.2934 V tt_100p | 8.3 % ss_10n | 10.8 % ss_10n | −42.4 mV tt_10n | 0.093 to 0.290 V | 192.8 ns |
+| uniform_maj3_tail | 143.0 mV tt_100p | 132.3 mV tt_100p | 4.8 mV tt_100p | −18.9 mV tt_100p | 41.4 mV tt_100p | 0.2731 V tt_100p | 7.2 % ss_100p | 6.1 % ss_100p | −34.7 mV tt_10n | 0.093 to 0.290 V | 192.8 ns |
+| short_pair | 145.9 mV tt_100p | 139.2 mV tt_100p | 7.1 mV tt_100p | 1.8 mV tt_100p | 16.1 mV tt_100p | 0.2543 V ss_10n | 6.8 % ss_10n | 9.0 % ss_10n | −31.0 mV tt_10n | 0.093 to 0.290 V | 192.8 ns |
+| chosen_even_tail | 144.5 mV tt_100p | 138.3 mV tt_100p | 9.2 mV tt_100p | 2.5 mV tt_100p | 18.4 mV tt_100p | 0.2608 V ss_10n | 10.6 % ss_10n | 14.6 % ss_10n | −25.8 mV tt_10n | 0.093 to 0.290 V | 192.6 ns |
+| chosen_even_load | 144.5 mV tt_100p | 128.9 mV ss_10n | 3.1 mV tt_100p | −17.9 mV ss_10n | 43.8 mV ss_10n | 0.2866 V ss_10n | 7.9 % ss_10n | 10.9 % ss_10n | −37.2 mV tt_10n | 0.093 to 0.290 V | 192.6 ns |
+| chosen | 144.5 mV tt_100p | 140.2 mV tt_100p | 11.1 mV tt_100p | 4.1 mV tt_100p | 19.4 mV tt_10n | 0.2551 V tt_100p | 8.0 % ss_10n | 11.0 % ss_10n | −23.7 mV tt_10n | 0.093 to 0.290 V | 192.6 ns |
+| chosen_min_load | 144.6 mV tt_100p | 51.9 mV ss_100p | −73.2 mV ss_100p | −273.1 mV ss_100p | 298.1 mV ss_10n | 0.4000 V ss_10n | 7.6 % ss_10n | 10.3 % ss_10n | −145.6 mV tt_10n | −0.015 to 0.257 V | 103.5 ns |
+| chosen_half_load | 144.5 mV tt_100p | 139.6 mV tt_100p | 10.5 mV tt_100p | 3.8 mV tt_100p | 17.1 mV tt_100p | 0.2602 V ss_10n | 7.9 % ss_10n | 11.0 % ss_10n | −45.1 mV tt_10n | 0.086 to 0.287 V | 130.7 ns |
+| chosen_long_load | 144.5 mV tt_100p | 140.8 mV tt_100p | 11.7 mV tt_100p | 4.5 mV tt_100p | 23.0 mV tt_10n | 0.2552 V tt_100p | 8.0 % ss_10n | 11.0 % ss_10n | −20.7 mV tt_100p | 0.071 to 0.270 V | 267.7 ns |
+| large_pairs | 123.3 mV tt_100p | 98.1 mV tt_100p | −29.9 mV tt_100p | −130.2 mV tt_100p | 152.2 mV tt_100p | 0.3373 V tt_100p | 1.8 % ss_10n | 2.0 % ss_10n | −43.0 mV tt_100p | 0.093 to 0.290 V | 214.6 ns |
+| drawn | 144.6 mV tt_100p | 139.2 mV tt_100p | 10.1 mV tt_100p | 3.5 mV tt_100p | 17.4 mV tt_100p | 0.2585 V ss_10n | 7.9 % ss_10n | 11.0 % ss_10n | −18.7 mV tt_100p | 0.093 to 0.290 V | 214.0 ns |
 
 ## 4. Choice
 
@@ -189,10 +228,14 @@ and sixteen times its area, and moves the mismatch margin at tt_10n from −101.
 The load's W/L sets VBP. The minimum-size load needs −0.015 V at ss_10n, beyond any amplifier on
 a 0.40 V supply, and loses the maj3 swing (`chosen_min_load`). A load of 1.00 by 2.00 µm moves
 the span to 0.093 to 0.290 V, 93 mV clear of VSS and 110 mV clear of VDD. A load of 0.50 by
-1.00 µm has the same W/L and a third of the delay, and loses 21.4 mV of mismatch margin
-(`chosen_half_load`). A load of 1.00 by 4.00 µm gains 3 mV of mismatch margin, nearly doubles
-the delay and takes the tt_10n swing 23.0 mV from 150 mV (`chosen_long_load`). The chosen load
-is the 1.00 by 2.00 µm of the plan's risk R5.
+1.00 µm has the same W/L and about two thirds of the delay, 130.7 ns against 192.6 ns at
+tt_10n, and loses 21.4 mV of mismatch margin (`chosen_half_load`). A load of 1.00 by 4.00 µm
+gains 3 mV of mismatch margin, adds 39 % to the delay at 267.7 ns and takes the tt_10n swing
+23.0 mV from 150 mV (`chosen_long_load`). The junction of the load's island moves little with
+the load's size (the yt cell template, Section 7.4) and sets most of each delay. The load
+therefore moves the delay less than in the run before this step, whose schematic cells had no
+junction, and where the half load gave a third of the delay and the long load nearly doubled
+it. The chosen load is the 1.00 by 2.00 µm of the plan's risk R5.
 
 With one VBN from a buffer replica every tail stays within 8.0 % of ISS. A maj3 replica would
 take the tails to 11.0 % at ss_10n, so the replica of yt_bias stays a buffer replica.
@@ -215,11 +258,22 @@ take the tails to 11.0 % at ss_10n, so the replica of yt_bias stays a buffer rep
 
 ## 6. Runs
 
-Every figure above was made by one `make -j6 sizing` run on this machine from the sources of
-this step, in 2 min 54 s while other runs shared the machine. Only the rows of the candidate
-`drawn` differ from the run before it, whose maj3 loads were 2.30 µm long, and a second run of
-that earlier set in a fresh clone on two cores (`taskset -c 0,1 make -j2 sizing`, eight
-minutes) had written a byte-equal table. The tables are
-copied from build/sizing/table.md, which the run writes. `make sizing` is not part of `make test`. The tests of the study's code in
-tests/sizing.test are, and they compare the study's VBP, swing, gain at the crossing and delay
-at tt_10n with second simulations or with the replica's 150 mV.
+Every figure above was made by one `make -j8 sizing` run on this machine from the sources of
+this step, into an emptied build/sizing, in 2 min 2 s. The tables are copied from
+build/sizing/table.md, which the run writes, and the junctions of Section 2 from each
+candidate's junctions.txt.
+
+A run of the sources before this step in a fresh clone, on the same project netlists
+(`make -j6 sizing`, 2 min 5 s), wrote a table in which every figure of the schematic candidates
+equals the one that the earlier form of this document gave. Against that table the run of this
+step differs only in the delays of the schematic candidates, at every corner, since their
+outputs now carry the junctions. The verdicts and the chosen set are unchanged. The delays of
+the candidate `drawn` are equal in both runs, 214.0 ns at tt_10n. The earlier form of this
+document gave 87.1 ns, from a run on the netlists of `signoff extract`, before the project
+netlists carried the junctions.
+
+`make sizing` is not part of `make test`. The tests of the study's code in tests/sizing.test
+are, and they compare the study's VBP, swing, gain at the crossing and delay at tt_10n with
+second simulations or with the replica's 150 mV. They also draw the chosen candidate and check
+its junction record, and check that a missing or garbled record, output islands that differ
+and a schematic deck without the junctions stop the study.
