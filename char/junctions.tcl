@@ -17,6 +17,9 @@ namespace eval yt::junctions {
     # and the reference node IREF, which the tail regulator holds at VREF.
     variable held {R2 IREF}
 
+    # Ports at a bias of their own, which no island's range covers
+    variable biased {VBN VBP VREF VSS}
+
     # Parts of ddnwpsub that carry charge, with the kit's model of each:
     # the island's bottom and side wall, and a fixed side-wall length per
     # device that the kit fits to the corners of its test structures.
@@ -144,16 +147,22 @@ proc yt::junctions::island_farads {kit area perimeter low high} {
 }
 
 # Voltage range of an island's net: VDD's well sits at VDD, a held net at
-# VREF, and every other net swings from VDD - V_SW to VDD.
-proc yt::junctions::net_range {net vdd swing} {
+# VREF, and a signal port of the cell swings from VDD - V_SW to VDD. Any
+# other net has no known range, and fails.
+proc yt::junctions::net_range {net ports vdd swing} {
     variable held
-    if {[string toupper $net] eq "VDD"} {
+    variable biased
+    set name [string toupper $net]
+    if {$name eq "VDD"} {
         return [list $vdd $vdd]
     }
-    if {[string toupper $net] in $held} {
+    if {$name in $held} {
         return [list [expr {$vdd - $swing}] [expr {$vdd - $swing}]]
     }
-    return [list [expr {$vdd - $swing}] $vdd]
+    if {$name in [string toupper $ports] && $name ni $biased} {
+        return [list [expr {$vdd - $swing}] $vdd]
+    }
+    error "junctions: an island on $net has no operating range, since $net is neither VDD, a net held at VREF nor a signal port"
 }
 
 # ============================================================================
@@ -216,8 +225,9 @@ proc yt::junctions::read_record {path cell} {
 # Netlist
 # ============================================================================
 
-# Magic's flat netlist of the cell: its text, and its nodes by lower-case
-# name, each with the spelling that the netlist uses.
+# Magic's flat netlist of the cell: its text, its ports, its nodes by
+# lower-case name, each with the spelling that the netlist uses, and the
+# body nets of its pMOS, in lower case.
 proc yt::junctions::read_extracted {path cell} {
     set text [yt::post::read_text $path]
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
@@ -226,12 +236,17 @@ proc yt::junctions::read_extracted {path cell} {
     if {[regexp -all -nocase -line {^\.ends\M} $text] != 1} {
         error "junctions: [file tail $path] does not hold one .ends"
     }
+    set ports [regexp -all -inline {\S+} $ports]
     set nodes [dict create]
-    foreach port [regexp -all -inline {\S+} $ports] {
+    foreach port $ports {
         dict set nodes [string tolower $port] $port
     }
+    set bodies {}
     foreach line [split $text "\n"] {
         set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]] && [lindex $words 5] eq "sg13_lv_pmos"} {
+            lappend bodies [string tolower [lindex $words 4]]
+        }
         switch -regexp -- [string index [lindex $words 0] 0] {
             {[Xx]} {set terminals [lrange $words 1 end-1]}
             {[CcRr]} {set terminals [lrange $words 1 2]}
@@ -246,21 +261,40 @@ proc yt::junctions::read_extracted {path cell} {
     if {![dict exists $nodes vss]} {
         error "junctions: [file tail $path] has no node VSS"
     }
-    return [list $text $nodes]
+    return [list $text $ports $nodes [lsort -unique $bodies]]
 }
 
 # The project netlist's text.
 proc yt::junctions::netlist {kit record extracted cell vdd swing} {
-    lassign [read_extracted $extracted $cell] text nodes
+    lassign [read_extracted $extracted $cell] text ports nodes bodies
     set islands [read_record $record $cell]
-    set lines {}
-    set added 0.0
+
+    # Every island on a node, every pMOS body on an island, and every
+    # island on a pMOS body or VDD
     foreach island $islands {
         set net [dict get $island net]
         if {![dict exists $nodes [string tolower $net]]} {
             error "junctions: island [dict get $island index] of $cell names the net $net, which is no node of [file tail $extracted]"
         }
-        lassign [net_range $net $vdd $swing] low high
+    }
+    set island_nets [lsort -unique [lmap island $islands {string tolower [dict get $island net]}]]
+    foreach body $bodies {
+        if {$body ni $island_nets} {
+            error "junctions: [file tail $extracted] has a pMOS body on [dict get $nodes $body], which no island of [file tail $record] carries"
+        }
+    }
+    foreach island $islands {
+        set net [string tolower [dict get $island net]]
+        if {$net ni $bodies && $net ne "vdd"} {
+            error "junctions: island [dict get $island index] of $cell is on [dict get $island net], which holds no pMOS body in [file tail $extracted]"
+        }
+    }
+
+    set lines {}
+    set added 0.0
+    foreach island $islands {
+        set net [dict get $island net]
+        lassign [net_range $net $ports $vdd $swing] low high
         set farads [island_farads $kit [dict get $island area] [dict get $island perimeter] $low $high]
         lappend lines [format "* island %d, %.4f um2, %.3f um, %.3f to %.3f V: area %.4g, side %.4g, corner %.4g F" \
                            [dict get $island index] [dict get $island area] \

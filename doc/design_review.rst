@@ -922,19 +922,21 @@ at each corner in both ways, and from the tests that the rows name.
      - Each junction is a capacitor at the operating voltage: the charge over the swing from
        VDD − 150 mV to VDD for an output, the capacitance at VREF for R2 and IREF and at VDD
        for a well on VDD. Over the swing the side wall, the largest part, moves by about 4 %.
-       The leakage, about 1.8 fA on a 6 µm² island at 0.25 V, is left out of the netlist.
+       The leakage, 0.85 fA on a 6 µm² island at 0.25 V, is left out of the netlist.
      - tests/junctions.test, ranges and hand-held; the leakage is open until the leakfloor
        bench counts it (``unbuilt:bench:leakfloor``).
    * - 3
      - ddnwpsub is the isolation box's model, and its fixed term of 389.8 aF/µm over 14.4 µm
        per device gives every island 4.84 fF over the swing, 47 to 62 % of the junction at
-       the load sizes of the sizing study. A plain island may have much less; the kit's
-       ESD-well model would give 0.6 fF on an island of yt_buf_x1 against 10.2 fF.
+       the load sizes of the sizing study. The kit's fit of a plain well under its ESD diodes
+       gives that well 17.2 fF over the swing where ddnwpsub gives 51.0 fF, and it bounds an
+       island of yt_buf_x1 at 0.63 to 2.5 fF against the netlist's 10.2 fF.
      - medium
-     - None in this step, since the kit holds no better model; the template datasheet states
-       what the choice may overstate. A larger junction errs on the safe side for delay and
-       on the unsafe side for critical charge, so a critical charge is to be stated beside
-       its value without the fixed term.
+     - None in this step, since the kit holds no model of a plain well that scales to a small
+       island; the template datasheet states the bound and what the choice may overstate. A
+       larger junction errs on the safe side for delay and on the unsafe side for critical
+       charge, so a critical charge is to be stated beside its value at the low end of the
+       range.
      - Open until the upset benches report both (``unbuilt:bench:upset_dff``).
    * - 4
      - The row bias_startup, which judges the replica error alone, passes on the project
@@ -979,3 +981,97 @@ at each corner in both ways, and from the tests that the rows name.
      - The generator labels R2 on the island's first tie, a label that is no port; the LEF
        is unchanged and lvs passes.
      - make netlists on yt_bias; the no-label case of tests/islands.test.
+
+11. Findings of the review of the island junctions
+==================================================
+
+The change of Section 10 went to one reviewer who had no part in it, briefed with the issue of
+this step and the plan's Sections 1, 3, 4, 6, 8, 9, 10 and 13. The reviewer worked in a clone
+of the first commit of the step, ran two full sign-off runs, ``signoff sim`` runs of the bias
+and swing benches, two runs of the fault entries, four measures of the sizing study at
+tt_10n, ngspice decks of its own of the kit's ddnwpsub, the netlist writer on records of its
+own and every tcltest file. It did not run the whole sizing study. It found the kit's diode
+matching the writer within 0.2 % at two more island sizes and another voltage range, the
+operating voltages of IREF, R2 and the outputs within the writer's ranges, no junction counted
+twice, and the project netlists in every bench and in the logic check. Its seven findings and
+what was done with them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The template datasheet compared ddnwpsub only with the ESD well's fit read as all
+       bottom. Over the swing that fit gives its own well 17.2 fF where ddnwpsub gives 51.0 fF,
+       and it bounds an island of yt_buf_x1 at 0.63 to 2.5 fF against the netlist's 10.2 fF,
+       so the delays may be up to twice too long and the critical charges to come too large.
+     - medium
+     - The yt cell template, Section 7.1, now gives the bound and a hand estimate of the delay
+       at its ends, and says that a critical charge is to be stated at the low end too. The
+       netlist keeps ddnwpsub, the kit's only model that scales to a small island, as Section
+       10, finding 3, gives.
+     - Open until the upset benches report both (``unbuilt:bench:upset_dff``).
+   * - 2
+     - The sizing study's schematic candidates carried no junction (chosen 65.9 ns at tt_10n
+       against 214.0 ns for the drawn cells), and its datasheet gave the drawn delay of
+       Magic's netlists.
+     - medium
+     - Fixed in this step after the review: the study's area step draws each candidate's
+       islands and records their junctions, every schematic deck carries them, and
+       ``make sizing`` was run again; chosen gives 192.6 ns. The chosen set and every verdict
+       stayed as they were.
+     - tests/sizing.test, the junction record, deck and area cases; the yt sizing study,
+       Sections 1 to 4.
+   * - 3
+     - The row bias_startup passes on the project netlists while the start-up fault stands.
+       The reviewer confirmed the cause both ways at ss_10n: Magic's netlists with the run
+       stretched 2.444 times pass with 1.78 mV, and the project netlists with it shrunk
+       to 0.409 times miss with 95.4 mV.
+     - medium
+     - The reviewer proposed timing the run from the fixed delay guess. Not taken, since the
+       specification's row asks for 1000 gate delays, and the gate delay with the junctions
+       is the real one; the row's figure, the replica error alone, is what misses the fault.
+       The review's row stays open with the figures, and the closing note of this step asks
+       for the row to judge the tails as well.
+     - Open (``unbuilt:review3:finding_2``).
+   * - 4
+     - The writer accepted a record of no islands for yt_maj3_x1, whose netlist has pMOS
+       bodies on Y and Y_N, and gave an island on VBN the swing of an output.
+     - medium
+     - Fixed: every pMOS body of the netlist must lie on an island of the record, every
+       island on a pMOS body or on VDD, and an island's net must be VDD, a net held at VREF or
+       a signal port other than the bias tracks and VREF; anything else fails.
+     - tests/junctions.test, record-no-islands, record-island-left-out,
+       record-island-without-body, record-island-on-bias, range-bias-port and
+       range-inner-net.
+   * - 5
+     - The delay test took ΔC from the capacitor in the netlist under test, so a factor of 2
+       in that capacitor would have scaled both sides and left the ratio at 1.22.
+     - low
+     - Fixed: the test computes ΔC by hand from the island record's area and perimeter with
+       the kit's values written out, and the ratio still reads 1.22.
+     - tests/junctions.test, delay-shift.
+   * - 6
+     - The figures before the junctions were given only in part: the delays at the slow
+       corners, the start-up errors at three corners, and what sign-off's pex figure now
+       holds.
+     - low
+     - The yt cell template, Section 7.5, gives every corner before and after, and the pex
+       figure's share of junctions.
+     - The sign-off runs and ``signoff sim`` runs named there.
+   * - 7
+     - No open row said that the leakage of the islands is to be counted, and the quoted
+       1.8 fA included 1.0 fA of ngspice's gmin across the model's four diodes.
+     - low
+     - The row of the leakfloor bench now names the island leakage, and the test takes the
+       diode's own 0.85 fA with gmin lowered to 10⁻¹⁸ S.
+     - tests/junctions.test, ngspice-diode; ``unbuilt:bench:leakfloor``.
+
+The reviewer also found the 'tool:' row of the fault entry justified and proposed naming the
+``extracted`` key's match in it, which refuses a project netlist of the planted layout; the row
+now names both refusals.

@@ -159,14 +159,11 @@ proc yt::junction_table::island_figures {island} {
 # a net that swings.
 proc yt::junction_table::same_island {islands} {
     variable cell
-    variable vdd
-    variable swing
     if {[llength $islands] != 2} {
         error "junctions: $cell has [llength $islands] islands, not 2"
     }
     foreach island $islands {
-        lassign [yt::junctions::net_range [dict get $island net] $vdd $swing] low high
-        if {$high - $low < 1e-9} {
+        if {[dict get $island net] ni $yt::sizing::outputs} {
             error "junctions: island [dict get $island index] of $cell is on\
                    [dict get $island net], which does not swing"
         }

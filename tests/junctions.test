@@ -28,10 +28,13 @@ proc case_file {name text} {
     return $path
 }
 
+# A load on Y and a replica load on r2, each with its body on its drain
 set netlist_text {* yt_case, extracted by Magic
-.subckt yt_case A Y Y_N VDD VSS
-X0 VDD A Y_N Y_N sg13_lv_pmos w=1u l=2u
-X1 Y A r2 VSS sg13_lv_nmos w=1u l=1u
+.subckt yt_case A Y Y_N VBN VDD VSS
+X0 VDD A Y Y sg13_lv_pmos w=1u l=2u
+X1 VDD A r2 r2 sg13_lv_pmos w=1u l=2u
+X2 Y A r2 VSS sg13_lv_nmos w=1u l=1u
+X3 Y_N VBN cs VSS sg13_lv_nmos w=1u l=1u
 Cw0 Y VSS 1e-16
 .ends yt_case
 }
@@ -75,10 +78,27 @@ test hand-held {a net held at VREF takes the capacitance at that voltage} -body 
     format %.4f [expr {[dict get $farads total] * 1e15}]
 } -result 9.6036
 
-test ranges {VDD, held nets and swinging nets take their own ranges} -body {
-    list [yt::junctions::net_range VDD 0.4 0.15] [yt::junctions::net_range r2 0.4 0.15] \
-        [yt::junctions::net_range IREF 0.4 0.15] [yt::junctions::net_range Y_N 0.4 0.15]
+set case_ports {A A_N Y Y_N VBN VBP VDD VSS}
+
+test ranges {VDD, held nets and signal ports take their own ranges} -body {
+    global case_ports
+    list [yt::junctions::net_range VDD $case_ports 0.4 0.15] \
+        [yt::junctions::net_range r2 $case_ports 0.4 0.15] \
+        [yt::junctions::net_range IREF $case_ports 0.4 0.15] \
+        [yt::junctions::net_range Y_N $case_ports 0.4 0.15]
 } -result {{0.4 0.4} {0.25 0.25} {0.25 0.25} {0.25 0.4}}
+
+test range-bias-port {an island on a bias track has no range and fails} -body {
+    global case_ports
+    catch {yt::junctions::net_range VBN $case_ports 0.4 0.15} message
+    set message
+} -result {junctions: an island on VBN has no operating range, since VBN is neither VDD, a net held at VREF nor a signal port}
+
+test range-inner-net {an island on an inner net that is not held fails} -body {
+    global case_ports
+    catch {yt::junctions::net_range cs $case_ports 0.4 0.15} message
+    set message
+} -result {junctions: an island on cs has no operating range, since cs is neither VDD, a net held at VREF nor a signal port}
 
 # ============================================================================
 # Second simulation: the kit's own diode in ngspice
@@ -86,7 +106,9 @@ test ranges {VDD, held nets and swinging nets take their own ranges} -body {
 
 # The same island as the kit's ddnwpsub instance: the charge it takes on a
 # ramp from 0.25 to 0.40 V, its AC capacitance at 0.25 V and its leakage
-# there, which the netlist leaves out, printed for the record. The model's
+# there, which the netlist leaves out, printed for the record; the leakage
+# is taken with gmin lowered to 1e-18 S, since ngspice puts the deck's
+# 1e-15 S across each of the model's four diodes. The model's
 # temperature terms (25 C against its 27 C) move both by about 0.2 %.
 test ngspice-diode {the writer's capacitance matches the kit diode in ngspice within 1 %} -body {
     global diodes
@@ -99,7 +121,7 @@ test ngspice-diode {the writer's capacitance matches the kit diode in ngspice wi
         ".control" "tran 1n 1u" "meas tran charge integ i(vn1) from=0 to=1u" \
         "let c_step = -charge / 0.15" "echo \"junction_step_f \$&c_step\"" \
         "ac lin 1 1e6 1e6" "let c_held = -imag(i(vn2)) / (2 * pi * 1e6)" \
-        "echo \"junction_held_f \$&c_held\"" "op" "let leak = -i(vn2)" \
+        "echo \"junction_held_f \$&c_held\"" "option gmin=1e-18" "op" "let leak = -i(vn2)" \
         "echo \"junction_leak_a \$&leak\"" ".endc" ".end"] "\n"]
     close $channel
     exec sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1} sh $folder
@@ -107,7 +129,7 @@ test ngspice-diode {the writer's capacitance matches the kit diode in ngspice wi
     set kit [yt::junctions::read_kit $diodes]
     set step [dict get [yt::junctions::island_farads $kit 6.0 10.0 0.25 0.40] total]
     set held [dict get [yt::junctions::island_farads $kit 6.0 10.0 0.25 0.25] total]
-    puts [format "junctions: ddnwpsub of 6 um2 and 10 um in ngspice, %.4g F on the step, %.4g F held, %.3g A of leakage at 0.25 V with gmin" \
+    puts [format "junctions: ddnwpsub of 6 um2 and 10 um in ngspice, %.4g F on the step, %.4g F held, %.3g A of leakage at 0.25 V with a gmin of 1e-18 S" \
               [yt::post::single $log junction_step_f] [yt::post::single $log junction_held_f] \
               [yt::post::single $log junction_leak_a]]
     list [expr {abs([yt::post::single $log junction_step_f] / $step - 1) < 0.01}] \
@@ -129,9 +151,11 @@ test netlist {one capacitor per island before .ends, on the netlist's spelling o
         [regexp {\nCJ2 [^\n]*\n\.ends yt_case} $text]
 } -result {{0 {junctions: yt_case  islands = 2  added_fF = 18.959}} 1 {{CJ1 Y VSS 9.35501e-15} {CJ2 r2 VSS 9.60362e-15}} 1}
 
-test no-islands {a cell with no island keeps its netlist and gains the header} -body {
+test no-islands {a cell with no pMOS and no island keeps its netlist and gains the header} -body {
     set record [case_file none.txt [record_text [list "cell yt_case islands 0"]]]
-    set extracted [case_file yt_case_magic.spice $netlist_text]
+    set plain [string map [list "X0 VDD A Y Y sg13_lv_pmos w=1u l=2u\n" "" \
+                               "X1 VDD A r2 r2 sg13_lv_pmos w=1u l=2u\n" ""] $netlist_text]
+    set extracted [case_file yt_case_plain.spice $plain]
     set out [file join [temporary_folder] junctions none yt_case.spice]
     lappend result [run_writer $record $extracted $out]
     lappend result [regexp -all -line {^CJ} [read_bytes $out]]
@@ -154,6 +178,29 @@ proc failing {name text {swing 0.15}} {
     lassign [run_writer $record $extracted $out $swing] code printed
     return [list $code [file exists $out] $printed]
 }
+
+test record-no-islands {a record of no islands fails on a cell whose loads have bodies} -body {
+    failing zero_islands [record_text [list "cell yt_case islands 0"]]
+} -result {1 0 {junctions: yt_case_magic.spice has a pMOS body on r2, which no island of zero_islands.txt carries}}
+
+test record-island-left-out {a record that leaves out the island of one load fails} -body {
+    failing left_out [record_text [list "cell yt_case islands 1" $island_y]]
+} -result {1 0 {junctions: yt_case_magic.spice has a pMOS body on r2, which no island of left_out.txt carries}}
+
+test record-island-without-body {an island on a net that holds no pMOS body fails} -body {
+    failing no_body [record_text [list "cell yt_case islands 3" $island_y $island_r2 \
+        "island 3 net Y_N area_um2 6.0000 perimeter_um 10.000 box 9.000 1.000 11.000 4.000"]]
+} -result {1 0 {junctions: island 3 of yt_case is on Y_N, which holds no pMOS body in yt_case_magic.spice}}
+
+test record-island-on-bias {an island on a load whose body sits on a bias track fails} -body {
+    global netlist_text
+    set text [string map [list "X1 VDD A r2 r2" "X1 VDD A VBN VBN"] $netlist_text]
+    set extracted [case_file yt_case_bias.spice $text]
+    set record [case_file on_bias.txt [record_text [list "cell yt_case islands 2" $island_y \
+        "island 2 net VBN area_um2 6.0000 perimeter_um 10.000 box 5.000 1.000 7.000 4.000"]]]
+    set out [file join [temporary_folder] junctions on_bias yt_case.spice]
+    run_writer $record $extracted $out
+} -result {1 {junctions: an island on VBN has no operating range, since VBN is neither VDD, a net held at VREF nor a signal port}}
 
 test record-missing {a missing record fails and writes nothing} -body {
     failing missing missing
@@ -200,7 +247,7 @@ test swing-at-vdd {a swing of VDD, just past the range of a swing, fails} -body 
 } -result {1 0 {junctions: the swing of 0.4 V does not lie inside VDD = 0.4 V}}
 
 test swing-inside {a swing just inside VDD passes} -body {
-    lindex [failing inside [record_text [list "cell yt_case islands 1" $island_y]] 0.395] 0
+    lindex [failing inside [record_text [list "cell yt_case islands 2" $island_y $island_r2]] 0.395] 0
 } -result 0
 
 test diodes-garbled {diode models without ddnwpsub fail} -body {
@@ -221,9 +268,27 @@ test usage {a call with too few arguments fails} -body {
 # The delay bench at tt_10n on yt_buf_x1 from Magic's netlist and from the
 # project netlist, with the schematic yt_bias and yt_maj3_x1 in both. The
 # delay moves by ln2 dC V_SW / ISS, where dC is the junction on the measured
-# stage's output. The driving stage's outputs slow by as much, which makes
-# the measured edge slower and adds to the shift, so the ratio lies above 1;
-# it must lie within 0.75 to 1.5, which a factor of 2 in dC leaves.
+# stage's output, computed here by hand from the island record's area and
+# perimeter, so that a wrong capacitor in the netlist shows. The driving
+# stage's outputs slow by as much, which makes the measured edge slower and
+# adds to the shift, so the ratio lies above 1; it must lie within 0.75 to
+# 1.5, which a factor of 2 in dC leaves.
+
+# Junction of an island swinging from 0.25 to 0.40 V, by the hand formula
+# of hand-swing with the kit's values written out.
+proc hand_junction {area perimeter} {
+    set total 0.0
+    foreach {zero grading built_in} [list [expr {70.13e-18 * $area}] 0.3874 0.3357 \
+                                          [expr {471.3008e-18 * $perimeter}] 0.2842892 0.6372219 \
+                                          [expr {389.8354e-18 * 14.4}] 0.3029153 0.51] {
+        set charge {}
+        foreach volts {0.25 0.40} {
+            lappend charge [expr {$built_in / (1 - $grading) * pow(1 + $volts / $built_in, 1 - $grading)}]
+        }
+        set total [expr {$total + $zero * ([lindex $charge 1] - [lindex $charge 0]) / 0.15}]
+    }
+    return $total
+}
 proc delay_run {name buffer} {
     global env project
     set folder [spice_folder $name]
@@ -249,15 +314,17 @@ proc delay_run {name buffer} {
 test delay-shift {the buffer's delay moves by ln2 dC V_SW / ISS} -body {
     set magic   [file join $project build extracted yt_buf_x1.spice]
     set project_netlist [file join $project build netlist yt_buf_x1.spice]
-    if {![regexp -line {^CJ\d+ Y VSS (\S+)$} [read_bytes $project_netlist] -> added]} {
-        error "junctions: the project netlist of yt_buf_x1 has no junction on Y"
+    set record  [file join $project build islands yt_buf_x1.txt]
+    if {![regexp -line {^island \d+ net Y area_um2 (\S+) perimeter_um (\S+) } [read_bytes $record] -> area perimeter]} {
+        error "junctions: the island record of yt_buf_x1 has no island on Y"
     }
+    set added [hand_junction $area $perimeter]
     set before [delay_run delay_magic $magic]
     set after  [delay_run delay_project $project_netlist]
     set expected [expr {log(2) * $added * 0.15 / 1e-08 * 1e9}]
     set ratio [expr {($after - $before) / $expected}]
-    puts [format "junctions: delay %.1f ns without and %.1f ns with the junctions, shift %.1f ns against %.1f ns by hand, ratio %.2f" \
-              $before $after [expr {$after - $before}] $expected $ratio]
+    puts [format "junctions: delay %.1f ns without and %.1f ns with the junctions, shift %.1f ns against %.1f ns by hand for %.2f fF, ratio %.2f" \
+              $before $after [expr {$after - $before}] $expected [expr {$added * 1e15}] $ratio]
     expr {$ratio > 0.75 && $ratio < 1.5}
 } -result 1
 

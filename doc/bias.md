@@ -156,10 +156,11 @@ margin read 69.4° from the bench and 69.0° from the split, and the VBN margin 
 The tables below give the figures of the last `signoff run signoff/yt.toml` of the step that
 added the island junctions, on the project netlists of yt_bias, yt_buf_x1 and yt_maj3_x1:
 Magic's extraction of each layout with the junction of every NWell island to the substrate
-(the yt cell template, Section 7). The DC figures are those of Magic's netlists alone, since a
-capacitance moves none of them by more than 0.001 mV. The first table gives the DC figures of
-the bias bench. The largest tail error is over yt_buf_x1 in
-both states and yt_maj3_x1 in all eight vectors, and the own current counts IREF.
+(the yt cell template, Section 7). The first table gives the DC figures of the bias bench,
+from the run on Magic's netlists alone of the same step, since the junctions move none of
+them by more than 0.0012 mV (the yt cell template, Section 7.5). The largest tail error is
+over yt_buf_x1 in both states and yt_maj3_x1 in all eight vectors, and the own current counts
+IREF.
 
 | corner | VBN | VBP | replica error | largest tail error | VBP headroom | VBP held | own current / ISS |
 |---|---|---|---|---|---|---|---|

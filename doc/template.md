@@ -224,22 +224,30 @@ NWell to p-substrate junctions, which are compared below.
 The project takes ddnwpsub at xds = 0, the distance term of an isolation box, which a plain
 island does not have. It is the only model of the kit that separates the bottom from the side
 wall, and a yt island of a few µm² has most of its junction in its side wall. The ESD model
-lumps a well of 225 µm² and 81 µm of perimeter into a bottom term alone, and on an island of
-yt_buf_x1 it would give 0.6 fF where ddnwpsub gives 10.2 fF. The choice may overstate the
-junction in three ways. First, the fixed term, 5.6 fF at zero bias on every device, fits the
-corners of the kit's isolation-box test structures, and on a small island it is about half of
-the total. Second, the side wall of an isolation box's NWell ring may differ from that of a
-plain well. Third, the bottom of an isolation box is its buried layer. The choice leaves
-out three things. The kit's corner files do not scale ddnwpsub, so tt and ss take the same
+fits one plain well of 224.96 µm² and 81.12 µm of perimeter with a bottom term alone, so it
+cannot be scaled to a small island, but it bounds what the kit measured on a plain well. Over
+the swing from 0.25 to 0.40 V it gives that well 17.2 fF, where ddnwpsub gives the same well
+51.0 fF, three times as much. Read as all bottom or all side wall, the ESD fit puts an island
+of yt_buf_x1 between 0.63 and 2.5 fF, where ddnwpsub gives 10.2 fF. By ln2·ΔC·V_SW/ISS, a hand
+estimate that no run checked, the fanout-one delay at 10 nA would then grow by 7 to 26 ns
+instead of the 106 ns that ddnwpsub gives.
+
+The choice may therefore overstate the junction, in three ways. First, the fixed term, 5.6 fF
+at zero bias on every device, fits the corners of the kit's isolation-box test structures, and
+on a small island it is about half of the total. Second, the side wall of an isolation box's
+NWell ring, which reaches down to its buried layer, may be deeper than that of a plain well.
+Third, the bottom of an isolation box is its buried layer. The choice leaves out three
+things. The kit's corner files do not scale ddnwpsub, so tt and ss take the same
 junction, and only 25 °C is specified. The model's temperature terms move it by about 0.2 %
 between its 27 °C and the corners' 25 °C. The junction's leakage is not in the netlist.
-The kit's diode leaks about 1.8 fA at 0.25 V on an island of 6 µm² and 10 µm, gmin
-included, in the operating point that tests/junctions.test runs (ngspice-diode), under
-2·10⁻⁵ of the 100 pA tail; the leakage-floor bench is to count it.
+The kit's diode leaks 0.85 fA at 0.25 V on an island of 6 µm² and 10 µm in the operating
+point that tests/junctions.test runs with gmin lowered to 10⁻¹⁸ S (ngspice-diode), under
+10⁻⁵ of the 100 pA tail; the leakage-floor bench is to count it.
 
 A larger junction makes every delay longer, which errs on the safe side for timing, and makes
 every node's critical charge larger, which errs on the unsafe side for upsets. A figure of
-critical charge is therefore to be stated beside its value without the fixed term.
+critical charge is therefore to be stated beside its value at the low end of this range, with
+the ESD fit's bound in place of ddnwpsub.
 
 ### 7.2 Capacitance at the operating voltage
 
@@ -302,3 +310,35 @@ The fixed term is 47 to 62 % of the total, so the junction moves little with the
 area: a minimum load still carries 7.8 fF, and a load of 4.6 µm² carries 12.7 fF. A load
 sized for matching costs delay mostly through its side wall, at about 0.42 fF per µm of
 island perimeter over the swing.
+
+### 7.5 Effect on the figures
+
+The tables below compare the figures on Magic's netlists alone with those on the project
+netlists. Both come from this step's sources: the sign-off runs `signoff run
+signoff/yt.toml -D netlist= --only spec` and `signoff run signoff/yt.toml`, and the delay
+bench by `signoff sim signoff/yt.toml delay --corner CORNER`, with and without
+`-D netlist=`. The first table gives the fanout-one delays, from input A of yt_maj3_x1 with B
+at 1 and C at 0.
+
+| corner | yt_buf_x1 rise | yt_buf_x1 fall | yt_maj3_x1 rise | yt_maj3_x1 fall |
+|---|---|---|---|---|
+| tt_10n | 86.1 to 215.3 ns | 85.5 to 214.5 ns | 138.3 to 285.4 ns | 151.0 to 307.2 ns |
+| tt_100p | 8.65 to 21.10 µs | 8.55 to 21.01 µs | 13.20 to 26.40 µs | 13.78 to 27.72 µs |
+| ss_10n | 87.1 to 219.4 ns | 86.4 to 220.3 ns | 141.0 to 287.5 ns | 163.0 to 328.0 ns |
+| ss_100p | 8.70 to 21.54 µs | 8.62 to 21.42 µs | 13.73 to 28.09 µs | 14.59 to 29.54 µs |
+
+The next table gives the figures of the bias bench that the junctions move. The swing rows,
+the replica and tail errors, VBP and its headroom are DC figures and moved by at most
+0.0012 mV or 0.0001 % at any corner, and the worst gain and slope factors over the corners
+are equal in both runs.
+
+| corner | VBN loop margin | VBP loop margin | start-up replica error | start-up tail error |
+|---|---|---|---|---|
+| tt_10n | 59.6° to 54.7° | 65.0° to 65.2° | 4.21 to 0.003 mV | 53.7 to 1.9 % |
+| tt_100p | 92.8° to 90.7° | 77.2° to 77.1° | 1.38 to 1.26 mV | 4.1 to 2.9 % |
+| ss_10n | 65.7° to 61.7° | 65.0° to 65.4° | 89.38 to 1.71 mV | 93.2 to 92.3 % |
+| ss_100p | 76.0° to 73.3° | 70.4° to 70.7° | 0.35 to 0.32 mV | 2.0 to 2.6 % |
+
+Sign-off's pex figure CELL.wiring_fF now counts the junctions with Magic's wiring: 31.08 fF
+for yt_buf_x1, of which 20.41 fF are its two junctions, 40.72 fF for yt_maj3_x1 and 746.4 fF
+for yt_bias. The start-up rows are explained in the yt replica bias, Section 7.
