@@ -52,7 +52,8 @@ build/junctions/table.md.
 ## 2. Sign-off
 
 The project needs the machine's `signoff` command. It judges the committed views: DRC and LVS
-in the kit's decks, the extracted netlists, the LEF, the Liberty and the specification rows of
+in the kit's decks, the project netlists with their island junctions, which it matches against
+the schematics and simulates, the LEF, the Liberty and the specification rows of
 signoff/yt.limits.toml, which is locked. Only a last line of SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has failed items that all stand on signoff/pending, each with its
 reason, and `make test` accepts it. FAIL and ERROR fail `make test`. No release is cut while
