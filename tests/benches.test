@@ -3,8 +3,27 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $project char junctions.tcl]
 
 set benches [file join $project benches]
+
+# Junction of each output of the schematic cells: that of the drawn
+# islands at the sizes of gen/params.tcl, from the records that make
+# netlists writes, as the sizing study gives its candidates.
+proc drawn_junctions {} {
+    global project env
+    set kit [yt::junctions::read_kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models diodes.lib]]
+    set result [dict create]
+    foreach {cell name} {yt_buf_x1 junction_buf yt_maj3_x1 junction_maj3} {
+        set islands [yt::junctions::read_record [file join $project build islands $cell.txt] $cell]
+        set island [lindex $islands 0]
+        set farads [yt::junctions::island_farads $kit [dict get $island area] \
+                        [dict get $island perimeter] 0.25 0.40]
+        dict set result $name [dict get $farads total]
+    }
+    return $result
+}
+set junctions [drawn_junctions]
 
 # ============================================================================
 # Figures printed by ngspice
@@ -34,8 +53,9 @@ proc read_figures {text names} {
 
 # A bench deck at 25 C and 0.4 V in the typical models, without its title
 # and its .end. Its ISS is 100 nA, so that it takes its slopes at 10 nA, where
-# the nMOS and the pMOS differ by 3 % and an exchange of the two shows. The cells are the schematic ones of the sizing study at
-# the sizes of gen/params.tcl.
+# the nMOS and the pMOS differ by 3 % and an exchange of the two shows. The
+# cells are the schematic ones of the sizing study at the sizes of
+# gen/params.tcl, with the junctions of the drawn islands.
 # changed gives sizes in micrometres that replace the defaults, in the cells
 # and in the deck's own .param lines alike.
 proc wrapped_bench {deck {changed {}}} {
@@ -62,9 +82,12 @@ proc wrapped_bench {deck {changed {}}} {
         }
     }
     set cells [string map $sizes [read_bytes [file join $project study cells.sp]]]
+    global junctions
     return [join [list "* benches.test wrapper of [file tail $deck]" \
                       ".lib cornerMOSlv.lib mos_tt" ".temp 25" \
                       ".param vdd = 0.4" ".param iss = 1e-7" \
+                      [format ".param junction_buf = %g junction_maj3 = %g" \
+                           [dict get $junctions junction_buf] [dict get $junctions junction_maj3]] \
                       $cells {*}$kept] "\n"]
 }
 
