@@ -106,7 +106,7 @@ signoff: build build/lib/.stamp netlists
 # ----------------------------------------------------------------------------
 
 STUDY      := study/sizing.tcl study/cells.sp study/candidates.txt
-ISLANDS    := study/junctions.tcl char/junctions.tcl klayout/islands.py benches/post.tcl
+ISLANDS    := char/junctions.tcl klayout/islands.py benches/post.tcl
 CANDIDATES := $(shell sed -n 's/^\([a-z][a-z0-9_]*\) .*/\1/p' study/candidates.txt) drawn
 SCHEMATIC  := $(filter-out drawn,$(CANDIDATES))
 CORNERS    := tt_10n tt_100p ss_10n ss_100p

@@ -999,17 +999,8 @@ proc yt::sizing::write_junctions {folder record} {
 # that is missing, garbled or short stops the study.
 proc yt::sizing::read_junctions {path} {
     variable cells
-    if {![file readable $path]} {
-        error "sizing: no junction record '$path'; run make sizing"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
     set result [dict create]
-    foreach line $lines {
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach line [record_lines $path "junction record"] {
         if {![regexp {^(\S+)\s+area_um2\s+(\S+)\s+perimeter_um\s+(\S+)\s+junction_f\s+(\S+)$} \
                   $line -> cell area perimeter farads]
                 || $cell ni $cells
@@ -1065,18 +1056,18 @@ proc yt::sizing::read_area {name} {
 # Table of results
 # ============================================================================
 
-proc yt::sizing::read_figures {path} {
+# The lines of a record of the study that are not blank; a missing record
+# stops the study.
+proc yt::sizing::record_lines {path what} {
     if {![file readable $path]} {
-        error "sizing: no result '$path'; run make sizing"
+        error "sizing: no $what '$path'; run make sizing"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    return [lsearch -all -inline -not -regexp [split [yt::post::read_text $path] "\n"] {^\s*$}]
+}
+
+proc yt::sizing::read_figures {path} {
     set result [dict create]
-    foreach line $lines {
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach line [record_lines $path result] {
         if {![regexp {^([a-z][a-z0-9_]*)\s+(\S+)$} $line -> name value]
                 || !([is_number $value] || $value eq "none")} {
             error "sizing: '$path' holds a garbled line: $line"
