@@ -1053,8 +1053,8 @@ what was done with them are listed below.
      - The delay test took ΔC from the capacitor in the netlist under test, so a factor of 2
        in that capacitor would have scaled both sides and left the ratio at 1.22.
      - low
-     - Fixed: the test computes ΔC by hand from the island record's area and perimeter with
-       the kit's values written out, and the ratio still reads 1.22.
+     - Fixed: the test computes ΔC from the island record's area and perimeter with a
+       formula of its own and the kit's values written out, and the ratio still reads 1.22.
      - tests/junctions.test, delay-shift.
    * - 6
      - The figures before the junctions were given only in part: the delays at the slow

@@ -146,35 +146,18 @@ proc yt::junction_table::read_islands {path cell} {
     return $result
 }
 
-# Figures of an island at the record's precision, by name.
-proc yt::junction_table::island_figures {island} {
-    return [dict create \
-        width     [format %.3f [dict get $island width]] \
-        height    [format %.3f [dict get $island height]] \
-        area      [format %.4f [dict get $island area]] \
-        perimeter [format %.3f [dict get $island perimeter]]]
-}
-
-# The island of the cell's two, which must be of equal figures and each on
-# a net that swings.
-proc yt::junction_table::same_island {islands} {
+# The island of the cell's two. The sizing study's check asks one island
+# on each output with equal area and perimeter, and the table asks equal
+# boxes as well, since it prints one island's width and height.
+proc yt::junction_table::same_island {islands kit} {
     variable cell
-    if {[llength $islands] != 2} {
-        error "junctions: $cell has [llength $islands] islands, not 2"
-    }
-    foreach island $islands {
-        if {[dict get $island net] ni $yt::sizing::outputs} {
-            error "junctions: island [dict get $island index] of $cell is on\
-                   [dict get $island net], which does not swing"
-        }
-    }
+    yt::sizing::output_junction $islands $cell $kit
     lassign $islands first second
-    set first_figures [island_figures $first]
-    set second_figures [island_figures $second]
-    dict for {name value} $first_figures {
-        if {$value ne [dict get $second_figures $name]} {
+    foreach name {width height} {
+        set values [lmap island $islands {format %.3f [dict get $island $name]}]
+        if {[lindex $values 0] ne [lindex $values 1]} {
             error "junctions: the islands of $cell differ in $name:\
-                   [dict get $first net] $value, [dict get $second net] [dict get $second_figures $name]"
+                   [dict get $first net] [lindex $values 0], [dict get $second net] [lindex $values 1]"
         }
     }
     return $first
@@ -250,7 +233,7 @@ proc yt::junction_table::size_row {out width length kit} {
     set record [file join $folder islands.txt]
     yt::sizing::write_record $gds $record
 
-    set island [same_island [read_islands $record $cell]]
+    set island [same_island [read_islands $record $cell] $kit]
     return [row $width $length $island $kit]
 }
 

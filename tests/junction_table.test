@@ -63,32 +63,44 @@ test refusal-kinds {a parameter or generator message is a refusal, a Tcl error i
 
 set island_left  {index 1 net Y_N area 6.0 perimeter 10.0 width 2.0 height 3.0}
 set island_right {index 2 net Y area 6.5 perimeter 10.0 width 2.0 height 3.0}
+set island_tall  {index 2 net Y area 6.0 perimeter 10.0 width 1.5 height 4.0}
 
 test islands-unequal {two islands of unequal area stop the table in either order} -body {
+    set kit [yt::junctions::read_kit $diodes]
     lmap islands [list [list $island_left $island_right] [list $island_right $island_left]] {
-        catch {yt::junction_table::same_island $islands} message
+        catch {yt::junction_table::same_island $islands $kit} message
         set message
     }
-} -result {{junctions: the islands of yt_buf_x1 differ in area: Y_N 6.0000, Y 6.5000}\
-    {junctions: the islands of yt_buf_x1 differ in area: Y 6.5000, Y_N 6.0000}}
+} -result {{sizing: the output islands of yt_buf_x1 differ: Y_N 6.0000 um2 and 10.000 um, Y 6.5000 um2 and 10.000 um}\
+    {sizing: the output islands of yt_buf_x1 differ: Y 6.5000 um2 and 10.000 um, Y_N 6.0000 um2 and 10.000 um}}
+
+test islands-unequal-box {two islands of equal area and perimeter but unequal boxes stop the table in either order} -body {
+    set kit [yt::junctions::read_kit $diodes]
+    lmap islands [list [list $island_left $island_tall] [list $island_tall $island_left]] {
+        catch {yt::junction_table::same_island $islands $kit} message
+        set message
+    }
+} -result {{junctions: the islands of yt_buf_x1 differ in width: Y_N 2.000, Y 1.500}\
+    {junctions: the islands of yt_buf_x1 differ in width: Y 1.500, Y_N 2.000}}
 
 # ============================================================================
 # Table row
 # ============================================================================
 
-# Two 2 x 3 um islands: by hand (tests/junctions.test), the bottom is
+# Two 2 x 3 um islands: by the hand calculation of tests/junctions.test, the bottom is
 # 0.3241 fF, the side wall 4.1935 fF and the corner 4.8374 fF from 0.25 to
 # 0.40 V, 9.3550 fF in all.
-test row-hand {one row of a hand-written record, with the hand calculation} -body {
+test row-hand {one row of a record written in the test, against the hand calculation} -body {
     set record [table_case islands.txt [join {
-        "# islands.py  NWell islands of yt_buf_x1, read by hand"
+        "# islands.py  NWell islands of yt_buf_x1, written for this test"
         "cell yt_buf_x1 islands 2"
         "island 1 net Y_N area_um2 6.0000 perimeter_um 10.000 box 1.000 1.000 3.000 4.000"
         "island 2 net Y area_um2 6.0000 perimeter_um 10.000 box 5.000 1.000 7.000 4.000"
         ""} "\n"]]
+    set kit [yt::junctions::read_kit $diodes]
     set island [yt::junction_table::same_island \
-                    [yt::junction_table::read_islands $record yt_buf_x1]]
-    yt::junction_table::row 1.00 2.00 $island [yt::junctions::read_kit $diodes]
+                    [yt::junction_table::read_islands $record yt_buf_x1] $kit]
+    yt::junction_table::row 1.00 2.00 $island $kit
 } -result {| 1.00 | 2.00 | 2.000 | 3.000 | 6.000 | 10.000 | 0.324 | 4.193 | 4.837 | 9.355 |}
 
 cleanupTests

@@ -58,7 +58,7 @@ test kit-values {the writer reads ddnwpsub's capacitance terms at xds = 0} -body
         [lmap value [dict get $kit corner] {format %.6g $value}]
 } -result {14.4 {7.013e-17 0.3874 0.3357} {4.71301e-16 0.284289 0.637222} {3.89835e-16 0.302915 0.51}}
 
-# A 2 x 3 um island that swings from 0.25 to 0.40 V. By hand, each part
+# A 2 x 3 um island that swings from 0.25 to 0.40 V. By the junction formula, each part
 # is C0 phi / (1 - m) ((1 + 0.40 / phi)^(1 - m) - (1 + 0.25 / phi)^(1 - m))
 # / 0.15 V: the bottom, 70.13 aF/um2 x 6 um2, phi 0.3357 V, m 0.3874, gives
 # 0.3241 fF; the side, 471.3 aF/um x 10 um, phi 0.6372 V, m 0.2843, gives
@@ -268,8 +268,8 @@ test usage {a call with too few arguments fails} -body {
 # The delay bench at tt_10n on yt_buf_x1 from Magic's netlist and from the
 # project netlist, with the schematic yt_bias and yt_maj3_x1 in both. The
 # delay moves by ln2 dC V_SW / ISS, where dC is the junction on the measured
-# stage's output, computed here by hand from the island record's area and
-# perimeter, so that a wrong capacitor in the netlist shows. The driving
+# stage's output, computed here from the island record's area and perimeter
+# by the test's own formula, so that a wrong capacitor in the netlist shows. The driving
 # stage's outputs slow by as much, which makes the measured edge slower and
 # adds to the shift, so the ratio lies above 1; it must lie within 0.75 to
 # 1.5, which a factor of 2 in dC leaves.
@@ -323,7 +323,7 @@ test delay-shift {the buffer's delay moves by ln2 dC V_SW / ISS} -body {
     set after  [delay_run delay_project $project_netlist]
     set expected [expr {log(2) * $added * 0.15 / 1e-08 * 1e9}]
     set ratio [expr {($after - $before) / $expected}]
-    puts [format "junctions: delay %.1f ns without and %.1f ns with the junctions, shift %.1f ns against %.1f ns by hand for %.2f fF, ratio %.2f" \
+    puts [format "junctions: delay %.1f ns without and %.1f ns with the junctions, shift %.1f ns against %.1f ns from ln2 dC V_SW / ISS for %.2f fF, ratio %.2f" \
               $before $after [expr {$after - $before}] $expected [expr {$added * 1e15}] $ratio]
     expr {$ratio > 0.75 && $ratio < 1.5}
 } -result 1
