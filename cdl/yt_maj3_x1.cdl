@@ -1,6 +1,12 @@
 * ============================================================================
 * yt_maj3_x1.cdl  STSCL majority gate, Y = maj(A, B, C), at the defaults
 * ============================================================================
+*
+* Each device of a level is one finger at the defaults (level1_series,
+* level2_series and level3_series 1). A device of N fingers in series is
+* written as N M lines of one finger's W and L under a comment that it is
+* drawn as N fingers in series: for MA, MA_1 to MA_N from its drain to its
+* source, joined by the inner nets MA_S1 to MA_S(N-1).
 
 .SUBCKT yt_maj3_x1 A A_N B B_N C C_N Y Y_N VBN VBP VDD VSS
 * Tail on VBN

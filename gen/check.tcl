@@ -7,7 +7,8 @@
 namespace eval yt::params {
     variable names {
         tail_w tail_l maj3_tail_w pair_w pair_l
-        level1_w level1_l level2_w level2_l level3_w level3_l
+        level1_w level1_l level1_series level2_w level2_l level2_series
+        level3_w level3_l level3_series
         load_w load_l maj3_load_l stack_depth guard_width copy_spacing
     }
 }
@@ -95,6 +96,19 @@ proc yt::params::need_device_size {name value floor} {
     }
 }
 
+# A count in decimal digits alone; returns it without leading zeros, which
+# Tcl's expr would read as octal.
+proc yt::params::need_count {name value floor} {
+    if {![regexp {^[0-9]+$} $value]} {
+        error "parameter $name: '$value' is not a whole number"
+    }
+    set count [scan $value %d]
+    if {$count < $floor} {
+        error "parameter $name: $value is under the minimum of $floor"
+    }
+    return $count
+}
+
 proc yt::params::check {values} {
     upvar #0 ::yt::template::rule rule
 
@@ -105,6 +119,12 @@ proc yt::params::check {values} {
     }
     need_device_size maj3_tail_w [dict get $values maj3_tail_w] $rule(W.min)
     need_device_size maj3_load_l [dict get $values maj3_load_l] $rule(L.min)
+
+    # Fingers in series of each level
+    foreach level {level1 level2 level3} {
+        dict set values ${level}_series \
+            [need_count ${level}_series [dict get $values ${level}_series] 1]
+    }
 
     # Stack depth
     set depth [dict get $values stack_depth]

@@ -291,6 +291,84 @@ proc yt::device {type w l x y {gate_side top} {flip 0}} {
 }
 
 # ============================================================================
+# Devices of fingers in series
+# ============================================================================
+
+# Geometry of count fingers in series, as device_geometry gives it for one
+# device with the drain on the left: the drain of the first finger, the
+# source of the last and the gate contacts joined across all of them.
+proc yt::series_geometry {type w l count gate_side} {
+    set geometry [device_geometry $type $w $l $gate_side]
+    if {$count == 1} {
+        return $geometry
+    }
+    lassign [dict get $geometry bbox] x1 y1 x2 y2
+    set step [expr {$x2 + [nm $::yt::template::finger_gap]}]
+    set shift [expr {($count - 1) * $step}]
+    lassign [dict get $geometry S] a b c d
+    lassign [dict get $geometry G] e f g h
+    return [dict create \
+        bbox [list 0 0 [expr {$shift + $x2}] $y2] \
+        D    [dict get $geometry D] \
+        S    [list [expr {$a + $shift}] $b [expr {$c + $shift}] $d] \
+        G    [list $e $f [expr {$g + $shift}] $h] \
+        push [dict get $geometry push]]
+}
+
+# Place count fingers of W by L in a row with the lower-left corner at
+# (x, y), as one device from the drain of one end to the source of the
+# other; flip puts the drain on the right, as for a single device. One
+# finger is a plain device. Returns the absolute geometry as device does,
+# with G the Metal1 strip that joins the gates.
+#
+# Facing columns of neighbouring fingers are bridged on Metal1, and the gates
+# are joined by a Metal1 strip as tall as their contacts, which keeps the
+# gate contacts' gap to the diffusion contacts (gate_contact_gap).
+proc yt::series_device {type w l count x y {gate_side top} {flip 0}} {
+    if {$count == 1} {
+        return [device $type $w $l $x $y $gate_side $flip]
+    }
+
+    # Fingers, Act.b apart
+    set fingers [list]
+    for {set index 0} {$index < $count} {incr index} {
+        set finger [device $type $w $l $x $y $gate_side $flip]
+        lappend fingers $finger
+        set x [expr {[lindex [dict get $finger bbox] 2] + [nm $::yt::template::finger_gap]}]
+    }
+
+    # Inner nodes on facing columns
+    foreach left [lrange $fingers 0 end-1] right [lrange $fingers 1 end] {
+        if {$flip} {
+            bridge [dict get $left D] [dict get $right S]
+        } else {
+            bridge [dict get $left S] [dict get $right D]
+        }
+    }
+
+    # Gate strip
+    set first [lindex $fingers 0]
+    set last  [lindex $fingers end]
+    lassign [dict get $first G] a b c d
+    set x2 [lindex [dict get $last G] 2]
+    rect metal1 [expr {$a - 50}] $b [expr {$x2 + 50}] $d
+
+    # Terminals of the whole device
+    set result [dict create]
+    dict set result bbox [list {*}[lrange [dict get $first bbox] 0 1] \
+                               {*}[lrange [dict get $last bbox] 2 3]]
+    if {$flip} {
+        dict set result D [dict get $last D]
+        dict set result S [dict get $first S]
+    } else {
+        dict set result D [dict get $first D]
+        dict set result S [dict get $last S]
+    }
+    dict set result G [list $a $b $x2 $d]
+    return $result
+}
+
+# ============================================================================
 # Cell frame: rails, bias tracks, ties and outline
 # ============================================================================
 

@@ -15,13 +15,18 @@ maj3_tail_w    0.62
 pair_w         0.15
 pair_l         0.25
 
-# Levels of yt_maj3_x1, the A pair, both B pairs and the C pair
+# Levels of yt_maj3_x1, the A pair, both B pairs and the C pair. Each device
+# of a level is drawn as level*_series fingers in series, and W and L are
+# those of one finger.
 level1_w       0.40
 level1_l       0.20
+level1_series  1
 level2_w       0.25
 level2_l       0.25
+level2_series  1
 level3_w       0.25
 level3_l       0.30
+level3_series  1
 
 # Loads of every logic cell, longer in yt_maj3_x1, so that its swing holds
 # where its three levels steer less of the tail current than the buffer

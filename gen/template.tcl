@@ -37,6 +37,7 @@ namespace eval yt::template {
     variable tie_width     0.30    ;# ptap1 strip centred under each VSS rail
     variable island_tie_height 0.45 ;# ntap1 in a load island, over Act.d
     variable device_gap    0.30    ;# device outline to device or ring, over Act.b
+    variable finger_gap    0.21    ;# series fingers of one device, Act.b
     variable drain_offset  0.30    ;# load drain via, outward from its contact
     variable gate_contact_gap 0.21 ;# gate contact to diffusion contact, in y
     variable max_levels    3       ;# nMOS levels over the tail (yt_maj3_x1)

@@ -34,25 +34,31 @@ set room_sizes {
     maj3_load_l 0.13
 }
 
-# The default file with the room sizes and one value replaced; returns its
+# The default file with the names and values given replaced; returns its
 # path.
-proc sized_with {name value} {
-    global project room_sizes
-    set sizes [dict replace $room_sizes $name $value]
+proc defaults_with {args} {
+    global project
     set channel [open [file join $project gen params.tcl] r]
     set lines [list]
     foreach line [split [read $channel] "\n"] {
-        if {[regexp {^(\S+)\s} $line -> key] && [dict exists $sizes $key]} {
-            set line [format "%-14s %s" $key [dict get $sizes $key]]
+        if {[regexp {^(\S+)\s} $line -> key] && [dict exists $args $key]} {
+            set line [format "%-14s %s" $key [dict get $args $key]]
         }
         lappend lines $line
     }
     close $channel
-    set path [file join [temporary_folder] sized_${name}.params]
+    set path [file join [temporary_folder] params_[incr ::params_files].params]
     set channel [open $path w]
     puts -nonewline $channel [join $lines "\n"]
     close $channel
     return $path
+}
+
+# The default file with the room sizes and one value replaced, and any
+# further names and values given after it; returns its path.
+proc sized_with {name value args} {
+    global room_sizes
+    return [defaults_with {*}[dict replace $room_sizes $name $value {*}$args]]
 }
 
 # ============================================================================
@@ -78,6 +84,14 @@ test run-copy-spacing {a copy spacing under 5.0 um stops the run} -body {
 test run-not-number {a value that is not a number stops the run} -body {
     refused guard_width wide
 } -result {1 {yt: parameter guard_width: 'wide' is not a number} 0 0}
+
+test run-series-zero {a series count of no finger stops the run} -body {
+    refused level2_series 0
+} -result {1 {yt: parameter level2_series: 0 is under the minimum of 1} 0 0}
+
+test run-series-fraction {a series count that is no whole number stops the run} -body {
+    refused level3_series 1.5
+} -result {1 {yt: parameter level3_series: '1.5' is not a whole number} 0 0}
 
 test run-garbled {a garbled parameter file stops the run and writes nothing} -body {
     set out [file join [temporary_folder] out_garbled]
@@ -112,6 +126,192 @@ foreach {name inside past reach limit} {
         accepted $name $inside sized_with
     } -result {0 5}
 }
+
+# The room sizes with the level of the width named drawn as two fingers in
+# series; a finger taller than its room names its level's width.
+proc in_series {name value} {
+    regexp {^(level[0-9])_} $name -> level
+    return [sized_with $name $value ${level}_series 2]
+}
+
+foreach {name inside past reach limit} {
+    level1_w 0.72 0.73 3.57 3.56
+    level2_w 0.72 0.73 3.57 3.56
+    level3_w 1.41 1.42 7.42 7.41
+} {
+    test room-past-series-$name "$name in series beyond the room of the template stops the run" \
+        -body {
+        refused $name $past in_series
+    } -result [list 1 "yt: parameter $name: the drawing reaches $reach um,\
+                        beyond the template's $limit um" 0 0]
+
+    test room-inside-series-$name "$name in series at the room of the template is drawn" \
+        -body {
+        accepted $name $inside in_series
+    } -result {0 5}
+}
+
+# ============================================================================
+# Fingers in series
+# ============================================================================
+
+# Magic's flat netlist of a layout, by tests/fault_extract.tcl, into the
+# given folder; returns the netlist's path.
+proc extracted {layout folder} {
+    global env project
+    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set env(YT_MAG) $layout
+    set env(YT_OUT) $folder
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $rcfile \
+            [file join $project tests fault_extract.tcl] < /dev/null 2>@1
+    } printed]
+    unset env(YT_MAG) env(YT_OUT)
+    if {$status || ![regexp -line {^fault_extract: wrote } $printed]} {
+        error "generator.test: Magic did not extract $layout"
+    }
+    return [file join $folder [file rootname [file tail $layout]].spice]
+}
+
+# The nMOS of a netlist, each as drain, gate, source, W and L.
+proc nmos_devices {path} {
+    set devices [list]
+    foreach line [split [read_bytes $path] "\n"] {
+        if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sg13_lv_nmos .* w=(\S+) l=(\S+)} $line \
+                 -> drain gate source w l]} {
+            lappend devices [list $drain $gate $source $w $l]
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "generator.test: no sg13_lv_nmos in $path"
+    }
+    return $devices
+}
+
+# Count of fingers and the sizes on each gate net, in name order, and the
+# count of inner nodes: nets of no port name that join the drains and
+# sources of exactly two nMOS of one gate net.
+proc series_summary {path} {
+    set devices [nmos_devices $path]
+    set gates [dict create]
+    set terminals [dict create]
+    foreach device $devices {
+        lassign $device drain gate source w l
+        dict lappend gates $gate "$w $l"
+        dict lappend terminals $drain $gate
+        dict lappend terminals $source $gate
+    }
+    set inner 0
+    dict for {net on} $terminals {
+        if {[string match a_*# $net] && [llength $on] == 2
+                && [lindex $on 0] eq [lindex $on 1]} {
+            incr inner
+        }
+    }
+    set fingers [list]
+    foreach gate [lsort [dict keys $gates]] {
+        lappend fingers $gate [llength [dict get $gates $gate]] \
+                        [lsort -unique [dict get $gates $gate]]
+    }
+    return [list [llength $devices] $fingers $inner]
+}
+
+# yt_maj3_x1 at the defaults with two fingers in series at level 1, three at
+# level 2 and two at level 3: every finger takes the level's W and L, all
+# fingers of a device share its input, and each device has one inner node
+# fewer than fingers. Its tail stays one device on VBN.
+test series-maj3-extracted {yt_maj3_x1 draws each level as fingers in series} -body {
+    set params [defaults_with level1_series 2 level2_series 3 level3_series 2]
+    set out [file join [temporary_folder] series_maj3]
+    lassign [run_generator $params $out yt_maj3_x1] code output
+    set netlist [extracted $out/mag/yt_maj3_x1.mag [file join $out extracted]]
+    list $code {*}[series_summary $netlist]
+} -result {0 21 {A 2 {{0.4u 0.2u}} A_N 2 {{0.4u 0.2u}} B 6 {{0.25u 0.25u}} B_N 6 {{0.25u 0.25u}}\
+    C 2 {{0.25u 0.3u}} C_N 2 {{0.25u 0.3u}} VBN 1 {{0.62u 8u}}} 12}
+
+# Devices of one, one, three and three fingers, the second and fourth
+# flipped, drawn alone by tests/series_probe.tcl.
+proc series_probe {} {
+    global env project
+    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set out [file join [temporary_folder] series_probe]
+    file delete -force $out
+    set env(YT_OUT) $out
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $rcfile \
+            [file join $project tests series_probe.tcl] < /dev/null 2>@1
+    } printed]
+    unset env(YT_OUT)
+    if {$status || ![regexp -line {^series_probe: wrote } $printed]} {
+        error "generator.test: series_probe.tcl failed: [string trim $printed]"
+    }
+    return $out
+}
+
+# Terminal labels of a flattened .mag, as name and point in nanometres.
+proc mag_labels {path} {
+    set scale 10
+    set labels [dict create]
+    foreach line [split [read_bytes $path] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set scale [expr {10 * $num / $den}]
+        } elseif {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> x y name]} {
+            dict set labels $name [list [expr {$x * $scale}] [expr {$y * $scale}]]
+        }
+    }
+    return $labels
+}
+
+proc inside {box point} {
+    lassign $box a b c d
+    lassign $point x y
+    return [expr {$a <= $x && $x <= $c && $b <= $y && $y <= $d}]
+}
+
+# For each device: which side its drain is on, the fingers whose drain and
+# source labels lie in the D and S boxes returned, and the fingers whose gate
+# labels lie in the G box returned.
+test series-flip {flip puts the drain on the right, from the end finger's own drain} -body {
+    set out [series_probe]
+    set labels [mag_labels [file join $out series_probe.mag]]
+    set result [list]
+    foreach line [split [string trim [read_bytes [file join $out placed.txt]]] "\n"] {
+        lassign $line count flip first last placed
+        set drain_x [expr {[lindex [dict get $placed D] 0] + [lindex [dict get $placed D] 2]}]
+        set source_x [expr {[lindex [dict get $placed S] 0] + [lindex [dict get $placed S] 2]}]
+        set side [expr {$drain_x > $source_x ? "right" : "left"}]
+        set found [dict create D {} S {} G {}]
+        for {set finger $first} {$finger <= $last} {incr finger} {
+            foreach terminal {D S G} {
+                if {[inside [dict get $placed $terminal] \
+                         [dict get $labels yt_dev_$finger.$terminal]]} {
+                    dict lappend found $terminal [expr {$finger - $first + 1}]
+                }
+            }
+        }
+        lappend result [list $count $flip $side {*}[dict values $found]]
+    }
+    set result
+} -result {{1 0 left 1 1 1} {1 1 right 1 1 1} {3 0 left 1 3 {1 2 3}} {3 1 right 3 1 {1 2 3}}}
+
+# The same devices extracted: one gate net for each device, and two inner
+# nodes in each device of three fingers, each between two fingers only.
+test series-probe-extracted {fingers in series share their gate and join at inner nodes} -body {
+    set out [series_probe]
+    set netlist [extracted [file join $out series_probe.mag] [file join $out extracted]]
+    set devices [nmos_devices $netlist]
+    set gates [dict create]
+    set terminals [dict create]
+    foreach device $devices {
+        lassign $device drain gate source
+        dict incr gates $gate
+        dict incr terminals $drain
+        dict incr terminals $source
+    }
+    set shared [llength [lsearch -all [dict values $terminals] 2]]
+    list [llength $devices] [lsort -integer [dict values $gates]] \
+         [dict size $terminals] $shared
+} -result {8 {1 1 3 3} 12 4}
 
 # ============================================================================
 # Gap between the gate contact and the diffusion contacts

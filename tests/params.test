@@ -93,6 +93,42 @@ test depth-fraction {a stack depth that is no whole number stops the run} -body 
 } -returnCodes error -result "parameter stack_depth: '2.5' is not a whole number"
 
 # ============================================================================
+# Fingers in series
+# ============================================================================
+
+# A count is read in decimal digits alone and returned without leading
+# zeros, since Tcl's expr reads 010 as 8 and 0x2 as 2.
+foreach name {level1_series level2_series level3_series} {
+    test count-past-$name "$name of no finger stops the run" -body {
+        check_value $name 0
+    } -returnCodes error -result "parameter $name: 0 is under the minimum of 1"
+
+    test count-inside-$name "$name of one finger is taken" -body {
+        dict get [check_value $name 1] $name
+    } -result 1
+
+    test count-fraction-$name "$name that is no whole number stops the run" -body {
+        check_value $name 1.5
+    } -returnCodes error -result "parameter $name: '1.5' is not a whole number"
+
+    test count-negative-$name "$name below zero stops the run" -body {
+        check_value $name -2
+    } -returnCodes error -result "parameter $name: '-2' is not a whole number"
+
+    test count-word-$name "$name written as a word stops the run" -body {
+        check_value $name two
+    } -returnCodes error -result "parameter $name: 'two' is not a whole number"
+
+    test count-hexadecimal-$name "$name in hexadecimal stops the run" -body {
+        check_value $name 0x2
+    } -returnCodes error -result "parameter $name: '0x2' is not a whole number"
+
+    test count-leading-zero-$name "$name with a leading zero is read as decimal" -body {
+        dict get [check_value $name 010] $name
+    } -result 10
+}
+
+# ============================================================================
 # Garbled and missing files
 # ============================================================================
 
@@ -129,8 +165,9 @@ test missing-name {a parameter left out stops the run} -body {
     check_file $path
 } -returnCodes error -result "params: parameter 'tail_l' is missing from '[file join [temporary_folder] short.params]'"
 
-# The default file with one line left out, for each level size
-foreach name {level1_w level1_l level2_w level2_l level3_w level3_l} {
+# The default file with one line left out, for each level size and count
+foreach name {level1_w level1_l level1_series level2_w level2_l level2_series
+              level3_w level3_l level3_series} {
     test missing-$name "$name left out of the file stops the run" -body {
         set path [file join [temporary_folder] without_$name.params]
         set channel [open [file join $project gen params.tcl] r]

@@ -19,7 +19,8 @@ namespace eval yt::cell {}
 #
 # Facing columns of one net are bridged on Metal1. NA and NAN share the first
 # bus track, CS takes the second, and M rises on Metal2 to the C pair. The A
-# pair takes the sizes of level1, the B pairs level2 and the C pair level3.
+# pair takes the sizes of level1, the B pairs level2 and the C pair level3,
+# each device drawn as that level's count of fingers in series.
 proc yt::cell::yt_maj3_x1 {params} {
     upvar #0 ::yt::template::rule rule
     set edge    [::yt::nm $::yt::template::active_edge]
@@ -40,8 +41,9 @@ proc yt::cell::yt_maj3_x1 {params} {
     set tail_geo [::yt::device_geometry sg13_lv_nmos $tail_w $tail_l bottom]
     set tail_width [lindex [dict get $tail_geo bbox] 2]
     foreach level {level1 level2 level3} {
-        set size($level) [list [dict get $params ${level}_w] [dict get $params ${level}_l]]
-        set geo($level) [::yt::device_geometry sg13_lv_nmos {*}$size($level) bottom]
+        set size($level) [list [dict get $params ${level}_w] [dict get $params ${level}_l] \
+                              [dict get $params ${level}_series]]
+        set geo($level) [::yt::series_geometry sg13_lv_nmos {*}$size($level) bottom]
         set span($level) [lindex [dict get $geo($level) bbox] 2]
     }
 
@@ -73,7 +75,7 @@ proc yt::cell::yt_maj3_x1 {params} {
     foreach {name level flip} {
         A level1 1  B1 level2 1  B1_N level2 1  B2 level2 0  B2_N level2 0  A_N level1 0
     } {
-        set device [::yt::device sg13_lv_nmos {*}$size($level) $x $level_y($level) \
+        set device [::yt::series_device sg13_lv_nmos {*}$size($level) $x $level_y($level) \
                         bottom $flip]
         dict set row $name $device
         set x [expr {[lindex [dict get $device bbox] 2] + $gap}]
@@ -146,8 +148,8 @@ proc yt::cell::yt_maj3_x1 {params} {
     set c_x [expr {$m_x - $gap / 2 - $span(level3)}]
     set c_ring_x1 [expr {$c_x - $gap - $ring}]
     set c_ring_x2 [expr {$c_ring_x1 + $c_ring_width}]
-    set C   [::yt::device sg13_lv_nmos {*}$size(level3) $c_x $c_y bottom 0]
-    set C_N [::yt::device sg13_lv_nmos {*}$size(level3) \
+    set C   [::yt::series_device sg13_lv_nmos {*}$size(level3) $c_x $c_y bottom 0]
+    set C_N [::yt::series_device sg13_lv_nmos {*}$size(level3) \
                  [expr {$c_x + $span(level3) + $gap}] $c_y bottom 1]
     set m_high [::yt::bridge_via [dict get $C S] [dict get $C_N S] $c_floor]
     set y_n_high [::yt::column_via [dict get $C D] $c_floor]

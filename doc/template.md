@@ -53,6 +53,7 @@ the rule of the SG13G2 layout rules or the reason behind it.
 | guard ring side contacts | start 0.18 µm above the strip's contacts | Cnt.b |
 | guard ring to VDD rail | 0.22 µm or more | M1.e, since the rail is wider than 0.30 µm |
 | device outline to a neighbouring device or its ring | 0.30 µm | over Act.b (0.21 µm), and it keeps the ring's pSD clear of the device's N+ Activ (pSD.d) and gates (pSD.j) |
+| series fingers of one device, outline to outline | 0.21 µm | Act.b; neighbouring nMOS fingers carry no pSD, and their facing columns are bridged on Metal1 (Section 3.1) |
 | gate contact to diffusion contact, in y | 0.21 µm or more | the kit's own gap at short gates; it keeps M1.b between the diffusion contacts and a pin pad or a Via1 on the gate, whose Metal1 passes the contact by 0.025 µm (Section 5) |
 | load drain via, outward from the drain contact | 0.30 µm | a via on the contact would sit closer than M1.b to the gate's path up to VBP |
 | ntap1 in a load island | 0.30 by 0.45 µm | Act.d (0.122 µm² of Activ) at the 0.30 µm width |
@@ -74,7 +75,7 @@ Metal1 run under the gate line and the B_N gates on a Metal2 run over it. The C 
 a guard ring of its own in the upper half, between the load islands, where its drains meet the
 loads, and the merged node rises to it on Metal2. Each level has a size of its own: the A pair
 takes level1_w and level1_l, both B pairs level2_w and level2_l, and the C pair level3_w and
-level3_l. Its tail takes a width of its own, maj3_tail_w, and its loads a length of their own,
+level3_l, and each level may be drawn as fingers in series (Section 3.1). Its tail takes a width of its own, maj3_tail_w, and its loads a length of their own,
 maj3_load_l. `signoff run signoff/yt.toml` passes drc, lvs, pex, lef and original for it. The
 generator printed the room below for the default drawing.
 
@@ -94,6 +95,57 @@ matching needs, which costs width and not height. A longer load widens the
 cell: the generator shifts the lower row and widens the cell until both islands clear the C
 ring, and the height holds. The tests maj3-room and maj3-long-load in tests/generator.test
 run both cases, and maj3-room measures the room again from the layout.
+
+### 3.1 Fingers in series
+
+Each device of a level of yt_maj3_x1 may be drawn as a number of fingers in series, set by
+level1_series for the A pair, level2_series for both B pairs and level3_series for the C pair.
+level1_w, level1_l and their like then give the W and L of one finger. Two fingers in series,
+each twice as wide as one device, have four times its gate area. A short sg13_lv_nmos has a
+much higher threshold than a long one on this kit, so they are meant to keep about the strength
+of the one device, where a single longer or wider device would be stronger. No run of this step
+measured that strength. The count must be a whole number of at least 1, written in decimal
+digits, and the generator stops on any other value. At 1, the default, each device is a single
+device, and the cells are drawn exactly as before.
+
+The fingers of one device stand in a row 0.21 µm apart, outline to outline, which is Act.b
+between their Activ. The facing columns of neighbouring fingers, the source of one and the
+drain of the next, are bridged on Metal1, as the cell bridges the facing columns of
+neighbouring devices. The gates are joined by a Metal1 strip at the height of the gate
+contacts and as tall as they are, so the strip keeps the 0.21 µm gap between the gate contact
+and the diffusion contacts that Section 5 describes, over M1.b. Metal1 was chosen over poly
+since every gate contact already carries Metal1 on the one gate line, and the cell's pin
+pads, Via1s and the B gate run land on Metal1 there. The series device counts as one device
+to the cell: its drain is the outer column of one end finger and its source that of the
+other, its gate is the strip, whose middle takes the pin pad or via, and a flipped series
+device has its drain on the right, as a flipped single device has.
+
+A finger is as tall as a single device of its W, so the room in height is that of Section 3,
+and the room check names the level whose finger stands tallest. The room tests draw each level
+again with two fingers in series at the largest width that fits and at the next 0.01 µm step.
+Each finger more adds its width and 0.21 µm to the lower row or to the C ring, and the cell
+widens so that both load islands keep NW.f from the C ring.
+
+In the CDL, a device of N fingers is written as N M lines of one finger's W and L, under a
+comment that it is drawn as N fingers in series, with its inner nets named. The CDL is written
+by hand and stands at one finger for each level.
+
+In the step that added series fingers, the generator drew yt_maj3_x1 at the sizes of the table
+below, with the tail 1.14 by 9.71 µm (maj3_tail_w and tail_l) and the loads 1.40 by 4.72 µm
+(load_w and maj3_load_l), and printed the room given. In the same runs, yt_buf_x1 (pair 0.15 by
+2.00 µm, tail 1.10 by 9.71 µm, load 1.40 by 4.20 µm) was 18.24 µm wide and yt_bias 304.32 µm.
+
+| level 1 | level 2 | level 3 | width of yt_maj3_x1 | room under the VDD rail | room under the upper ptap1 strip | room beside the left and right islands |
+|---|---|---|---|---|---|---|
+| 2 × 0.72/0.22 µm | 2 × 0.52/0.32 µm | 2 × 0.87/0.30 µm | 29.28 µm | 0.00 µm | 0.54 µm | 8.345 and 0.315 µm |
+| 2 × 0.72/0.22 µm | 3 × 0.72/0.32 µm | 2 × 0.87/0.30 µm | 31.68 µm | 0.00 µm | 0.54 µm | 10.765 and 0.295 µm |
+
+Both drawings fit. The room under the VDD rail is nil because maj3_tail_w of 1.14 µm and the
+finger of level 1 at 0.72 µm both stand at the largest width that fits. With the views of
+each drawing and a CDL written for it in place of the committed ones, `signoff run
+signoff/yt.toml --only drc,lvs,pex,lef,original` passed all five checks on every cell, with
+19 and 23 devices in yt_maj3_x1, and `make wells` passed. These views and CDL files are not
+committed.
 
 ## 4. Cells drawn on the template
 
