@@ -12,6 +12,40 @@ namespace eval yt::swing {
     variable target  150.0             ;# mV, the bias target
     variable cells   {b0 b1 m0 m1 m2 m3 m4 m5 m6 m7}
     variable buffers {b0 b1}
+    variable rings   {buf0 buf1 maj3a0 maj3a1 maj3b0 maj3b1 maj3c0 maj3c1}
+    variable settled 0.1               ;# mV, a ring's largest move over the second half of its run
+}
+
+# Settled swing in mV of each self-fed ring, from its lines of the form
+# swing_ring NAME SETTLED MIDDLE in volts, each ring once. A ring that moved
+# more than the settling limit between the middle and the end of its run is
+# an error, since its level is not yet the one it settles to.
+proc yt::swing::ring_swings {log} {
+    variable rings
+    variable settled
+    set swings [dict create]
+    foreach fields [yt::post::tagged $log swing_ring 3] {
+        lassign $fields ring value middle
+        if {$ring ni $rings} {
+            error "swing: '$ring' is no ring of the bench"
+        }
+        if {[dict exists $swings $ring]} {
+            error "swing: the swing of ring $ring is printed twice"
+        }
+        set end   [expr {1000.0 * [yt::post::number $value "the swing of ring $ring"]}]
+        set early [expr {1000.0 * [yt::post::number $middle "the middle swing of ring $ring"]}]
+        if {abs($end - $early) > $settled} {
+            error [format "swing: ring %s moved %.3f mV over the second half of its run, over %.3f mV, and has not settled" \
+                       $ring [expr {$end - $early}] $settled]
+        }
+        dict set swings $ring $end
+    }
+    foreach ring $rings {
+        if {![dict exists $swings $ring]} {
+            error "swing: no swing is printed for ring $ring"
+        }
+    }
+    return $swings
 }
 
 # Every figure of one run folder, as a dict in print order. The mark is
@@ -66,7 +100,22 @@ proc yt::swing::figures {folder} {
     dict set result worst_error_mv  [lindex [yt::post::greatest $distances] 1]
     dict set result least_swing_mv  [lindex [yt::post::least $swings] 1]
     dict set result mark_mv         $mark
+
+    # The chain margin is withheld, with its reason on stderr, when a ring
+    # line is missing, repeated, garbled or unsettled: sign-off then reports
+    # its row unmeasured, and the cells' figures, which a ring that loses its
+    # state under mismatch does not touch, still stand.
+    if {[catch {chain_margin $log $mark} margin]} {
+        puts stderr "swing.tcl: chain_margin_mv withheld: $margin"
+    } else {
+        dict set result chain_margin_mv $margin
+    }
     return $result
+}
+
+# The least settled ring swing less the mark, in mV.
+proc yt::swing::chain_margin {log mark} {
+    return [expr {[lindex [yt::post::least [ring_swings $log]] 1] - $mark}]
 }
 
 if {[info script] eq $::argv0} {
