@@ -525,6 +525,237 @@ test swing-missing-log {a run folder with no run.log stops the script} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 # ============================================================================
+# Self-fed rings of the swing bench
+# ============================================================================
+
+set rings     {buf0 buf1 maj3a0 maj3a1 maj3b0 maj3b1 maj3c0 maj3c1}
+set swing_log [read_bytes [file join $swing_case run.log]]
+set case_mark [expr {4000 * [case_value $swing_case swing_nn] * [case_value $swing_case swing_ut]}]
+
+# The settled swing of a ring in the case, in volts, read here apart from
+# the script.
+proc case_ring {ring} {
+    global swing_log
+    if {![regexp -line "^swing_ring $ring\\s+(\\S+)\\s+\\S+\\s*\$" $swing_log -> value]} {
+        error "bias.test: no ring line of $ring in the swing case"
+    }
+    return $value
+}
+
+# The case's run.log with the line of one ring replaced.
+proc ring_log {text ring settled {middle ""}} {
+    if {$middle eq ""} {
+        set middle $settled
+    }
+    return [regsub -all -line "^swing_ring $ring .*\$" $text "swing_ring $ring $settled $middle"]
+}
+
+proc ring_figures {text} {
+    global swing_case
+    return [yt::swing::figures [case_with $swing_case run.log $text]]
+}
+
+test chain-case {the chain margin of the case, by hand from its eight ring lines} -body {
+    set swings [lmap ring $rings {expr {1000 * [case_ring $ring]}}]
+    set figures [yt::swing::figures $swing_case]
+    list [llength $swings] \
+         [near [dict get $figures chain_margin_mv] [expr {[tcl::mathfunc::min {*}$swings] - $case_mark}] 1e-9] \
+         [near [dict get $figures mark_mv] $case_mark 1e-9]
+} -result {8 1 1}
+
+test chain-limit {a least ring 0.001 mV over the mark gives a margin over 0, and 0.001 mV under, one below} -body {
+    set result [list]
+    foreach offset {0.001 -0.001} {
+        set level [format %.9f [expr {($case_mark + $offset) / 1000}]]
+        set margin [dict get [ring_figures [ring_log $swing_log maj3c1 $level]] chain_margin_mv]
+        lappend result [expr {$margin > 0}] [near $margin $offset 1e-5]
+    }
+    set result
+} -result {1 1 0 1}
+
+test chain-least-both-orders {the least ring swing, set on either ring} -body {
+    set result [list]
+    foreach {first second} {0.120 0.130 0.130 0.120} {
+        set text [ring_log $swing_log buf0 $first]
+        set text [ring_log $text maj3b1 $second]
+        lappend result [format %.3f [expr {[dict get [ring_figures $text] chain_margin_mv] + $case_mark}]]
+    }
+    set result
+} -result {120.000 120.000}
+
+test chain-cells-apart {a ring under the mark moves the chain margin, not the cells' least margin} -body {
+    set figures [ring_figures [ring_log $swing_log maj3a0 0.050]]
+    set cells [yt::swing::figures $swing_case]
+    list [near [dict get $figures chain_margin_mv] [expr {50 - $case_mark}] 1e-9] \
+         [near [dict get $figures least_margin_mv] [dict get $cells least_margin_mv] 1e-12]
+} -result {1 1}
+
+test chain-ring-missing {a ring with no line is an error} -body {
+    yt::swing::chain_margin [regsub -all -line {^swing_ring maj3a1 .*$} $swing_log ""] $case_mark
+} -returnCodes error -match glob -result {*no swing is printed for ring maj3a1*}
+
+test chain-ring-twice {a ring printed twice is an error} -body {
+    yt::swing::chain_margin [regsub -all -line {^(swing_ring buf1 .*)$} $swing_log "\\1\n\\1"] $case_mark
+} -returnCodes error -match glob -result {*ring buf1 is printed twice*}
+
+test chain-ring-garbled {a ring swing that is no number is an error} -body {
+    yt::swing::chain_margin [ring_log $swing_log maj3b0 0.13x 0.13] $case_mark
+} -returnCodes error -match glob -result {*swing of ring maj3b0 is not a number*}
+
+test chain-ring-short {a ring line with a value missing is an error} -body {
+    yt::swing::chain_margin [regsub -all -line {^swing_ring maj3c0 (\S+) \S+$} $swing_log {swing_ring maj3c0 \1}] \
+        $case_mark
+} -returnCodes error -match glob -result {*'swing_ring' line holds 2 fields, not 3*}
+
+test chain-ring-unknown {a ring line of a name the bench does not hold is an error} -body {
+    yt::swing::chain_margin "$swing_log\nswing_ring maj3d0 0.14 0.14\n" $case_mark
+} -returnCodes error -match glob -result {*'maj3d0' is no ring of the bench*}
+
+test chain-ring-settling {a ring that moved 0.099 mV over the run's second half passes, and 0.101 mV is an error} -body {
+    set result [list]
+    foreach move {0.099 0.101 -0.099 -0.101} {
+        set text [ring_log $swing_log buf1 0.140000 [format %.6f [expr {0.140 - $move / 1000}]]]
+        lappend result [catch {yt::swing::chain_margin $text $case_mark}]
+    }
+    set result
+} -result {0 1 0 1}
+
+# A fault in the ring lines withholds the chain margin alone, so that
+# sign-off reports its row unmeasured; the script notes it on stderr.
+test chain-withheld {a garbled ring line withholds the chain margin and leaves the cells' figures} -body {
+    set figures [ring_figures [ring_log $swing_log maj3b0 0.13x 0.13]]
+    set clean [yt::swing::figures $swing_case]
+    list [dict exists $figures chain_margin_mv] [dict exists $clean chain_margin_mv] \
+         [expr {[dict remove $clean chain_margin_mv] eq $figures}]
+} -result {0 1 1}
+
+test entry-chain-withheld {the script on a case with a missing ring line exits 0, prints no chain margin and says why} -body {
+    set folder [case_with $swing_case run.log [regsub -all -line {^swing_ring maj3c1 .*$} $swing_log ""]]
+    set status [catch {exec tclsh [file join $project benches swing.tcl] $folder 2>@1} output]
+    list $status [regexp -line {^chain_margin_mv = } $output] [regexp -line {^least_margin_mv = } $output] \
+         [regexp -line {^swing\.tcl: chain_margin_mv withheld: .*no swing is printed for ring maj3c1} $output]
+} -result {0 0 1 1}
+
+# ============================================================================
+# Rings and row of the swing bench's netlist
+# ============================================================================
+
+# Every instance of the bench as {name nets cell copies}, its continuation
+# lines joined.
+proc bench_instances {} {
+    global project
+    set text [regsub -all {\n\+} [read_bytes [file join $project benches swing.sp]] " "]
+    set instances [list]
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match {X*} [lindex $words 0]]} {
+            continue
+        }
+        set copies 1
+        if {[regexp {^m=(\d+)$} [lindex $words end] -> copies]} {
+            set words [lrange $words 0 end-1]
+        }
+        lappend instances [list [lindex $words 0] [lrange $words 1 end-1] [lindex $words end] $copies]
+    }
+    return $instances
+}
+
+# The level at which each of the bench's hold sources holds its net, as a
+# dict of net and level; a net held twice stops the test.
+proc bench_holds {} {
+    global project
+    set holds [dict create]
+    foreach {match net level} [regexp -all -inline -line \
+                                   {^BHOLD\d+\s+(\S+)\s+0\s+I = v\(hold\) \* \{hold_g\} \* \(v\(\S+?\)\s+-\s+\{([^\}]*)\}\)\s*$} \
+                                   [read_bytes [file join $project benches swing.sp]]] {
+        if {[dict exists $holds $net]} {
+            error "bias.test: $net is held twice"
+        }
+        dict set holds $net [string map {" " ""} $level]
+    }
+    return $holds
+}
+
+test row-count {the row holds 64 gates, six yt_buf_x1 and 58 yt_maj3_x1} -body {
+    set count [dict create yt_buf_x1 0 yt_maj3_x1 0]
+    foreach instance [bench_instances] {
+        lassign $instance name nets cell copies
+        if {[dict exists $count $cell]} {
+            dict incr count $cell $copies
+        }
+    }
+    list [dict get $count yt_buf_x1] [dict get $count yt_maj3_x1] \
+         [expr {[dict get $count yt_buf_x1] + [dict get $count yt_maj3_x1]}]
+} -result {6 58 64}
+
+# Each stage's inputs are the outputs of the stage before, the complement
+# input of a maj3 ring swapped, and its outputs are its own; each output is
+# held at its level in the ring's state, VDD for a 1 and VDD - 150 mV for a
+# 0, and nothing else is held.
+test ring-wiring {every ring stage takes the outputs of the stage before, closed without inversion} -body {
+    set instances [bench_instances]
+    set levels [bench_holds]
+    set held 0
+    set faults [list]
+    foreach ring $rings {
+        regexp {^(buf|maj3)([abc]?)([01])$} $ring -> kind complement state
+        set cell [expr {$kind eq "buf" ? "yt_buf_x1" : "yt_maj3_x1"}]
+
+        # Stages by their output Y, which stands sixth from the end
+        set stages [dict create]
+        foreach instance $instances {
+            if {[regexp "^${ring}_y(\\d+)\$" [lindex $instance 1 end-5] -> stage]} {
+                dict lappend stages $stage $instance
+            }
+        }
+        set count [dict size $stages]
+        set numbers [list]
+        for {set stage 1} {$stage <= $count} {incr stage} {
+            lappend numbers $stage
+        }
+        if {$count < 2 || [lsort -integer [dict keys $stages]] ne $numbers} {
+            lappend faults "$ring has the stages [lsort -integer [dict keys $stages]]"
+            continue
+        }
+
+        # Inputs, outputs and starting levels of each stage
+        set y_level  [expr {$state ? "hold_high" : "hold_low"}]
+        set yn_level [expr {$state ? "hold_low" : "hold_high"}]
+        for {set stage 1} {$stage <= $count} {incr stage} {
+            set before [expr {$stage == 1 ? $count : $stage - 1}]
+            set like [list ${ring}_y$before ${ring}_yn$before]
+            set swapped [list ${ring}_yn$before ${ring}_y$before]
+            set inputs $like
+            if {$kind eq "maj3"} {
+                set inputs [concat {*}[lmap pin {a b c} {expr {$pin eq $complement ? $swapped : $like}}]]
+            }
+            set expected [list {*}$inputs ${ring}_y$stage ${ring}_yn$stage vbn vbp vdd 0]
+            set found [dict get $stages $stage]
+            if {[llength $found] != 1 || [lindex $found 0 1] ne $expected
+                || [lindex $found 0 2] ne $cell || [lindex $found 0 3] != 1} {
+                lappend faults "$ring stage $stage is not one $cell on '$expected'"
+            }
+            foreach {net level} [list ${ring}_y$stage $y_level ${ring}_yn$stage $yn_level] {
+                if {![dict exists $levels $net] || [dict get $levels $net] ne $level} {
+                    lappend faults "$net is not held at $level"
+                }
+                incr held
+            }
+        }
+    }
+    if {[dict size $levels] != $held} {
+        lappend faults "[dict size $levels] nets are held, not $held"
+    }
+    set deck [read_bytes [file join $project benches swing.sp]]
+    foreach {name value} {hold_high {vdd} hold_low {vdd - 0.15}} {
+        if {![regexp -line "^\\.param\\s+$name\\s+=\\s+\\{$value\\}\\s*\$" $deck]} {
+            lappend faults "$name is not \{$value\}"
+        }
+    }
+    set faults
+} -result {}
+
+# ============================================================================
 # Entry of the scripts
 # ============================================================================
 
@@ -537,8 +768,9 @@ test entry-missing-folder {a script run on a missing folder exits 1} -body {
 test entry-prints-figures {a script run on a case prints its figures as name = number} -body {
     set output [exec tclsh [file join $project benches swing.tcl] $swing_case]
     list [regexp -line {^least_margin_mv = [0-9.e+-]+$} $output] \
-         [regexp -line {^target_error_mv = [0-9.e+-]+$} $output]
-} -result {1 1}
+         [regexp -line {^target_error_mv = [0-9.e+-]+$} $output] \
+         [regexp -line {^chain_margin_mv = [0-9.e+-]+$} $output]
+} -result {1 1 1}
 
 # The bias script's entry runs the broken VBP loop before the figures, and a
 # case holds no cells to run it on.
