@@ -135,8 +135,10 @@ Two benches judge the cell, each on the netlists that sign-off supplies.
    the replica error, VBN and the tails 1000 measured delays after the ramp's end. benches/bias.tcl turns these into
    the figures of the rows bias_replica_error, bias_tail_error, bias_vbp_headroom,
    bias_phase_margin (the lesser of the two loops) and bias_startup.
-2. benches/swing.sp places yt_bias under the same row and prints the swing of each measured
-   vector, the high output less the low one. n_n is ID/(gm·U_T) of a diode-connected pair nMOS
+2. benches/swing.sp places yt_bias under a row of 64 gates as well and prints the swing of
+   each measured vector, the high output less the low one. Its row holds six yt_buf_x1 and 58
+   yt_maj3_x1, since the 16 stages of its self-fed rings (Section 5.1) take the places of
+   filler gates. n_n is ID/(gm·U_T) of a diode-connected pair nMOS
    that carries ISS/10, at which point it lay within 0.1 % of the slope that the nslope bench
    takes at a drain of 0.2 V. benches/swing.tcl gives the least margin against 4·n_n·U_T, the
    distance of yt_buf_x1's swing from 150 mV and the largest such distance over every cell. The
@@ -150,6 +152,95 @@ CDL whose MCP takes its gate through an ammeter of its own, so that MCP counts w
 T = −i_pin / (i_row + i_MCP); each must agree within 3°. The largest tail error is compared with
 the current through that cell's own tail device, within 0.2 points. In its last run the VBP
 margin read 69.4° from the bench and 69.0° from the split, and the VBN margin 71.8° and 72.3°.
+
+### 5.1 Self-fed rings
+
+The row swing_chain_margin asks for the level at which rings of yt_buf_x1 and yt_maj3_x1
+settle, each closed without inversion and each stage driven by the outputs of the one before.
+benches/swing.sp holds eight such rings of two stages: one of yt_buf_x1 and three of
+yt_maj3_x1, with the complement on A, on B and on C, each once in state 0 and once in state 1.
+Each stage takes Y and Y_N of the stage before, and a maj3 stage takes them swapped on its
+complement input, so that maj(x, x, not x) = x passes the state on. In a ring of like stages
+every stage settles at the same level whatever their number, so two stages, the least number
+in which each stage is driven by another gate, give the level with the fewest instances. The
+16 stages take the places of the three filler yt_buf_x1 and 13 filler yt_maj3_x1, and the row
+still holds 64 gates.
+
+The operating point holds every ring output at its level in the ring's state, VDD or
+VDD − 150 mV, through a conductance of 10 ISS/150 mV. A transient then lets the hold fall to
+zero within one delay guess of ln2·20 fF·150 mV/ISS and runs for 400 guesses, with VBN and VBP
+held at the operating point by 1 µF each, so that the bias loops, about a hundred gate delays
+slow, do not move while the rings settle. The cells' figures come from the same operating
+point. The deck prints each ring's swing in the sense of its state, the least over its two
+stages, at the end of the run and at its middle, and benches/swing.tcl gives chain_margin_mv,
+the least of the eight settled swings less the mark 4·n_n·U_T of the same run. A ring that
+cannot hold its state settles at zero swing, or under mismatch may fall into its other state,
+which reads as a negative swing. A ring line that is missing, repeated, garbled or of an
+unknown ring, or a ring that moved more than 0.1 mV over the second half of the run, withholds
+chain_margin_mv alone with its reason, so that sign-off reports the row unmeasured while the
+cells' figures stand.
+
+ngspice's own means of setting a state did not serve. An operating point with .nodeset at the
+states lost them at tt_10n, where the row needs gmin stepping, and every ring sat at zero
+swing. Clamps by .ic, and holds of 100 or 1000 ISS/150 mV, left the operating point of one
+mismatch sample at tt_100p unsolved. uic starts the inner gate nodes of the kit's PSP devices
+at 0 V, which took a lone ring from 150 mV to under 10 mV within 2 µs.
+
+The table below gives the settled swing of each ring and the chain margin from
+`signoff sim signoff/yt.toml swing --corner C -j 3` of this step at each corner on the project
+netlists. Each ring gave the same swing within 1 µV in state 0 and in state 1.
+
+| corner | mark 4·n_n·U_T | yt_buf_x1 ring | maj3, complement on A | maj3, on B | maj3, on C | chain margin |
+|---|---|---|---|---|---|---|
+| tt_10n | 127.7 mV | 147.8 mV | 161.2 mV | 158.5 mV | 162.3 mV | 20.1 mV |
+| tt_100p | 129.0 mV | 144.9 mV | 145.9 mV | 134.5 mV | 141.2 mV | 5.5 mV |
+| ss_10n | 124.0 mV | 147.9 mV | 142.9 mV | 138.4 mV | 153.7 mV | 14.4 mV |
+| ss_100p | 125.2 mV | 148.2 mV | 163.7 mV | 161.2 mV | 163.7 mV | 23.0 mV |
+
+The same runs drew 30 samples of device mismatch at each corner, in which chain_margin_mv is
+printed but judged by no row. The next table counts the samples by their least ring swing. Of
+the 67 rings that settled under 0 mV in these samples, 41 fell into their other state, more
+than 50 mV under zero, and the rest settled within 50 mV of zero. Of these, 48 are maj3 rings
+with the complement on B, and four are yt_buf_x1 rings in state 1, in one sample at tt_10n
+and at tt_100p and in two at ss_10n. At ss_100p two samples found no operating point, as one
+did in the run of the bench without rings, and the table leaves them out.
+
+| corner | under 0 mV | 0 to 50 mV | 50 mV to the mark | over the mark |
+|---|---|---|---|---|
+| tt_10n | 9 | 0 | 9 | 12 |
+| tt_100p | 18 | 2 | 9 | 1 |
+| ss_10n | 22 | 1 | 6 | 1 |
+| ss_100p | 2 | 0 | 12 | 14 |
+
+The review found that yt_maj3_x1 in vectors (0,1,0) and (1,0,1) at tt_100p, fed its own
+output swing on every input, fell to zero swing along a chain (the yt design review table,
+Section 7). The ring with the complement on B is that case, and it settles at 134.5 mV on the
+project netlists, 5.5 mV over the mark, and at 135.3 mV on the schematic cells. This step did
+not rerun the review's chain, so the difference between the two is not explained here. In
+runs of that ring alone on the schematic cells at tt_100p, made apart from the benches with
+VBN and VBP at the bench's levels, a start at 60 mV or more settled at 135.3 mV and a start
+at 50 mV or less fell to zero swing. Zero swing is therefore a stable state of that ring as
+well, and a disturbance that takes its swing under about 55 mV loses the state.
+
+With the rings, the cells' figures moved by 0.032 mV at most against the bench without them,
+and by 0.001 mV at most at the 10 nA corners. The row now holds one yt_buf_x1 in place of a
+yt_maj3_x1 and its rings held in their states; this step did not split the two causes. One
+run of the bench at tt_10n took 8.6 and 10.4 s under
+`signoff sim ... --samples 0 -j 1` in two tries, against 6.4 and 7.0 s without the rings, and
+ngspice alone took 4.1 and 4.5 s against 1.4 and 2.5 s, on a machine that other runs shared.
+The 30-sample run at tt_10n on three cores took 60.3 s against 27.1 s without the rings.
+
+tests/bias.test computes the chain margin of its case by hand and checks a least ring 0.001 mV
+over and under the mark, the least of two unequal rings in either order, each faulty ring
+line, the wiring of every ring stage and its hold, and the count of 64 gates. Its case,
+tests/cases/swing_tt_100p/run.log, is written by tests/make_swing_case.tcl from a run of the
+bench at tt_100p on the schematic cells. tests/swing_sim.test runs the bench at tt_100p on the
+schematic cells and then its ring of least swing alone, with VBN and VBP at the bench's
+levels: in a transient of 1000 guesses from its state, held by .ic in the operating point, in
+the same transient from 80 % of the bench's level, and in an operating point with .nodeset at
+its state. Each must give the bench's level within 1 mV. In the last run, in `make unit` of
+this step, the ring with the complement on B in state 0 read 135.311 mV in the bench,
+135.311 mV in both transients and 135.312 mV in the operating point.
 
 ## 6. Figures
 
@@ -255,9 +346,10 @@ margin on its own (the yt sizing study, Section 5).
 
 The swing and tail figures take inputs at VDD and VDD − 150 mV, as the specification's levels
 name. At ss_10n the maj3 tail sits 47 mV above VSS, so its error grows past 10 % when a 1 lies
-more than 5 mV under VDD. At tt_100p yt_maj3_x1 in vectors (0,1,0) and (1,0,1) does not
-restore a swing that it is fed on every input, which these ideal inputs do not show (the yt
-design review table, Section 7).
+more than 5 mV under VDD. The review found that at tt_100p yt_maj3_x1 in vectors (0,1,0)
+and (1,0,1) does not restore a swing that it is fed on every input, which these ideal inputs
+do not show (the yt design review table, Section 7); the self-fed rings of the swing bench
+measure that case (Section 5.1).
 
 The VBP range is limited on the side of large swings by the replica, whose pair device runs out
 of drain voltage before the amplifier reaches its rail. At ss_100p the loop held R2 within 5 mV
