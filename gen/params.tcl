@@ -7,32 +7,32 @@
 # a line, and never run as Tcl.
 
 # Tail of every logic cell, with a width of its own in yt_maj3_x1
-tail_w         0.60
-tail_l         8.00
-maj3_tail_w    0.62
+tail_w         1.10
+tail_l         18.00
+maj3_tail_w    1.13
 
 # Pair of the one-level cells, yt_buf_x1
-pair_w         0.15
-pair_l         0.25
+pair_w         0.23
+pair_l         0.47
 
 # Levels of yt_maj3_x1, the A pair, both B pairs and the C pair. Each device
 # of a level is drawn as level*_series fingers in series, and W and L are
 # those of one finger.
-level1_w       0.40
-level1_l       0.20
-level1_series  1
-level2_w       0.25
-level2_l       0.25
-level2_series  1
-level3_w       0.25
-level3_l       0.30
-level3_series  1
+level1_w       0.42
+level1_l       0.50
+level1_series  3
+level2_w       0.36
+level2_l       0.70
+level2_series  3
+level3_w       0.56
+level3_l       0.60
+level3_series  3
 
 # Loads of every logic cell, longer in yt_maj3_x1, so that its swing holds
 # where its three levels steer less of the tail current than the buffer
-load_w         1.00
-load_l         2.00
-maj3_load_l    2.25
+load_w         1.40
+load_l         2.80
+maj3_load_l    3.10
 
 # Stack, guard ring and copy spacing
 stack_depth    3

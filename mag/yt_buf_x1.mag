@@ -3,88 +3,88 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 1
 << nwell >>
-rect 180 774 886 1242
-rect 1706 774 2412 1242
+rect 180 774 1046 1322
+rect 3658 774 4524 1322
 << nmos >>
-rect 231 311 281 341
-rect 489 311 539 341
-rect 741 212 2341 332
+rect 231 303 325 349
+rect 533 303 627 349
+rect 829 212 4429 432
 << pmos >>
-rect 356 836 756 1036
-rect 1836 836 2236 1036
+rect 356 836 916 1116
+rect 3788 836 4348 1116
 << ndiff >>
-rect 157 342 217 356
+rect 761 418 829 432
+rect 157 349 217 356
+rect 339 349 399 356
+rect 157 342 231 349
 rect 157 310 171 342
-rect 203 341 217 342
-rect 295 342 355 356
-rect 295 341 309 342
-rect 203 311 231 341
-rect 281 311 309 341
-rect 203 310 217 311
-rect 157 296 217 310
-rect 295 310 309 311
-rect 341 310 355 342
-rect 295 296 355 310
-rect 415 342 475 356
-rect 415 310 429 342
-rect 461 341 475 342
-rect 553 342 613 356
-rect 553 341 567 342
-rect 461 311 489 341
-rect 539 311 567 341
-rect 461 310 475 311
-rect 415 296 475 310
-rect 553 310 567 311
-rect 599 310 613 342
-rect 553 296 613 310
-rect 673 318 741 332
-rect 673 226 687 318
-rect 719 226 741 318
-rect 673 212 741 226
-rect 2341 318 2409 332
-rect 2341 226 2363 318
-rect 2395 226 2409 318
-rect 2341 212 2409 226
+rect 203 310 231 342
+rect 157 303 231 310
+rect 325 342 399 349
+rect 325 310 353 342
+rect 385 310 399 342
+rect 325 303 399 310
+rect 157 296 217 303
+rect 339 296 399 303
+rect 459 349 519 356
+rect 641 349 701 356
+rect 459 342 533 349
+rect 459 310 473 342
+rect 505 310 533 342
+rect 459 303 533 310
+rect 627 342 701 349
+rect 627 310 655 342
+rect 687 310 701 342
+rect 627 303 701 310
+rect 459 296 519 303
+rect 641 296 701 303
+rect 761 226 775 418
+rect 807 226 829 418
+rect 761 212 829 226
+rect 4429 418 4497 432
+rect 4429 226 4451 418
+rect 4483 226 4497 418
+rect 4429 212 4497 226
 << pdiff >>
-rect 288 1022 356 1036
-rect 288 850 302 1022
-rect 334 850 356 1022
+rect 288 1102 356 1116
+rect 288 850 302 1102
+rect 334 850 356 1102
 rect 288 836 356 850
-rect 756 1022 824 1036
-rect 756 850 778 1022
-rect 810 850 824 1022
-rect 756 836 824 850
-rect 1768 1022 1836 1036
-rect 1768 850 1782 1022
-rect 1814 850 1836 1022
-rect 1768 836 1836 850
-rect 2236 1022 2304 1036
-rect 2236 850 2258 1022
-rect 2290 850 2304 1022
-rect 2236 836 2304 850
+rect 916 1102 984 1116
+rect 916 850 938 1102
+rect 970 850 984 1102
+rect 916 836 984 850
+rect 3720 1102 3788 1116
+rect 3720 850 3734 1102
+rect 3766 850 3788 1102
+rect 3720 836 3788 850
+rect 4348 1102 4416 1116
+rect 4348 850 4370 1102
+rect 4402 850 4416 1102
+rect 4348 836 4416 850
 << ndiffc >>
 rect 171 310 203 342
-rect 309 310 341 342
-rect 429 310 461 342
-rect 567 310 599 342
-rect 687 226 719 318
-rect 2363 226 2395 318
+rect 353 310 385 342
+rect 473 310 505 342
+rect 655 310 687 342
+rect 775 226 807 418
+rect 4451 226 4483 418
 << pdiffc >>
-rect 302 850 334 1022
-rect 778 850 810 1022
-rect 1782 850 1814 1022
-rect 2258 850 2290 1022
+rect 302 850 334 1102
+rect 938 850 970 1102
+rect 3734 850 3766 1102
+rect 4370 850 4402 1102
 << nsubdiff >>
-rect 228 1180 288 1194
-rect 228 1118 242 1180
-rect 274 1118 288 1180
-rect 228 1104 288 1118
-rect 2304 1180 2364 1194
-rect 2304 1118 2318 1180
-rect 2350 1118 2364 1180
-rect 2304 1104 2364 1118
+rect 228 1260 288 1274
+rect 228 1198 242 1260
+rect 274 1198 288 1260
+rect 228 1184 288 1198
+rect 4416 1260 4476 1274
+rect 4416 1198 4430 1260
+rect 4462 1198 4476 1260
+rect 4416 1184 4476 1198
 << ptapdiff >>
-rect 0 1528 2592 1542
+rect 0 1528 4704 1542
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -112,17 +112,39 @@ rect 2176 1496 2240 1528
 rect 2272 1496 2336 1528
 rect 2368 1496 2432 1528
 rect 2464 1496 2528 1528
-rect 2560 1496 2592 1528
-rect 0 1482 2592 1496
-rect 37 530 2529 544
-rect 37 52 51 530
-rect 83 484 2483 498
-rect 83 52 97 484
+rect 2560 1496 2624 1528
+rect 2656 1496 2720 1528
+rect 2752 1496 2816 1528
+rect 2848 1496 2912 1528
+rect 2944 1496 3008 1528
+rect 3040 1496 3104 1528
+rect 3136 1496 3200 1528
+rect 3232 1496 3296 1528
+rect 3328 1496 3392 1528
+rect 3424 1496 3488 1528
+rect 3520 1496 3584 1528
+rect 3616 1496 3680 1528
+rect 3712 1496 3776 1528
+rect 3808 1496 3872 1528
+rect 3904 1496 3968 1528
+rect 4000 1496 4064 1528
+rect 4096 1496 4160 1528
+rect 4192 1496 4256 1528
+rect 4288 1496 4352 1528
+rect 4384 1496 4448 1528
+rect 4480 1496 4544 1528
+rect 4576 1496 4640 1528
+rect 4672 1496 4704 1528
+rect 0 1482 4704 1496
+rect 37 578 4617 592
+rect 37 52 51 578
+rect 83 532 4571 546
+rect 83 52 97 532
 rect 37 30 97 52
-rect 2469 52 2483 484
-rect 2515 52 2529 530
-rect 2469 30 2529 52
-rect 0 16 2592 30
+rect 4557 52 4571 532
+rect 4603 52 4617 578
+rect 4557 30 4617 52
+rect 0 16 4704 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -150,11 +172,33 @@ rect 2176 -16 2240 16
 rect 2272 -16 2336 16
 rect 2368 -16 2432 16
 rect 2464 -16 2528 16
-rect 2560 -16 2592 16
-rect 0 -30 2592 -16
+rect 2560 -16 2624 16
+rect 2656 -16 2720 16
+rect 2752 -16 2816 16
+rect 2848 -16 2912 16
+rect 2944 -16 3008 16
+rect 3040 -16 3104 16
+rect 3136 -16 3200 16
+rect 3232 -16 3296 16
+rect 3328 -16 3392 16
+rect 3424 -16 3488 16
+rect 3520 -16 3584 16
+rect 3616 -16 3680 16
+rect 3712 -16 3776 16
+rect 3808 -16 3872 16
+rect 3904 -16 3968 16
+rect 4000 -16 4064 16
+rect 4096 -16 4160 16
+rect 4192 -16 4256 16
+rect 4288 -16 4352 16
+rect 4384 -16 4448 16
+rect 4480 -16 4544 16
+rect 4576 -16 4640 16
+rect 4672 -16 4704 16
+rect 0 -30 4704 -16
 << nsubdiffcont >>
-rect 242 1118 274 1180
-rect 2318 1118 2350 1180
+rect 242 1198 274 1260
+rect 4430 1198 4462 1260
 << ptapdiffcont >>
 rect 32 1496 64 1528
 rect 128 1496 160 1528
@@ -183,9 +227,31 @@ rect 2240 1496 2272 1528
 rect 2336 1496 2368 1528
 rect 2432 1496 2464 1528
 rect 2528 1496 2560 1528
-rect 51 498 2515 530
-rect 51 52 83 498
-rect 2483 52 2515 498
+rect 2624 1496 2656 1528
+rect 2720 1496 2752 1528
+rect 2816 1496 2848 1528
+rect 2912 1496 2944 1528
+rect 3008 1496 3040 1528
+rect 3104 1496 3136 1528
+rect 3200 1496 3232 1528
+rect 3296 1496 3328 1528
+rect 3392 1496 3424 1528
+rect 3488 1496 3520 1528
+rect 3584 1496 3616 1528
+rect 3680 1496 3712 1528
+rect 3776 1496 3808 1528
+rect 3872 1496 3904 1528
+rect 3968 1496 4000 1528
+rect 4064 1496 4096 1528
+rect 4160 1496 4192 1528
+rect 4256 1496 4288 1528
+rect 4352 1496 4384 1528
+rect 4448 1496 4480 1528
+rect 4544 1496 4576 1528
+rect 4640 1496 4672 1528
+rect 51 546 4603 578
+rect 51 52 83 546
+rect 4571 52 4603 546
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -213,42 +279,62 @@ rect 2240 -16 2272 16
 rect 2336 -16 2368 16
 rect 2432 -16 2464 16
 rect 2528 -16 2560 16
+rect 2624 -16 2656 16
+rect 2720 -16 2752 16
+rect 2816 -16 2848 16
+rect 2912 -16 2944 16
+rect 3008 -16 3040 16
+rect 3104 -16 3136 16
+rect 3200 -16 3232 16
+rect 3296 -16 3328 16
+rect 3392 -16 3424 16
+rect 3488 -16 3520 16
+rect 3584 -16 3616 16
+rect 3680 -16 3712 16
+rect 3776 -16 3808 16
+rect 3872 -16 3904 16
+rect 3968 -16 4000 16
+rect 4064 -16 4096 16
+rect 4160 -16 4192 16
+rect 4256 -16 4288 16
+rect 4352 -16 4384 16
+rect 4448 -16 4480 16
+rect 4544 -16 4576 16
+rect 4640 -16 4672 16
 << poly >>
-rect 356 1096 756 1110
-rect 356 1064 370 1096
-rect 742 1064 756 1096
-rect 356 1036 756 1064
-rect 1836 1096 2236 1110
-rect 1836 1064 1850 1096
-rect 2222 1064 2236 1096
-rect 1836 1036 2236 1064
-rect 356 800 756 836
-rect 1836 800 2236 836
-rect 231 341 281 377
-rect 231 282 281 311
-rect 489 341 539 377
-rect 489 282 539 311
-rect 741 332 2341 368
-rect 226 268 286 282
-rect 226 236 240 268
-rect 272 236 286 268
-rect 226 222 286 236
-rect 484 268 544 282
-rect 484 236 498 268
-rect 530 236 544 268
-rect 484 222 544 236
-rect 741 184 2341 212
-rect 741 152 755 184
-rect 2327 152 2341 184
-rect 741 138 2341 152
+rect 356 1176 916 1190
+rect 356 1144 370 1176
+rect 902 1144 916 1176
+rect 356 1116 916 1144
+rect 3788 1176 4348 1190
+rect 3788 1144 3802 1176
+rect 4334 1144 4348 1176
+rect 3788 1116 4348 1144
+rect 356 800 916 836
+rect 3788 800 4348 836
+rect 829 432 4429 468
+rect 231 349 325 385
+rect 231 268 325 303
+rect 533 349 627 385
+rect 231 236 245 268
+rect 311 236 325 268
+rect 231 222 325 236
+rect 533 268 627 303
+rect 533 236 547 268
+rect 613 236 627 268
+rect 533 222 627 236
+rect 829 184 4429 212
+rect 829 152 843 184
+rect 4415 152 4429 184
+rect 829 138 4429 152
 << polycont >>
-rect 370 1064 742 1096
-rect 1850 1064 2222 1096
-rect 240 236 272 268
-rect 498 236 530 268
-rect 755 152 2327 184
+rect 370 1144 902 1176
+rect 3802 1144 4334 1176
+rect 245 236 311 268
+rect 547 236 613 268
+rect 843 152 4415 184
 << metal1 >>
-rect 0 1528 2592 1556
+rect 0 1528 4704 1556
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -276,93 +362,115 @@ rect 2176 1496 2240 1528
 rect 2272 1496 2336 1528
 rect 2368 1496 2432 1528
 rect 2464 1496 2528 1528
-rect 2560 1496 2592 1528
-rect 0 1468 2592 1496
-rect 535 1364 577 1374
-rect 535 1344 536 1364
-rect 360 1324 536 1344
-rect 576 1344 577 1364
-rect 2015 1364 2057 1374
-rect 2015 1344 2016 1364
-rect 576 1324 752 1344
-rect 228 1180 288 1194
-rect 228 1118 242 1180
-rect 274 1118 288 1180
-rect 228 1022 288 1118
-rect 360 1096 752 1324
-rect 360 1064 370 1096
-rect 742 1064 752 1096
-rect 1840 1324 2016 1344
-rect 2056 1344 2057 1364
-rect 2056 1324 2232 1344
-rect 1840 1096 2232 1324
-rect 1840 1064 1850 1096
-rect 2222 1064 2232 1096
-rect 2304 1180 2364 1194
-rect 2304 1118 2318 1180
-rect 2350 1118 2364 1180
-rect 2304 1022 2364 1118
-rect 228 956 302 1022
-rect 228 916 238 956
-rect 278 916 302 956
-rect 228 850 302 916
-rect 334 850 344 1022
-rect 768 850 778 1022
-rect 810 850 820 1022
-rect 768 800 820 850
-rect 1772 850 1782 1022
-rect 1814 850 1824 1022
-rect 2248 850 2258 1022
-rect 2290 956 2364 1022
-rect 2290 916 2314 956
-rect 2354 916 2364 956
-rect 2290 850 2364 916
-rect 1772 800 1824 850
-rect 0 712 2592 800
-rect 37 530 2529 544
-rect 37 52 51 530
-rect 83 484 2483 498
-rect 83 52 97 484
-rect 299 416 729 448
+rect 2560 1496 2624 1528
+rect 2656 1496 2720 1528
+rect 2752 1496 2816 1528
+rect 2848 1496 2912 1528
+rect 2944 1496 3008 1528
+rect 3040 1496 3104 1528
+rect 3136 1496 3200 1528
+rect 3232 1496 3296 1528
+rect 3328 1496 3392 1528
+rect 3424 1496 3488 1528
+rect 3520 1496 3584 1528
+rect 3616 1496 3680 1528
+rect 3712 1496 3776 1528
+rect 3808 1496 3872 1528
+rect 3904 1496 3968 1528
+rect 4000 1496 4064 1528
+rect 4096 1496 4160 1528
+rect 4192 1496 4256 1528
+rect 4288 1496 4352 1528
+rect 4384 1496 4448 1528
+rect 4480 1496 4544 1528
+rect 4576 1496 4640 1528
+rect 4672 1496 4704 1528
+rect 0 1468 4704 1496
+rect 615 1364 657 1374
+rect 615 1344 616 1364
+rect 360 1324 616 1344
+rect 656 1344 657 1364
+rect 4047 1364 4089 1374
+rect 4047 1344 4048 1364
+rect 656 1324 912 1344
+rect 228 1260 288 1274
+rect 228 1198 242 1260
+rect 274 1198 288 1260
+rect 228 1102 288 1198
+rect 360 1176 912 1324
+rect 360 1144 370 1176
+rect 902 1144 912 1176
+rect 3792 1324 4048 1344
+rect 4088 1344 4089 1364
+rect 4088 1324 4344 1344
+rect 3792 1176 4344 1324
+rect 3792 1144 3802 1176
+rect 4334 1144 4344 1176
+rect 4416 1260 4476 1274
+rect 4416 1198 4430 1260
+rect 4462 1198 4476 1260
+rect 4416 1102 4476 1198
+rect 228 996 302 1102
+rect 228 956 238 996
+rect 278 956 302 996
+rect 228 850 302 956
+rect 334 850 344 1102
+rect 928 850 938 1102
+rect 970 850 980 1102
+rect 928 800 980 850
+rect 3724 850 3734 1102
+rect 3766 850 3776 1102
+rect 4360 850 4370 1102
+rect 4402 996 4476 1102
+rect 4402 956 4426 996
+rect 4466 956 4476 996
+rect 4402 850 4476 956
+rect 3724 800 3776 850
+rect 0 712 4704 800
+rect 37 578 4617 592
+rect 37 52 51 578
+rect 83 532 4571 546
+rect 83 52 97 532
+rect 343 464 817 496
 rect 161 363 213 380
 rect 161 323 167 363
 rect 207 323 213 363
 rect 161 310 171 323
 rect 203 310 213 323
-rect 299 342 351 416
-rect 299 310 309 342
-rect 341 310 351 342
-rect 419 342 471 416
-rect 419 310 429 342
-rect 461 310 471 342
-rect 557 363 609 380
-rect 557 323 563 363
-rect 603 323 609 363
-rect 557 310 567 323
-rect 599 310 609 323
-rect 677 318 729 416
-rect 2469 318 2483 484
-rect 196 236 240 268
-rect 272 236 316 268
-rect 454 236 498 268
-rect 530 236 574 268
-rect 677 226 687 318
-rect 719 226 729 318
-rect 2353 226 2363 318
-rect 2395 226 2483 318
-rect 1520 188 1562 198
-rect 1520 184 1521 188
-rect 1561 184 1562 188
-rect 745 152 755 184
-rect 2327 152 2337 184
-rect 1520 148 1521 152
-rect 1561 148 1562 152
-rect 1520 138 1562 148
+rect 343 342 395 464
+rect 343 310 353 342
+rect 385 310 395 342
+rect 463 342 515 464
+rect 765 418 817 464
+rect 4557 418 4571 532
+rect 463 310 473 342
+rect 505 310 515 342
+rect 645 363 697 380
+rect 645 323 651 363
+rect 691 323 697 363
+rect 645 310 655 323
+rect 687 310 697 323
+rect 218 236 245 268
+rect 311 236 338 268
+rect 520 236 547 268
+rect 613 236 640 268
+rect 765 226 775 418
+rect 807 226 817 418
+rect 4441 226 4451 418
+rect 4483 226 4571 418
+rect 2608 188 2650 198
+rect 2608 184 2609 188
+rect 2649 184 2650 188
+rect 833 152 843 184
+rect 4415 152 4425 184
+rect 2608 148 2609 152
+rect 2649 148 2650 152
+rect 2608 138 2650 148
 rect 37 44 97 52
-rect 2469 52 2483 226
-rect 2515 52 2529 530
-rect 2469 44 2529 52
-rect 0 16 2592 44
+rect 4557 52 4571 226
+rect 4603 52 4617 578
+rect 4557 44 4617 52
+rect 0 16 4704 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -390,67 +498,89 @@ rect 2176 -16 2240 16
 rect 2272 -16 2336 16
 rect 2368 -16 2432 16
 rect 2464 -16 2528 16
-rect 2560 -16 2592 16
-rect 0 -44 2592 -16
+rect 2560 -16 2624 16
+rect 2656 -16 2720 16
+rect 2752 -16 2816 16
+rect 2848 -16 2912 16
+rect 2944 -16 3008 16
+rect 3040 -16 3104 16
+rect 3136 -16 3200 16
+rect 3232 -16 3296 16
+rect 3328 -16 3392 16
+rect 3424 -16 3488 16
+rect 3520 -16 3584 16
+rect 3616 -16 3680 16
+rect 3712 -16 3776 16
+rect 3808 -16 3872 16
+rect 3904 -16 3968 16
+rect 4000 -16 4064 16
+rect 4096 -16 4160 16
+rect 4192 -16 4256 16
+rect 4288 -16 4352 16
+rect 4384 -16 4448 16
+rect 4480 -16 4544 16
+rect 4576 -16 4640 16
+rect 4672 -16 4704 16
+rect 0 -44 4704 -16
 << via1 >>
-rect 536 1324 576 1364
-rect 2016 1324 2056 1364
-rect 238 916 278 956
-rect 2314 916 2354 956
+rect 616 1324 656 1364
+rect 4048 1324 4088 1364
+rect 238 956 278 996
+rect 4426 956 4466 996
 rect 167 342 207 363
 rect 167 323 171 342
 rect 171 323 203 342
 rect 203 323 207 342
-rect 563 342 603 363
-rect 563 323 567 342
-rect 567 323 599 342
-rect 599 323 603 342
-rect 1521 184 1561 188
-rect 1521 152 1561 184
-rect 1521 148 1561 152
+rect 651 342 691 363
+rect 651 323 655 342
+rect 655 323 687 342
+rect 687 323 691 342
+rect 2609 184 2649 188
+rect 2609 152 2649 184
+rect 2609 148 2649 152
 << metal2 >>
-rect 536 1364 576 1373
-rect 2016 1364 2056 1373
-rect 0 1324 536 1364
-rect 576 1324 2016 1364
-rect 2056 1324 2592 1364
-rect 536 1315 576 1324
-rect 2016 1315 2056 1324
-rect 238 956 278 965
-rect 2314 956 2354 965
-rect 167 916 238 956
-rect 167 363 278 916
+rect 616 1364 656 1373
+rect 4048 1364 4088 1373
+rect 0 1324 616 1364
+rect 656 1324 4048 1364
+rect 4088 1324 4704 1364
+rect 616 1315 656 1324
+rect 4048 1315 4088 1324
+rect 238 996 278 1005
+rect 4426 996 4466 1005
+rect 167 956 238 996
+rect 167 363 278 956
 rect 207 343 278 363
-rect 563 916 2314 956
-rect 563 363 603 916
-rect 2314 907 2354 916
+rect 651 956 4426 996
+rect 651 363 691 956
+rect 4426 947 4466 956
 rect 167 314 207 323
-rect 563 314 603 323
-rect 1521 188 1561 197
-rect 0 148 1521 188
-rect 1561 148 2592 188
-rect 1521 139 1561 148
+rect 651 314 691 323
+rect 2609 188 2649 197
+rect 0 148 2609 188
+rect 2649 148 4704 188
+rect 2609 139 2649 148
 << labels >>
-flabel metal1 196 236 316 268 0 FreeSans 160 0 0 0 A
+flabel metal1 218 236 338 268 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 454 236 574 268 0 FreeSans 160 0 0 0 A_N
+flabel metal1 520 236 640 268 0 FreeSans 160 0 0 0 A_N
 port 2 nsew signal input
-flabel metal1 557 310 567 342 0 FreeSans 160 0 0 0 Y
+flabel metal1 645 310 655 342 0 FreeSans 160 0 0 0 Y
 port 3 nsew signal output
 flabel metal1 161 310 171 342 0 FreeSans 160 0 0 0 Y_N
 port 4 nsew signal output
-flabel metal2 0 148 2592 188 0 FreeSans 160 0 0 0 VBN
+flabel metal2 0 148 4704 188 0 FreeSans 160 0 0 0 VBN
 port 5 nsew analog bidirectional
-flabel metal2 0 1324 2592 1364 0 FreeSans 160 0 0 0 VBP
+flabel metal2 0 1324 4704 1364 0 FreeSans 160 0 0 0 VBP
 port 6 nsew analog bidirectional
-flabel metal1 0 712 2592 800 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 712 4704 800 0 FreeSans 160 0 0 0 VDD
 port 7 nsew power bidirectional
-flabel metal1 0 -44 2592 44 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -44 4704 44 0 FreeSans 160 0 0 0 VSS
 port 8 nsew ground bidirectional
-flabel metal1 0 1468 2592 1556 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 1468 4704 1556 0 FreeSans 160 0 0 0 VSS
 port 8 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 2592 1512
+string FIXED_BBOX 0 0 4704 1512
 string generator gen/yt.tcl, do not edit
 string LEFclass BLOCK
 string LEFsymmetry Y
