@@ -1075,3 +1075,38 @@ what was done with them are listed below.
 The reviewer also found the 'tool:' row of the fault entry justified and proposed naming the
 ``extracted`` key's match in it, which refuses a project netlist of the planted layout; the row
 now names both refusals.
+
+12. Findings of the resized gates in yt_bias
+============================================
+
+The failing case below came up when the gates were resized to a tail of 1.10 by 18.00 µm, a
+pair of 0.23 by 0.47 µm and loads of 1.40 by 2.80 µm, which yt_bias copies into its replica,
+reference and current sources. The figures are from sign-off's drc check on the cells that
+``make views`` drew at the committed sizes and at the two other parameter files that the row
+names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The kit's DRC failed M2.b and V2.b in yt_bias only. The router kept the space between
+       shapes of different nets alone, but M2.b and V2.b judge merged metal whatever its net:
+       D2 left the lower row at 223.505 µm and the upper row at 223.855 µm, so that its two
+       stubs stood 150 nm apart with a Via2 on each, and three VBP stubs ended 175 nm under
+       the VBP track. At a tail of 0.80 by 10.70 µm two stubs of R2 stood 360 nm apart in the
+       same way.
+     - high
+     - Fixed in the router: stubs of one net less than 0.42 µm apart are joined on Metal2 over
+       the height that both cover and share one Via2, and a track on which shapes of one net
+       neither touch nor keep the space, with no other shape of the net filling the gap, is
+       refused like a clash. A net that no track takes still stops the generator, now naming
+       the two shapes of its own net. The drc check passes at the committed sizes, at a tail of
+       0.80 by 10.70 µm and at the sizes before the resize with one finger in each level.
+     - tests/route.test, the notch, covered, joins-limit, via-places-limit, route-near-stubs,
+       route-own-track and route-own-none cases; sign-off's drc check.

@@ -5,7 +5,8 @@
 # Coordinates are whole nanometres. Every net leaves its devices through a
 # Via1 on a contact column or gate strip, its anchor, and runs on a vertical
 # Metal2 stub to a horizontal Metal3 track. Shapes of other nets are kept at
-# the kit's spacing, and a net that finds no track stops the run.
+# the kit's spacing, shapes of one net either join or keep it too, and a net
+# that finds no track stops the run.
 
 namespace eval yt::route {
     variable shapes  {}
@@ -20,7 +21,7 @@ namespace eval yt::route {
 # ============================================================================
 
 # Metal2 and Metal3 width, space and least area (M2.a, M2.b, M2.d and the
-# same of Metal3).
+# same of Metal3), and the Via2 cut and its space (V2.a, V2.b).
 proc yt::route::rule {name} {
     set rules {
         width        200
@@ -28,6 +29,8 @@ proc yt::route::rule {name} {
         least_length 720
         pad_long     145
         pad_short    100
+        cut          200
+        cut_space    220
     }
     return [dict get $rules $name]
 }
@@ -63,6 +66,107 @@ proc yt::route::clash {a b} {
     set gap_x [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
     set gap_y [expr {max($by1 - $ay2, $ay1 - $by2)}]
     return [expr {$gap_x < $space && $gap_y < $space}]
+}
+
+# Two shapes of one net on one layer either touch along an edge or keep the
+# space on one axis, unless the net's other shapes fill the gap between
+# them. The kit's M2.b and M3.b judge merged metal without regard to nets, so
+# a gap of one net is a space or notch violation like any other.
+proc yt::route::notch {a b others} {
+    lassign $a layer1 net1 ax1 ay1 ax2 ay2
+    lassign $b layer2 net2 bx1 by1 bx2 by2
+    if {$layer1 ne $layer2 || $net1 ne $net2} {
+        return 0
+    }
+    set space [rule space]
+    set gap_x [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+    set gap_y [expr {max($by1 - $ay2, $ay1 - $by2)}]
+    if {$gap_x >= $space || $gap_y >= $space} {
+        return 0
+    }
+    if {($gap_x < 0 && $gap_y <= 0) || ($gap_x <= 0 && $gap_y < 0)} {
+        return 0
+    }
+
+    # The gap, grown by 1 nm where the shapes meet only at a corner
+    set x1 [expr {$gap_x > 0 ? min($ax2, $bx2) : max($ax1, $bx1)}]
+    set x2 [expr {$gap_x > 0 ? max($ax1, $bx1) : min($ax2, $bx2)}]
+    set y1 [expr {$gap_y > 0 ? min($ay2, $by2) : max($ay1, $by1)}]
+    set y2 [expr {$gap_y > 0 ? max($ay1, $by1) : min($ay2, $by2)}]
+    if {$x1 == $x2} {
+        incr x1 -1
+        incr x2
+    }
+    if {$y1 == $y2} {
+        incr y1 -1
+        incr y2
+    }
+    set fills {}
+    foreach shape $others {
+        lassign $shape layer net
+        if {$layer eq $layer1 && $net eq $net1} {
+            lappend fills [lrange $shape 2 5]
+        }
+    }
+    return [expr {![covered [list $x1 $y1 $x2 $y2] $fills]}]
+}
+
+# Whether a box lies wholly within the union of boxes: every cell of the
+# grid that their edges cut the box into lies within one of them.
+proc yt::route::covered {box boxes} {
+    lassign $box x1 y1 x2 y2
+    set xs [list $x1 $x2]
+    set ys [list $y1 $y2]
+    foreach other $boxes {
+        lassign $other a b c d
+        foreach x [list $a $c] {
+            if {$x > $x1 && $x < $x2} {
+                lappend xs $x
+            }
+        }
+        foreach y [list $b $d] {
+            if {$y > $y1 && $y < $y2} {
+                lappend ys $y
+            }
+        }
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        set middle_x [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            set middle_y [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
+            set inside 0
+            foreach other $boxes {
+                lassign $other a b c d
+                if {$middle_x > $a && $middle_x < $c && $middle_y > $b && $middle_y < $d} {
+                    set inside 1
+                    break
+                }
+            }
+            if {!$inside} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# The first pair of a net's shapes, candidates against each other and
+# against the net's standing pads and tracks, that neither joins nor keeps
+# the space; empty when there is none.
+proc yt::route::own_notch {candidates standing} {
+    set all [concat $standing $candidates]
+    set count [llength $candidates]
+    for {set i 0} {$i < $count} {incr i} {
+        set shape [lindex $candidates $i]
+        foreach other [concat [lrange $candidates $i+1 end] $standing] {
+            if {[notch $shape $other $all]} {
+                return [list $shape $other]
+            }
+        }
+    }
+    return ""
 }
 
 proc yt::route::free {candidates} {
@@ -151,27 +255,65 @@ proc yt::route::segment {net x1 x2 track} {
     return [list metal3 $net $a [expr {$track - $short}] $b [expr {$track + $short}]]
 }
 
-# Shapes of one net on one track, with the tap at tap_x where it has one.
+# Shapes of one net on one track, with the tap at tap_x where it has one,
+# the stubs' joins and the x of each Via2.
 proc yt::route::plan {net track tap_x} {
     variable anchors
     variable taps
     set points [dict get $anchors $net]
-    set shapes {}
+    set stubs {}
     set xs {}
     foreach point $points {
         lassign $point x y direction
-        lappend shapes [stub $net $x $y $track $direction]
+        lappend stubs [stub $net $x $y $track $direction]
         lappend xs $x
     }
     if {$tap_x ne ""} {
         lassign [dict get $taps $net] tap_y
-        lappend shapes [stub $net $tap_x $tap_y $track]
+        lappend stubs [stub $net $tap_x $tap_y $track]
         lappend xs $tap_x
     }
+    set shapes [concat $stubs [joins $stubs]]
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
     lappend shapes [segment $net $x1 $x2 $track]
-    return [list $shapes $xs]
+    return [list $shapes $xs [via_places $xs]]
+}
+
+# Stubs of one net whose Via2s would break V2.b, which also puts their
+# Metal2 under the M2.b space, are joined into one piece of Metal2 over the
+# height that both cover, which always holds the track.
+proc yt::route::joins {stubs} {
+    set reach [expr {[rule cut] + [rule cut_space]}]
+    set joins {}
+    set count [llength $stubs]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $stubs $i] layer net ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $stubs $j] layer net bx1 by1 bx2 by2
+            if {abs(($ax1 + $ax2) - ($bx1 + $bx2)) / 2 >= $reach} {
+                continue
+            }
+            lappend joins [list $layer $net [expr {min($ax1, $bx1)}] [expr {max($ay1, $by1)}] \
+                                            [expr {max($ax2, $bx2)}] [expr {min($ay2, $by2)}]]
+        }
+    }
+    return $joins
+}
+
+# One Via2 for each run of stubs less than a cut and the Via2 space apart,
+# which their joins hold in one piece, at the run's first stub.
+proc yt::route::via_places {xs} {
+    set reach [expr {[rule cut] + [rule cut_space]}]
+    set places {}
+    set last ""
+    foreach x [lsort -integer -unique $xs] {
+        if {$last eq "" || $x - $last >= $reach} {
+            lappend places $x
+        }
+        set last $x
+    }
+    return $places
 }
 
 # Tracks in order of the total stub length that they would need.
@@ -208,6 +350,10 @@ proc yt::route::route_net {net} {
     }
     set others $kept
 
+    set standing [lmap shape $shapes {
+        expr {[lindex $shape 1] eq $net ? $shape : [continue]}
+    }]
+
     set tap_xs [list ""]
     if {[dict exists $taps $net]} {
         lassign [dict get $taps $net] tap_y tap_xs
@@ -218,14 +364,14 @@ proc yt::route::route_net {net} {
             continue
         }
         foreach tap_x $tap_xs {
-            lassign [plan $net $track $tap_x] candidates xs
+            lassign [plan $net $track $tap_x] candidates xs vias
             set saved $shapes
             set shapes $others
             set ok [free $candidates]
             set shapes $saved
-            if {$ok} {
+            if {$ok && [own_notch $candidates $standing] eq ""} {
                 lappend shapes {*}$candidates
-                dict set routed $net [list $track $tap_x $xs $candidates]
+                dict set routed $net [list $track $tap_x $xs $candidates $vias]
                 return
             }
         }
@@ -253,6 +399,10 @@ proc yt::route::route_net {net} {
         }
     }
     set shapes $saved
+    if {$found eq ""} {
+        lassign [own_notch $candidates $standing] shape other
+        set found "$shape against $other of its own net"
+    }
     error "router: net $net finds no free track; at y = $track nm, $found"
 }
 
@@ -316,12 +466,12 @@ proc yt::route::run {{attempts 20}} {
 proc yt::route::draw {} {
     variable routed
     dict for {net result} $routed {
-        lassign $result track tap_x xs candidates
+        lassign $result track tap_x xs candidates vias
         foreach shape $candidates {
             lassign $shape layer owner x1 y1 x2 y2
             ::yt::rect $layer $x1 $y1 $x2 $y2
         }
-        foreach x $xs {
+        foreach x $vias {
             via2 $x $track
         }
     }
@@ -329,7 +479,7 @@ proc yt::route::draw {} {
 
 # Via2 of one cut at (x, y) on a vertical stub and a horizontal track.
 proc yt::route::via2 {x y} {
-    set half 100
+    set half [expr {[rule cut] / 2}]
     ::yt::rect via2 [expr {$x - $half}] [expr {$y - $half}] \
                     [expr {$x + $half}] [expr {$y + $half}]
 }

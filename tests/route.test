@@ -45,6 +45,57 @@ test clash-same-net-layer {shapes of one net, or on two layers, never clash} -bo
 } -result {0 0}
 
 # ============================================================================
+# Shapes of one net
+# ============================================================================
+
+# The kit's M2.b judges merged Metal2 whatever its net, so shapes of one net
+# must touch or keep the space too; the router missed this until yt_bias at
+# a tail of 1.10 by 18.00 um drew two D2 stubs 150 nm apart.
+test notch-space {shapes of one net 209 nm apart notch and 210 nm apart do not, in both orders} -body {
+    set a [shape metal2 A 0 0 200 1000]
+    set near [shape metal2 A 409 0 609 1000]
+    set far  [shape metal2 A 410 0 610 1000]
+    list [yt::route::notch $a $near {}] [yt::route::notch $near $a {}] \
+         [yt::route::notch $a $far {}] [yt::route::notch $far $a {}]
+} -result {1 1 0 0}
+
+test notch-end {a stub's end 175 nm under a track of its own net notches, and 210 nm does not} -body {
+    set track [shape metal2 VBP 0 6620 100000 6820]
+    list [yt::route::notch [shape metal2 VBP 5000 4255 5200 6445] $track {}] \
+         [yt::route::notch [shape metal2 VBP 5000 4255 5200 6410] $track {}]
+} -result {1 0}
+
+test notch-touch {shapes of one net that overlap or share an edge do not notch, and a corner does} -body {
+    set a [shape metal2 A 0 0 200 1000]
+    list [yt::route::notch $a [shape metal2 A 100 500 300 1500] {}] \
+         [yt::route::notch $a [shape metal2 A 200 500 400 1500] {}] \
+         [yt::route::notch $a [shape metal2 A 200 1000 400 1500] {}]
+} -result {0 0 1}
+
+test notch-filled {a gap that a third shape of the net fills wholly is no notch, and one it half fills is} -body {
+    set a [shape metal2 A 0 0 200 1000]
+    set b [shape metal2 A 350 0 550 1000]
+    set whole [shape metal2 A 0 0 550 1000]
+    set half  [shape metal2 A 0 0 550 500]
+    set other [shape metal2 B 0 0 550 1000]
+    list [yt::route::notch $a $b [list $a $b $whole]] \
+         [yt::route::notch $a $b [list $a $b $half]] \
+         [yt::route::notch $a $b [list $a $b $other]]
+} -result {0 1 1}
+
+test notch-other-net-layer {shapes of two nets, or on two layers, are no notch} -body {
+    set a [shape metal2 A 0 0 200 1000]
+    list [yt::route::notch $a [shape metal2 B 300 0 500 1000] {}] \
+         [yt::route::notch $a [shape metal3 A 300 0 500 1000] {}]
+} -result {0 0}
+
+test covered-grid {a box is covered by two boxes that tile it, and not with a 1 nm slit between them} -body {
+    list [yt::route::covered {0 0 100 100} {{0 0 50 100} {50 0 100 100}}] \
+         [yt::route::covered {0 0 100 100} {{0 0 50 100} {51 0 100 100}}] \
+         [yt::route::covered {0 0 100 100} {}]
+} -result {1 0 0}
+
+# ============================================================================
 # Stubs and segments
 # ============================================================================
 
@@ -71,6 +122,19 @@ test segment-least {a track segment of one point is as long as the least area as
     set segment [yt::route::segment N 5000 5000 3000]
     expr {[lindex $segment 4] - [lindex $segment 2]}
 } -result 720
+
+test joins-limit {stubs 419 nm apart are joined over their common height and 420 nm apart are not} -body {
+    set low  [yt::route::stub N 1000 2040 1680 v]
+    set near [yt::route::stub N 1419 4400 1680 v]
+    set far  [yt::route::stub N 1420 4400 1680 v]
+    list [yt::route::joins [list $low $near]] [yt::route::joins [list $near $low]] \
+         [yt::route::joins [list $low $far]]
+} -result {{{metal2 N 900 1535 1519 2185}} {{metal2 N 900 1535 1519 2185}} {}}
+
+test via-places-limit {stubs 419 nm apart share a Via2 and 420 nm apart take one each, in any order} -body {
+    list [yt::route::via_places {1419 1000}] [yt::route::via_places {1000 1419}] \
+         [yt::route::via_places {1420 1000}] [yt::route::via_places {5000 1000 1350 1700 2200}]
+} -result {1000 1000 {1000 1420} {1000 2200 5000}}
 
 # ============================================================================
 # Tracks
@@ -123,6 +187,45 @@ test route-tap {a net with taps takes the free one nearest the middle of its anc
     yt::route::route_net N
     lindex [dict get $yt::route::routed N] 1
 } -result 5600
+
+# The failing geometry of yt_bias: D2 leaves the lower row at 223.505 um
+# and the upper row at 223.855 um, 350 nm apart, and meets its only track
+test route-near-stubs {a net's stubs 350 nm apart are drawn as one piece with one Via2} -body {
+    yt::route::reset {1680}
+    set yt::painted {}
+    yt::route::anchor D2 223505 2040 v
+    yt::route::anchor D2 223855 4400 v
+    yt::route::anchor D2 226535 4400 v
+    yt::route::run
+    set vias [lmap item $yt::painted {expr {[lindex $item 0] eq "via2" ? [lindex $item 1] : [continue]}}]
+    set metal2 [lmap item $yt::painted {
+        expr {[lindex $item 0] eq "metal2" ? [linsert [lrange $item 1 4] 0 metal2 D2] : [continue]}
+    }]
+    set notches 0
+    foreach a $metal2 {
+        foreach b $metal2 {
+            incr notches [yt::route::notch $a $b $metal2]
+        }
+    }
+    list $vias $notches
+} -result {{223405 226435} 0}
+
+test route-own-track {a net whose stub would end 175 nm under its own bias track takes the next track} -body {
+    yt::route::reset {6300 5040}
+    yt::route::obstacle metal2 VBP 0 6620 400000 6820
+    yt::route::anchor VBP 240035 5800 h
+    yt::route::anchor VBP 246635 5900 h
+    yt::route::route_net VBP
+    lindex [dict get $yt::route::routed VBP] 0
+} -result 5040
+
+test route-own-none {a net whose only track notches its own shapes stops the run, naming them} -body {
+    yt::route::reset {6300}
+    yt::route::obstacle metal2 VBP 0 6620 400000 6820
+    yt::route::anchor VBP 240035 5800 h
+    yt::route::anchor VBP 246635 5900 h
+    yt::route::route_net VBP
+} -returnCodes error -match glob -result {router: net VBP finds no free track; at y = 6300 nm, metal2 VBP * 6445 against metal2 VBP 0 6620 400000 6820 of its own net}
 
 test route-reorder {a net that an earlier net blocks is routed first on the next order} -body {
     yt::route::reset {2000 3000}

@@ -55,11 +55,15 @@ no taller device under the VBP track; their widths add up to the schematic's. Fa
 one net and the gate strips of neighbours on one gate net are joined on Metal1. The 18 nets
 that join devices apart leave through Via1s on their contact columns or gate strips and run on
 vertical Metal2 stubs to horizontal Metal3 tracks between 1.26 and 6.30 µm (gen/route.tcl). The
-router keeps the kit's Metal2 and Metal3 space between the shapes of different nets, keeps
-every track 0.30 µm from the Via1s of its own net, and stops the generator with the name of a
-net that finds no track. The replica loads' and MCP's gates rise on Metal1 to the VBP track,
-and one stub from there, or from a tail's gate on VBN, joins each bias track to its Metal3
-track. The pins IREF and VREF are Metal1 pads on the gate strips of MN1 and MN2.
+router keeps the kit's Metal2 and Metal3 space between the shapes of different nets, and
+between shapes of one net unless they touch or its other shapes fill the gap, since the kit's
+M2.b and M3.b judge merged metal whatever its net. Stubs of one net whose centres stand less
+than 0.42 µm apart, a Via2 and the V2.b space, are joined on Metal2 over the height that both
+cover and share one Via2. The router keeps every track 0.30 µm from the Via1s of its own net,
+and stops the generator with the name of a net that finds no track. The replica loads' and
+MCP's gates rise on Metal1 to the VBP track, and one stub from there, or from a tail's gate on
+VBN, joins each bias track to its Metal3 track. The pins IREF and VREF are Metal1 pads on the
+gate strips of MN1 and MN2.
 
 The layout is clean in the kit's DRC, matches cdl/yt_bias.cdl in LVS, and passes pex, lef and
 original in sign-off; klayout/wells.py finds its six wells 0.90 µm from the outline and 1.80 µm
