@@ -6,12 +6,12 @@
 * Device sizes, micrometres, as in gen/params.tcl
 * ----------------------------------------------------------------------------
 
-.param pair_w = 0.15
-.param pair_l = 0.25
-.param tail_w = 0.60
-.param tail_l = 8.00
-.param load_w = 1.00
-.param load_l = 2.00
+.param pair_w = 0.22
+.param pair_l = 0.38
+.param tail_w = 1.10
+.param tail_l = 18.00
+.param load_w = 1.40
+.param load_l = 2.80
 
 .options gmin=1e-15
 .csparam iss    = {iss}

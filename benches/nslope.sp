@@ -6,8 +6,8 @@
 * Load size, micrometres, as in gen/params.tcl
 * ----------------------------------------------------------------------------
 
-.param load_w = 1.00
-.param load_l = 2.00
+.param load_w = 1.40
+.param load_l = 2.80
 
 .options gmin=1e-15
 .csparam iss = {iss}

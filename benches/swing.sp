@@ -11,11 +11,19 @@
 .csparam iss = {iss}
 
 * ----------------------------------------------------------------------------
-* Device sizes of the slope device, micrometres, as in gen/params.tcl
+* Device sizes of the slope devices, micrometres, as in gen/params.tcl
 * ----------------------------------------------------------------------------
 
-.param pair_w = 0.15
-.param pair_l = 0.25
+* The pair of yt_buf_x1 and one finger of each level of yt_maj3_x1, since
+* any output may drive any of these inputs
+.param pair_w   = 0.22
+.param pair_l   = 0.38
+.param level1_w = 0.34
+.param level1_l = 0.49
+.param level2_w = 0.15
+.param level2_l = 0.69
+.param level3_w = 0.43
+.param level3_l = 0.65
 
 * ----------------------------------------------------------------------------
 * Ring settling time, in units of a delay guess of ln2 20 fF 150 mV / ISS
@@ -187,7 +195,7 @@ XR6   hi lo hi lo lo hi yr6  ynr6  vbn vbp vdd  0 yt_maj3_x1 m=4
 XR7   hi lo hi lo hi lo yr7  ynr7  vbn vbp vdd  0 yt_maj3_x1 m=4
 
 * ----------------------------------------------------------------------------
-* Slope device: a lone pair nMOS, diode-connected, carrying ISS / 10
+* Slope devices: each input nMOS alone, diode-connected, carrying ISS / 10
 * ----------------------------------------------------------------------------
 
 * n_n is ID / (gm U_T) at this operating point, which is the slope of ln ID
@@ -195,8 +203,17 @@ XR7   hi lo hi lo hi lo yr7  ynr7  vbn vbp vdd  0 yt_maj3_x1 m=4
 * row again at every step, and a gate driven to hold the drain at 0.2 V made
 * the operating point fail at tt_100p, so the device is diode-connected; at
 * the four corners its n_n lay within 0.1 % of the value at a drain of 0.2 V.
-IWEAK 0     drain_n {iss / 10}
-XMN   drain_n drain_n 0 0 sg13_lv_nmos w={pair_w*1e-6} l={pair_l*1e-6}
+* The mark takes the greatest of the four slope factors. A short finger
+* has the larger n_n, so a mark from the buffer pair alone would be low for
+* an output that drives a maj3 level.
+IWEAK  0     drain_n  {iss / 10}
+XMN    drain_n  drain_n  0 0 sg13_lv_nmos w={pair_w*1e-6}   l={pair_l*1e-6}
+IWEAK1 0     drain_n1 {iss / 10}
+XMN1   drain_n1 drain_n1 0 0 sg13_lv_nmos w={level1_w*1e-6} l={level1_l*1e-6}
+IWEAK2 0     drain_n2 {iss / 10}
+XMN2   drain_n2 drain_n2 0 0 sg13_lv_nmos w={level2_w*1e-6} l={level2_l*1e-6}
+IWEAK3 0     drain_n3 {iss / 10}
+XMN3   drain_n3 drain_n3 0 0 sg13_lv_nmos w={level3_w*1e-6} l={level3_l*1e-6}
 
 .control
 set noaskquit
@@ -235,15 +252,26 @@ echo "swing_cell m7 $&swing"
 let vbp_op = v(vbp)[0]
 echo "swing_vbp $&vbp_op"
 
-* nMOS slope factor, whose device no other part of the bench moves
+* nMOS slope factors, whose devices no other part of the bench moves
+let ut = v(thermal)[0]
+echo "swing_iss $&iss"
+echo "swing_ut $&ut"
 let drain_current = @n.xmn.nsg13_lv_nmos[ids]
 let transconductance = @n.xmn.nsg13_lv_nmos[gm]
-let ut = v(thermal)[0]
 let n_n = drain_current / (transconductance * ut)
-echo "swing_id $&drain_current"
-echo "swing_iss $&iss"
-echo "swing_nn $&n_n"
-echo "swing_ut $&ut"
+echo "swing_slope pair $&n_n $&drain_current"
+let drain_current = @n.xmn1.nsg13_lv_nmos[ids]
+let transconductance = @n.xmn1.nsg13_lv_nmos[gm]
+let n_n = drain_current / (transconductance * ut)
+echo "swing_slope level1 $&n_n $&drain_current"
+let drain_current = @n.xmn2.nsg13_lv_nmos[ids]
+let transconductance = @n.xmn2.nsg13_lv_nmos[gm]
+let n_n = drain_current / (transconductance * ut)
+echo "swing_slope level2 $&n_n $&drain_current"
+let drain_current = @n.xmn3.nsg13_lv_nmos[ids]
+let transconductance = @n.xmn3.nsg13_lv_nmos[gm]
+let n_n = drain_current / (transconductance * ut)
+echo "swing_slope level3 $&n_n $&drain_current"
 
 * Swing of each ring in the sense of its state, the least over its stages,
 * at the end of the run and at its middle

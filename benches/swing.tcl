@@ -12,6 +12,7 @@ namespace eval yt::swing {
     variable target  150.0             ;# mV, the bias target
     variable cells   {b0 b1 m0 m1 m2 m3 m4 m5 m6 m7}
     variable buffers {b0 b1}
+    variable slopes  {pair level1 level2 level3}
     variable rings   {buf0 buf1 maj3a0 maj3a1 maj3b0 maj3b1 maj3c0 maj3c1}
     variable settled 0.1               ;# mV, a ring's largest move over the second half of its run
 }
@@ -71,17 +72,11 @@ proc yt::swing::figures {folder} {
         }
     }
 
-    # Mark, margins and distances from the target; the slope device must
-    # carry a tenth of ISS within 1 %
-    set slope   [yt::post::single $log swing_nn]
+    # Mark, margins and distances from the target
+    set slope   [greatest_slope $log]
     set thermal [yt::post::single $log swing_ut]
-    set current [yt::post::single $log swing_id]
-    set iss     [yt::post::single $log swing_iss]
-    if {$iss <= 0 || abs($current / ($iss / 10.0) - 1.0) > 0.01} {
-        error "swing: the slope device carries $current A, not a tenth of ISS = $iss A"
-    }
-    if {$slope <= 0 || $thermal <= 0} {
-        error "swing: n_n of $slope and U_T of $thermal V give no mark"
+    if {$thermal <= 0} {
+        error "swing: U_T of $thermal V gives no mark"
     }
     set mark [expr {4000.0 * $slope * $thermal}]
     set margins   [dict create]
@@ -111,6 +106,41 @@ proc yt::swing::figures {folder} {
         dict set result chain_margin_mv $margin
     }
     return $result
+}
+
+# The greatest slope factor of the input devices. Each slope device must
+# be printed once and carry a tenth of ISS within 1 %.
+proc yt::swing::greatest_slope {log} {
+    variable slopes
+    set iss [yt::post::single $log swing_iss]
+    if {$iss <= 0} {
+        error "swing: ISS of $iss A gives no slope current"
+    }
+    set factors [dict create]
+    foreach fields [yt::post::tagged $log swing_slope 3] {
+        lassign $fields device factor current
+        if {$device ni $slopes} {
+            error "swing: a slope factor is printed for an unknown device '$device'"
+        }
+        if {[dict exists $factors $device]} {
+            error "swing: the slope factor of $device is printed twice"
+        }
+        set factor  [yt::post::number $factor "the slope factor of $device"]
+        set current [yt::post::number $current "the slope current of $device"]
+        if {abs($current / ($iss / 10.0) - 1.0) > 0.01} {
+            error "swing: the slope device $device carries $current A, not a tenth of ISS = $iss A"
+        }
+        if {$factor <= 0} {
+            error "swing: n_n of $factor of $device gives no mark"
+        }
+        dict set factors $device $factor
+    }
+    foreach device $slopes {
+        if {![dict exists $factors $device]} {
+            error "swing: no slope factor is printed for $device"
+        }
+    }
+    return [lindex [yt::post::greatest $factors] 1]
 }
 
 # The least settled ring swing less the mark, in mV.

@@ -6,7 +6,7 @@
 * ----------------------------------------------------------------------------
 * Reference: pair copy over tail copy, IREF into the pair copy
 * ----------------------------------------------------------------------------
-MPR1  IREF VDD  C1  VSS  sg13_lv_nmos W=0.23u L=0.47u
+MPR1  IREF VDD  C1  VSS  sg13_lv_nmos W=0.22u L=0.38u
 MT1   C1   VBN  VSS VSS  sg13_lv_nmos W=1.1u  L=18.0u
 * ----------------------------------------------------------------------------
 * Replica half-gate: load over pair copy over tail copy, four in parallel
@@ -14,7 +14,7 @@ MT1   C1   VBN  VSS VSS  sg13_lv_nmos W=1.1u  L=18.0u
 * Four copies average the replica's own mismatch, which moves the swing of
 * every gate on the row at once.
 ML2   R2   VBP  VDD R2   sg13_lv_pmos W=1.4u  L=2.8u  m=4
-MPR2  R2   VDD  C2  VSS  sg13_lv_nmos W=0.23u L=0.47u m=4
+MPR2  R2   VDD  C2  VSS  sg13_lv_nmos W=0.22u L=0.38u m=4
 MT2   C2   VBN  VSS VSS  sg13_lv_nmos W=1.1u  L=18.0u  m=4
 * ----------------------------------------------------------------------------
 * Bias of the pMOS sources and the cascode gates

@@ -6,8 +6,8 @@
 * Tail on VBN
 MT   CS  VBN VSS VSS sg13_lv_nmos W=1.1u  L=18.0u
 * Source-coupled pair
-M1   Y_N A   CS  VSS sg13_lv_nmos W=0.23u L=0.47u
-M2   Y   A_N CS  VSS sg13_lv_nmos W=0.23u L=0.47u
+M1   Y_N A   CS  VSS sg13_lv_nmos W=0.22u L=0.38u
+M2   Y   A_N CS  VSS sg13_lv_nmos W=0.22u L=0.38u
 * Loads on VBP, each well tied to its drain
 ML1  Y_N VBP VDD Y_N sg13_lv_pmos W=1.4u  L=2.8u
 ML2  Y   VBP VDD Y   sg13_lv_pmos W=1.4u  L=2.8u

@@ -71,7 +71,7 @@ library (yt_stscl_ss_10n) {
     }
 
     cell (yt_maj3_x1) {
-        area : 366.5088;
+        area : 370.1376;
         pg_pin (VDD) {
             pg_type      : primary_power;
             voltage_name : VDD;

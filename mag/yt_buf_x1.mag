@@ -6,45 +6,45 @@ timestamp 1
 rect 180 774 1046 1322
 rect 3658 774 4524 1322
 << nmos >>
-rect 231 303 325 349
-rect 533 303 627 349
-rect 829 212 4429 432
+rect 231 304 307 348
+rect 515 304 591 348
+rect 793 212 4393 432
 << pmos >>
 rect 356 836 916 1116
 rect 3788 836 4348 1116
 << ndiff >>
-rect 761 418 829 432
-rect 157 349 217 356
-rect 339 349 399 356
-rect 157 342 231 349
+rect 725 418 793 432
+rect 157 348 217 356
+rect 321 348 381 356
+rect 157 342 231 348
 rect 157 310 171 342
 rect 203 310 231 342
-rect 157 303 231 310
-rect 325 342 399 349
-rect 325 310 353 342
-rect 385 310 399 342
-rect 325 303 399 310
-rect 157 296 217 303
-rect 339 296 399 303
-rect 459 349 519 356
-rect 641 349 701 356
-rect 459 342 533 349
-rect 459 310 473 342
-rect 505 310 533 342
-rect 459 303 533 310
-rect 627 342 701 349
-rect 627 310 655 342
-rect 687 310 701 342
-rect 627 303 701 310
-rect 459 296 519 303
-rect 641 296 701 303
-rect 761 226 775 418
-rect 807 226 829 418
-rect 761 212 829 226
-rect 4429 418 4497 432
-rect 4429 226 4451 418
-rect 4483 226 4497 418
-rect 4429 212 4497 226
+rect 157 304 231 310
+rect 307 342 381 348
+rect 307 310 335 342
+rect 367 310 381 342
+rect 307 304 381 310
+rect 157 296 217 304
+rect 321 296 381 304
+rect 441 348 501 356
+rect 605 348 665 356
+rect 441 342 515 348
+rect 441 310 455 342
+rect 487 310 515 342
+rect 441 304 515 310
+rect 591 342 665 348
+rect 591 310 619 342
+rect 651 310 665 342
+rect 591 304 665 310
+rect 441 296 501 304
+rect 605 296 665 304
+rect 725 226 739 418
+rect 771 226 793 418
+rect 725 212 793 226
+rect 4393 418 4461 432
+rect 4393 226 4415 418
+rect 4447 226 4461 418
+rect 4393 212 4461 226
 << pdiff >>
 rect 288 1102 356 1116
 rect 288 850 302 1102
@@ -64,11 +64,11 @@ rect 4402 850 4416 1102
 rect 4348 836 4416 850
 << ndiffc >>
 rect 171 310 203 342
-rect 353 310 385 342
-rect 473 310 505 342
-rect 655 310 687 342
-rect 775 226 807 418
-rect 4451 226 4483 418
+rect 335 310 367 342
+rect 455 310 487 342
+rect 619 310 651 342
+rect 739 226 771 418
+rect 4415 226 4447 418
 << pdiffc >>
 rect 302 850 334 1102
 rect 938 850 970 1102
@@ -136,14 +136,14 @@ rect 4480 1496 4544 1528
 rect 4576 1496 4640 1528
 rect 4672 1496 4704 1528
 rect 0 1482 4704 1496
-rect 37 578 4617 592
+rect 37 578 4581 592
 rect 37 52 51 578
-rect 83 532 4571 546
+rect 83 532 4535 546
 rect 83 52 97 532
 rect 37 30 97 52
-rect 4557 52 4571 532
-rect 4603 52 4617 578
-rect 4557 30 4617 52
+rect 4521 52 4535 532
+rect 4567 52 4581 578
+rect 4521 30 4581 52
 rect 0 16 4704 30
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -249,9 +249,9 @@ rect 4352 1496 4384 1528
 rect 4448 1496 4480 1528
 rect 4544 1496 4576 1528
 rect 4640 1496 4672 1528
-rect 51 546 4603 578
+rect 51 546 4567 578
 rect 51 52 83 546
-rect 4571 52 4603 546
+rect 4535 52 4567 546
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -312,27 +312,27 @@ rect 4334 1144 4348 1176
 rect 3788 1116 4348 1144
 rect 356 800 916 836
 rect 3788 800 4348 836
-rect 829 432 4429 468
-rect 231 349 325 385
-rect 231 268 325 303
-rect 533 349 627 385
+rect 793 432 4393 468
+rect 231 348 307 384
+rect 231 268 307 304
+rect 515 348 591 384
 rect 231 236 245 268
-rect 311 236 325 268
-rect 231 222 325 236
-rect 533 268 627 303
-rect 533 236 547 268
-rect 613 236 627 268
-rect 533 222 627 236
-rect 829 184 4429 212
-rect 829 152 843 184
-rect 4415 152 4429 184
-rect 829 138 4429 152
+rect 293 236 307 268
+rect 231 222 307 236
+rect 515 268 591 304
+rect 515 236 529 268
+rect 577 236 591 268
+rect 515 222 591 236
+rect 793 184 4393 212
+rect 793 152 807 184
+rect 4379 152 4393 184
+rect 793 138 4393 152
 << polycont >>
 rect 370 1144 902 1176
 rect 3802 1144 4334 1176
-rect 245 236 311 268
-rect 547 236 613 268
-rect 843 152 4415 184
+rect 245 236 293 268
+rect 529 236 577 268
+rect 807 152 4379 184
 << metal1 >>
 rect 0 1528 4704 1556
 rect 0 1496 32 1528
@@ -427,49 +427,49 @@ rect 4466 956 4476 996
 rect 4402 850 4476 956
 rect 3724 800 3776 850
 rect 0 712 4704 800
-rect 37 578 4617 592
+rect 37 578 4581 592
 rect 37 52 51 578
-rect 83 532 4571 546
+rect 83 532 4535 546
 rect 83 52 97 532
-rect 343 464 817 496
+rect 325 464 781 496
 rect 161 363 213 380
 rect 161 323 167 363
 rect 207 323 213 363
 rect 161 310 171 323
 rect 203 310 213 323
-rect 343 342 395 464
-rect 343 310 353 342
-rect 385 310 395 342
-rect 463 342 515 464
-rect 765 418 817 464
-rect 4557 418 4571 532
-rect 463 310 473 342
-rect 505 310 515 342
-rect 645 363 697 380
-rect 645 323 651 363
-rect 691 323 697 363
-rect 645 310 655 323
-rect 687 310 697 323
-rect 218 236 245 268
-rect 311 236 338 268
-rect 520 236 547 268
-rect 613 236 640 268
-rect 765 226 775 418
-rect 807 226 817 418
-rect 4441 226 4451 418
-rect 4483 226 4571 418
-rect 2608 188 2650 198
-rect 2608 184 2609 188
-rect 2649 184 2650 188
-rect 833 152 843 184
-rect 4415 152 4425 184
-rect 2608 148 2609 152
-rect 2649 148 2650 152
-rect 2608 138 2650 148
+rect 325 342 377 464
+rect 325 310 335 342
+rect 367 310 377 342
+rect 445 342 497 464
+rect 729 418 781 464
+rect 4521 418 4535 532
+rect 445 310 455 342
+rect 487 310 497 342
+rect 609 363 661 380
+rect 609 323 615 363
+rect 655 323 661 363
+rect 609 310 619 323
+rect 651 310 661 323
+rect 209 236 245 268
+rect 293 236 329 268
+rect 493 236 529 268
+rect 577 236 613 268
+rect 729 226 739 418
+rect 771 226 781 418
+rect 4405 226 4415 418
+rect 4447 226 4535 418
+rect 2572 188 2614 198
+rect 2572 184 2573 188
+rect 2613 184 2614 188
+rect 797 152 807 184
+rect 4379 152 4389 184
+rect 2572 148 2573 152
+rect 2613 148 2614 152
+rect 2572 138 2614 148
 rect 37 44 97 52
-rect 4557 52 4571 226
-rect 4603 52 4617 578
-rect 4557 44 4617 52
+rect 4521 52 4535 226
+rect 4567 52 4581 578
+rect 4521 44 4581 52
 rect 0 16 4704 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -531,13 +531,13 @@ rect 167 342 207 363
 rect 167 323 171 342
 rect 171 323 203 342
 rect 203 323 207 342
-rect 651 342 691 363
+rect 615 342 655 363
+rect 615 323 619 342
+rect 619 323 651 342
 rect 651 323 655 342
-rect 655 323 687 342
-rect 687 323 691 342
-rect 2609 184 2649 188
-rect 2609 152 2649 184
-rect 2609 148 2649 152
+rect 2573 184 2613 188
+rect 2573 152 2613 184
+rect 2573 148 2613 152
 << metal2 >>
 rect 616 1364 656 1373
 rect 4048 1364 4088 1373
@@ -551,21 +551,21 @@ rect 4426 996 4466 1005
 rect 167 956 238 996
 rect 167 363 278 956
 rect 207 343 278 363
-rect 651 956 4426 996
-rect 651 363 691 956
+rect 615 956 4426 996
+rect 615 363 655 956
 rect 4426 947 4466 956
 rect 167 314 207 323
-rect 651 314 691 323
-rect 2609 188 2649 197
-rect 0 148 2609 188
-rect 2649 148 4704 188
-rect 2609 139 2649 148
+rect 615 314 655 323
+rect 2573 188 2613 197
+rect 0 148 2573 188
+rect 2613 148 4704 188
+rect 2573 139 2613 148
 << labels >>
-flabel metal1 218 236 338 268 0 FreeSans 160 0 0 0 A
+flabel metal1 209 236 329 268 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 520 236 640 268 0 FreeSans 160 0 0 0 A_N
+flabel metal1 493 236 613 268 0 FreeSans 160 0 0 0 A_N
 port 2 nsew signal input
-flabel metal1 645 310 655 342 0 FreeSans 160 0 0 0 Y
+flabel metal1 609 310 619 342 0 FreeSans 160 0 0 0 Y
 port 3 nsew signal output
 flabel metal1 161 310 171 342 0 FreeSans 160 0 0 0 Y_N
 port 4 nsew signal output

@@ -3,322 +3,370 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 1
 << nwell >>
-rect 180 774 1106 1322
-rect 8590 774 9516 1322
+rect 180 774 1108 1322
+rect 8684 774 9612 1322
 << nmos >>
-rect 5905 1000 6025 1112
-rect 6203 1000 6323 1112
-rect 6501 1000 6621 1112
-rect 6817 1000 6937 1112
-rect 7115 1000 7235 1112
-rect 7413 1000 7533 1112
-rect 225 212 3825 438
-rect 4021 296 4121 380
-rect 4299 296 4399 380
-rect 4577 296 4677 380
-rect 4873 296 5013 368
-rect 5191 296 5331 368
-rect 5509 296 5649 368
-rect 5845 296 5985 368
-rect 6163 296 6303 368
-rect 6481 296 6621 368
-rect 6817 296 6957 368
-rect 7135 296 7275 368
-rect 7453 296 7593 368
-rect 7789 296 7929 368
-rect 8107 296 8247 368
-rect 8425 296 8565 368
-rect 8761 296 8861 380
-rect 9039 296 9139 380
-rect 9317 296 9417 380
+rect 5929 1000 6059 1086
+rect 6237 1000 6367 1086
+rect 6545 1000 6675 1086
+rect 6871 1000 7001 1086
+rect 7179 1000 7309 1086
+rect 7487 1000 7617 1086
+rect 225 212 3825 440
+rect 4021 296 4119 364
+rect 4297 296 4395 364
+rect 4573 296 4671 364
+rect 4873 311 5011 341
+rect 5201 311 5339 341
+rect 5529 311 5667 341
+rect 5875 311 6013 341
+rect 6203 311 6341 341
+rect 6531 311 6669 341
+rect 6877 311 7015 341
+rect 7205 311 7343 341
+rect 7533 311 7671 341
+rect 7879 311 8017 341
+rect 8207 311 8345 341
+rect 8535 311 8673 341
+rect 8875 296 8973 364
+rect 9151 296 9249 364
+rect 9427 296 9525 364
 << pmos >>
-rect 356 836 976 1116
-rect 8720 836 9340 1116
+rect 356 836 978 1116
+rect 8814 836 9436 1116
 << ndiff >>
-rect 5837 1098 5905 1112
-rect 5837 1014 5851 1098
-rect 5883 1014 5905 1098
-rect 5837 1000 5905 1014
-rect 6025 1098 6093 1112
-rect 6025 1014 6047 1098
-rect 6079 1014 6093 1098
-rect 6025 1000 6093 1014
-rect 6135 1098 6203 1112
-rect 6135 1014 6149 1098
-rect 6181 1014 6203 1098
-rect 6135 1000 6203 1014
-rect 6323 1098 6391 1112
-rect 6323 1014 6345 1098
-rect 6377 1014 6391 1098
-rect 6323 1000 6391 1014
-rect 6433 1098 6501 1112
-rect 6433 1014 6447 1098
-rect 6479 1014 6501 1098
-rect 6433 1000 6501 1014
-rect 6621 1098 6689 1112
-rect 6621 1014 6643 1098
-rect 6675 1014 6689 1098
-rect 6621 1000 6689 1014
-rect 6749 1098 6817 1112
-rect 6749 1014 6763 1098
-rect 6795 1014 6817 1098
-rect 6749 1000 6817 1014
-rect 6937 1098 7005 1112
-rect 6937 1014 6959 1098
-rect 6991 1014 7005 1098
-rect 6937 1000 7005 1014
-rect 7047 1098 7115 1112
-rect 7047 1014 7061 1098
-rect 7093 1014 7115 1098
-rect 7047 1000 7115 1014
-rect 7235 1098 7303 1112
-rect 7235 1014 7257 1098
-rect 7289 1014 7303 1098
-rect 7235 1000 7303 1014
-rect 7345 1098 7413 1112
-rect 7345 1014 7359 1098
-rect 7391 1014 7413 1098
-rect 7345 1000 7413 1014
-rect 7533 1098 7601 1112
-rect 7533 1014 7555 1098
-rect 7587 1014 7601 1098
-rect 7533 1000 7601 1014
-rect 157 424 225 438
-rect 157 226 171 424
-rect 203 226 225 424
+rect 5861 1072 5929 1086
+rect 5861 1014 5875 1072
+rect 5907 1014 5929 1072
+rect 5861 1000 5929 1014
+rect 6059 1072 6127 1086
+rect 6059 1014 6081 1072
+rect 6113 1014 6127 1072
+rect 6059 1000 6127 1014
+rect 6169 1072 6237 1086
+rect 6169 1014 6183 1072
+rect 6215 1014 6237 1072
+rect 6169 1000 6237 1014
+rect 6367 1072 6435 1086
+rect 6367 1014 6389 1072
+rect 6421 1014 6435 1072
+rect 6367 1000 6435 1014
+rect 6477 1072 6545 1086
+rect 6477 1014 6491 1072
+rect 6523 1014 6545 1072
+rect 6477 1000 6545 1014
+rect 6675 1072 6743 1086
+rect 6675 1014 6697 1072
+rect 6729 1014 6743 1072
+rect 6675 1000 6743 1014
+rect 6803 1072 6871 1086
+rect 6803 1014 6817 1072
+rect 6849 1014 6871 1072
+rect 6803 1000 6871 1014
+rect 7001 1072 7069 1086
+rect 7001 1014 7023 1072
+rect 7055 1014 7069 1072
+rect 7001 1000 7069 1014
+rect 7111 1072 7179 1086
+rect 7111 1014 7125 1072
+rect 7157 1014 7179 1072
+rect 7111 1000 7179 1014
+rect 7309 1072 7377 1086
+rect 7309 1014 7331 1072
+rect 7363 1014 7377 1072
+rect 7309 1000 7377 1014
+rect 7419 1072 7487 1086
+rect 7419 1014 7433 1072
+rect 7465 1014 7487 1072
+rect 7419 1000 7487 1014
+rect 7617 1072 7685 1086
+rect 7617 1014 7639 1072
+rect 7671 1014 7685 1072
+rect 7617 1000 7685 1014
+rect 157 426 225 440
+rect 157 226 171 426
+rect 203 226 225 426
 rect 157 212 225 226
-rect 3825 424 3893 438
-rect 3825 226 3847 424
-rect 3879 226 3893 424
-rect 3953 366 4021 380
-rect 3953 310 3967 366
-rect 3999 310 4021 366
+rect 3825 426 3893 440
+rect 3825 226 3847 426
+rect 3879 226 3893 426
+rect 3953 350 4021 364
+rect 3953 310 3967 350
+rect 3999 310 4021 350
 rect 3953 296 4021 310
-rect 4121 366 4189 380
-rect 4121 310 4143 366
-rect 4175 310 4189 366
-rect 4121 296 4189 310
-rect 4231 366 4299 380
-rect 4231 310 4245 366
-rect 4277 310 4299 366
-rect 4231 296 4299 310
-rect 4399 366 4467 380
-rect 4399 310 4421 366
-rect 4453 310 4467 366
-rect 4399 296 4467 310
-rect 4509 366 4577 380
-rect 4509 310 4523 366
-rect 4555 310 4577 366
-rect 4509 296 4577 310
-rect 4677 366 4745 380
-rect 4677 310 4699 366
-rect 4731 310 4745 366
-rect 4677 296 4745 310
-rect 4805 354 4873 368
-rect 4805 310 4819 354
-rect 4851 310 4873 354
-rect 4805 296 4873 310
-rect 5013 354 5081 368
-rect 5013 310 5035 354
-rect 5067 310 5081 354
-rect 5013 296 5081 310
-rect 5123 354 5191 368
-rect 5123 310 5137 354
-rect 5169 310 5191 354
-rect 5123 296 5191 310
-rect 5331 354 5399 368
-rect 5331 310 5353 354
-rect 5385 310 5399 354
-rect 5331 296 5399 310
-rect 5441 354 5509 368
-rect 5441 310 5455 354
-rect 5487 310 5509 354
-rect 5441 296 5509 310
-rect 5649 354 5717 368
-rect 5649 310 5671 354
-rect 5703 310 5717 354
-rect 5649 296 5717 310
-rect 5777 354 5845 368
-rect 5777 310 5791 354
-rect 5823 310 5845 354
-rect 5777 296 5845 310
-rect 5985 354 6053 368
-rect 5985 310 6007 354
-rect 6039 310 6053 354
-rect 5985 296 6053 310
-rect 6095 354 6163 368
-rect 6095 310 6109 354
-rect 6141 310 6163 354
-rect 6095 296 6163 310
-rect 6303 354 6371 368
-rect 6303 310 6325 354
-rect 6357 310 6371 354
-rect 6303 296 6371 310
-rect 6413 354 6481 368
-rect 6413 310 6427 354
-rect 6459 310 6481 354
-rect 6413 296 6481 310
-rect 6621 354 6689 368
-rect 6621 310 6643 354
-rect 6675 310 6689 354
-rect 6621 296 6689 310
-rect 6749 354 6817 368
-rect 6749 310 6763 354
-rect 6795 310 6817 354
-rect 6749 296 6817 310
-rect 6957 354 7025 368
-rect 6957 310 6979 354
-rect 7011 310 7025 354
-rect 6957 296 7025 310
-rect 7067 354 7135 368
-rect 7067 310 7081 354
-rect 7113 310 7135 354
-rect 7067 296 7135 310
-rect 7275 354 7343 368
-rect 7275 310 7297 354
-rect 7329 310 7343 354
-rect 7275 296 7343 310
-rect 7385 354 7453 368
-rect 7385 310 7399 354
-rect 7431 310 7453 354
-rect 7385 296 7453 310
-rect 7593 354 7661 368
-rect 7593 310 7615 354
-rect 7647 310 7661 354
-rect 7593 296 7661 310
-rect 7721 354 7789 368
-rect 7721 310 7735 354
-rect 7767 310 7789 354
-rect 7721 296 7789 310
-rect 7929 354 7997 368
-rect 7929 310 7951 354
-rect 7983 310 7997 354
-rect 7929 296 7997 310
-rect 8039 354 8107 368
-rect 8039 310 8053 354
-rect 8085 310 8107 354
-rect 8039 296 8107 310
-rect 8247 354 8315 368
-rect 8247 310 8269 354
-rect 8301 310 8315 354
-rect 8247 296 8315 310
-rect 8357 354 8425 368
-rect 8357 310 8371 354
-rect 8403 310 8425 354
-rect 8357 296 8425 310
-rect 8565 354 8633 368
-rect 8565 310 8587 354
-rect 8619 310 8633 354
-rect 8565 296 8633 310
-rect 8693 366 8761 380
-rect 8693 310 8707 366
-rect 8739 310 8761 366
-rect 8693 296 8761 310
-rect 8861 366 8929 380
-rect 8861 310 8883 366
-rect 8915 310 8929 366
-rect 8861 296 8929 310
-rect 8971 366 9039 380
-rect 8971 310 8985 366
-rect 9017 310 9039 366
-rect 8971 296 9039 310
-rect 9139 366 9207 380
-rect 9139 310 9161 366
-rect 9193 310 9207 366
-rect 9139 296 9207 310
-rect 9249 366 9317 380
-rect 9249 310 9263 366
-rect 9295 310 9317 366
-rect 9249 296 9317 310
-rect 9417 366 9485 380
-rect 9417 310 9439 366
-rect 9471 310 9485 366
-rect 9417 296 9485 310
+rect 4119 350 4187 364
+rect 4119 310 4141 350
+rect 4173 310 4187 350
+rect 4119 296 4187 310
+rect 4229 350 4297 364
+rect 4229 310 4243 350
+rect 4275 310 4297 350
+rect 4229 296 4297 310
+rect 4395 350 4463 364
+rect 4395 310 4417 350
+rect 4449 310 4463 350
+rect 4395 296 4463 310
+rect 4505 350 4573 364
+rect 4505 310 4519 350
+rect 4551 310 4573 350
+rect 4505 296 4573 310
+rect 4671 350 4739 364
+rect 4671 310 4693 350
+rect 4725 310 4739 350
+rect 4671 296 4739 310
+rect 4799 342 4859 356
+rect 4799 310 4813 342
+rect 4845 341 4859 342
+rect 5025 342 5085 356
+rect 5025 341 5039 342
+rect 4845 311 4873 341
+rect 5011 311 5039 341
+rect 4845 310 4859 311
+rect 4799 296 4859 310
 rect 3825 212 3893 226
+rect 5025 310 5039 311
+rect 5071 310 5085 342
+rect 5025 296 5085 310
+rect 5127 342 5187 356
+rect 5127 310 5141 342
+rect 5173 341 5187 342
+rect 5353 342 5413 356
+rect 5353 341 5367 342
+rect 5173 311 5201 341
+rect 5339 311 5367 341
+rect 5173 310 5187 311
+rect 5127 296 5187 310
+rect 5353 310 5367 311
+rect 5399 310 5413 342
+rect 5353 296 5413 310
+rect 5455 342 5515 356
+rect 5455 310 5469 342
+rect 5501 341 5515 342
+rect 5681 342 5741 356
+rect 5681 341 5695 342
+rect 5501 311 5529 341
+rect 5667 311 5695 341
+rect 5501 310 5515 311
+rect 5455 296 5515 310
+rect 5681 310 5695 311
+rect 5727 310 5741 342
+rect 5681 296 5741 310
+rect 5801 342 5861 356
+rect 5801 310 5815 342
+rect 5847 341 5861 342
+rect 6027 342 6087 356
+rect 6027 341 6041 342
+rect 5847 311 5875 341
+rect 6013 311 6041 341
+rect 5847 310 5861 311
+rect 5801 296 5861 310
+rect 6027 310 6041 311
+rect 6073 310 6087 342
+rect 6027 296 6087 310
+rect 6129 342 6189 356
+rect 6129 310 6143 342
+rect 6175 341 6189 342
+rect 6355 342 6415 356
+rect 6355 341 6369 342
+rect 6175 311 6203 341
+rect 6341 311 6369 341
+rect 6175 310 6189 311
+rect 6129 296 6189 310
+rect 6355 310 6369 311
+rect 6401 310 6415 342
+rect 6355 296 6415 310
+rect 6457 342 6517 356
+rect 6457 310 6471 342
+rect 6503 341 6517 342
+rect 6683 342 6743 356
+rect 6683 341 6697 342
+rect 6503 311 6531 341
+rect 6669 311 6697 341
+rect 6503 310 6517 311
+rect 6457 296 6517 310
+rect 6683 310 6697 311
+rect 6729 310 6743 342
+rect 6683 296 6743 310
+rect 6803 342 6863 356
+rect 6803 310 6817 342
+rect 6849 341 6863 342
+rect 7029 342 7089 356
+rect 7029 341 7043 342
+rect 6849 311 6877 341
+rect 7015 311 7043 341
+rect 6849 310 6863 311
+rect 6803 296 6863 310
+rect 7029 310 7043 311
+rect 7075 310 7089 342
+rect 7029 296 7089 310
+rect 7131 342 7191 356
+rect 7131 310 7145 342
+rect 7177 341 7191 342
+rect 7357 342 7417 356
+rect 7357 341 7371 342
+rect 7177 311 7205 341
+rect 7343 311 7371 341
+rect 7177 310 7191 311
+rect 7131 296 7191 310
+rect 7357 310 7371 311
+rect 7403 310 7417 342
+rect 7357 296 7417 310
+rect 7459 342 7519 356
+rect 7459 310 7473 342
+rect 7505 341 7519 342
+rect 7685 342 7745 356
+rect 7685 341 7699 342
+rect 7505 311 7533 341
+rect 7671 311 7699 341
+rect 7505 310 7519 311
+rect 7459 296 7519 310
+rect 7685 310 7699 311
+rect 7731 310 7745 342
+rect 7685 296 7745 310
+rect 7805 342 7865 356
+rect 7805 310 7819 342
+rect 7851 341 7865 342
+rect 8031 342 8091 356
+rect 8031 341 8045 342
+rect 7851 311 7879 341
+rect 8017 311 8045 341
+rect 7851 310 7865 311
+rect 7805 296 7865 310
+rect 8031 310 8045 311
+rect 8077 310 8091 342
+rect 8031 296 8091 310
+rect 8133 342 8193 356
+rect 8133 310 8147 342
+rect 8179 341 8193 342
+rect 8359 342 8419 356
+rect 8359 341 8373 342
+rect 8179 311 8207 341
+rect 8345 311 8373 341
+rect 8179 310 8193 311
+rect 8133 296 8193 310
+rect 8359 310 8373 311
+rect 8405 310 8419 342
+rect 8359 296 8419 310
+rect 8461 342 8521 356
+rect 8461 310 8475 342
+rect 8507 341 8521 342
+rect 8687 342 8747 356
+rect 8687 341 8701 342
+rect 8507 311 8535 341
+rect 8673 311 8701 341
+rect 8507 310 8521 311
+rect 8461 296 8521 310
+rect 8687 310 8701 311
+rect 8733 310 8747 342
+rect 8687 296 8747 310
+rect 8807 350 8875 364
+rect 8807 310 8821 350
+rect 8853 310 8875 350
+rect 8807 296 8875 310
+rect 8973 350 9041 364
+rect 8973 310 8995 350
+rect 9027 310 9041 350
+rect 8973 296 9041 310
+rect 9083 350 9151 364
+rect 9083 310 9097 350
+rect 9129 310 9151 350
+rect 9083 296 9151 310
+rect 9249 350 9317 364
+rect 9249 310 9271 350
+rect 9303 310 9317 350
+rect 9249 296 9317 310
+rect 9359 350 9427 364
+rect 9359 310 9373 350
+rect 9405 310 9427 350
+rect 9359 296 9427 310
+rect 9525 350 9593 364
+rect 9525 310 9547 350
+rect 9579 310 9593 350
+rect 9525 296 9593 310
 << pdiff >>
 rect 288 1102 356 1116
 rect 288 850 302 1102
 rect 334 850 356 1102
 rect 288 836 356 850
-rect 976 1102 1044 1116
-rect 976 850 998 1102
-rect 1030 850 1044 1102
-rect 976 836 1044 850
-rect 8652 1102 8720 1116
-rect 8652 850 8666 1102
-rect 8698 850 8720 1102
-rect 8652 836 8720 850
-rect 9340 1102 9408 1116
-rect 9340 850 9362 1102
-rect 9394 850 9408 1102
-rect 9340 836 9408 850
+rect 978 1102 1046 1116
+rect 978 850 1000 1102
+rect 1032 850 1046 1102
+rect 978 836 1046 850
+rect 8746 1102 8814 1116
+rect 8746 850 8760 1102
+rect 8792 850 8814 1102
+rect 8746 836 8814 850
+rect 9436 1102 9504 1116
+rect 9436 850 9458 1102
+rect 9490 850 9504 1102
+rect 9436 836 9504 850
 << ndiffc >>
-rect 5851 1014 5883 1098
-rect 6047 1014 6079 1098
-rect 6149 1014 6181 1098
-rect 6345 1014 6377 1098
-rect 6447 1014 6479 1098
-rect 6643 1014 6675 1098
-rect 6763 1014 6795 1098
-rect 6959 1014 6991 1098
-rect 7061 1014 7093 1098
-rect 7257 1014 7289 1098
-rect 7359 1014 7391 1098
-rect 7555 1014 7587 1098
-rect 171 226 203 424
-rect 3847 226 3879 424
-rect 3967 310 3999 366
-rect 4143 310 4175 366
-rect 4245 310 4277 366
-rect 4421 310 4453 366
-rect 4523 310 4555 366
-rect 4699 310 4731 366
-rect 4819 310 4851 354
-rect 5035 310 5067 354
-rect 5137 310 5169 354
-rect 5353 310 5385 354
-rect 5455 310 5487 354
-rect 5671 310 5703 354
-rect 5791 310 5823 354
-rect 6007 310 6039 354
-rect 6109 310 6141 354
-rect 6325 310 6357 354
-rect 6427 310 6459 354
-rect 6643 310 6675 354
-rect 6763 310 6795 354
-rect 6979 310 7011 354
-rect 7081 310 7113 354
-rect 7297 310 7329 354
-rect 7399 310 7431 354
-rect 7615 310 7647 354
-rect 7735 310 7767 354
-rect 7951 310 7983 354
-rect 8053 310 8085 354
-rect 8269 310 8301 354
-rect 8371 310 8403 354
-rect 8587 310 8619 354
-rect 8707 310 8739 366
-rect 8883 310 8915 366
-rect 8985 310 9017 366
-rect 9161 310 9193 366
-rect 9263 310 9295 366
-rect 9439 310 9471 366
+rect 5875 1014 5907 1072
+rect 6081 1014 6113 1072
+rect 6183 1014 6215 1072
+rect 6389 1014 6421 1072
+rect 6491 1014 6523 1072
+rect 6697 1014 6729 1072
+rect 6817 1014 6849 1072
+rect 7023 1014 7055 1072
+rect 7125 1014 7157 1072
+rect 7331 1014 7363 1072
+rect 7433 1014 7465 1072
+rect 7639 1014 7671 1072
+rect 171 226 203 426
+rect 3847 226 3879 426
+rect 3967 310 3999 350
+rect 4141 310 4173 350
+rect 4243 310 4275 350
+rect 4417 310 4449 350
+rect 4519 310 4551 350
+rect 4693 310 4725 350
+rect 4813 310 4845 342
+rect 5039 310 5071 342
+rect 5141 310 5173 342
+rect 5367 310 5399 342
+rect 5469 310 5501 342
+rect 5695 310 5727 342
+rect 5815 310 5847 342
+rect 6041 310 6073 342
+rect 6143 310 6175 342
+rect 6369 310 6401 342
+rect 6471 310 6503 342
+rect 6697 310 6729 342
+rect 6817 310 6849 342
+rect 7043 310 7075 342
+rect 7145 310 7177 342
+rect 7371 310 7403 342
+rect 7473 310 7505 342
+rect 7699 310 7731 342
+rect 7819 310 7851 342
+rect 8045 310 8077 342
+rect 8147 310 8179 342
+rect 8373 310 8405 342
+rect 8475 310 8507 342
+rect 8701 310 8733 342
+rect 8821 310 8853 350
+rect 8995 310 9027 350
+rect 9097 310 9129 350
+rect 9271 310 9303 350
+rect 9373 310 9405 350
+rect 9547 310 9579 350
 << pdiffc >>
 rect 302 850 334 1102
-rect 998 850 1030 1102
-rect 8666 850 8698 1102
-rect 9362 850 9394 1102
+rect 1000 850 1032 1102
+rect 8760 850 8792 1102
+rect 9458 850 9490 1102
 << nsubdiff >>
 rect 228 1260 288 1274
 rect 228 1198 242 1260
 rect 274 1198 288 1260
+rect 9504 1260 9564 1274
 rect 228 1184 288 1198
-rect 9408 1260 9468 1274
-rect 9408 1198 9422 1260
-rect 9454 1198 9468 1260
-rect 9408 1184 9468 1198
+rect 9504 1198 9518 1260
+rect 9550 1198 9564 1260
+rect 9504 1184 9564 1198
 << ptapdiff >>
-rect 0 1528 9696 1542
+rect 0 1528 9792 1542
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -420,25 +468,26 @@ rect 9280 1496 9344 1528
 rect 9376 1496 9440 1528
 rect 9472 1496 9536 1528
 rect 9568 1496 9632 1528
-rect 9664 1496 9696 1528
-rect 0 1482 9696 1496
-rect 5717 1254 7721 1268
-rect 5717 858 5731 1254
-rect 5763 1208 7675 1222
-rect 5763 904 5777 1208
-rect 7661 904 7675 1208
-rect 5763 890 7675 904
-rect 7707 858 7721 1254
-rect 5717 844 7721 858
-rect 37 652 9605 666
-rect 37 52 51 652
-rect 83 606 9559 620
-rect 83 52 97 606
+rect 9664 1496 9728 1528
+rect 9760 1496 9792 1528
+rect 0 1482 9792 1496
+rect 5741 1228 7805 1242
+rect 5741 858 5755 1228
+rect 5787 1182 7759 1196
+rect 5787 904 5801 1182
+rect 7745 904 7759 1182
+rect 5787 890 7759 904
+rect 7791 858 7805 1228
+rect 5741 844 7805 858
+rect 37 654 9713 668
+rect 37 52 51 654
+rect 83 608 9667 622
+rect 83 52 97 608
 rect 37 30 97 52
-rect 9545 52 9559 606
-rect 9591 52 9605 652
-rect 9545 30 9605 52
-rect 0 16 9696 30
+rect 9653 52 9667 608
+rect 9699 52 9713 654
+rect 9653 30 9713 52
+rect 0 16 9792 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -540,11 +589,12 @@ rect 9280 -16 9344 16
 rect 9376 -16 9440 16
 rect 9472 -16 9536 16
 rect 9568 -16 9632 16
-rect 9664 -16 9696 16
-rect 0 -30 9696 -16
+rect 9664 -16 9728 16
+rect 9760 -16 9792 16
+rect 0 -30 9792 -16
 << nsubdiffcont >>
 rect 242 1198 274 1260
-rect 9422 1198 9454 1260
+rect 9518 1198 9550 1260
 << ptapdiffcont >>
 rect 32 1496 64 1528
 rect 128 1496 160 1528
@@ -647,13 +697,14 @@ rect 9344 1496 9376 1528
 rect 9440 1496 9472 1528
 rect 9536 1496 9568 1528
 rect 9632 1496 9664 1528
-rect 5731 1222 7707 1254
-rect 5731 890 5763 1222
-rect 7675 890 7707 1222
-rect 5731 858 7707 890
-rect 51 620 9591 652
-rect 51 52 83 620
-rect 9559 52 9591 620
+rect 9728 1496 9760 1528
+rect 5755 1196 7791 1228
+rect 5755 890 5787 1196
+rect 7759 890 7791 1196
+rect 5755 858 7791 890
+rect 51 622 9699 654
+rect 51 52 83 622
+rect 9667 52 9699 622
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -755,172 +806,173 @@ rect 9344 -16 9376 16
 rect 9440 -16 9472 16
 rect 9536 -16 9568 16
 rect 9632 -16 9664 16
+rect 9728 -16 9760 16
 << poly >>
-rect 356 1176 976 1190
+rect 356 1176 978 1190
 rect 356 1144 370 1176
-rect 962 1144 976 1176
-rect 356 1116 976 1144
-rect 5905 1112 6025 1148
-rect 6203 1112 6323 1148
-rect 6501 1112 6621 1148
-rect 6817 1112 6937 1148
-rect 7115 1112 7235 1148
-rect 7413 1112 7533 1148
-rect 5905 972 6025 1000
-rect 5905 940 5919 972
-rect 6011 940 6025 972
-rect 5905 926 6025 940
-rect 6203 972 6323 1000
-rect 6203 940 6217 972
-rect 6309 940 6323 972
-rect 6203 926 6323 940
-rect 6501 972 6621 1000
-rect 6501 940 6515 972
-rect 6607 940 6621 972
-rect 6501 926 6621 940
-rect 6817 972 6937 1000
-rect 6817 940 6831 972
-rect 6923 940 6937 972
-rect 6817 926 6937 940
-rect 7115 972 7235 1000
-rect 7115 940 7129 972
-rect 7221 940 7235 972
-rect 7115 926 7235 940
-rect 7413 972 7533 1000
-rect 7413 940 7427 972
-rect 7519 940 7533 972
-rect 7413 926 7533 940
-rect 8720 1176 9340 1190
-rect 8720 1144 8734 1176
-rect 9326 1144 9340 1176
-rect 8720 1116 9340 1144
-rect 356 800 976 836
-rect 8720 800 9340 836
-rect 225 438 3825 474
-rect 4021 380 4121 416
-rect 4299 380 4399 416
-rect 4577 380 4677 416
-rect 4873 368 5013 404
-rect 5191 368 5331 404
-rect 5509 368 5649 404
-rect 5845 368 5985 404
-rect 6163 368 6303 404
-rect 6481 368 6621 404
-rect 6817 368 6957 404
-rect 7135 368 7275 404
-rect 7453 368 7593 404
-rect 7789 368 7929 404
-rect 8107 368 8247 404
-rect 8425 368 8565 404
-rect 8761 380 8861 416
-rect 9039 380 9139 416
-rect 9317 380 9417 416
-rect 4021 268 4121 296
+rect 964 1144 978 1176
+rect 356 1116 978 1144
+rect 5929 1086 6059 1122
+rect 6237 1086 6367 1122
+rect 6545 1086 6675 1122
+rect 6871 1086 7001 1122
+rect 7179 1086 7309 1122
+rect 7487 1086 7617 1122
+rect 5929 972 6059 1000
+rect 5929 940 5943 972
+rect 6045 940 6059 972
+rect 5929 926 6059 940
+rect 6237 972 6367 1000
+rect 6237 940 6251 972
+rect 6353 940 6367 972
+rect 6237 926 6367 940
+rect 6545 972 6675 1000
+rect 6545 940 6559 972
+rect 6661 940 6675 972
+rect 6545 926 6675 940
+rect 6871 972 7001 1000
+rect 6871 940 6885 972
+rect 6987 940 7001 972
+rect 6871 926 7001 940
+rect 7179 972 7309 1000
+rect 7179 940 7193 972
+rect 7295 940 7309 972
+rect 7179 926 7309 940
+rect 7487 972 7617 1000
+rect 7487 940 7501 972
+rect 7603 940 7617 972
+rect 7487 926 7617 940
+rect 8814 1176 9436 1190
+rect 8814 1144 8828 1176
+rect 9422 1144 9436 1176
+rect 8814 1116 9436 1144
+rect 356 800 978 836
+rect 8814 800 9436 836
+rect 225 440 3825 476
+rect 4021 364 4119 400
+rect 4297 364 4395 400
+rect 4573 364 4671 400
+rect 4873 341 5011 377
+rect 4021 268 4119 296
 rect 4021 236 4035 268
-rect 4107 236 4121 268
-rect 4021 222 4121 236
-rect 4299 268 4399 296
-rect 4299 236 4313 268
-rect 4385 236 4399 268
-rect 4299 222 4399 236
-rect 4577 268 4677 296
-rect 4577 236 4591 268
-rect 4663 236 4677 268
-rect 4577 222 4677 236
-rect 4873 268 5013 296
+rect 4105 236 4119 268
+rect 4021 222 4119 236
+rect 4297 268 4395 296
+rect 4297 236 4311 268
+rect 4381 236 4395 268
+rect 4297 222 4395 236
+rect 4573 268 4671 296
+rect 4573 236 4587 268
+rect 4657 236 4671 268
+rect 4573 222 4671 236
+rect 4873 268 5011 311
+rect 5201 341 5339 377
 rect 4873 236 4887 268
-rect 4999 236 5013 268
-rect 4873 222 5013 236
-rect 5191 268 5331 296
-rect 5191 236 5205 268
-rect 5317 236 5331 268
-rect 5191 222 5331 236
-rect 5509 268 5649 296
-rect 5509 236 5523 268
-rect 5635 236 5649 268
-rect 5509 222 5649 236
-rect 5845 268 5985 296
-rect 5845 236 5859 268
-rect 5971 236 5985 268
-rect 5845 222 5985 236
-rect 6163 268 6303 296
-rect 6163 236 6177 268
-rect 6289 236 6303 268
-rect 6163 222 6303 236
-rect 6481 268 6621 296
-rect 6481 236 6495 268
-rect 6607 236 6621 268
-rect 6481 222 6621 236
-rect 6817 268 6957 296
-rect 6817 236 6831 268
-rect 6943 236 6957 268
-rect 6817 222 6957 236
-rect 7135 268 7275 296
-rect 7135 236 7149 268
-rect 7261 236 7275 268
-rect 7135 222 7275 236
-rect 7453 268 7593 296
-rect 7453 236 7467 268
-rect 7579 236 7593 268
-rect 7453 222 7593 236
-rect 7789 268 7929 296
-rect 7789 236 7803 268
-rect 7915 236 7929 268
-rect 7789 222 7929 236
-rect 8107 268 8247 296
-rect 8107 236 8121 268
-rect 8233 236 8247 268
-rect 8107 222 8247 236
-rect 8425 268 8565 296
-rect 8425 236 8439 268
-rect 8551 236 8565 268
-rect 8425 222 8565 236
-rect 8761 268 8861 296
-rect 8761 236 8775 268
-rect 8847 236 8861 268
-rect 8761 222 8861 236
-rect 9039 268 9139 296
-rect 9039 236 9053 268
-rect 9125 236 9139 268
-rect 9039 222 9139 236
-rect 9317 268 9417 296
-rect 9317 236 9331 268
-rect 9403 236 9417 268
-rect 9317 222 9417 236
+rect 4997 236 5011 268
+rect 4873 222 5011 236
+rect 5201 268 5339 311
+rect 5529 341 5667 377
+rect 5201 236 5215 268
+rect 5325 236 5339 268
+rect 5201 222 5339 236
+rect 5529 268 5667 311
+rect 5875 341 6013 377
+rect 5529 236 5543 268
+rect 5653 236 5667 268
+rect 5529 222 5667 236
+rect 5875 268 6013 311
+rect 6203 341 6341 377
+rect 5875 236 5889 268
+rect 5999 236 6013 268
+rect 5875 222 6013 236
+rect 6203 268 6341 311
+rect 6531 341 6669 377
+rect 6203 236 6217 268
+rect 6327 236 6341 268
+rect 6203 222 6341 236
+rect 6531 268 6669 311
+rect 6877 341 7015 377
+rect 6531 236 6545 268
+rect 6655 236 6669 268
+rect 6531 222 6669 236
+rect 6877 268 7015 311
+rect 7205 341 7343 377
+rect 6877 236 6891 268
+rect 7001 236 7015 268
+rect 6877 222 7015 236
+rect 7205 268 7343 311
+rect 7533 341 7671 377
+rect 7205 236 7219 268
+rect 7329 236 7343 268
+rect 7205 222 7343 236
+rect 7533 268 7671 311
+rect 7879 341 8017 377
+rect 7533 236 7547 268
+rect 7657 236 7671 268
+rect 7533 222 7671 236
+rect 7879 268 8017 311
+rect 8207 341 8345 377
+rect 7879 236 7893 268
+rect 8003 236 8017 268
+rect 7879 222 8017 236
+rect 8207 268 8345 311
+rect 8535 341 8673 377
+rect 8875 364 8973 400
+rect 9151 364 9249 400
+rect 9427 364 9525 400
+rect 8207 236 8221 268
+rect 8331 236 8345 268
+rect 8207 222 8345 236
+rect 8535 268 8673 311
+rect 8535 236 8549 268
+rect 8659 236 8673 268
+rect 8535 222 8673 236
+rect 8875 268 8973 296
+rect 8875 236 8889 268
+rect 8959 236 8973 268
+rect 8875 222 8973 236
+rect 9151 268 9249 296
+rect 9151 236 9165 268
+rect 9235 236 9249 268
+rect 9151 222 9249 236
+rect 9427 268 9525 296
+rect 9427 236 9441 268
+rect 9511 236 9525 268
+rect 9427 222 9525 236
 rect 225 184 3825 212
 rect 225 152 239 184
 rect 3811 152 3825 184
 rect 225 138 3825 152
 << polycont >>
-rect 370 1144 962 1176
-rect 5919 940 6011 972
-rect 6217 940 6309 972
-rect 6515 940 6607 972
-rect 6831 940 6923 972
-rect 7129 940 7221 972
-rect 7427 940 7519 972
-rect 8734 1144 9326 1176
-rect 4035 236 4107 268
-rect 4313 236 4385 268
-rect 4591 236 4663 268
-rect 4887 236 4999 268
-rect 5205 236 5317 268
-rect 5523 236 5635 268
-rect 5859 236 5971 268
-rect 6177 236 6289 268
-rect 6495 236 6607 268
-rect 6831 236 6943 268
-rect 7149 236 7261 268
-rect 7467 236 7579 268
-rect 7803 236 7915 268
-rect 8121 236 8233 268
-rect 8439 236 8551 268
-rect 8775 236 8847 268
-rect 9053 236 9125 268
-rect 9331 236 9403 268
+rect 370 1144 964 1176
+rect 5943 940 6045 972
+rect 6251 940 6353 972
+rect 6559 940 6661 972
+rect 6885 940 6987 972
+rect 7193 940 7295 972
+rect 7501 940 7603 972
+rect 8828 1144 9422 1176
+rect 4035 236 4105 268
+rect 4311 236 4381 268
+rect 4587 236 4657 268
+rect 4887 236 4997 268
+rect 5215 236 5325 268
+rect 5543 236 5653 268
+rect 5889 236 5999 268
+rect 6217 236 6327 268
+rect 6545 236 6655 268
+rect 6891 236 7001 268
+rect 7219 236 7329 268
+rect 7547 236 7657 268
+rect 7893 236 8003 268
+rect 8221 236 8331 268
+rect 8549 236 8659 268
+rect 8889 236 8959 268
+rect 9165 236 9235 268
+rect 9441 236 9511 268
 rect 239 152 3811 184
 << metal1 >>
-rect 0 1528 9696 1556
+rect 0 1528 9792 1556
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -1022,236 +1074,240 @@ rect 9280 1496 9344 1528
 rect 9376 1496 9440 1528
 rect 9472 1496 9536 1528
 rect 9568 1496 9632 1528
-rect 9664 1496 9696 1528
-rect 0 1468 9696 1496
-rect 645 1364 687 1374
-rect 645 1344 646 1364
-rect 360 1324 646 1344
-rect 686 1344 687 1364
-rect 9009 1364 9051 1374
-rect 9009 1344 9010 1364
-rect 686 1324 972 1344
+rect 9664 1496 9728 1528
+rect 9760 1496 9792 1528
+rect 0 1468 9792 1496
+rect 646 1364 688 1374
+rect 646 1344 647 1364
+rect 360 1324 647 1344
+rect 687 1344 688 1364
+rect 9104 1364 9146 1374
+rect 9104 1344 9105 1364
+rect 687 1324 974 1344
 rect 228 1260 288 1274
 rect 228 1198 242 1260
 rect 274 1198 288 1260
 rect 228 1102 288 1198
-rect 360 1176 972 1324
-rect 8724 1324 9010 1344
-rect 9050 1344 9051 1364
-rect 9050 1324 9336 1344
+rect 360 1176 974 1324
+rect 8818 1324 9105 1344
+rect 9145 1344 9146 1364
+rect 9145 1324 9432 1344
 rect 360 1144 370 1176
-rect 962 1144 972 1176
-rect 5717 1254 7721 1268
+rect 964 1144 974 1176
+rect 5741 1228 7805 1242
 rect 228 996 302 1102
 rect 228 956 238 996
 rect 278 956 302 996
 rect 228 850 302 956
 rect 334 850 344 1102
-rect 988 850 998 1102
-rect 1030 850 1040 1102
-rect 988 800 1040 850
-rect 5717 858 5731 1254
-rect 5763 1208 7675 1222
-rect 5763 904 5777 1208
-rect 5841 1076 5851 1098
-rect 5883 1076 5893 1098
-rect 5841 1036 5847 1076
-rect 5887 1036 5893 1076
-rect 5841 1014 5851 1036
-rect 5883 1014 5893 1036
-rect 6037 1014 6047 1098
-rect 6079 1014 6149 1098
-rect 6181 1014 6191 1098
-rect 6335 1014 6345 1098
-rect 6377 1014 6447 1098
-rect 6479 1014 6489 1098
-rect 6633 1014 6643 1098
-rect 6675 1076 6763 1098
-rect 6675 1036 6699 1076
-rect 6739 1036 6763 1076
-rect 6675 1014 6763 1036
-rect 6795 1014 6805 1098
-rect 6949 1014 6959 1098
-rect 6991 1014 7061 1098
-rect 7093 1014 7103 1098
-rect 7247 1014 7257 1098
-rect 7289 1014 7359 1098
-rect 7391 1014 7401 1098
-rect 7545 1076 7555 1098
-rect 7587 1076 7597 1098
-rect 7545 1036 7551 1076
-rect 7591 1036 7597 1076
-rect 7545 1014 7555 1036
-rect 7587 1014 7597 1036
-rect 5909 940 5919 972
-rect 6011 940 6217 972
-rect 6309 940 6515 972
-rect 6607 940 6617 972
-rect 6821 940 6831 972
-rect 6923 940 7129 972
-rect 7221 940 7427 972
-rect 7519 940 7529 972
-rect 7661 904 7675 1208
-rect 5763 890 7675 904
-rect 7707 858 7721 1254
-rect 8724 1176 9336 1324
-rect 8724 1144 8734 1176
-rect 9326 1144 9336 1176
-rect 9408 1260 9468 1274
-rect 9408 1198 9422 1260
-rect 9454 1198 9468 1260
-rect 9408 1102 9468 1198
-rect 5717 844 7721 858
-rect 8656 850 8666 1102
-rect 8698 850 8708 1102
-rect 9352 850 9362 1102
-rect 9394 996 9468 1102
-rect 9394 956 9418 996
-rect 9458 956 9468 996
-rect 9394 850 9468 956
-rect 8656 800 8708 850
-rect 0 712 9696 800
-rect 37 652 9605 666
-rect 37 52 51 652
-rect 83 606 9559 620
-rect 83 424 97 606
-rect 3957 538 9481 570
-rect 83 226 171 424
-rect 203 226 213 424
-rect 3837 226 3847 424
-rect 3879 366 3889 424
-rect 3957 366 4009 538
-rect 4809 470 5833 502
-rect 3879 310 3967 366
-rect 3999 310 4009 366
-rect 4133 310 4143 366
-rect 4175 310 4245 366
-rect 4277 310 4287 366
-rect 4411 310 4421 366
-rect 4453 310 4523 366
-rect 4555 310 4565 366
-rect 4689 310 4699 366
-rect 4731 354 4741 366
-rect 4809 354 4861 470
-rect 5661 363 5713 380
-rect 4731 310 4819 354
-rect 4851 310 4861 354
-rect 5025 310 5035 354
-rect 5067 310 5137 354
-rect 5169 310 5179 354
-rect 5343 310 5353 354
-rect 5385 310 5455 354
-rect 5487 310 5497 354
-rect 5661 323 5667 363
-rect 5707 323 5713 363
-rect 5661 310 5671 323
-rect 5703 310 5713 323
-rect 5781 354 5833 470
-rect 7605 470 8629 502
-rect 6633 363 6805 373
-rect 6633 354 6699 363
-rect 5781 310 5791 354
-rect 5823 310 5833 354
-rect 5997 310 6007 354
-rect 6039 310 6109 354
-rect 6141 310 6151 354
-rect 6315 310 6325 354
-rect 6357 310 6427 354
-rect 6459 310 6469 354
-rect 6633 310 6643 354
-rect 6675 323 6699 354
-rect 6739 354 6805 363
-rect 7605 354 7657 470
-rect 6739 323 6763 354
-rect 6675 310 6763 323
-rect 6795 310 6805 354
-rect 6969 310 6979 354
-rect 7011 310 7081 354
-rect 7113 310 7123 354
-rect 7287 310 7297 354
-rect 7329 310 7399 354
-rect 7431 310 7441 354
-rect 7605 310 7615 354
-rect 7647 310 7657 354
-rect 7725 363 7777 380
-rect 7725 323 7731 363
-rect 7771 323 7777 363
-rect 8577 354 8629 470
-rect 9429 366 9481 538
-rect 8697 354 8707 366
-rect 7725 310 7735 323
-rect 7767 310 7777 323
-rect 7941 310 7951 354
-rect 7983 310 8053 354
-rect 8085 310 8095 354
-rect 8259 310 8269 354
-rect 8301 310 8371 354
-rect 8403 310 8413 354
-rect 8577 310 8587 354
-rect 8619 310 8707 354
-rect 8739 310 8749 366
-rect 8873 310 8883 366
-rect 8915 310 8985 366
-rect 9017 310 9027 366
-rect 9151 310 9161 366
-rect 9193 310 9263 366
-rect 9295 310 9305 366
-rect 9429 310 9439 366
-rect 9471 310 9481 366
+rect 990 850 1000 1102
+rect 1032 850 1042 1102
+rect 990 800 1042 850
+rect 5741 858 5755 1228
+rect 5787 1182 7759 1196
+rect 5787 904 5801 1182
+rect 5865 1072 5917 1084
+rect 6687 1072 6859 1077
+rect 7629 1072 7681 1084
+rect 5865 1067 5875 1072
+rect 5907 1067 5917 1072
+rect 5865 1027 5871 1067
+rect 5911 1027 5917 1067
+rect 5865 1014 5875 1027
+rect 5907 1014 5917 1027
+rect 6071 1014 6081 1072
+rect 6113 1014 6183 1072
+rect 6215 1014 6225 1072
+rect 6379 1014 6389 1072
+rect 6421 1014 6491 1072
+rect 6523 1014 6533 1072
+rect 6687 1014 6697 1072
+rect 6729 1067 6817 1072
+rect 6729 1027 6753 1067
+rect 6793 1027 6817 1067
+rect 6729 1014 6817 1027
+rect 6849 1014 6859 1072
+rect 7013 1014 7023 1072
+rect 7055 1014 7125 1072
+rect 7157 1014 7167 1072
+rect 7321 1014 7331 1072
+rect 7363 1014 7433 1072
+rect 7465 1014 7475 1072
+rect 7629 1067 7639 1072
+rect 7671 1067 7681 1072
+rect 7629 1027 7635 1067
+rect 7675 1027 7681 1067
+rect 7629 1014 7639 1027
+rect 7671 1014 7681 1027
+rect 5933 940 5943 972
+rect 6045 940 6251 972
+rect 6353 940 6559 972
+rect 6661 940 6671 972
+rect 6875 940 6885 972
+rect 6987 940 7193 972
+rect 7295 940 7501 972
+rect 7603 940 7613 972
+rect 7745 904 7759 1182
+rect 5787 890 7759 904
+rect 7791 858 7805 1228
+rect 8818 1176 9432 1324
+rect 8818 1144 8828 1176
+rect 9422 1144 9432 1176
+rect 9504 1260 9564 1274
+rect 9504 1198 9518 1260
+rect 9550 1198 9564 1260
+rect 9504 1102 9564 1198
+rect 5741 844 7805 858
+rect 8750 850 8760 1102
+rect 8792 850 8802 1102
+rect 9448 850 9458 1102
+rect 9490 996 9564 1102
+rect 9490 956 9514 996
+rect 9554 956 9564 996
+rect 9490 850 9564 956
+rect 8750 800 8802 850
+rect 0 712 9792 800
+rect 37 654 9713 668
+rect 37 52 51 654
+rect 83 608 9667 622
+rect 83 426 97 608
+rect 3957 540 9589 572
+rect 83 226 171 426
+rect 203 226 213 426
+rect 3837 226 3847 426
+rect 3879 350 3889 426
+rect 3957 350 4009 540
+rect 4803 472 5857 504
+rect 3879 310 3967 350
+rect 3999 310 4009 350
+rect 4131 310 4141 350
+rect 4173 310 4243 350
+rect 4275 310 4285 350
+rect 4407 310 4417 350
+rect 4449 310 4519 350
+rect 4551 310 4561 350
+rect 4683 310 4693 350
+rect 4725 342 4735 350
+rect 4803 342 4855 472
+rect 5685 363 5737 380
+rect 4725 310 4813 342
+rect 4845 310 4855 342
+rect 5029 310 5039 342
+rect 5071 310 5141 342
+rect 5173 310 5183 342
+rect 5357 310 5367 342
+rect 5399 310 5469 342
+rect 5501 310 5511 342
+rect 5685 323 5691 363
+rect 5731 323 5737 363
+rect 5685 310 5695 323
+rect 5727 310 5737 323
+rect 5805 342 5857 472
+rect 7689 472 8743 504
+rect 6687 363 6859 373
+rect 6687 342 6753 363
+rect 5805 310 5815 342
+rect 5847 310 5857 342
+rect 6031 310 6041 342
+rect 6073 310 6143 342
+rect 6175 310 6185 342
+rect 6359 310 6369 342
+rect 6401 310 6471 342
+rect 6503 310 6513 342
+rect 6687 310 6697 342
+rect 6729 323 6753 342
+rect 6793 342 6859 363
+rect 7689 342 7741 472
+rect 6793 323 6817 342
+rect 6729 310 6817 323
+rect 6849 310 6859 342
+rect 7033 310 7043 342
+rect 7075 310 7145 342
+rect 7177 310 7187 342
+rect 7361 310 7371 342
+rect 7403 310 7473 342
+rect 7505 310 7515 342
+rect 7689 310 7699 342
+rect 7731 310 7741 342
+rect 7809 363 7861 380
+rect 7809 323 7815 363
+rect 7855 323 7861 363
+rect 8691 342 8743 472
+rect 9537 350 9589 540
+rect 8811 342 8821 350
+rect 7809 310 7819 323
+rect 7851 310 7861 323
+rect 8035 310 8045 342
+rect 8077 310 8147 342
+rect 8179 310 8189 342
+rect 8363 310 8373 342
+rect 8405 310 8475 342
+rect 8507 310 8517 342
+rect 8691 310 8701 342
+rect 8733 310 8821 342
+rect 8853 310 8863 350
+rect 8985 310 8995 350
+rect 9027 310 9097 350
+rect 9129 310 9139 350
+rect 9261 310 9271 350
+rect 9303 310 9373 350
+rect 9405 310 9415 350
+rect 9537 310 9547 350
+rect 9579 310 9589 350
 rect 3879 226 3889 310
-rect 6203 272 6263 273
-rect 6203 268 6213 272
-rect 6253 268 6263 272
-rect 8147 272 8207 273
-rect 8147 268 8157 272
-rect 8197 268 8207 272
+rect 6242 272 6302 273
+rect 6242 268 6252 272
+rect 6292 268 6302 272
+rect 8246 272 8306 273
+rect 8246 268 8256 272
+rect 8296 268 8306 272
 rect 4025 236 4035 268
-rect 4107 236 4313 268
-rect 4385 236 4591 268
-rect 4663 236 4673 268
+rect 4105 236 4311 268
+rect 4381 236 4587 268
+rect 4657 236 4667 268
 rect 4877 236 4887 268
-rect 4999 236 5205 268
-rect 5317 236 5523 268
-rect 5635 236 5645 268
-rect 5849 236 5859 268
-rect 5971 236 6177 268
-rect 6289 236 6495 268
-rect 6607 236 6617 268
-rect 6821 236 6831 268
-rect 6943 236 7149 268
-rect 7261 236 7467 268
-rect 7579 236 7589 268
-rect 7793 236 7803 268
-rect 7915 236 8121 268
-rect 8233 236 8439 268
-rect 8551 236 8561 268
-rect 8765 236 8775 268
-rect 8847 236 9053 268
-rect 9125 236 9331 268
-rect 9403 236 9413 268
+rect 4997 236 5215 268
+rect 5325 236 5543 268
+rect 5653 236 5663 268
+rect 5879 236 5889 268
+rect 5999 236 6217 268
+rect 6327 236 6545 268
+rect 6655 236 6665 268
+rect 6881 236 6891 268
+rect 7001 236 7219 268
+rect 7329 236 7547 268
+rect 7657 236 7667 268
+rect 7883 236 7893 268
+rect 8003 236 8221 268
+rect 8331 236 8549 268
+rect 8659 236 8669 268
+rect 8879 236 8889 268
+rect 8959 236 9165 268
+rect 9235 236 9441 268
+rect 9511 236 9521 268
 rect 83 52 97 226
 rect 2004 188 2046 198
 rect 2004 184 2005 188
 rect 2045 184 2046 188
-rect 5245 184 5277 236
-rect 6203 232 6213 236
-rect 6253 232 6263 236
-rect 6203 231 6263 232
-rect 7189 184 7221 236
-rect 8147 232 8157 236
-rect 8197 232 8207 236
-rect 8147 231 8207 232
+rect 5254 184 5286 236
+rect 6242 232 6252 236
+rect 6292 232 6302 236
+rect 6242 231 6302 232
+rect 7258 184 7290 236
+rect 8246 232 8256 236
+rect 8296 232 8306 236
+rect 8246 231 8306 232
 rect 229 152 239 184
 rect 3811 152 3821 184
-rect 5245 152 7221 184
+rect 5254 152 7290 184
 rect 2004 148 2005 152
 rect 2045 148 2046 152
 rect 2004 138 2046 148
 rect 37 44 97 52
-rect 9545 52 9559 606
-rect 9591 52 9605 652
-rect 9545 44 9605 52
-rect 0 16 9696 44
+rect 9653 52 9667 608
+rect 9699 52 9713 654
+rect 9653 44 9713 52
+rect 0 16 9792 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -1353,103 +1409,104 @@ rect 9280 -16 9344 16
 rect 9376 -16 9440 16
 rect 9472 -16 9536 16
 rect 9568 -16 9632 16
-rect 9664 -16 9696 16
-rect 0 -44 9696 -16
+rect 9664 -16 9728 16
+rect 9760 -16 9792 16
+rect 0 -44 9792 -16
 << via1 >>
-rect 646 1324 686 1364
-rect 9010 1324 9050 1364
+rect 647 1324 687 1364
+rect 9105 1324 9145 1364
 rect 238 956 278 996
-rect 5847 1036 5851 1076
-rect 5851 1036 5883 1076
-rect 5883 1036 5887 1076
-rect 6699 1036 6739 1076
-rect 7551 1036 7555 1076
-rect 7555 1036 7587 1076
-rect 7587 1036 7591 1076
-rect 9418 956 9458 996
-rect 5667 354 5707 363
-rect 5667 323 5671 354
-rect 5671 323 5703 354
-rect 5703 323 5707 354
-rect 6699 323 6739 363
-rect 7731 354 7771 363
-rect 7731 323 7735 354
-rect 7735 323 7767 354
-rect 7767 323 7771 354
-rect 6213 268 6253 272
-rect 8157 268 8197 272
-rect 6213 236 6253 268
-rect 8157 236 8197 268
+rect 5871 1027 5875 1067
+rect 5875 1027 5907 1067
+rect 5907 1027 5911 1067
+rect 6753 1027 6793 1067
+rect 7635 1027 7639 1067
+rect 7639 1027 7671 1067
+rect 7671 1027 7675 1067
+rect 9514 956 9554 996
+rect 5691 342 5731 363
+rect 5691 323 5695 342
+rect 5695 323 5727 342
+rect 5727 323 5731 342
+rect 6753 323 6793 363
+rect 7815 342 7855 363
+rect 7815 323 7819 342
+rect 7819 323 7851 342
+rect 7851 323 7855 342
+rect 6252 268 6292 272
+rect 8256 268 8296 272
+rect 6252 236 6292 268
+rect 8256 236 8296 268
 rect 2005 184 2045 188
-rect 6213 232 6253 236
-rect 8157 232 8197 236
+rect 6252 232 6292 236
+rect 8256 232 8296 236
 rect 2005 152 2045 184
 rect 2005 148 2045 152
 << metal2 >>
-rect 646 1364 686 1373
-rect 9010 1364 9050 1373
-rect 0 1324 646 1364
-rect 686 1324 9010 1364
-rect 9050 1324 9696 1364
-rect 646 1315 686 1324
-rect 9010 1315 9050 1324
-rect 5667 1076 5887 1085
-rect 5667 1036 5847 1076
-rect 5667 1027 5887 1036
-rect 6699 1076 6739 1085
-rect 5667 1005 5707 1027
-rect 238 996 5707 1005
-rect 278 956 5707 996
-rect 238 947 5707 956
-rect 5667 363 5707 947
-rect 5667 314 5707 323
-rect 6699 363 6739 1036
-rect 7551 1076 7771 1085
-rect 7591 1036 7771 1076
-rect 7551 1027 7771 1036
-rect 6699 314 6739 323
-rect 7731 1005 7771 1027
-rect 7731 996 9458 1005
-rect 7731 956 9418 996
-rect 7731 947 9458 956
-rect 7731 363 7771 947
-rect 7731 314 7771 323
-rect 6204 232 6213 272
-rect 6253 232 8157 272
-rect 8197 232 8206 272
+rect 647 1364 687 1373
+rect 9105 1364 9145 1373
+rect 0 1324 647 1364
+rect 687 1324 9105 1364
+rect 9145 1324 9792 1364
+rect 647 1315 687 1324
+rect 9105 1315 9145 1324
+rect 5691 1067 5911 1076
+rect 5691 1027 5871 1067
+rect 5691 1018 5911 1027
+rect 6753 1067 6793 1076
+rect 5691 1005 5731 1018
+rect 238 996 5731 1005
+rect 278 956 5731 996
+rect 238 947 5731 956
+rect 5691 363 5731 947
+rect 5691 314 5731 323
+rect 6753 363 6793 1027
+rect 7635 1067 7855 1076
+rect 7675 1027 7855 1067
+rect 7635 1018 7855 1027
+rect 6753 314 6793 323
+rect 7815 1005 7855 1018
+rect 7815 996 9554 1005
+rect 7815 956 9514 996
+rect 7815 947 9554 956
+rect 7815 363 7855 947
+rect 7815 314 7855 323
+rect 6243 232 6252 272
+rect 6292 232 8256 272
+rect 8296 232 8305 272
 rect 2005 188 2045 197
 rect 0 148 2005 188
-rect 2045 148 9696 188
+rect 2045 148 9792 188
 rect 2005 139 2045 148
 << labels >>
-flabel metal1 4289 236 4409 268 0 FreeSans 160 0 0 0 A
+flabel metal1 4286 236 4406 268 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 9029 236 9149 268 0 FreeSans 160 0 0 0 A_N
+flabel metal1 9140 236 9260 268 0 FreeSans 160 0 0 0 A_N
 port 2 nsew signal input
-flabel metal1 5201 236 5321 268 0 FreeSans 160 0 0 0 B
+flabel metal1 5210 236 5330 268 0 FreeSans 160 0 0 0 B
 port 3 nsew signal input
-flabel metal1 6173 236 6253 268 0 FreeSans 160 0 0 0 B_N
+flabel metal1 6212 236 6292 268 0 FreeSans 160 0 0 0 B_N
 port 4 nsew signal input
-flabel metal1 6203 940 6323 972 0 FreeSans 160 0 0 0 C
+flabel metal1 6242 940 6362 972 0 FreeSans 160 0 0 0 C
 port 5 nsew signal input
-flabel metal1 7115 940 7235 972 0 FreeSans 160 0 0 0 C_N
+flabel metal1 7184 940 7304 972 0 FreeSans 160 0 0 0 C_N
 port 6 nsew signal input
-flabel metal1 7725 310 7735 354 0 FreeSans 160 0 0 0 Y
+flabel metal1 7809 310 7819 342 0 FreeSans 160 0 0 0 Y
 port 7 nsew signal output
-flabel metal1 5661 310 5671 354 0 FreeSans 160 0 0 0 Y_N
+flabel metal1 5685 310 5695 342 0 FreeSans 160 0 0 0 Y_N
 port 8 nsew signal output
-flabel metal2 0 148 9696 188 0 FreeSans 160 0 0 0 VBN
+flabel metal2 0 148 9792 188 0 FreeSans 160 0 0 0 VBN
 port 9 nsew analog bidirectional
-flabel metal2 0 1324 9696 1364 0 FreeSans 160 0 0 0 VBP
+flabel metal2 0 1324 9792 1364 0 FreeSans 160 0 0 0 VBP
 port 10 nsew analog bidirectional
-flabel metal1 0 712 9696 800 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 712 9792 800 0 FreeSans 160 0 0 0 VDD
 port 11 nsew power bidirectional
-flabel metal1 0 -44 9696 44 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -44 9792 44 0 FreeSans 160 0 0 0 VSS
 port 12 nsew ground bidirectional
-flabel metal1 0 1468 9696 1556 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 1468 9792 1556 0 FreeSans 160 0 0 0 VSS
 port 12 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 9696 1512
+string FIXED_BBOX 0 0 9792 1512
 string generator gen/yt.tcl, do not edit
 string LEFclass BLOCK
 string LEFsymmetry Y

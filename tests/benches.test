@@ -180,9 +180,9 @@ proc moved {changed} {
     return $result
 }
 
-test slope-swapped {a changed load moves n_p alone, a changed pair n_n alone} -body {
+test slope-swapped {a changed load moves n_p alone, a shorter pair n_n alone} -body {
     lassign [moved {load_l 0.50}] pair_by_load load_by_load
-    lassign [moved {pair_w 0.60}] pair_by_pair load_by_pair
+    lassign [moved {pair_l 0.15}] pair_by_pair load_by_pair
     list [expr {$load_by_load > 0.01}] [expr {$pair_by_load < 0.001}] \
          [expr {$pair_by_pair > 0.01}] [expr {$load_by_pair < 0.001}]
 } -result {1 1 1 1}
@@ -242,6 +242,11 @@ test sizes-gain {gain.sp sizes slope, replica and reference devices by params} -
     list [size_misses [file join $benches gain.sp] $defaults] \
          [lmap device [deck_devices [file join $benches gain.sp]] {lrange $device 0 1}]
 } -result {{} {{XMN pair} {XMP load} {XRL load} {XRP pair} {XRT tail}}}
+
+test sizes-swing {swing.sp sizes its slope devices as the pair and one finger of each level} -body {
+    list [size_misses [file join $benches swing.sp] $defaults] \
+         [lmap device [deck_devices [file join $benches swing.sp]] {lrange $device 0 1}]
+} -result {{} {{XMN pair} {XMN1 level1} {XMN2 level2} {XMN3 level3}}}
 
 test sizes-changed {a changed default leaves both benches behind} -body {
     set values [::yt::params::read_file $defaults]

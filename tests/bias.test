@@ -449,9 +449,32 @@ test bias-garbled-replica {a replica line that is no number stops the script} -b
 # Swing bench figures from a case
 # ============================================================================
 
+# The greatest slope factor of the swing case, read here apart from the
+# script.
+proc case_slope {case} {
+    set greatest ""
+    foreach device {pair level1 level2 level3} {
+        if {![regexp -line "^swing_slope $device\\s+(\\S+)\\s+\\S+\\s*\$" \
+                  [read_bytes [file join $case run.log]] -> value]} {
+            error "bias.test: no slope line of $device in [file tail $case]"
+        }
+        if {$greatest eq "" || $value > $greatest} {
+            set greatest $value
+        }
+    }
+    return $greatest
+}
+
+# The swing case with one slope line set to a slope factor and current.
+proc slope_case {device factor current} {
+    global swing_case
+    set text [log_with $swing_case "^swing_slope $device .*\$" "swing_slope $device $factor $current"]
+    return [case_with $swing_case run.log $text]
+}
+
 test swing-case {margin, target and spread of the case, by hand} -body {
     set figures [yt::swing::figures $swing_case]
-    set mark [expr {4000 * [case_value $swing_case swing_nn] * [case_value $swing_case swing_ut]}]
+    set mark [expr {4000 * [case_slope $swing_case] * [case_value $swing_case swing_ut]}]
     set swings [list]
     foreach cell {b0 b1 m0 m1 m2 m3 m4 m5 m6 m7} {
         lappend swings [expr {1000 * [case_value $swing_case "swing_cell $cell"]}]
@@ -487,17 +510,42 @@ test swing-missing-cell {a cell with no swing stops the script} -body {
 } -returnCodes error -match glob -result {*no swing is printed for m7*}
 
 test swing-garbled-slope {a slope factor that is no number stops the script} -body {
-    yt::swing::figures [case_with $swing_case run.log [log_with $swing_case {^swing_nn .*$} "swing_nn n/a"]]
+    yt::swing::figures [slope_case level2 n/a 1e-11]
 } -returnCodes error -match glob -result {*not a number*}
 
 test swing-slope-current {a slope current 0.99 % off passes and 1.01 % off stops the script} -body {
     set result [list]
     foreach current {1.0099e-11 1.0101e-11 0.9901e-11 0.9899e-11} {
-        set text [log_with $swing_case {^swing_id .*$} "swing_id $current"]
-        lappend result [catch {yt::swing::figures [case_with $swing_case run.log $text]}]
+        lappend result [catch {yt::swing::figures [slope_case level3 1.25 $current]}]
     }
     set result
 } -result {0 1 0 1}
+
+test swing-slope-greatest {the mark takes the greater slope factor, set on either device} -body {
+    set thermal [case_value $swing_case swing_ut]
+    set result [list]
+    foreach {pair level1} {1.40 1.30 1.30 1.40} {
+        set text [log_with $swing_case {^swing_slope pair .*$} "swing_slope pair $pair 1e-11"]
+        set text [regsub -all -line {^swing_slope level1 .*$} $text "swing_slope level1 $level1 1e-11"]
+        set figures [yt::swing::figures [case_with $swing_case run.log $text]]
+        lappend result [near [dict get $figures mark_mv] [expr {4000 * 1.40 * $thermal}] 1e-9]
+    }
+    set result
+} -result {1 1}
+
+test swing-slope-missing {a slope device printed never, twice or unknown stops the script} -body {
+    set log [read_bytes [file join $swing_case run.log]]
+    set result [list]
+    lappend result [catch {yt::swing::figures [case_with $swing_case run.log \
+        [log_with $swing_case {^swing_slope level2 .*$} ""]]} message]
+    lappend result [string match {*no slope factor is printed for level2*} $message]
+    lappend result [catch {yt::swing::figures [case_with $swing_case run.log \
+        "$log\nswing_slope pair 1.2 1e-11\n"]} message]
+    lappend result [string match {*printed twice*} $message]
+    lappend result [catch {yt::swing::figures [case_with $swing_case run.log \
+        "$log\nswing_slope tail 1.2 1e-11\n"]} message]
+    lappend result [string match {*unknown device 'tail'*} $message]
+} -result {1 1 1 1 1 1}
 
 test log-failed-op {a log of an operating point that failed stops the script} -body {
     set result [list]
@@ -530,7 +578,7 @@ test swing-missing-log {a run folder with no run.log stops the script} -body {
 
 set rings     {buf0 buf1 maj3a0 maj3a1 maj3b0 maj3b1 maj3c0 maj3c1}
 set swing_log [read_bytes [file join $swing_case run.log]]
-set case_mark [expr {4000 * [case_value $swing_case swing_nn] * [case_value $swing_case swing_ut]}]
+set case_mark [expr {4000 * [case_slope $swing_case] * [case_value $swing_case swing_ut]}]
 
 # The settled swing of a ring in the case, in volts, read here apart from
 # the script.
@@ -550,6 +598,17 @@ proc ring_log {text ring settled {middle ""}} {
     return [regsub -all -line "^swing_ring $ring .*\$" $text "swing_ring $ring $settled $middle"]
 }
 
+# The case log with every ring settled at 200 mV, above any ring of the case,
+# so that a test sets the least ring itself.
+proc high_rings {} {
+    global swing_log rings
+    set text $swing_log
+    foreach ring $rings {
+        set text [ring_log $text $ring 0.200]
+    }
+    return $text
+}
+
 proc ring_figures {text} {
     global swing_case
     return [yt::swing::figures [case_with $swing_case run.log $text]]
@@ -567,7 +626,7 @@ test chain-limit {a least ring 0.001 mV over the mark gives a margin over 0, and
     set result [list]
     foreach offset {0.001 -0.001} {
         set level [format %.9f [expr {($case_mark + $offset) / 1000}]]
-        set margin [dict get [ring_figures [ring_log $swing_log maj3c1 $level]] chain_margin_mv]
+        set margin [dict get [ring_figures [ring_log [high_rings] maj3c1 $level]] chain_margin_mv]
         lappend result [expr {$margin > 0}] [near $margin $offset 1e-5]
     }
     set result
@@ -576,7 +635,7 @@ test chain-limit {a least ring 0.001 mV over the mark gives a margin over 0, and
 test chain-least-both-orders {the least ring swing, set on either ring} -body {
     set result [list]
     foreach {first second} {0.120 0.130 0.130 0.120} {
-        set text [ring_log $swing_log buf0 $first]
+        set text [ring_log [high_rings] buf0 $first]
         set text [ring_log $text maj3b1 $second]
         lappend result [format %.3f [expr {[dict get [ring_figures $text] chain_margin_mv] + $case_mark}]]
     }

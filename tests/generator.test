@@ -221,7 +221,9 @@ proc series_summary {path} {
 # fingers of a device share its input, and each device has one inner node
 # fewer than fingers. Its tail stays one device on VBN.
 test series-maj3-extracted {yt_maj3_x1 draws each level as fingers in series} -body {
-    set params [defaults_with level1_series 2 level2_series 3 level3_series 2]
+    set params [defaults_with level1_series 2 level2_series 3 level3_series 2 \
+                    level1_w 0.40 level1_l 0.20 level2_w 0.25 level2_l 0.25 \
+                    level3_w 0.25 level3_l 0.30 maj3_tail_w 0.62 tail_l 8.00]
     set out [file join [temporary_folder] series_maj3]
     lassign [run_generator $params $out yt_maj3_x1] code output
     set netlist [extracted $out/mag/yt_maj3_x1.mag [file join $out extracted]]

@@ -84,7 +84,7 @@ test committed-cells {areas and functions of the buffer and the maj3} -body {
         list [dict get $cell name] [yt::liberty::plain [dict get $cell area]] \
              [dict get $cell functions]
     }
-} -result {{yt_buf_x1 97.9776 {Y A Y_N !A}} {yt_maj3_x1 152.4096 {Y {(A & B) | (A & C) | (B & C)} Y_N {!((A & B) | (A & C) | (B & C))}}}}
+} -result {{yt_buf_x1 177.8112 {Y A Y_N !A}} {yt_maj3_x1 370.1376 {Y {(A & B) | (A & C) | (B & C)} Y_N {!((A & B) | (A & C) | (B & C))}}}}
 
 test committed-bias-left-out {VBN and VBP are no pin of the Liberty} -body {
     set out [write_to $limits_path $project yt_buf_x1]
@@ -139,11 +139,11 @@ test missing-verilog {a cell with no Verilog model stops the writer} -body {
 } -returnCodes error -match glob -result {*cannot read*yt_buf_x1.v*}
 
 test garbled-size {a SIZE that is no number stops the writer} -body {
-    write_to $limits_path [views_with lef yt_buf_x1 {^  SIZE 12.960} {  SIZE 12,960}] yt_buf_x1
+    write_to $limits_path [views_with lef yt_buf_x1 {^  SIZE [0-9.]+} {  SIZE 23,520}] yt_buf_x1
 } -returnCodes error -match glob -result {*width of yt_buf_x1 is not a number*}
 
 test size-zero {a width of zero, just past the least, stops the writer} -body {
-    write_to $limits_path [views_with lef yt_buf_x1 {^  SIZE 12.960} {  SIZE 0.000}] yt_buf_x1
+    write_to $limits_path [views_with lef yt_buf_x1 {^  SIZE [0-9.]+} {  SIZE 0.000}] yt_buf_x1
 } -returnCodes error -match glob -result {*not above zero*}
 
 test missing-size {a macro with no SIZE stops the writer} -body {
