@@ -8,8 +8,8 @@
 
 .param pair_w = 0.22
 .param pair_l = 0.38
-.param tail_w = 1.10
-.param tail_l = 18.00
+.param tail_w = 0.60
+.param tail_l = 8.00
 .param load_w = 1.40
 .param load_l = 2.80
 

@@ -7,7 +7,7 @@
 * Reference: pair copy over tail copy, IREF into the pair copy
 * ----------------------------------------------------------------------------
 MPR1  IREF VDD  C1  VSS  sg13_lv_nmos W=0.22u L=0.38u
-MT1   C1   VBN  VSS VSS  sg13_lv_nmos W=1.1u  L=18.0u
+MT1   C1   VBN  VSS VSS  sg13_lv_nmos W=0.6u  L=8.0u
 * ----------------------------------------------------------------------------
 * Replica half-gate: load over pair copy over tail copy, four in parallel
 * ----------------------------------------------------------------------------
@@ -15,13 +15,13 @@ MT1   C1   VBN  VSS VSS  sg13_lv_nmos W=1.1u  L=18.0u
 * every gate on the row at once.
 ML2   R2   VBP  VDD R2   sg13_lv_pmos W=1.4u  L=2.8u  m=4
 MPR2  R2   VDD  C2  VSS  sg13_lv_nmos W=0.22u L=0.38u m=4
-MT2   C2   VBN  VSS VSS  sg13_lv_nmos W=1.1u  L=18.0u  m=4
+MT2   C2   VBN  VSS VSS  sg13_lv_nmos W=0.6u  L=8.0u  m=4
 * ----------------------------------------------------------------------------
 * Bias of the pMOS sources and the cascode gates
 * ----------------------------------------------------------------------------
-MTB   PB   VBN  VSS VSS  sg13_lv_nmos W=1.1u  L=18.0u
+MTB   PB   VBN  VSS VSS  sg13_lv_nmos W=0.6u  L=8.0u
 MPB   PB   PB   VDD VDD  sg13_lv_pmos W=4.0u  L=2.0u
-MTG   CG   VBN  VSS VSS  sg13_lv_nmos W=1.1u  L=18.0u
+MTG   CG   VBN  VSS VSS  sg13_lv_nmos W=0.6u  L=8.0u
 MCG   CG   CG   VDD VDD  sg13_lv_pmos W=0.2u  L=0.5u
 * ----------------------------------------------------------------------------
 * Tail regulator: IREF node against VREF, push-pull into VBN
@@ -45,7 +45,7 @@ MCF   IREF VBN  IREF IREF sg13_lv_pmos W=12.0u L=12.0u
 * ----------------------------------------------------------------------------
 MA1   D1   R2   TA  VSS  sg13_lv_nmos W=1.2u  L=16.0u
 MA2   D2   VREF TA  VSS  sg13_lv_nmos W=1.2u  L=16.0u
-MTA   TA   VBN  VSS VSS  sg13_lv_nmos W=1.1u  L=18.0u
+MTA   TA   VBN  VSS VSS  sg13_lv_nmos W=0.6u  L=8.0u
 MS1   D1   PB   VDD VDD  sg13_lv_pmos W=4.8u  L=2.0u
 MS2   D2   PB   VDD VDD  sg13_lv_pmos W=4.8u  L=2.0u
 MC1   O1   CG   D1  VDD  sg13_lv_pmos W=2.2u  L=0.5u

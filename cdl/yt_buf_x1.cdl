@@ -4,7 +4,7 @@
 
 .SUBCKT yt_buf_x1 A A_N Y Y_N VBN VBP VDD VSS
 * Tail on VBN
-MT   CS  VBN VSS VSS sg13_lv_nmos W=1.1u  L=18.0u
+MT   CS  VBN VSS VSS sg13_lv_nmos W=0.6u  L=8.0u
 * Source-coupled pair
 M1   Y_N A   CS  VSS sg13_lv_nmos W=0.22u L=0.38u
 M2   Y   A_N CS  VSS sg13_lv_nmos W=0.22u L=0.38u

@@ -9,7 +9,7 @@
 
 .SUBCKT yt_maj3_x1 A A_N B B_N C C_N Y Y_N VBN VBP VDD VSS
 * Tail on VBN
-MT      CS      VBN  VSS     VSS sg13_lv_nmos W=1.14u L=18.0u
+MT      CS      VBN  VSS     VSS sg13_lv_nmos W=0.62u L=8.0u
 * First level: A
 * MA drawn as 3 fingers in series, each W=0.34u L=0.49u
 MA_1    NA      A    MA_S1   VSS sg13_lv_nmos W=0.34u L=0.49u

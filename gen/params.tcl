@@ -7,9 +7,9 @@
 # a line, and never run as Tcl.
 
 # Tail of every logic cell, with a width of its own in yt_maj3_x1
-tail_w         1.10
-tail_l         18.00
-maj3_tail_w    1.14
+tail_w         0.60
+tail_l         8.00
+maj3_tail_w    0.62
 
 # Pair of the one-level cells, yt_buf_x1
 pair_w         0.22

@@ -37,7 +37,7 @@ library (yt_stscl_tt_10n) {
     voltage_map (VSS, 0);
 
     cell (yt_buf_x1) {
-        area : 177.8112;
+        area : 101.6064;
         pg_pin (VDD) {
             pg_type      : primary_power;
             voltage_name : VDD;
@@ -71,7 +71,7 @@ library (yt_stscl_tt_10n) {
     }
 
     cell (yt_maj3_x1) {
-        area : 370.1376;
+        area : 293.9328;
         pg_pin (VDD) {
             pg_type      : primary_power;
             voltage_name : VDD;

@@ -4,16 +4,15 @@ magscale 1 2
 timestamp 1
 << nwell >>
 rect 180 774 1046 1322
-rect 3658 774 4524 1322
+rect 1642 774 2508 1322
 << nmos >>
 rect 231 304 307 348
 rect 515 304 591 348
-rect 793 212 4393 432
+rect 793 212 2393 332
 << pmos >>
 rect 356 836 916 1116
-rect 3788 836 4348 1116
+rect 1772 836 2332 1116
 << ndiff >>
-rect 725 418 793 432
 rect 157 348 217 356
 rect 321 348 381 356
 rect 157 342 231 348
@@ -38,13 +37,14 @@ rect 651 310 665 342
 rect 591 304 665 310
 rect 441 296 501 304
 rect 605 296 665 304
-rect 725 226 739 418
-rect 771 226 793 418
+rect 725 318 793 332
+rect 725 226 739 318
+rect 771 226 793 318
 rect 725 212 793 226
-rect 4393 418 4461 432
-rect 4393 226 4415 418
-rect 4447 226 4461 418
-rect 4393 212 4461 226
+rect 2393 318 2461 332
+rect 2393 226 2415 318
+rect 2447 226 2461 318
+rect 2393 212 2461 226
 << pdiff >>
 rect 288 1102 356 1116
 rect 288 850 302 1102
@@ -54,37 +54,37 @@ rect 916 1102 984 1116
 rect 916 850 938 1102
 rect 970 850 984 1102
 rect 916 836 984 850
-rect 3720 1102 3788 1116
-rect 3720 850 3734 1102
-rect 3766 850 3788 1102
-rect 3720 836 3788 850
-rect 4348 1102 4416 1116
-rect 4348 850 4370 1102
-rect 4402 850 4416 1102
-rect 4348 836 4416 850
+rect 1704 1102 1772 1116
+rect 1704 850 1718 1102
+rect 1750 850 1772 1102
+rect 1704 836 1772 850
+rect 2332 1102 2400 1116
+rect 2332 850 2354 1102
+rect 2386 850 2400 1102
+rect 2332 836 2400 850
 << ndiffc >>
 rect 171 310 203 342
 rect 335 310 367 342
 rect 455 310 487 342
 rect 619 310 651 342
-rect 739 226 771 418
-rect 4415 226 4447 418
+rect 739 226 771 318
+rect 2415 226 2447 318
 << pdiffc >>
 rect 302 850 334 1102
 rect 938 850 970 1102
-rect 3734 850 3766 1102
-rect 4370 850 4402 1102
+rect 1718 850 1750 1102
+rect 2354 850 2386 1102
 << nsubdiff >>
 rect 228 1260 288 1274
 rect 228 1198 242 1260
 rect 274 1198 288 1260
 rect 228 1184 288 1198
-rect 4416 1260 4476 1274
-rect 4416 1198 4430 1260
-rect 4462 1198 4476 1260
-rect 4416 1184 4476 1198
+rect 2400 1260 2460 1274
+rect 2400 1198 2414 1260
+rect 2446 1198 2460 1260
+rect 2400 1184 2460 1198
 << ptapdiff >>
-rect 0 1528 4704 1542
+rect 0 1528 2688 1542
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -113,38 +113,17 @@ rect 2272 1496 2336 1528
 rect 2368 1496 2432 1528
 rect 2464 1496 2528 1528
 rect 2560 1496 2624 1528
-rect 2656 1496 2720 1528
-rect 2752 1496 2816 1528
-rect 2848 1496 2912 1528
-rect 2944 1496 3008 1528
-rect 3040 1496 3104 1528
-rect 3136 1496 3200 1528
-rect 3232 1496 3296 1528
-rect 3328 1496 3392 1528
-rect 3424 1496 3488 1528
-rect 3520 1496 3584 1528
-rect 3616 1496 3680 1528
-rect 3712 1496 3776 1528
-rect 3808 1496 3872 1528
-rect 3904 1496 3968 1528
-rect 4000 1496 4064 1528
-rect 4096 1496 4160 1528
-rect 4192 1496 4256 1528
-rect 4288 1496 4352 1528
-rect 4384 1496 4448 1528
-rect 4480 1496 4544 1528
-rect 4576 1496 4640 1528
-rect 4672 1496 4704 1528
-rect 0 1482 4704 1496
-rect 37 578 4581 592
-rect 37 52 51 578
-rect 83 532 4535 546
-rect 83 52 97 532
+rect 2656 1496 2688 1528
+rect 0 1482 2688 1496
+rect 37 530 2581 544
+rect 37 52 51 530
+rect 83 484 2535 498
+rect 83 52 97 484
 rect 37 30 97 52
-rect 4521 52 4535 532
-rect 4567 52 4581 578
-rect 4521 30 4581 52
-rect 0 16 4704 30
+rect 2521 52 2535 484
+rect 2567 52 2581 530
+rect 2521 30 2581 52
+rect 0 16 2688 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -173,32 +152,11 @@ rect 2272 -16 2336 16
 rect 2368 -16 2432 16
 rect 2464 -16 2528 16
 rect 2560 -16 2624 16
-rect 2656 -16 2720 16
-rect 2752 -16 2816 16
-rect 2848 -16 2912 16
-rect 2944 -16 3008 16
-rect 3040 -16 3104 16
-rect 3136 -16 3200 16
-rect 3232 -16 3296 16
-rect 3328 -16 3392 16
-rect 3424 -16 3488 16
-rect 3520 -16 3584 16
-rect 3616 -16 3680 16
-rect 3712 -16 3776 16
-rect 3808 -16 3872 16
-rect 3904 -16 3968 16
-rect 4000 -16 4064 16
-rect 4096 -16 4160 16
-rect 4192 -16 4256 16
-rect 4288 -16 4352 16
-rect 4384 -16 4448 16
-rect 4480 -16 4544 16
-rect 4576 -16 4640 16
-rect 4672 -16 4704 16
-rect 0 -30 4704 -16
+rect 2656 -16 2688 16
+rect 0 -30 2688 -16
 << nsubdiffcont >>
 rect 242 1198 274 1260
-rect 4430 1198 4462 1260
+rect 2414 1198 2446 1260
 << ptapdiffcont >>
 rect 32 1496 64 1528
 rect 128 1496 160 1528
@@ -228,30 +186,9 @@ rect 2336 1496 2368 1528
 rect 2432 1496 2464 1528
 rect 2528 1496 2560 1528
 rect 2624 1496 2656 1528
-rect 2720 1496 2752 1528
-rect 2816 1496 2848 1528
-rect 2912 1496 2944 1528
-rect 3008 1496 3040 1528
-rect 3104 1496 3136 1528
-rect 3200 1496 3232 1528
-rect 3296 1496 3328 1528
-rect 3392 1496 3424 1528
-rect 3488 1496 3520 1528
-rect 3584 1496 3616 1528
-rect 3680 1496 3712 1528
-rect 3776 1496 3808 1528
-rect 3872 1496 3904 1528
-rect 3968 1496 4000 1528
-rect 4064 1496 4096 1528
-rect 4160 1496 4192 1528
-rect 4256 1496 4288 1528
-rect 4352 1496 4384 1528
-rect 4448 1496 4480 1528
-rect 4544 1496 4576 1528
-rect 4640 1496 4672 1528
-rect 51 546 4567 578
-rect 51 52 83 546
-rect 4535 52 4567 546
+rect 51 498 2567 530
+rect 51 52 83 498
+rect 2535 52 2567 498
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -280,42 +217,21 @@ rect 2336 -16 2368 16
 rect 2432 -16 2464 16
 rect 2528 -16 2560 16
 rect 2624 -16 2656 16
-rect 2720 -16 2752 16
-rect 2816 -16 2848 16
-rect 2912 -16 2944 16
-rect 3008 -16 3040 16
-rect 3104 -16 3136 16
-rect 3200 -16 3232 16
-rect 3296 -16 3328 16
-rect 3392 -16 3424 16
-rect 3488 -16 3520 16
-rect 3584 -16 3616 16
-rect 3680 -16 3712 16
-rect 3776 -16 3808 16
-rect 3872 -16 3904 16
-rect 3968 -16 4000 16
-rect 4064 -16 4096 16
-rect 4160 -16 4192 16
-rect 4256 -16 4288 16
-rect 4352 -16 4384 16
-rect 4448 -16 4480 16
-rect 4544 -16 4576 16
-rect 4640 -16 4672 16
 << poly >>
 rect 356 1176 916 1190
 rect 356 1144 370 1176
 rect 902 1144 916 1176
 rect 356 1116 916 1144
-rect 3788 1176 4348 1190
-rect 3788 1144 3802 1176
-rect 4334 1144 4348 1176
-rect 3788 1116 4348 1144
+rect 1772 1176 2332 1190
+rect 1772 1144 1786 1176
+rect 2318 1144 2332 1176
+rect 1772 1116 2332 1144
 rect 356 800 916 836
-rect 3788 800 4348 836
-rect 793 432 4393 468
+rect 1772 800 2332 836
 rect 231 348 307 384
 rect 231 268 307 304
 rect 515 348 591 384
+rect 793 332 2393 368
 rect 231 236 245 268
 rect 293 236 307 268
 rect 231 222 307 236
@@ -323,18 +239,18 @@ rect 515 268 591 304
 rect 515 236 529 268
 rect 577 236 591 268
 rect 515 222 591 236
-rect 793 184 4393 212
+rect 793 184 2393 212
 rect 793 152 807 184
-rect 4379 152 4393 184
-rect 793 138 4393 152
+rect 2379 152 2393 184
+rect 793 138 2393 152
 << polycont >>
 rect 370 1144 902 1176
-rect 3802 1144 4334 1176
+rect 1786 1144 2318 1176
 rect 245 236 293 268
 rect 529 236 577 268
-rect 807 152 4379 184
+rect 807 152 2379 184
 << metal1 >>
-rect 0 1528 4704 1556
+rect 0 1528 2688 1556
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -363,35 +279,14 @@ rect 2272 1496 2336 1528
 rect 2368 1496 2432 1528
 rect 2464 1496 2528 1528
 rect 2560 1496 2624 1528
-rect 2656 1496 2720 1528
-rect 2752 1496 2816 1528
-rect 2848 1496 2912 1528
-rect 2944 1496 3008 1528
-rect 3040 1496 3104 1528
-rect 3136 1496 3200 1528
-rect 3232 1496 3296 1528
-rect 3328 1496 3392 1528
-rect 3424 1496 3488 1528
-rect 3520 1496 3584 1528
-rect 3616 1496 3680 1528
-rect 3712 1496 3776 1528
-rect 3808 1496 3872 1528
-rect 3904 1496 3968 1528
-rect 4000 1496 4064 1528
-rect 4096 1496 4160 1528
-rect 4192 1496 4256 1528
-rect 4288 1496 4352 1528
-rect 4384 1496 4448 1528
-rect 4480 1496 4544 1528
-rect 4576 1496 4640 1528
-rect 4672 1496 4704 1528
-rect 0 1468 4704 1496
+rect 2656 1496 2688 1528
+rect 0 1468 2688 1496
 rect 615 1364 657 1374
 rect 615 1344 616 1364
 rect 360 1324 616 1344
 rect 656 1344 657 1364
-rect 4047 1364 4089 1374
-rect 4047 1344 4048 1364
+rect 2031 1364 2073 1374
+rect 2031 1344 2032 1364
 rect 656 1324 912 1344
 rect 228 1260 288 1274
 rect 228 1198 242 1260
@@ -400,16 +295,16 @@ rect 228 1102 288 1198
 rect 360 1176 912 1324
 rect 360 1144 370 1176
 rect 902 1144 912 1176
-rect 3792 1324 4048 1344
-rect 4088 1344 4089 1364
-rect 4088 1324 4344 1344
-rect 3792 1176 4344 1324
-rect 3792 1144 3802 1176
-rect 4334 1144 4344 1176
-rect 4416 1260 4476 1274
-rect 4416 1198 4430 1260
-rect 4462 1198 4476 1260
-rect 4416 1102 4476 1198
+rect 1776 1324 2032 1344
+rect 2072 1344 2073 1364
+rect 2072 1324 2328 1344
+rect 1776 1176 2328 1324
+rect 1776 1144 1786 1176
+rect 2318 1144 2328 1176
+rect 2400 1260 2460 1274
+rect 2400 1198 2414 1260
+rect 2446 1198 2460 1260
+rect 2400 1102 2460 1198
 rect 228 996 302 1102
 rect 228 956 238 996
 rect 278 956 302 996
@@ -418,31 +313,29 @@ rect 334 850 344 1102
 rect 928 850 938 1102
 rect 970 850 980 1102
 rect 928 800 980 850
-rect 3724 850 3734 1102
-rect 3766 850 3776 1102
-rect 4360 850 4370 1102
-rect 4402 996 4476 1102
-rect 4402 956 4426 996
-rect 4466 956 4476 996
-rect 4402 850 4476 956
-rect 3724 800 3776 850
-rect 0 712 4704 800
-rect 37 578 4581 592
-rect 37 52 51 578
-rect 83 532 4535 546
-rect 83 52 97 532
-rect 325 464 781 496
+rect 1708 850 1718 1102
+rect 1750 850 1760 1102
+rect 2344 850 2354 1102
+rect 2386 996 2460 1102
+rect 2386 956 2410 996
+rect 2450 956 2460 996
+rect 2386 850 2460 956
+rect 1708 800 1760 850
+rect 0 712 2688 800
+rect 37 530 2581 544
+rect 37 52 51 530
+rect 83 484 2535 498
+rect 83 52 97 484
+rect 325 416 781 448
 rect 161 363 213 380
 rect 161 323 167 363
 rect 207 323 213 363
 rect 161 310 171 323
 rect 203 310 213 323
-rect 325 342 377 464
+rect 325 342 377 416
 rect 325 310 335 342
 rect 367 310 377 342
-rect 445 342 497 464
-rect 729 418 781 464
-rect 4521 418 4535 532
+rect 445 342 497 416
 rect 445 310 455 342
 rect 487 310 497 342
 rect 609 363 661 380
@@ -450,27 +343,29 @@ rect 609 323 615 363
 rect 655 323 661 363
 rect 609 310 619 323
 rect 651 310 661 323
+rect 729 318 781 416
+rect 2521 318 2535 484
 rect 209 236 245 268
 rect 293 236 329 268
 rect 493 236 529 268
 rect 577 236 613 268
-rect 729 226 739 418
-rect 771 226 781 418
-rect 4405 226 4415 418
-rect 4447 226 4535 418
-rect 2572 188 2614 198
-rect 2572 184 2573 188
-rect 2613 184 2614 188
+rect 729 226 739 318
+rect 771 226 781 318
+rect 2405 226 2415 318
+rect 2447 226 2535 318
+rect 1572 188 1614 198
+rect 1572 184 1573 188
+rect 1613 184 1614 188
 rect 797 152 807 184
-rect 4379 152 4389 184
-rect 2572 148 2573 152
-rect 2613 148 2614 152
-rect 2572 138 2614 148
+rect 2379 152 2389 184
+rect 1572 148 1573 152
+rect 1613 148 1614 152
+rect 1572 138 1614 148
 rect 37 44 97 52
-rect 4521 52 4535 226
-rect 4567 52 4581 578
-rect 4521 44 4581 52
-rect 0 16 4704 44
+rect 2521 52 2535 226
+rect 2567 52 2581 530
+rect 2521 44 2581 52
+rect 0 16 2688 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -499,34 +394,13 @@ rect 2272 -16 2336 16
 rect 2368 -16 2432 16
 rect 2464 -16 2528 16
 rect 2560 -16 2624 16
-rect 2656 -16 2720 16
-rect 2752 -16 2816 16
-rect 2848 -16 2912 16
-rect 2944 -16 3008 16
-rect 3040 -16 3104 16
-rect 3136 -16 3200 16
-rect 3232 -16 3296 16
-rect 3328 -16 3392 16
-rect 3424 -16 3488 16
-rect 3520 -16 3584 16
-rect 3616 -16 3680 16
-rect 3712 -16 3776 16
-rect 3808 -16 3872 16
-rect 3904 -16 3968 16
-rect 4000 -16 4064 16
-rect 4096 -16 4160 16
-rect 4192 -16 4256 16
-rect 4288 -16 4352 16
-rect 4384 -16 4448 16
-rect 4480 -16 4544 16
-rect 4576 -16 4640 16
-rect 4672 -16 4704 16
-rect 0 -44 4704 -16
+rect 2656 -16 2688 16
+rect 0 -44 2688 -16
 << via1 >>
 rect 616 1324 656 1364
-rect 4048 1324 4088 1364
+rect 2032 1324 2072 1364
 rect 238 956 278 996
-rect 4426 956 4466 996
+rect 2410 956 2450 996
 rect 167 342 207 363
 rect 167 323 171 342
 rect 171 323 203 342
@@ -535,31 +409,31 @@ rect 615 342 655 363
 rect 615 323 619 342
 rect 619 323 651 342
 rect 651 323 655 342
-rect 2573 184 2613 188
-rect 2573 152 2613 184
-rect 2573 148 2613 152
+rect 1573 184 1613 188
+rect 1573 152 1613 184
+rect 1573 148 1613 152
 << metal2 >>
 rect 616 1364 656 1373
-rect 4048 1364 4088 1373
+rect 2032 1364 2072 1373
 rect 0 1324 616 1364
-rect 656 1324 4048 1364
-rect 4088 1324 4704 1364
+rect 656 1324 2032 1364
+rect 2072 1324 2688 1364
 rect 616 1315 656 1324
-rect 4048 1315 4088 1324
+rect 2032 1315 2072 1324
 rect 238 996 278 1005
-rect 4426 996 4466 1005
+rect 2410 996 2450 1005
 rect 167 956 238 996
 rect 167 363 278 956
 rect 207 343 278 363
-rect 615 956 4426 996
+rect 615 956 2410 996
 rect 615 363 655 956
-rect 4426 947 4466 956
+rect 2410 947 2450 956
 rect 167 314 207 323
 rect 615 314 655 323
-rect 2573 188 2613 197
-rect 0 148 2573 188
-rect 2613 148 4704 188
-rect 2573 139 2613 148
+rect 1573 188 1613 197
+rect 0 148 1573 188
+rect 1613 148 2688 188
+rect 1573 139 1613 148
 << labels >>
 flabel metal1 209 236 329 268 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
@@ -569,18 +443,18 @@ flabel metal1 609 310 619 342 0 FreeSans 160 0 0 0 Y
 port 3 nsew signal output
 flabel metal1 161 310 171 342 0 FreeSans 160 0 0 0 Y_N
 port 4 nsew signal output
-flabel metal2 0 148 4704 188 0 FreeSans 160 0 0 0 VBN
+flabel metal2 0 148 2688 188 0 FreeSans 160 0 0 0 VBN
 port 5 nsew analog bidirectional
-flabel metal2 0 1324 4704 1364 0 FreeSans 160 0 0 0 VBP
+flabel metal2 0 1324 2688 1364 0 FreeSans 160 0 0 0 VBP
 port 6 nsew analog bidirectional
-flabel metal1 0 712 4704 800 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 712 2688 800 0 FreeSans 160 0 0 0 VDD
 port 7 nsew power bidirectional
-flabel metal1 0 -44 4704 44 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -44 2688 44 0 FreeSans 160 0 0 0 VSS
 port 8 nsew ground bidirectional
-flabel metal1 0 1468 4704 1556 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 1468 2688 1556 0 FreeSans 160 0 0 0 VSS
 port 8 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 4704 1512
+string FIXED_BBOX 0 0 2688 1512
 string generator gen/yt.tcl, do not edit
 string LEFclass BLOCK
 string LEFsymmetry Y

@@ -4,285 +4,285 @@ magscale 1 2
 timestamp 1
 << nwell >>
 rect 180 774 1108 1322
-rect 8684 774 9612 1322
+rect 6668 774 7596 1322
 << nmos >>
-rect 5929 1000 6059 1086
-rect 6237 1000 6367 1086
-rect 6545 1000 6675 1086
-rect 6871 1000 7001 1086
-rect 7179 1000 7309 1086
-rect 7487 1000 7617 1086
-rect 225 212 3825 440
-rect 4021 296 4119 364
-rect 4297 296 4395 364
-rect 4573 296 4671 364
-rect 4873 311 5011 341
-rect 5201 311 5339 341
-rect 5529 311 5667 341
-rect 5875 311 6013 341
-rect 6203 311 6341 341
-rect 6531 311 6669 341
-rect 6877 311 7015 341
-rect 7205 311 7343 341
-rect 7533 311 7671 341
-rect 7879 311 8017 341
-rect 8207 311 8345 341
-rect 8535 311 8673 341
-rect 8875 296 8973 364
-rect 9151 296 9249 364
-rect 9427 296 9525 364
+rect 3929 1000 4059 1086
+rect 4237 1000 4367 1086
+rect 4545 1000 4675 1086
+rect 4871 1000 5001 1086
+rect 5179 1000 5309 1086
+rect 5487 1000 5617 1086
+rect 225 212 1825 336
+rect 2021 296 2119 364
+rect 2297 296 2395 364
+rect 2573 296 2671 364
+rect 2873 311 3011 341
+rect 3201 311 3339 341
+rect 3529 311 3667 341
+rect 3875 311 4013 341
+rect 4203 311 4341 341
+rect 4531 311 4669 341
+rect 4877 311 5015 341
+rect 5205 311 5343 341
+rect 5533 311 5671 341
+rect 5879 311 6017 341
+rect 6207 311 6345 341
+rect 6535 311 6673 341
+rect 6875 296 6973 364
+rect 7151 296 7249 364
+rect 7427 296 7525 364
 << pmos >>
 rect 356 836 978 1116
-rect 8814 836 9436 1116
+rect 6798 836 7420 1116
 << ndiff >>
-rect 5861 1072 5929 1086
-rect 5861 1014 5875 1072
-rect 5907 1014 5929 1072
-rect 5861 1000 5929 1014
-rect 6059 1072 6127 1086
-rect 6059 1014 6081 1072
-rect 6113 1014 6127 1072
-rect 6059 1000 6127 1014
-rect 6169 1072 6237 1086
-rect 6169 1014 6183 1072
-rect 6215 1014 6237 1072
-rect 6169 1000 6237 1014
-rect 6367 1072 6435 1086
-rect 6367 1014 6389 1072
-rect 6421 1014 6435 1072
-rect 6367 1000 6435 1014
-rect 6477 1072 6545 1086
-rect 6477 1014 6491 1072
-rect 6523 1014 6545 1072
-rect 6477 1000 6545 1014
-rect 6675 1072 6743 1086
-rect 6675 1014 6697 1072
-rect 6729 1014 6743 1072
-rect 6675 1000 6743 1014
-rect 6803 1072 6871 1086
-rect 6803 1014 6817 1072
-rect 6849 1014 6871 1072
-rect 6803 1000 6871 1014
-rect 7001 1072 7069 1086
-rect 7001 1014 7023 1072
-rect 7055 1014 7069 1072
-rect 7001 1000 7069 1014
-rect 7111 1072 7179 1086
-rect 7111 1014 7125 1072
-rect 7157 1014 7179 1072
-rect 7111 1000 7179 1014
-rect 7309 1072 7377 1086
-rect 7309 1014 7331 1072
-rect 7363 1014 7377 1072
-rect 7309 1000 7377 1014
-rect 7419 1072 7487 1086
-rect 7419 1014 7433 1072
-rect 7465 1014 7487 1072
-rect 7419 1000 7487 1014
-rect 7617 1072 7685 1086
-rect 7617 1014 7639 1072
-rect 7671 1014 7685 1072
-rect 7617 1000 7685 1014
-rect 157 426 225 440
-rect 157 226 171 426
-rect 203 226 225 426
+rect 3861 1072 3929 1086
+rect 3861 1014 3875 1072
+rect 3907 1014 3929 1072
+rect 3861 1000 3929 1014
+rect 4059 1072 4127 1086
+rect 4059 1014 4081 1072
+rect 4113 1014 4127 1072
+rect 4059 1000 4127 1014
+rect 4169 1072 4237 1086
+rect 4169 1014 4183 1072
+rect 4215 1014 4237 1072
+rect 4169 1000 4237 1014
+rect 4367 1072 4435 1086
+rect 4367 1014 4389 1072
+rect 4421 1014 4435 1072
+rect 4367 1000 4435 1014
+rect 4477 1072 4545 1086
+rect 4477 1014 4491 1072
+rect 4523 1014 4545 1072
+rect 4477 1000 4545 1014
+rect 4675 1072 4743 1086
+rect 4675 1014 4697 1072
+rect 4729 1014 4743 1072
+rect 4675 1000 4743 1014
+rect 4803 1072 4871 1086
+rect 4803 1014 4817 1072
+rect 4849 1014 4871 1072
+rect 4803 1000 4871 1014
+rect 5001 1072 5069 1086
+rect 5001 1014 5023 1072
+rect 5055 1014 5069 1072
+rect 5001 1000 5069 1014
+rect 5111 1072 5179 1086
+rect 5111 1014 5125 1072
+rect 5157 1014 5179 1072
+rect 5111 1000 5179 1014
+rect 5309 1072 5377 1086
+rect 5309 1014 5331 1072
+rect 5363 1014 5377 1072
+rect 5309 1000 5377 1014
+rect 5419 1072 5487 1086
+rect 5419 1014 5433 1072
+rect 5465 1014 5487 1072
+rect 5419 1000 5487 1014
+rect 5617 1072 5685 1086
+rect 5617 1014 5639 1072
+rect 5671 1014 5685 1072
+rect 5617 1000 5685 1014
+rect 1953 350 2021 364
+rect 157 322 225 336
+rect 157 226 171 322
+rect 203 226 225 322
 rect 157 212 225 226
-rect 3825 426 3893 440
-rect 3825 226 3847 426
-rect 3879 226 3893 426
-rect 3953 350 4021 364
-rect 3953 310 3967 350
-rect 3999 310 4021 350
-rect 3953 296 4021 310
-rect 4119 350 4187 364
-rect 4119 310 4141 350
-rect 4173 310 4187 350
-rect 4119 296 4187 310
-rect 4229 350 4297 364
-rect 4229 310 4243 350
-rect 4275 310 4297 350
-rect 4229 296 4297 310
-rect 4395 350 4463 364
-rect 4395 310 4417 350
-rect 4449 310 4463 350
-rect 4395 296 4463 310
-rect 4505 350 4573 364
-rect 4505 310 4519 350
-rect 4551 310 4573 350
-rect 4505 296 4573 310
-rect 4671 350 4739 364
-rect 4671 310 4693 350
-rect 4725 310 4739 350
-rect 4671 296 4739 310
-rect 4799 342 4859 356
-rect 4799 310 4813 342
-rect 4845 341 4859 342
-rect 5025 342 5085 356
-rect 5025 341 5039 342
-rect 4845 311 4873 341
-rect 5011 311 5039 341
-rect 4845 310 4859 311
-rect 4799 296 4859 310
-rect 3825 212 3893 226
-rect 5025 310 5039 311
-rect 5071 310 5085 342
-rect 5025 296 5085 310
-rect 5127 342 5187 356
-rect 5127 310 5141 342
-rect 5173 341 5187 342
-rect 5353 342 5413 356
-rect 5353 341 5367 342
-rect 5173 311 5201 341
-rect 5339 311 5367 341
-rect 5173 310 5187 311
-rect 5127 296 5187 310
-rect 5353 310 5367 311
-rect 5399 310 5413 342
-rect 5353 296 5413 310
-rect 5455 342 5515 356
-rect 5455 310 5469 342
-rect 5501 341 5515 342
-rect 5681 342 5741 356
-rect 5681 341 5695 342
-rect 5501 311 5529 341
-rect 5667 311 5695 341
-rect 5501 310 5515 311
-rect 5455 296 5515 310
-rect 5681 310 5695 311
-rect 5727 310 5741 342
-rect 5681 296 5741 310
-rect 5801 342 5861 356
-rect 5801 310 5815 342
-rect 5847 341 5861 342
-rect 6027 342 6087 356
-rect 6027 341 6041 342
-rect 5847 311 5875 341
-rect 6013 311 6041 341
-rect 5847 310 5861 311
-rect 5801 296 5861 310
-rect 6027 310 6041 311
-rect 6073 310 6087 342
-rect 6027 296 6087 310
-rect 6129 342 6189 356
-rect 6129 310 6143 342
-rect 6175 341 6189 342
-rect 6355 342 6415 356
-rect 6355 341 6369 342
-rect 6175 311 6203 341
-rect 6341 311 6369 341
-rect 6175 310 6189 311
-rect 6129 296 6189 310
-rect 6355 310 6369 311
-rect 6401 310 6415 342
-rect 6355 296 6415 310
-rect 6457 342 6517 356
-rect 6457 310 6471 342
-rect 6503 341 6517 342
-rect 6683 342 6743 356
-rect 6683 341 6697 342
-rect 6503 311 6531 341
-rect 6669 311 6697 341
-rect 6503 310 6517 311
-rect 6457 296 6517 310
-rect 6683 310 6697 311
-rect 6729 310 6743 342
-rect 6683 296 6743 310
-rect 6803 342 6863 356
-rect 6803 310 6817 342
-rect 6849 341 6863 342
-rect 7029 342 7089 356
-rect 7029 341 7043 342
-rect 6849 311 6877 341
-rect 7015 311 7043 341
-rect 6849 310 6863 311
-rect 6803 296 6863 310
-rect 7029 310 7043 311
-rect 7075 310 7089 342
-rect 7029 296 7089 310
-rect 7131 342 7191 356
-rect 7131 310 7145 342
-rect 7177 341 7191 342
-rect 7357 342 7417 356
-rect 7357 341 7371 342
-rect 7177 311 7205 341
-rect 7343 311 7371 341
-rect 7177 310 7191 311
-rect 7131 296 7191 310
-rect 7357 310 7371 311
-rect 7403 310 7417 342
-rect 7357 296 7417 310
-rect 7459 342 7519 356
-rect 7459 310 7473 342
-rect 7505 341 7519 342
-rect 7685 342 7745 356
-rect 7685 341 7699 342
-rect 7505 311 7533 341
-rect 7671 311 7699 341
-rect 7505 310 7519 311
-rect 7459 296 7519 310
-rect 7685 310 7699 311
-rect 7731 310 7745 342
-rect 7685 296 7745 310
-rect 7805 342 7865 356
-rect 7805 310 7819 342
-rect 7851 341 7865 342
-rect 8031 342 8091 356
-rect 8031 341 8045 342
-rect 7851 311 7879 341
-rect 8017 311 8045 341
-rect 7851 310 7865 311
-rect 7805 296 7865 310
-rect 8031 310 8045 311
-rect 8077 310 8091 342
-rect 8031 296 8091 310
-rect 8133 342 8193 356
-rect 8133 310 8147 342
-rect 8179 341 8193 342
-rect 8359 342 8419 356
-rect 8359 341 8373 342
-rect 8179 311 8207 341
-rect 8345 311 8373 341
-rect 8179 310 8193 311
-rect 8133 296 8193 310
-rect 8359 310 8373 311
-rect 8405 310 8419 342
-rect 8359 296 8419 310
-rect 8461 342 8521 356
-rect 8461 310 8475 342
-rect 8507 341 8521 342
-rect 8687 342 8747 356
-rect 8687 341 8701 342
-rect 8507 311 8535 341
-rect 8673 311 8701 341
-rect 8507 310 8521 311
-rect 8461 296 8521 310
-rect 8687 310 8701 311
-rect 8733 310 8747 342
-rect 8687 296 8747 310
-rect 8807 350 8875 364
-rect 8807 310 8821 350
-rect 8853 310 8875 350
-rect 8807 296 8875 310
-rect 8973 350 9041 364
-rect 8973 310 8995 350
-rect 9027 310 9041 350
-rect 8973 296 9041 310
-rect 9083 350 9151 364
-rect 9083 310 9097 350
-rect 9129 310 9151 350
-rect 9083 296 9151 310
-rect 9249 350 9317 364
-rect 9249 310 9271 350
-rect 9303 310 9317 350
-rect 9249 296 9317 310
-rect 9359 350 9427 364
-rect 9359 310 9373 350
-rect 9405 310 9427 350
-rect 9359 296 9427 310
-rect 9525 350 9593 364
-rect 9525 310 9547 350
-rect 9579 310 9593 350
-rect 9525 296 9593 310
+rect 1825 322 1893 336
+rect 1825 226 1847 322
+rect 1879 226 1893 322
+rect 1953 310 1967 350
+rect 1999 310 2021 350
+rect 1953 296 2021 310
+rect 2119 350 2187 364
+rect 2119 310 2141 350
+rect 2173 310 2187 350
+rect 2119 296 2187 310
+rect 2229 350 2297 364
+rect 2229 310 2243 350
+rect 2275 310 2297 350
+rect 2229 296 2297 310
+rect 2395 350 2463 364
+rect 2395 310 2417 350
+rect 2449 310 2463 350
+rect 2395 296 2463 310
+rect 2505 350 2573 364
+rect 2505 310 2519 350
+rect 2551 310 2573 350
+rect 2505 296 2573 310
+rect 2671 350 2739 364
+rect 2671 310 2693 350
+rect 2725 310 2739 350
+rect 2671 296 2739 310
+rect 2799 342 2859 356
+rect 2799 310 2813 342
+rect 2845 341 2859 342
+rect 3025 342 3085 356
+rect 3025 341 3039 342
+rect 2845 311 2873 341
+rect 3011 311 3039 341
+rect 2845 310 2859 311
+rect 2799 296 2859 310
+rect 1825 212 1893 226
+rect 3025 310 3039 311
+rect 3071 310 3085 342
+rect 3025 296 3085 310
+rect 3127 342 3187 356
+rect 3127 310 3141 342
+rect 3173 341 3187 342
+rect 3353 342 3413 356
+rect 3353 341 3367 342
+rect 3173 311 3201 341
+rect 3339 311 3367 341
+rect 3173 310 3187 311
+rect 3127 296 3187 310
+rect 3353 310 3367 311
+rect 3399 310 3413 342
+rect 3353 296 3413 310
+rect 3455 342 3515 356
+rect 3455 310 3469 342
+rect 3501 341 3515 342
+rect 3681 342 3741 356
+rect 3681 341 3695 342
+rect 3501 311 3529 341
+rect 3667 311 3695 341
+rect 3501 310 3515 311
+rect 3455 296 3515 310
+rect 3681 310 3695 311
+rect 3727 310 3741 342
+rect 3681 296 3741 310
+rect 3801 342 3861 356
+rect 3801 310 3815 342
+rect 3847 341 3861 342
+rect 4027 342 4087 356
+rect 4027 341 4041 342
+rect 3847 311 3875 341
+rect 4013 311 4041 341
+rect 3847 310 3861 311
+rect 3801 296 3861 310
+rect 4027 310 4041 311
+rect 4073 310 4087 342
+rect 4027 296 4087 310
+rect 4129 342 4189 356
+rect 4129 310 4143 342
+rect 4175 341 4189 342
+rect 4355 342 4415 356
+rect 4355 341 4369 342
+rect 4175 311 4203 341
+rect 4341 311 4369 341
+rect 4175 310 4189 311
+rect 4129 296 4189 310
+rect 4355 310 4369 311
+rect 4401 310 4415 342
+rect 4355 296 4415 310
+rect 4457 342 4517 356
+rect 4457 310 4471 342
+rect 4503 341 4517 342
+rect 4683 342 4743 356
+rect 4683 341 4697 342
+rect 4503 311 4531 341
+rect 4669 311 4697 341
+rect 4503 310 4517 311
+rect 4457 296 4517 310
+rect 4683 310 4697 311
+rect 4729 310 4743 342
+rect 4683 296 4743 310
+rect 4803 342 4863 356
+rect 4803 310 4817 342
+rect 4849 341 4863 342
+rect 5029 342 5089 356
+rect 5029 341 5043 342
+rect 4849 311 4877 341
+rect 5015 311 5043 341
+rect 4849 310 4863 311
+rect 4803 296 4863 310
+rect 5029 310 5043 311
+rect 5075 310 5089 342
+rect 5029 296 5089 310
+rect 5131 342 5191 356
+rect 5131 310 5145 342
+rect 5177 341 5191 342
+rect 5357 342 5417 356
+rect 5357 341 5371 342
+rect 5177 311 5205 341
+rect 5343 311 5371 341
+rect 5177 310 5191 311
+rect 5131 296 5191 310
+rect 5357 310 5371 311
+rect 5403 310 5417 342
+rect 5357 296 5417 310
+rect 5459 342 5519 356
+rect 5459 310 5473 342
+rect 5505 341 5519 342
+rect 5685 342 5745 356
+rect 5685 341 5699 342
+rect 5505 311 5533 341
+rect 5671 311 5699 341
+rect 5505 310 5519 311
+rect 5459 296 5519 310
+rect 5685 310 5699 311
+rect 5731 310 5745 342
+rect 5685 296 5745 310
+rect 5805 342 5865 356
+rect 5805 310 5819 342
+rect 5851 341 5865 342
+rect 6031 342 6091 356
+rect 6031 341 6045 342
+rect 5851 311 5879 341
+rect 6017 311 6045 341
+rect 5851 310 5865 311
+rect 5805 296 5865 310
+rect 6031 310 6045 311
+rect 6077 310 6091 342
+rect 6031 296 6091 310
+rect 6133 342 6193 356
+rect 6133 310 6147 342
+rect 6179 341 6193 342
+rect 6359 342 6419 356
+rect 6359 341 6373 342
+rect 6179 311 6207 341
+rect 6345 311 6373 341
+rect 6179 310 6193 311
+rect 6133 296 6193 310
+rect 6359 310 6373 311
+rect 6405 310 6419 342
+rect 6359 296 6419 310
+rect 6461 342 6521 356
+rect 6461 310 6475 342
+rect 6507 341 6521 342
+rect 6687 342 6747 356
+rect 6687 341 6701 342
+rect 6507 311 6535 341
+rect 6673 311 6701 341
+rect 6507 310 6521 311
+rect 6461 296 6521 310
+rect 6687 310 6701 311
+rect 6733 310 6747 342
+rect 6687 296 6747 310
+rect 6807 350 6875 364
+rect 6807 310 6821 350
+rect 6853 310 6875 350
+rect 6807 296 6875 310
+rect 6973 350 7041 364
+rect 6973 310 6995 350
+rect 7027 310 7041 350
+rect 6973 296 7041 310
+rect 7083 350 7151 364
+rect 7083 310 7097 350
+rect 7129 310 7151 350
+rect 7083 296 7151 310
+rect 7249 350 7317 364
+rect 7249 310 7271 350
+rect 7303 310 7317 350
+rect 7249 296 7317 310
+rect 7359 350 7427 364
+rect 7359 310 7373 350
+rect 7405 310 7427 350
+rect 7359 296 7427 310
+rect 7525 350 7593 364
+rect 7525 310 7547 350
+rect 7579 310 7593 350
+rect 7525 296 7593 310
 << pdiff >>
 rect 288 1102 356 1116
 rect 288 850 302 1102
@@ -292,81 +292,81 @@ rect 978 1102 1046 1116
 rect 978 850 1000 1102
 rect 1032 850 1046 1102
 rect 978 836 1046 850
-rect 8746 1102 8814 1116
-rect 8746 850 8760 1102
-rect 8792 850 8814 1102
-rect 8746 836 8814 850
-rect 9436 1102 9504 1116
-rect 9436 850 9458 1102
-rect 9490 850 9504 1102
-rect 9436 836 9504 850
+rect 6730 1102 6798 1116
+rect 6730 850 6744 1102
+rect 6776 850 6798 1102
+rect 6730 836 6798 850
+rect 7420 1102 7488 1116
+rect 7420 850 7442 1102
+rect 7474 850 7488 1102
+rect 7420 836 7488 850
 << ndiffc >>
-rect 5875 1014 5907 1072
-rect 6081 1014 6113 1072
-rect 6183 1014 6215 1072
-rect 6389 1014 6421 1072
-rect 6491 1014 6523 1072
-rect 6697 1014 6729 1072
-rect 6817 1014 6849 1072
-rect 7023 1014 7055 1072
-rect 7125 1014 7157 1072
-rect 7331 1014 7363 1072
-rect 7433 1014 7465 1072
-rect 7639 1014 7671 1072
-rect 171 226 203 426
-rect 3847 226 3879 426
-rect 3967 310 3999 350
-rect 4141 310 4173 350
-rect 4243 310 4275 350
-rect 4417 310 4449 350
-rect 4519 310 4551 350
-rect 4693 310 4725 350
-rect 4813 310 4845 342
-rect 5039 310 5071 342
-rect 5141 310 5173 342
-rect 5367 310 5399 342
-rect 5469 310 5501 342
-rect 5695 310 5727 342
-rect 5815 310 5847 342
-rect 6041 310 6073 342
-rect 6143 310 6175 342
-rect 6369 310 6401 342
-rect 6471 310 6503 342
-rect 6697 310 6729 342
-rect 6817 310 6849 342
-rect 7043 310 7075 342
-rect 7145 310 7177 342
-rect 7371 310 7403 342
-rect 7473 310 7505 342
-rect 7699 310 7731 342
-rect 7819 310 7851 342
-rect 8045 310 8077 342
-rect 8147 310 8179 342
-rect 8373 310 8405 342
-rect 8475 310 8507 342
-rect 8701 310 8733 342
-rect 8821 310 8853 350
-rect 8995 310 9027 350
-rect 9097 310 9129 350
-rect 9271 310 9303 350
-rect 9373 310 9405 350
-rect 9547 310 9579 350
+rect 3875 1014 3907 1072
+rect 4081 1014 4113 1072
+rect 4183 1014 4215 1072
+rect 4389 1014 4421 1072
+rect 4491 1014 4523 1072
+rect 4697 1014 4729 1072
+rect 4817 1014 4849 1072
+rect 5023 1014 5055 1072
+rect 5125 1014 5157 1072
+rect 5331 1014 5363 1072
+rect 5433 1014 5465 1072
+rect 5639 1014 5671 1072
+rect 171 226 203 322
+rect 1847 226 1879 322
+rect 1967 310 1999 350
+rect 2141 310 2173 350
+rect 2243 310 2275 350
+rect 2417 310 2449 350
+rect 2519 310 2551 350
+rect 2693 310 2725 350
+rect 2813 310 2845 342
+rect 3039 310 3071 342
+rect 3141 310 3173 342
+rect 3367 310 3399 342
+rect 3469 310 3501 342
+rect 3695 310 3727 342
+rect 3815 310 3847 342
+rect 4041 310 4073 342
+rect 4143 310 4175 342
+rect 4369 310 4401 342
+rect 4471 310 4503 342
+rect 4697 310 4729 342
+rect 4817 310 4849 342
+rect 5043 310 5075 342
+rect 5145 310 5177 342
+rect 5371 310 5403 342
+rect 5473 310 5505 342
+rect 5699 310 5731 342
+rect 5819 310 5851 342
+rect 6045 310 6077 342
+rect 6147 310 6179 342
+rect 6373 310 6405 342
+rect 6475 310 6507 342
+rect 6701 310 6733 342
+rect 6821 310 6853 350
+rect 6995 310 7027 350
+rect 7097 310 7129 350
+rect 7271 310 7303 350
+rect 7373 310 7405 350
+rect 7547 310 7579 350
 << pdiffc >>
 rect 302 850 334 1102
 rect 1000 850 1032 1102
-rect 8760 850 8792 1102
-rect 9458 850 9490 1102
+rect 6744 850 6776 1102
+rect 7442 850 7474 1102
 << nsubdiff >>
 rect 228 1260 288 1274
 rect 228 1198 242 1260
 rect 274 1198 288 1260
-rect 9504 1260 9564 1274
+rect 7488 1260 7548 1274
 rect 228 1184 288 1198
-rect 9504 1198 9518 1260
-rect 9550 1198 9564 1260
-rect 9504 1184 9564 1198
+rect 7488 1198 7502 1260
+rect 7534 1198 7548 1260
+rect 7488 1184 7548 1198
 << ptapdiff >>
-rect 0 1528 9792 1542
+rect 0 1528 7776 1542
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -448,46 +448,25 @@ rect 7360 1496 7424 1528
 rect 7456 1496 7520 1528
 rect 7552 1496 7616 1528
 rect 7648 1496 7712 1528
-rect 7744 1496 7808 1528
-rect 7840 1496 7904 1528
-rect 7936 1496 8000 1528
-rect 8032 1496 8096 1528
-rect 8128 1496 8192 1528
-rect 8224 1496 8288 1528
-rect 8320 1496 8384 1528
-rect 8416 1496 8480 1528
-rect 8512 1496 8576 1528
-rect 8608 1496 8672 1528
-rect 8704 1496 8768 1528
-rect 8800 1496 8864 1528
-rect 8896 1496 8960 1528
-rect 8992 1496 9056 1528
-rect 9088 1496 9152 1528
-rect 9184 1496 9248 1528
-rect 9280 1496 9344 1528
-rect 9376 1496 9440 1528
-rect 9472 1496 9536 1528
-rect 9568 1496 9632 1528
-rect 9664 1496 9728 1528
-rect 9760 1496 9792 1528
-rect 0 1482 9792 1496
-rect 5741 1228 7805 1242
-rect 5741 858 5755 1228
-rect 5787 1182 7759 1196
-rect 5787 904 5801 1182
-rect 7745 904 7759 1182
-rect 5787 890 7759 904
-rect 7791 858 7805 1228
-rect 5741 844 7805 858
-rect 37 654 9713 668
-rect 37 52 51 654
-rect 83 608 9667 622
-rect 83 52 97 608
+rect 7744 1496 7776 1528
+rect 0 1482 7776 1496
+rect 3741 1228 5805 1242
+rect 3741 858 3755 1228
+rect 3787 1182 5759 1196
+rect 3787 904 3801 1182
+rect 5745 904 5759 1182
+rect 3787 890 5759 904
+rect 5791 858 5805 1228
+rect 3741 844 5805 858
+rect 37 598 7713 612
+rect 37 52 51 598
+rect 83 552 7667 566
+rect 83 52 97 552
 rect 37 30 97 52
-rect 9653 52 9667 608
-rect 9699 52 9713 654
-rect 9653 30 9713 52
-rect 0 16 9792 30
+rect 7653 52 7667 552
+rect 7699 52 7713 598
+rect 7653 30 7713 52
+rect 0 16 7776 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -569,32 +548,11 @@ rect 7360 -16 7424 16
 rect 7456 -16 7520 16
 rect 7552 -16 7616 16
 rect 7648 -16 7712 16
-rect 7744 -16 7808 16
-rect 7840 -16 7904 16
-rect 7936 -16 8000 16
-rect 8032 -16 8096 16
-rect 8128 -16 8192 16
-rect 8224 -16 8288 16
-rect 8320 -16 8384 16
-rect 8416 -16 8480 16
-rect 8512 -16 8576 16
-rect 8608 -16 8672 16
-rect 8704 -16 8768 16
-rect 8800 -16 8864 16
-rect 8896 -16 8960 16
-rect 8992 -16 9056 16
-rect 9088 -16 9152 16
-rect 9184 -16 9248 16
-rect 9280 -16 9344 16
-rect 9376 -16 9440 16
-rect 9472 -16 9536 16
-rect 9568 -16 9632 16
-rect 9664 -16 9728 16
-rect 9760 -16 9792 16
-rect 0 -30 9792 -16
+rect 7744 -16 7776 16
+rect 0 -30 7776 -16
 << nsubdiffcont >>
 rect 242 1198 274 1260
-rect 9518 1198 9550 1260
+rect 7502 1198 7534 1260
 << ptapdiffcont >>
 rect 32 1496 64 1528
 rect 128 1496 160 1528
@@ -677,34 +635,13 @@ rect 7424 1496 7456 1528
 rect 7520 1496 7552 1528
 rect 7616 1496 7648 1528
 rect 7712 1496 7744 1528
-rect 7808 1496 7840 1528
-rect 7904 1496 7936 1528
-rect 8000 1496 8032 1528
-rect 8096 1496 8128 1528
-rect 8192 1496 8224 1528
-rect 8288 1496 8320 1528
-rect 8384 1496 8416 1528
-rect 8480 1496 8512 1528
-rect 8576 1496 8608 1528
-rect 8672 1496 8704 1528
-rect 8768 1496 8800 1528
-rect 8864 1496 8896 1528
-rect 8960 1496 8992 1528
-rect 9056 1496 9088 1528
-rect 9152 1496 9184 1528
-rect 9248 1496 9280 1528
-rect 9344 1496 9376 1528
-rect 9440 1496 9472 1528
-rect 9536 1496 9568 1528
-rect 9632 1496 9664 1528
-rect 9728 1496 9760 1528
-rect 5755 1196 7791 1228
-rect 5755 890 5787 1196
-rect 7759 890 7791 1196
-rect 5755 858 7791 890
-rect 51 622 9699 654
-rect 51 52 83 622
-rect 9667 52 9699 622
+rect 3755 1196 5791 1228
+rect 3755 890 3787 1196
+rect 5759 890 5791 1196
+rect 3755 858 5791 890
+rect 51 566 7699 598
+rect 51 52 83 566
+rect 7667 52 7699 566
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -786,193 +723,172 @@ rect 7424 -16 7456 16
 rect 7520 -16 7552 16
 rect 7616 -16 7648 16
 rect 7712 -16 7744 16
-rect 7808 -16 7840 16
-rect 7904 -16 7936 16
-rect 8000 -16 8032 16
-rect 8096 -16 8128 16
-rect 8192 -16 8224 16
-rect 8288 -16 8320 16
-rect 8384 -16 8416 16
-rect 8480 -16 8512 16
-rect 8576 -16 8608 16
-rect 8672 -16 8704 16
-rect 8768 -16 8800 16
-rect 8864 -16 8896 16
-rect 8960 -16 8992 16
-rect 9056 -16 9088 16
-rect 9152 -16 9184 16
-rect 9248 -16 9280 16
-rect 9344 -16 9376 16
-rect 9440 -16 9472 16
-rect 9536 -16 9568 16
-rect 9632 -16 9664 16
-rect 9728 -16 9760 16
 << poly >>
 rect 356 1176 978 1190
 rect 356 1144 370 1176
 rect 964 1144 978 1176
 rect 356 1116 978 1144
-rect 5929 1086 6059 1122
-rect 6237 1086 6367 1122
-rect 6545 1086 6675 1122
-rect 6871 1086 7001 1122
-rect 7179 1086 7309 1122
-rect 7487 1086 7617 1122
-rect 5929 972 6059 1000
-rect 5929 940 5943 972
-rect 6045 940 6059 972
-rect 5929 926 6059 940
-rect 6237 972 6367 1000
-rect 6237 940 6251 972
-rect 6353 940 6367 972
-rect 6237 926 6367 940
-rect 6545 972 6675 1000
-rect 6545 940 6559 972
-rect 6661 940 6675 972
-rect 6545 926 6675 940
-rect 6871 972 7001 1000
-rect 6871 940 6885 972
-rect 6987 940 7001 972
-rect 6871 926 7001 940
-rect 7179 972 7309 1000
-rect 7179 940 7193 972
-rect 7295 940 7309 972
-rect 7179 926 7309 940
-rect 7487 972 7617 1000
-rect 7487 940 7501 972
-rect 7603 940 7617 972
-rect 7487 926 7617 940
-rect 8814 1176 9436 1190
-rect 8814 1144 8828 1176
-rect 9422 1144 9436 1176
-rect 8814 1116 9436 1144
+rect 3929 1086 4059 1122
+rect 4237 1086 4367 1122
+rect 4545 1086 4675 1122
+rect 4871 1086 5001 1122
+rect 5179 1086 5309 1122
+rect 5487 1086 5617 1122
+rect 3929 972 4059 1000
+rect 3929 940 3943 972
+rect 4045 940 4059 972
+rect 3929 926 4059 940
+rect 4237 972 4367 1000
+rect 4237 940 4251 972
+rect 4353 940 4367 972
+rect 4237 926 4367 940
+rect 4545 972 4675 1000
+rect 4545 940 4559 972
+rect 4661 940 4675 972
+rect 4545 926 4675 940
+rect 4871 972 5001 1000
+rect 4871 940 4885 972
+rect 4987 940 5001 972
+rect 4871 926 5001 940
+rect 5179 972 5309 1000
+rect 5179 940 5193 972
+rect 5295 940 5309 972
+rect 5179 926 5309 940
+rect 5487 972 5617 1000
+rect 5487 940 5501 972
+rect 5603 940 5617 972
+rect 5487 926 5617 940
+rect 6798 1176 7420 1190
+rect 6798 1144 6812 1176
+rect 7406 1144 7420 1176
+rect 6798 1116 7420 1144
 rect 356 800 978 836
-rect 8814 800 9436 836
-rect 225 440 3825 476
-rect 4021 364 4119 400
-rect 4297 364 4395 400
-rect 4573 364 4671 400
-rect 4873 341 5011 377
-rect 4021 268 4119 296
-rect 4021 236 4035 268
-rect 4105 236 4119 268
-rect 4021 222 4119 236
-rect 4297 268 4395 296
-rect 4297 236 4311 268
-rect 4381 236 4395 268
-rect 4297 222 4395 236
-rect 4573 268 4671 296
-rect 4573 236 4587 268
-rect 4657 236 4671 268
-rect 4573 222 4671 236
-rect 4873 268 5011 311
-rect 5201 341 5339 377
-rect 4873 236 4887 268
-rect 4997 236 5011 268
-rect 4873 222 5011 236
-rect 5201 268 5339 311
-rect 5529 341 5667 377
-rect 5201 236 5215 268
-rect 5325 236 5339 268
-rect 5201 222 5339 236
-rect 5529 268 5667 311
-rect 5875 341 6013 377
-rect 5529 236 5543 268
-rect 5653 236 5667 268
-rect 5529 222 5667 236
-rect 5875 268 6013 311
-rect 6203 341 6341 377
-rect 5875 236 5889 268
-rect 5999 236 6013 268
-rect 5875 222 6013 236
-rect 6203 268 6341 311
-rect 6531 341 6669 377
-rect 6203 236 6217 268
-rect 6327 236 6341 268
-rect 6203 222 6341 236
-rect 6531 268 6669 311
-rect 6877 341 7015 377
-rect 6531 236 6545 268
-rect 6655 236 6669 268
-rect 6531 222 6669 236
-rect 6877 268 7015 311
-rect 7205 341 7343 377
-rect 6877 236 6891 268
-rect 7001 236 7015 268
-rect 6877 222 7015 236
-rect 7205 268 7343 311
-rect 7533 341 7671 377
-rect 7205 236 7219 268
-rect 7329 236 7343 268
-rect 7205 222 7343 236
-rect 7533 268 7671 311
-rect 7879 341 8017 377
-rect 7533 236 7547 268
-rect 7657 236 7671 268
-rect 7533 222 7671 236
-rect 7879 268 8017 311
-rect 8207 341 8345 377
-rect 7879 236 7893 268
-rect 8003 236 8017 268
-rect 7879 222 8017 236
-rect 8207 268 8345 311
-rect 8535 341 8673 377
-rect 8875 364 8973 400
-rect 9151 364 9249 400
-rect 9427 364 9525 400
-rect 8207 236 8221 268
-rect 8331 236 8345 268
-rect 8207 222 8345 236
-rect 8535 268 8673 311
-rect 8535 236 8549 268
-rect 8659 236 8673 268
-rect 8535 222 8673 236
-rect 8875 268 8973 296
-rect 8875 236 8889 268
-rect 8959 236 8973 268
-rect 8875 222 8973 236
-rect 9151 268 9249 296
-rect 9151 236 9165 268
-rect 9235 236 9249 268
-rect 9151 222 9249 236
-rect 9427 268 9525 296
-rect 9427 236 9441 268
-rect 9511 236 9525 268
-rect 9427 222 9525 236
-rect 225 184 3825 212
+rect 6798 800 7420 836
+rect 225 336 1825 372
+rect 2021 364 2119 400
+rect 2297 364 2395 400
+rect 2573 364 2671 400
+rect 2873 341 3011 377
+rect 2021 268 2119 296
+rect 2021 236 2035 268
+rect 2105 236 2119 268
+rect 2021 222 2119 236
+rect 2297 268 2395 296
+rect 2297 236 2311 268
+rect 2381 236 2395 268
+rect 2297 222 2395 236
+rect 2573 268 2671 296
+rect 2573 236 2587 268
+rect 2657 236 2671 268
+rect 2573 222 2671 236
+rect 2873 268 3011 311
+rect 3201 341 3339 377
+rect 2873 236 2887 268
+rect 2997 236 3011 268
+rect 2873 222 3011 236
+rect 3201 268 3339 311
+rect 3529 341 3667 377
+rect 3201 236 3215 268
+rect 3325 236 3339 268
+rect 3201 222 3339 236
+rect 3529 268 3667 311
+rect 3875 341 4013 377
+rect 3529 236 3543 268
+rect 3653 236 3667 268
+rect 3529 222 3667 236
+rect 3875 268 4013 311
+rect 4203 341 4341 377
+rect 3875 236 3889 268
+rect 3999 236 4013 268
+rect 3875 222 4013 236
+rect 4203 268 4341 311
+rect 4531 341 4669 377
+rect 4203 236 4217 268
+rect 4327 236 4341 268
+rect 4203 222 4341 236
+rect 4531 268 4669 311
+rect 4877 341 5015 377
+rect 4531 236 4545 268
+rect 4655 236 4669 268
+rect 4531 222 4669 236
+rect 4877 268 5015 311
+rect 5205 341 5343 377
+rect 4877 236 4891 268
+rect 5001 236 5015 268
+rect 4877 222 5015 236
+rect 5205 268 5343 311
+rect 5533 341 5671 377
+rect 5205 236 5219 268
+rect 5329 236 5343 268
+rect 5205 222 5343 236
+rect 5533 268 5671 311
+rect 5879 341 6017 377
+rect 5533 236 5547 268
+rect 5657 236 5671 268
+rect 5533 222 5671 236
+rect 5879 268 6017 311
+rect 6207 341 6345 377
+rect 5879 236 5893 268
+rect 6003 236 6017 268
+rect 5879 222 6017 236
+rect 6207 268 6345 311
+rect 6535 341 6673 377
+rect 6875 364 6973 400
+rect 7151 364 7249 400
+rect 7427 364 7525 400
+rect 6207 236 6221 268
+rect 6331 236 6345 268
+rect 6207 222 6345 236
+rect 6535 268 6673 311
+rect 6535 236 6549 268
+rect 6659 236 6673 268
+rect 6535 222 6673 236
+rect 6875 268 6973 296
+rect 6875 236 6889 268
+rect 6959 236 6973 268
+rect 6875 222 6973 236
+rect 7151 268 7249 296
+rect 7151 236 7165 268
+rect 7235 236 7249 268
+rect 7151 222 7249 236
+rect 7427 268 7525 296
+rect 7427 236 7441 268
+rect 7511 236 7525 268
+rect 7427 222 7525 236
+rect 225 184 1825 212
 rect 225 152 239 184
-rect 3811 152 3825 184
-rect 225 138 3825 152
+rect 1811 152 1825 184
+rect 225 138 1825 152
 << polycont >>
 rect 370 1144 964 1176
-rect 5943 940 6045 972
-rect 6251 940 6353 972
-rect 6559 940 6661 972
-rect 6885 940 6987 972
-rect 7193 940 7295 972
-rect 7501 940 7603 972
-rect 8828 1144 9422 1176
-rect 4035 236 4105 268
-rect 4311 236 4381 268
-rect 4587 236 4657 268
-rect 4887 236 4997 268
-rect 5215 236 5325 268
-rect 5543 236 5653 268
-rect 5889 236 5999 268
-rect 6217 236 6327 268
-rect 6545 236 6655 268
-rect 6891 236 7001 268
-rect 7219 236 7329 268
-rect 7547 236 7657 268
-rect 7893 236 8003 268
-rect 8221 236 8331 268
-rect 8549 236 8659 268
-rect 8889 236 8959 268
-rect 9165 236 9235 268
-rect 9441 236 9511 268
-rect 239 152 3811 184
+rect 3943 940 4045 972
+rect 4251 940 4353 972
+rect 4559 940 4661 972
+rect 4885 940 4987 972
+rect 5193 940 5295 972
+rect 5501 940 5603 972
+rect 6812 1144 7406 1176
+rect 2035 236 2105 268
+rect 2311 236 2381 268
+rect 2587 236 2657 268
+rect 2887 236 2997 268
+rect 3215 236 3325 268
+rect 3543 236 3653 268
+rect 3889 236 3999 268
+rect 4217 236 4327 268
+rect 4545 236 4655 268
+rect 4891 236 5001 268
+rect 5219 236 5329 268
+rect 5547 236 5657 268
+rect 5893 236 6003 268
+rect 6221 236 6331 268
+rect 6549 236 6659 268
+rect 6889 236 6959 268
+rect 7165 236 7235 268
+rect 7441 236 7511 268
+rect 239 152 1811 184
 << metal1 >>
-rect 0 1528 9792 1556
+rect 0 1528 7776 1556
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -1054,47 +970,26 @@ rect 7360 1496 7424 1528
 rect 7456 1496 7520 1528
 rect 7552 1496 7616 1528
 rect 7648 1496 7712 1528
-rect 7744 1496 7808 1528
-rect 7840 1496 7904 1528
-rect 7936 1496 8000 1528
-rect 8032 1496 8096 1528
-rect 8128 1496 8192 1528
-rect 8224 1496 8288 1528
-rect 8320 1496 8384 1528
-rect 8416 1496 8480 1528
-rect 8512 1496 8576 1528
-rect 8608 1496 8672 1528
-rect 8704 1496 8768 1528
-rect 8800 1496 8864 1528
-rect 8896 1496 8960 1528
-rect 8992 1496 9056 1528
-rect 9088 1496 9152 1528
-rect 9184 1496 9248 1528
-rect 9280 1496 9344 1528
-rect 9376 1496 9440 1528
-rect 9472 1496 9536 1528
-rect 9568 1496 9632 1528
-rect 9664 1496 9728 1528
-rect 9760 1496 9792 1528
-rect 0 1468 9792 1496
+rect 7744 1496 7776 1528
+rect 0 1468 7776 1496
 rect 646 1364 688 1374
 rect 646 1344 647 1364
 rect 360 1324 647 1344
 rect 687 1344 688 1364
-rect 9104 1364 9146 1374
-rect 9104 1344 9105 1364
+rect 7088 1364 7130 1374
+rect 7088 1344 7089 1364
 rect 687 1324 974 1344
 rect 228 1260 288 1274
 rect 228 1198 242 1260
 rect 274 1198 288 1260
 rect 228 1102 288 1198
 rect 360 1176 974 1324
-rect 8818 1324 9105 1344
-rect 9145 1344 9146 1364
-rect 9145 1324 9432 1344
+rect 6802 1324 7089 1344
+rect 7129 1344 7130 1364
+rect 7129 1324 7416 1344
 rect 360 1144 370 1176
 rect 964 1144 974 1176
-rect 5741 1228 7805 1242
+rect 3741 1228 5805 1242
 rect 228 996 302 1102
 rect 228 956 238 996
 rect 278 956 302 996
@@ -1103,211 +998,212 @@ rect 334 850 344 1102
 rect 990 850 1000 1102
 rect 1032 850 1042 1102
 rect 990 800 1042 850
-rect 5741 858 5755 1228
-rect 5787 1182 7759 1196
-rect 5787 904 5801 1182
-rect 5865 1072 5917 1084
-rect 6687 1072 6859 1077
-rect 7629 1072 7681 1084
-rect 5865 1067 5875 1072
-rect 5907 1067 5917 1072
-rect 5865 1027 5871 1067
-rect 5911 1027 5917 1067
-rect 5865 1014 5875 1027
-rect 5907 1014 5917 1027
-rect 6071 1014 6081 1072
-rect 6113 1014 6183 1072
-rect 6215 1014 6225 1072
-rect 6379 1014 6389 1072
-rect 6421 1014 6491 1072
-rect 6523 1014 6533 1072
-rect 6687 1014 6697 1072
-rect 6729 1067 6817 1072
-rect 6729 1027 6753 1067
-rect 6793 1027 6817 1067
-rect 6729 1014 6817 1027
-rect 6849 1014 6859 1072
-rect 7013 1014 7023 1072
-rect 7055 1014 7125 1072
-rect 7157 1014 7167 1072
-rect 7321 1014 7331 1072
-rect 7363 1014 7433 1072
-rect 7465 1014 7475 1072
-rect 7629 1067 7639 1072
-rect 7671 1067 7681 1072
-rect 7629 1027 7635 1067
-rect 7675 1027 7681 1067
-rect 7629 1014 7639 1027
-rect 7671 1014 7681 1027
-rect 5933 940 5943 972
-rect 6045 940 6251 972
-rect 6353 940 6559 972
-rect 6661 940 6671 972
-rect 6875 940 6885 972
-rect 6987 940 7193 972
-rect 7295 940 7501 972
-rect 7603 940 7613 972
-rect 7745 904 7759 1182
-rect 5787 890 7759 904
-rect 7791 858 7805 1228
-rect 8818 1176 9432 1324
-rect 8818 1144 8828 1176
-rect 9422 1144 9432 1176
-rect 9504 1260 9564 1274
-rect 9504 1198 9518 1260
-rect 9550 1198 9564 1260
-rect 9504 1102 9564 1198
-rect 5741 844 7805 858
-rect 8750 850 8760 1102
-rect 8792 850 8802 1102
-rect 9448 850 9458 1102
-rect 9490 996 9564 1102
-rect 9490 956 9514 996
-rect 9554 956 9564 996
-rect 9490 850 9564 956
-rect 8750 800 8802 850
-rect 0 712 9792 800
-rect 37 654 9713 668
-rect 37 52 51 654
-rect 83 608 9667 622
-rect 83 426 97 608
-rect 3957 540 9589 572
-rect 83 226 171 426
-rect 203 226 213 426
-rect 3837 226 3847 426
-rect 3879 350 3889 426
-rect 3957 350 4009 540
-rect 4803 472 5857 504
-rect 3879 310 3967 350
-rect 3999 310 4009 350
-rect 4131 310 4141 350
-rect 4173 310 4243 350
-rect 4275 310 4285 350
-rect 4407 310 4417 350
-rect 4449 310 4519 350
-rect 4551 310 4561 350
-rect 4683 310 4693 350
-rect 4725 342 4735 350
-rect 4803 342 4855 472
-rect 5685 363 5737 380
-rect 4725 310 4813 342
-rect 4845 310 4855 342
-rect 5029 310 5039 342
-rect 5071 310 5141 342
-rect 5173 310 5183 342
-rect 5357 310 5367 342
-rect 5399 310 5469 342
-rect 5501 310 5511 342
-rect 5685 323 5691 363
-rect 5731 323 5737 363
-rect 5685 310 5695 323
-rect 5727 310 5737 323
-rect 5805 342 5857 472
-rect 7689 472 8743 504
-rect 6687 363 6859 373
-rect 6687 342 6753 363
-rect 5805 310 5815 342
-rect 5847 310 5857 342
-rect 6031 310 6041 342
-rect 6073 310 6143 342
-rect 6175 310 6185 342
-rect 6359 310 6369 342
-rect 6401 310 6471 342
-rect 6503 310 6513 342
-rect 6687 310 6697 342
-rect 6729 323 6753 342
-rect 6793 342 6859 363
-rect 7689 342 7741 472
-rect 6793 323 6817 342
-rect 6729 310 6817 323
-rect 6849 310 6859 342
-rect 7033 310 7043 342
-rect 7075 310 7145 342
-rect 7177 310 7187 342
-rect 7361 310 7371 342
-rect 7403 310 7473 342
-rect 7505 310 7515 342
-rect 7689 310 7699 342
-rect 7731 310 7741 342
-rect 7809 363 7861 380
-rect 7809 323 7815 363
-rect 7855 323 7861 363
-rect 8691 342 8743 472
-rect 9537 350 9589 540
-rect 8811 342 8821 350
-rect 7809 310 7819 323
-rect 7851 310 7861 323
-rect 8035 310 8045 342
-rect 8077 310 8147 342
-rect 8179 310 8189 342
-rect 8363 310 8373 342
-rect 8405 310 8475 342
-rect 8507 310 8517 342
-rect 8691 310 8701 342
-rect 8733 310 8821 342
-rect 8853 310 8863 350
-rect 8985 310 8995 350
-rect 9027 310 9097 350
-rect 9129 310 9139 350
-rect 9261 310 9271 350
-rect 9303 310 9373 350
-rect 9405 310 9415 350
-rect 9537 310 9547 350
-rect 9579 310 9589 350
-rect 3879 226 3889 310
-rect 6242 272 6302 273
-rect 6242 268 6252 272
-rect 6292 268 6302 272
-rect 8246 272 8306 273
-rect 8246 268 8256 272
-rect 8296 268 8306 272
-rect 4025 236 4035 268
-rect 4105 236 4311 268
-rect 4381 236 4587 268
-rect 4657 236 4667 268
-rect 4877 236 4887 268
-rect 4997 236 5215 268
-rect 5325 236 5543 268
-rect 5653 236 5663 268
-rect 5879 236 5889 268
-rect 5999 236 6217 268
-rect 6327 236 6545 268
-rect 6655 236 6665 268
-rect 6881 236 6891 268
-rect 7001 236 7219 268
-rect 7329 236 7547 268
-rect 7657 236 7667 268
-rect 7883 236 7893 268
-rect 8003 236 8221 268
-rect 8331 236 8549 268
-rect 8659 236 8669 268
-rect 8879 236 8889 268
-rect 8959 236 9165 268
-rect 9235 236 9441 268
-rect 9511 236 9521 268
+rect 3741 858 3755 1228
+rect 3787 1182 5759 1196
+rect 3787 904 3801 1182
+rect 3865 1072 3917 1084
+rect 4687 1072 4859 1077
+rect 5629 1072 5681 1084
+rect 3865 1067 3875 1072
+rect 3907 1067 3917 1072
+rect 3865 1027 3871 1067
+rect 3911 1027 3917 1067
+rect 3865 1014 3875 1027
+rect 3907 1014 3917 1027
+rect 4071 1014 4081 1072
+rect 4113 1014 4183 1072
+rect 4215 1014 4225 1072
+rect 4379 1014 4389 1072
+rect 4421 1014 4491 1072
+rect 4523 1014 4533 1072
+rect 4687 1014 4697 1072
+rect 4729 1067 4817 1072
+rect 4729 1027 4753 1067
+rect 4793 1027 4817 1067
+rect 4729 1014 4817 1027
+rect 4849 1014 4859 1072
+rect 5013 1014 5023 1072
+rect 5055 1014 5125 1072
+rect 5157 1014 5167 1072
+rect 5321 1014 5331 1072
+rect 5363 1014 5433 1072
+rect 5465 1014 5475 1072
+rect 5629 1067 5639 1072
+rect 5671 1067 5681 1072
+rect 5629 1027 5635 1067
+rect 5675 1027 5681 1067
+rect 5629 1014 5639 1027
+rect 5671 1014 5681 1027
+rect 3933 940 3943 972
+rect 4045 940 4251 972
+rect 4353 940 4559 972
+rect 4661 940 4671 972
+rect 4875 940 4885 972
+rect 4987 940 5193 972
+rect 5295 940 5501 972
+rect 5603 940 5613 972
+rect 5745 904 5759 1182
+rect 3787 890 5759 904
+rect 5791 858 5805 1228
+rect 6802 1176 7416 1324
+rect 6802 1144 6812 1176
+rect 7406 1144 7416 1176
+rect 7488 1260 7548 1274
+rect 7488 1198 7502 1260
+rect 7534 1198 7548 1260
+rect 7488 1102 7548 1198
+rect 3741 844 5805 858
+rect 6734 850 6744 1102
+rect 6776 850 6786 1102
+rect 7432 850 7442 1102
+rect 7474 996 7548 1102
+rect 7474 956 7498 996
+rect 7538 956 7548 996
+rect 7474 850 7548 956
+rect 6734 800 6786 850
+rect 0 712 7776 800
+rect 37 598 7713 612
+rect 37 52 51 598
+rect 83 552 7667 566
+rect 83 322 97 552
+rect 1957 484 7589 516
+rect 1957 350 2009 484
+rect 2803 416 3857 448
+rect 1957 342 1967 350
+rect 1837 322 1967 342
+rect 83 226 171 322
+rect 203 226 213 322
+rect 1837 226 1847 322
+rect 1879 310 1967 322
+rect 1999 310 2009 350
+rect 2131 310 2141 350
+rect 2173 310 2243 350
+rect 2275 310 2285 350
+rect 2407 310 2417 350
+rect 2449 310 2519 350
+rect 2551 310 2561 350
+rect 2683 310 2693 350
+rect 2725 342 2735 350
+rect 2803 342 2855 416
+rect 3685 363 3737 380
+rect 2725 310 2813 342
+rect 2845 310 2855 342
+rect 3029 310 3039 342
+rect 3071 310 3141 342
+rect 3173 310 3183 342
+rect 3357 310 3367 342
+rect 3399 310 3469 342
+rect 3501 310 3511 342
+rect 3685 323 3691 363
+rect 3731 323 3737 363
+rect 3685 310 3695 323
+rect 3727 310 3737 323
+rect 3805 342 3857 416
+rect 5689 416 6743 448
+rect 4687 363 4859 373
+rect 4687 342 4753 363
+rect 3805 310 3815 342
+rect 3847 310 3857 342
+rect 4031 310 4041 342
+rect 4073 310 4143 342
+rect 4175 310 4185 342
+rect 4359 310 4369 342
+rect 4401 310 4471 342
+rect 4503 310 4513 342
+rect 4687 310 4697 342
+rect 4729 323 4753 342
+rect 4793 342 4859 363
+rect 5689 342 5741 416
+rect 4793 323 4817 342
+rect 4729 310 4817 323
+rect 4849 310 4859 342
+rect 5033 310 5043 342
+rect 5075 310 5145 342
+rect 5177 310 5187 342
+rect 5361 310 5371 342
+rect 5403 310 5473 342
+rect 5505 310 5515 342
+rect 5689 310 5699 342
+rect 5731 310 5741 342
+rect 5809 363 5861 380
+rect 5809 323 5815 363
+rect 5855 323 5861 363
+rect 6691 342 6743 416
+rect 7537 350 7589 484
+rect 6811 342 6821 350
+rect 5809 310 5819 323
+rect 5851 310 5861 323
+rect 6035 310 6045 342
+rect 6077 310 6147 342
+rect 6179 310 6189 342
+rect 6363 310 6373 342
+rect 6405 310 6475 342
+rect 6507 310 6517 342
+rect 6691 310 6701 342
+rect 6733 310 6821 342
+rect 6853 310 6863 350
+rect 6985 310 6995 350
+rect 7027 310 7097 350
+rect 7129 310 7139 350
+rect 7261 310 7271 350
+rect 7303 310 7373 350
+rect 7405 310 7415 350
+rect 7537 310 7547 350
+rect 7579 310 7589 350
+rect 1879 226 1889 310
+rect 4242 272 4302 273
+rect 4242 268 4252 272
+rect 4292 268 4302 272
+rect 6246 272 6306 273
+rect 6246 268 6256 272
+rect 6296 268 6306 272
+rect 2025 236 2035 268
+rect 2105 236 2311 268
+rect 2381 236 2587 268
+rect 2657 236 2667 268
+rect 2877 236 2887 268
+rect 2997 236 3215 268
+rect 3325 236 3543 268
+rect 3653 236 3663 268
+rect 3879 236 3889 268
+rect 3999 236 4217 268
+rect 4327 236 4545 268
+rect 4655 236 4665 268
+rect 4881 236 4891 268
+rect 5001 236 5219 268
+rect 5329 236 5547 268
+rect 5657 236 5667 268
+rect 5883 236 5893 268
+rect 6003 236 6221 268
+rect 6331 236 6549 268
+rect 6659 236 6669 268
+rect 6879 236 6889 268
+rect 6959 236 7165 268
+rect 7235 236 7441 268
+rect 7511 236 7521 268
 rect 83 52 97 226
-rect 2004 188 2046 198
-rect 2004 184 2005 188
-rect 2045 184 2046 188
-rect 5254 184 5286 236
-rect 6242 232 6252 236
-rect 6292 232 6302 236
-rect 6242 231 6302 232
-rect 7258 184 7290 236
-rect 8246 232 8256 236
-rect 8296 232 8306 236
-rect 8246 231 8306 232
+rect 1004 188 1046 198
+rect 1004 184 1005 188
+rect 1045 184 1046 188
+rect 3254 184 3286 236
+rect 4242 232 4252 236
+rect 4292 232 4302 236
+rect 4242 231 4302 232
+rect 5258 184 5290 236
+rect 6246 232 6256 236
+rect 6296 232 6306 236
+rect 6246 231 6306 232
 rect 229 152 239 184
-rect 3811 152 3821 184
-rect 5254 152 7290 184
-rect 2004 148 2005 152
-rect 2045 148 2046 152
-rect 2004 138 2046 148
+rect 1811 152 1821 184
+rect 3254 152 5290 184
+rect 1004 148 1005 152
+rect 1045 148 1046 152
+rect 1004 138 1046 148
 rect 37 44 97 52
-rect 9653 52 9667 608
-rect 9699 52 9713 654
-rect 9653 44 9713 52
-rect 0 16 9792 44
+rect 7653 52 7667 552
+rect 7699 52 7713 598
+rect 7653 44 7713 52
+rect 0 16 7776 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -1389,124 +1285,103 @@ rect 7360 -16 7424 16
 rect 7456 -16 7520 16
 rect 7552 -16 7616 16
 rect 7648 -16 7712 16
-rect 7744 -16 7808 16
-rect 7840 -16 7904 16
-rect 7936 -16 8000 16
-rect 8032 -16 8096 16
-rect 8128 -16 8192 16
-rect 8224 -16 8288 16
-rect 8320 -16 8384 16
-rect 8416 -16 8480 16
-rect 8512 -16 8576 16
-rect 8608 -16 8672 16
-rect 8704 -16 8768 16
-rect 8800 -16 8864 16
-rect 8896 -16 8960 16
-rect 8992 -16 9056 16
-rect 9088 -16 9152 16
-rect 9184 -16 9248 16
-rect 9280 -16 9344 16
-rect 9376 -16 9440 16
-rect 9472 -16 9536 16
-rect 9568 -16 9632 16
-rect 9664 -16 9728 16
-rect 9760 -16 9792 16
-rect 0 -44 9792 -16
+rect 7744 -16 7776 16
+rect 0 -44 7776 -16
 << via1 >>
 rect 647 1324 687 1364
-rect 9105 1324 9145 1364
+rect 7089 1324 7129 1364
 rect 238 956 278 996
-rect 5871 1027 5875 1067
-rect 5875 1027 5907 1067
-rect 5907 1027 5911 1067
-rect 6753 1027 6793 1067
-rect 7635 1027 7639 1067
-rect 7639 1027 7671 1067
-rect 7671 1027 7675 1067
-rect 9514 956 9554 996
-rect 5691 342 5731 363
-rect 5691 323 5695 342
-rect 5695 323 5727 342
-rect 5727 323 5731 342
-rect 6753 323 6793 363
-rect 7815 342 7855 363
-rect 7815 323 7819 342
-rect 7819 323 7851 342
-rect 7851 323 7855 342
-rect 6252 268 6292 272
-rect 8256 268 8296 272
-rect 6252 236 6292 268
-rect 8256 236 8296 268
-rect 2005 184 2045 188
-rect 6252 232 6292 236
-rect 8256 232 8296 236
-rect 2005 152 2045 184
-rect 2005 148 2045 152
+rect 3871 1027 3875 1067
+rect 3875 1027 3907 1067
+rect 3907 1027 3911 1067
+rect 4753 1027 4793 1067
+rect 5635 1027 5639 1067
+rect 5639 1027 5671 1067
+rect 5671 1027 5675 1067
+rect 7498 956 7538 996
+rect 3691 342 3731 363
+rect 3691 323 3695 342
+rect 3695 323 3727 342
+rect 3727 323 3731 342
+rect 4753 323 4793 363
+rect 5815 342 5855 363
+rect 5815 323 5819 342
+rect 5819 323 5851 342
+rect 5851 323 5855 342
+rect 4252 268 4292 272
+rect 6256 268 6296 272
+rect 4252 236 4292 268
+rect 6256 236 6296 268
+rect 1005 184 1045 188
+rect 4252 232 4292 236
+rect 6256 232 6296 236
+rect 1005 152 1045 184
+rect 1005 148 1045 152
 << metal2 >>
 rect 647 1364 687 1373
-rect 9105 1364 9145 1373
+rect 7089 1364 7129 1373
 rect 0 1324 647 1364
-rect 687 1324 9105 1364
-rect 9145 1324 9792 1364
+rect 687 1324 7089 1364
+rect 7129 1324 7776 1364
 rect 647 1315 687 1324
-rect 9105 1315 9145 1324
-rect 5691 1067 5911 1076
-rect 5691 1027 5871 1067
-rect 5691 1018 5911 1027
-rect 6753 1067 6793 1076
-rect 5691 1005 5731 1018
-rect 238 996 5731 1005
-rect 278 956 5731 996
-rect 238 947 5731 956
-rect 5691 363 5731 947
-rect 5691 314 5731 323
-rect 6753 363 6793 1027
-rect 7635 1067 7855 1076
-rect 7675 1027 7855 1067
-rect 7635 1018 7855 1027
-rect 6753 314 6793 323
-rect 7815 1005 7855 1018
-rect 7815 996 9554 1005
-rect 7815 956 9514 996
-rect 7815 947 9554 956
-rect 7815 363 7855 947
-rect 7815 314 7855 323
-rect 6243 232 6252 272
-rect 6292 232 8256 272
-rect 8296 232 8305 272
-rect 2005 188 2045 197
-rect 0 148 2005 188
-rect 2045 148 9792 188
-rect 2005 139 2045 148
+rect 7089 1315 7129 1324
+rect 3691 1067 3911 1076
+rect 3691 1027 3871 1067
+rect 3691 1018 3911 1027
+rect 4753 1067 4793 1076
+rect 3691 1005 3731 1018
+rect 238 996 3731 1005
+rect 278 956 3731 996
+rect 238 947 3731 956
+rect 3691 363 3731 947
+rect 3691 314 3731 323
+rect 4753 363 4793 1027
+rect 5635 1067 5855 1076
+rect 5675 1027 5855 1067
+rect 5635 1018 5855 1027
+rect 4753 314 4793 323
+rect 5815 1005 5855 1018
+rect 5815 996 7538 1005
+rect 5815 956 7498 996
+rect 5815 947 7538 956
+rect 5815 363 5855 947
+rect 5815 314 5855 323
+rect 4243 232 4252 272
+rect 4292 232 6256 272
+rect 6296 232 6305 272
+rect 1005 188 1045 197
+rect 0 148 1005 188
+rect 1045 148 7776 188
+rect 1005 139 1045 148
 << labels >>
-flabel metal1 4286 236 4406 268 0 FreeSans 160 0 0 0 A
+flabel metal1 2286 236 2406 268 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 9140 236 9260 268 0 FreeSans 160 0 0 0 A_N
+flabel metal1 7140 236 7260 268 0 FreeSans 160 0 0 0 A_N
 port 2 nsew signal input
-flabel metal1 5210 236 5330 268 0 FreeSans 160 0 0 0 B
+flabel metal1 3210 236 3330 268 0 FreeSans 160 0 0 0 B
 port 3 nsew signal input
-flabel metal1 6212 236 6292 268 0 FreeSans 160 0 0 0 B_N
+flabel metal1 4212 236 4292 268 0 FreeSans 160 0 0 0 B_N
 port 4 nsew signal input
-flabel metal1 6242 940 6362 972 0 FreeSans 160 0 0 0 C
+flabel metal1 4242 940 4362 972 0 FreeSans 160 0 0 0 C
 port 5 nsew signal input
-flabel metal1 7184 940 7304 972 0 FreeSans 160 0 0 0 C_N
+flabel metal1 5184 940 5304 972 0 FreeSans 160 0 0 0 C_N
 port 6 nsew signal input
-flabel metal1 7809 310 7819 342 0 FreeSans 160 0 0 0 Y
+flabel metal1 5809 310 5819 342 0 FreeSans 160 0 0 0 Y
 port 7 nsew signal output
-flabel metal1 5685 310 5695 342 0 FreeSans 160 0 0 0 Y_N
+flabel metal1 3685 310 3695 342 0 FreeSans 160 0 0 0 Y_N
 port 8 nsew signal output
-flabel metal2 0 148 9792 188 0 FreeSans 160 0 0 0 VBN
+flabel metal2 0 148 7776 188 0 FreeSans 160 0 0 0 VBN
 port 9 nsew analog bidirectional
-flabel metal2 0 1324 9792 1364 0 FreeSans 160 0 0 0 VBP
+flabel metal2 0 1324 7776 1364 0 FreeSans 160 0 0 0 VBP
 port 10 nsew analog bidirectional
-flabel metal1 0 712 9792 800 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 712 7776 800 0 FreeSans 160 0 0 0 VDD
 port 11 nsew power bidirectional
-flabel metal1 0 -44 9792 44 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -44 7776 44 0 FreeSans 160 0 0 0 VSS
 port 12 nsew ground bidirectional
-flabel metal1 0 1468 9792 1556 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 1468 7776 1556 0 FreeSans 160 0 0 0 VSS
 port 12 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 9792 1512
+string FIXED_BBOX 0 0 7776 1512
 string generator gen/yt.tcl, do not edit
 string LEFclass BLOCK
 string LEFsymmetry Y

@@ -84,7 +84,7 @@ test committed-cells {areas and functions of the buffer and the maj3} -body {
         list [dict get $cell name] [yt::liberty::plain [dict get $cell area]] \
              [dict get $cell functions]
     }
-} -result {{yt_buf_x1 177.8112 {Y A Y_N !A}} {yt_maj3_x1 370.1376 {Y {(A & B) | (A & C) | (B & C)} Y_N {!((A & B) | (A & C) | (B & C))}}}}
+} -result {{yt_buf_x1 101.6064 {Y A Y_N !A}} {yt_maj3_x1 293.9328 {Y {(A & B) | (A & C) | (B & C)} Y_N {!((A & B) | (A & C) | (B & C))}}}}
 
 test committed-bias-left-out {VBN and VBP are no pin of the Liberty} -body {
     set out [write_to $limits_path $project yt_buf_x1]

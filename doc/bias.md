@@ -13,8 +13,8 @@ the layouts of yt_bias and of the logic cells.
 ## 2. Circuit
 
 The cell has five parts, listed below with their devices. Every nMOS and pMOS is a sg13_lv
-device, the tail copies are the 0.60 by 8.00 µm tail of yt_buf_x1, and the pair copies its
-0.15 by 0.25 µm pair.
+device, the tail copies are the 0.60 by 8.00 µm tail of yt_buf_x1, the pair copies its
+0.22 by 0.38 µm pair, and the replica's loads are its 1.40 by 2.80 µm loads.
 
 | part | devices | what it does |
 |---|---|---|
@@ -36,7 +36,7 @@ replica's offset.
 
 ## 3. Layout
 
-gen/cells/yt_bias.tcl draws the cell from Magic's device generators on the template, 281.76 by
+gen/cells/yt_bias.tcl draws the cell from Magic's device generators on the template, 282.72 by
 7.56 µm, with the rails, bias tracks and ptap1 strips of every yt cell. Every nMOS stands in
 one row of the lower half inside one ptap1 ring. Tails and the regulator's tail stand with
 their gate strips on the VBN track, which their Via1s meet directly, and the regulator's input

@@ -12,15 +12,18 @@ lvs, pex, lef and original in `signoff run signoff/yt.toml`.
 | yt_fill | filler and spacer | rails, ptap1 strips and bias tracks, 1.44 µm wide, so that one yt_fill between a yt cell and a kit cell keeps NW.b1 |
 | yt_buf_x1 | Y = A, Y_N = !A | tail on VBN, one source-coupled pair, two loads on VBP in NWell islands tied to their drains |
 | yt_maj3_x1 | Y = maj(A, B, C), Y_N = !Y | the merged maj3 of the STSCL paper, Section IV-C: tail, A pair and two B pairs in the lower ring, the C pair in an upper ring between the load islands |
-| yt_bias | replica bias of a row, IREF and VREF in, VBN and VBP out | the circuit of cdl/yt_bias.cdl, 281.76 µm wide: every nMOS in one lower ring, the pMOS in VDD wells beside the replica's load island on R2 and two MCF islands on the IREF node, and its inner nets on Metal3 tracks |
+| yt_bias | replica bias of a row, IREF and VREF in, VBN and VBP out | the circuit of cdl/yt_bias.cdl, 282.72 µm wide: every nMOS in one lower ring, the pMOS in VDD wells beside the replica's load island on R2 and two MCF islands on the IREF node, and its inner nets on Metal3 tracks |
 
 The device sizes are those that the sizing study chose (the yt sizing study, Section 1). The
 tails are 8.00 µm long, 0.60 µm wide in yt_buf_x1 and 0.62 µm in yt_maj3_x1, and the loads are
-1.00 µm wide, 2.00 µm long in yt_buf_x1 and 2.25 µm in yt_maj3_x1. The pair of yt_buf_x1 is
-0.15 by 0.25 µm, and the A, B and C pairs of yt_maj3_x1 are 0.40 by 0.20, 0.25 by 0.25 and
-0.25 by 0.30 µm. The narrow, short pairs keep the swing of both cells at tt_100p, the longer
+1.40 µm wide, 2.80 µm long in yt_buf_x1 and 3.11 µm in yt_maj3_x1. The pair of yt_buf_x1 is
+0.22 by 0.38 µm. Each device of the A, B and C pairs of yt_maj3_x1 is drawn as three fingers in
+series, each finger 0.34 by 0.49, 0.15 by 0.69 and 0.43 by 0.65 µm, and cdl/yt_maj3_x1.cdl lists
+the three fingers of each device with their inner nets. On this kit a short device has a higher
+threshold than a long one, so three short fingers in series keep the strength that holds the
+swing of yt_maj3_x1 at tt_100p while they give the device more area to match with. The longer
 maj3 loads and the wider maj3 tail make up for the current that its three levels steer less
-well, and the long tails give each gate's current the area that its matching needs.
+well. yt_buf_x1 is 13.44 µm wide and yt_maj3_x1 38.88 µm.
 
 yt_bias copies the tail, pair and load of yt_buf_x1 into its reference and replica, and the
 rest of its devices have the sizes of cdl/yt_bias.cdl. The yt replica bias describes its

@@ -81,10 +81,10 @@ generator printed the room below for the default drawing.
 
 | figure | value |
 |---|---|
-| width of yt_maj3_x1 | 20.16 µm |
+| width of yt_maj3_x1 | 38.88 µm |
 | room under the VDD rail, after M1.e | 0.28 µm |
-| room under the upper ptap1 strip, after M1.e | 1.135 µm |
-| room beside the left and right load islands, after NW.f | 6.615 and 0.025 µm |
+| room under the upper ptap1 strip, after M1.e | 0.98 µm |
+| room beside the left and right load islands, after NW.f | 12.925 and 4.075 µm |
 
 The three-level stack therefore fits in 7.56 µm, and the height stays at two CoreSite rows.
 The room in height bounds the width of the level devices. The A and B pairs share the lower
@@ -158,9 +158,9 @@ and the pSD that Magic grows past the side edges.
 |---|---|---|---|
 | yt_tap | 2.88 µm | 21.77 µm² | 23.52 µm² |
 | yt_fill | 1.44 µm | 10.89 µm² | 12.00 µm² |
-| yt_buf_x1 | 12.96 µm | 97.98 µm² | 104.16 µm² |
-| yt_maj3_x1 | 20.16 µm | 152.41 µm² | 161.76 µm² |
-| yt_bias | 281.76 µm | 2130.11 µm² | 2254.56 µm² |
+| yt_buf_x1 | 13.44 µm | 101.61 µm² | 108.00 µm² |
+| yt_maj3_x1 | 38.88 µm | 293.93 µm² | 311.52 µm² |
+| yt_bias | 282.72 µm | 2137.36 µm² | 2262.20 µm² |
 
 yt_bias copies the generator's tail, pair and load sizes into its reference and replica, and
 the room tests draw it too at each size they try.
@@ -338,6 +338,11 @@ yt_fill has no NWell. Each output of yt_buf_x1 thus gains 10.2 fF, and each outp
 yt_maj3_x1 10.4 fF; the IREF node gains 120.3 fF, R2 19.5 fF and VDD of yt_bias 155.4 fF.
 The fanout-one delay of yt_buf_x1 at tt_10n grew from 86 ns to 215 ns in the delay bench,
 and tests/junctions.test compares the growth with ln2·ΔC·V_SW/ISS.
+
+The mismatch sizing step changed the loads to 1.40 by 2.80 µm in yt_buf_x1 and 1.40 by 3.11 µm
+in yt_maj3_x1 and the replica's to those of yt_buf_x1. In the `make netlists` run of that step
+each output of yt_buf_x1 carries 11.41 fF, each output of yt_maj3_x1 11.71 fF and R2 23.23 fF,
+and the other islands of the table are unchanged.
 
 ### 7.4 Junction at each load size
 
