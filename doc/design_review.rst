@@ -1079,11 +1079,11 @@ now names both refusals.
 12. Findings of the resized gates in yt_bias
 ============================================
 
-The failing case below came up when the gates were resized to a tail of 1.10 by 18.00 µm, a
-pair of 0.23 by 0.47 µm and loads of 1.40 by 2.80 µm, which yt_bias copies into its replica,
-reference and current sources. The figures are from sign-off's drc check on the cells that
-``make views`` drew at the committed sizes and at the two other parameter files that the row
-names.
+The failing case below came up when the gates were resized, in the mismatch sizing step, to a
+tail of 1.10 by 18.00 µm, a pair of 0.23 by 0.47 µm and loads of 1.40 by 2.80 µm, which yt_bias
+copies into its replica, reference and current sources. That set was later changed (Section
+13). The figures are from sign-off's drc check on the cells that ``make views`` drew at that
+set and at the two other parameter files that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -1106,7 +1106,104 @@ names.
        the height that both cover and share one Via2, and a track on which shapes of one net
        neither touch nor keep the space, with no other shape of the net filling the gap, is
        refused like a clash. A net that no track takes still stops the generator, now naming
-       the two shapes of its own net. The drc check passes at the committed sizes, at a tail of
-       0.80 by 10.70 µm and at the sizes before the resize with one finger in each level.
+       the two shapes of its own net. The drc check passed at that set, at a tail of 0.80 by
+       10.70 µm and at the sizes before the resize with one finger in each level, and it
+       passes at the final sizes in the sign-off run of the step.
      - tests/route.test, the notch, covered, joins-limit, via-places-limit, route-near-stubs,
        route-own-track and route-own-none cases; sign-off's drc check.
+
+13. Findings of the mismatch sizing
+===================================
+
+The failing cases below came up while the devices of yt_buf_x1 and yt_maj3_x1 were sized for
+the swing under mismatch. The sign-off figures are those of ``signoff run signoff/yt.toml``
+and ``signoff sim`` on the project netlists in this step, and the study figures those of the
+sizing study (the yt sizing study, Sections 5 and 6). Scratch scripts outside the project, which
+searched the sizes with a bias free of mismatch, led to the candidates of the study; the one
+figure of the table that comes from them says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - On this kit a short sg13_lv_nmos has a far higher threshold than a long one: at 10 nA,
+       tt and a V_DS of 0.2 V its V_GS is 229 mV at 0.15 by 0.25 µm and 152 mV at 0.60 by
+       1.00 µm, in a scratch ngspice sweep of this step. A larger
+       single level device of yt_maj3_x1 is therefore stronger, lifts the common source of its
+       stack at tt_100p and loses the maj3 swing there, so the level devices could not gain
+       matching area as one device.
+     - high
+     - Each level device is drawn as three short fingers in series. Three fingers keep the
+       strength of one finger three times narrower and carry nine times its area.
+     - The sizing study's candidates with one and with three fingers (the yt sizing study,
+       Section 3); lvs of yt_maj3_x1 and tests/generator.test for the drawing.
+   * - 2
+     - The pass mark 4 n_n U_T took n_n from the pair of yt_buf_x1 alone, but any output may
+       drive a maj3 level, whose short device had a larger slope factor: at the earlier sizes
+       1.32 against 1.24 at tt_10n, which put the mark 8 mV low for a maj3 input.
+     - high
+     - The swing bench takes the greatest slope factor of the buffer pair and one finger of
+       each maj3 level, each a lone device at ISS / 10. At the new sizes the four lie within
+       0.05 of each other.
+     - tests/bias.test, swing-slope-greatest, swing-slope-current, swing-slope-missing and
+       swing-garbled-slope; tests/benches.test, sizes-swing.
+   * - 3
+     - The tail of yt_maj3_x1 keeps about 63 mV of V_DS at ss_10n, under the 4 U_T that the
+       mismatch sizing issue asks. Its three levels, whose gates all stand at VDD on the path
+       that conducts, act as one long device; one weak enough for the maj3 swing and its rings
+       at tt_100p leaves the tail less than 4 U_T at ss_10n, and one strong enough for the tail
+       loses the swing at tt_100p.
+     - high
+     - None found in the template and topology. The tail of yt_buf_x1 keeps its 4 U_T.
+     - The sizing study's tail figures and its verdict (the yt sizing study, Sections 3 and 5);
+       ``unbuilt:review5:finding_3``.
+   * - 4
+     - The tail dominates the spread at tt_10n, but a larger tail puts more gate capacitance on
+       VBN and breaks the start-up: with the other new sizes, a tail of 0.80 by 12.00 µm gave
+       -10.7 mV under mismatch at tt_10n and missed bias_startup at ss_10n by 39.4 mV, and one
+       of 1.10 by 18.00 µm gave -6.0 mV, missed bias_startup at tt_10n and ss_10n, and left the
+       bias bench without an operating point at ss_100p. The VBN loop's phase margin at tt_10n
+       fell from 53.5 to 35.0 degrees.
+     - high
+     - The tail stays 0.60 by 8.00 µm, which keeps every bias row that passed, and
+       swing_margin_mismatch stays on signoff/pending at -21.4 mV. A start-up that does not
+       slow with the tails' capacitance would let the tail grow.
+     - ``yt:spec:swing_margin_mismatch``, ``unbuilt:review3:finding_2``.
+   * - 5
+     - A longer load at the largest width that the template holds, 1.40 by 7.00 µm, put VBP at
+       ss_10n at 0.063 V, under the range of the bias amplifier, and the bias bench stopped on
+       its sweep there. The load's area therefore cannot grow at a lower W/L.
+     - medium
+     - The load keeps W/L 0.5 at 1.40 by 2.80 µm. Two loads in parallel in one island would
+       double its area at the same W/L; the generator does not draw that yet.
+     - ``unbuilt:review5:finding_5``.
+   * - 6
+     - Under mismatch many self-fed rings lose their state. In the swing bench's samples of the
+       earlier sizes, 67 rings settled under 0 mV and 41 flipped into the other state, most of
+       them maj3 rings with the complement on B, and a lone maj3 ring that starts under about
+       55 mV settles at zero swing. swing_chain_margin judges the nominal rings only.
+     - high
+     - None in this step. The row swing_margin_mismatch judges each gate's own margin under
+       mismatch, and it is open.
+     - ``unbuilt:review5:finding_6``.
+   * - 7
+     - The operating point of the swing bench fails in some mismatch samples at 100 pA: at the
+       new sizes 2 of 30 samples at tt_100p and 2 of 30 at ss_100p, where ``signoff sim``
+       reports the row unmeasured. Sign-off judges the samples at tt_10n only, where all 30
+       solve.
+     - medium
+     - None in this step.
+     - ``unbuilt:review5:finding_7``.
+   * - 8
+     - The lone-ring operating point of tests/swing_sim.test, with .nodeset at the ring's state,
+       lands on the zero-swing solution at the new sizes, while both transients agree with the
+       bench.
+     - low
+     - Kept as a listed miss of tests/misses.txt, which tests/all.tcl prints without failing.
+     - tests/swing_sim.test, ring-operating-point.
