@@ -14,7 +14,7 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 NWELL_EDGE   := $(shell sed -n 's/^ *variable nwell_edge *\([0-9.]*\).*/\1/p' gen/template.tcl)
 ISLAND_SPACE := $(shell sed -n 's/^ *variable island_space *\([0-9.]*\).*/\1/p' gen/template.tcl)
 
-.PHONY: all build views lib netlists junction-table test unit wells signoff sizing clean
+.PHONY: all build views lib netlists junction-table test unit wells signoff sizing decomposition clean
 
 # ----------------------------------------------------------------------------
 # Cells and views at the defaults
@@ -131,6 +131,28 @@ $(filter build/sizing/drawn/%,$(FIGURES)): build/netlist/.stamp
 # A schematic candidate runs with the junctions of its own drawn islands
 $(foreach name,$(SCHEMATIC),$(eval \
     $(filter build/sizing/$(name)/%,$(FIGURES)): build/sizing/$(name)/area.txt))
+
+# ----------------------------------------------------------------------------
+# Decomposition of the swing under mismatch by device group, not part of
+# make test; DECOMPOSED names the candidates
+# ----------------------------------------------------------------------------
+
+DECOMPOSED ?= drawn before
+PARTS      := $(foreach name,$(DECOMPOSED),$(foreach corner,$(CORNERS),build/sizing/$(name)/decomposition_$(corner)/parts.txt))
+
+decomposition: build/sizing/decomposition.md
+
+build/sizing/decomposition.md: $(PARTS)
+	tclsh study/sizing.tcl decomposition $(DECOMPOSED) > $@
+
+# Each corner takes the pass mark and the bias of its measure, and a
+# schematic candidate the yt_bias of its area step
+define decomposition_rule
+build/sizing/$(1)/decomposition_$(2)/parts.txt: build/sizing/$(1)/$(2)/figures.txt $(STUDY)
+	tclsh study/sizing.tcl decompose $(1) $(2)
+endef
+$(foreach name,$(DECOMPOSED),$(foreach corner,$(CORNERS),\
+    $(eval $(call decomposition_rule,$(name),$(corner)))))
 
 clean:
 	rm -rf build

@@ -3,12 +3,15 @@
 # ============================================================================
 #
 # Run from the project root as
-#   tclsh study/sizing.tcl measure CANDIDATE CORNER   one candidate at one corner
-#   tclsh study/sizing.tcl area CANDIDATE             its area and output junctions
-#   tclsh study/sizing.tcl table                      the table of every result
+#   tclsh study/sizing.tcl measure CANDIDATE CORNER     one candidate at one corner
+#   tclsh study/sizing.tcl area CANDIDATE               its area and output junctions
+#   tclsh study/sizing.tcl table                        the table of every result
+#   tclsh study/sizing.tcl decompose CANDIDATE CORNER   mismatch by device group
+#   tclsh study/sizing.tcl decomposition CANDIDATE ...  the table of decompositions
 # `make sizing` runs every candidate of study/candidates.txt at every corner in
-# parallel and writes build/sizing/table.md. The candidate named drawn takes
-# its sizes from gen/params.tcl and its netlists from `make netlists`.
+# parallel and writes build/sizing/table.md, and `make decomposition` writes
+# build/sizing/decomposition.md. The candidate named drawn takes its sizes
+# from gen/params.tcl and its netlists from `make netlists`.
 
 namespace eval yt::sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -34,7 +37,7 @@ namespace eval yt::sizing {
     variable swing        0.150          ;# replica target, VDD less the output's 0
     variable cells        {yt_buf_x1 yt_maj3_x1}
     variable outputs      {Y Y_N}        ;# nets of the load islands
-    variable samples      30             ;# mismatch samples at the tt corners
+    variable samples      30             ;# mismatch samples at each corner
     variable seed         1
     variable least_margin 0              ;# mV, rows swing_margin and swing_margin_mismatch
     variable tail_limit   10             ;# percent, row bias_tail_error
@@ -44,8 +47,24 @@ namespace eval yt::sizing {
     variable level_one    0.015          ;# V under VDD, the lowest output 1 of the levels
     variable settle_runs  8              ;# vectors runs at most for the driven levels
     variable settled      0.0002         ;# V, levels that move less have settled
+    variable held_limit   0.040          ;# V, IREF node from VREF in the decomposition
+    variable tail_corner  ss_10n         ;# corner of the tail's V_DS limit
+    variable tail_vds_ut  4              ;# least tail V_DS there, in U_T
     variable boltzmann    1.380649e-23
     variable charge       1.602176634e-19
+
+    # Mismatch groups, each switched by the deck parameter mm_GROUP, and the
+    # gate nets that place a logic cell's device in its group; every device
+    # of yt_bias is in the group bias
+    variable groups {tail pair level1 level2 level3 load bias}
+    variable placement {
+        yt_buf_x1   {VBN tail  A pair  A_N pair  VBP load}
+        yt_maj3_x1  {VBN tail  A level1  A_N level1  B level2  B_N level2  C level3
+                     C_N level3  VBP load}
+    }
+
+    # Runs of the decomposition: one group at a time, then every device
+    variable parts {tail pair level1 level2 level3 load bias whole}
 }
 
 # ============================================================================
@@ -188,17 +207,31 @@ proc yt::sizing::level {value} {
     return [expr {$value ? "hi" : "lo"}]
 }
 
-# Parameters of a deck: ISS, VDD, the candidate's sizes in micrometres and,
-# for the schematic cells, the junction of each output island in farads.
-# The project netlists carry their junctions already, so a candidate on
-# them that brings junctions of its own stops the study.
-proc yt::sizing::parameters {candidate corner netlist} {
+# Parameters of a deck: ISS, VDD, the candidate's sizes in micrometres, the
+# switch mm_GROUP of each mismatch group, 1 for the groups that mismatch
+# names and 0 for the others, where all names every group, and, for the
+# schematic cells, the junction of each output island in farads. The project
+# netlists carry their junctions already, so a candidate on them that brings
+# junctions of its own stops the study.
+proc yt::sizing::parameters {candidate corner netlist {mismatch all}} {
     variable vdd
     variable sizes
     variable junctions
+    variable groups
     set params [list "iss=[dict get $corner iss]" "vdd=$vdd"]
     foreach size $sizes {
         lappend params "$size=[dict get $candidate $size]u"
+    }
+    if {$mismatch eq "all"} {
+        set mismatch $groups
+    }
+    foreach group $mismatch {
+        if {$group ni $groups} {
+            error "sizing: no mismatch group '$group'"
+        }
+    }
+    foreach group $groups {
+        lappend params "mm_$group=[expr {$group in $mismatch}]"
     }
     foreach {parameter cell} $junctions {
         set given [dict exists $candidate $parameter]
@@ -222,7 +255,7 @@ proc yt::sizing::parameters {candidate corner netlist} {
 }
 
 # Lines common to every deck: models, cells, sizes and supplies.
-proc yt::sizing::header {title candidate corner netlist library {options ""}} {
+proc yt::sizing::header {title candidate corner netlist library {options ""} {mismatch all}} {
     variable cells
     set lines [list "* $title" ".lib cornerMOSlv.lib $library"]
     if {$netlist eq "schematic"} {
@@ -232,7 +265,7 @@ proc yt::sizing::header {title candidate corner netlist library {options ""}} {
             lappend lines ".include $cell.spice"
         }
     }
-    lappend lines ".param [join [parameters $candidate $corner $netlist] { }]"
+    lappend lines ".param [join [parameters $candidate $corner $netlist $mismatch] { }]"
     lappend lines [string trim ".options gmin=1e-15 reltol=1e-6 $options"]
     lappend lines ".temp [dict get $corner temp]"
     lappend lines "" "VDD vdd 0 {vdd}" "VHI hi 0 {vdd}" "VLO lo 0 {vdd-0.15}"
@@ -426,21 +459,114 @@ proc yt::sizing::delay_deck {candidate corner netlist bias} {
 proc yt::sizing::mismatch_deck {candidate corner netlist vbn vbp} {
     variable samples
     variable seed
-    variable vdd
-    variable swing
     set lines [header "yt sizing study, mismatch, [dict get $corner name]" \
                    $candidate $corner $netlist mos_[dict get $corner process]_mismatch \
                    "seed=$seed"]
-    lappend lines "VBN vbn 0 $vbn" "VBP vbp 0 $vbp" \
-        "VA a 0 {vdd}" "VAN an 0 {vdd-0.15}" \
-        "VB b 0 {vdd}" "VBB bn 0 {vdd-0.15}" \
-        "VC c 0 {vdd}" "VCN cn 0 {vdd-0.15}"
+    lappend lines "VBN vbn 0 $vbn" "VBP vbp 0 $vbp" {*}[sample_sources]
     for {set sample 0} {$sample < $samples} {incr sample} {
         lappend lines \
             "XB$sample a an yb$sample ynb$sample vbn vbp vdd 0 yt_buf_x1" \
             "XM$sample a an b bn c cn ym$sample ynm$sample vbn vbp vdd 0 yt_maj3_x1"
     }
-    lappend lines "" ".control" "set noaskquit"
+    lappend lines {*}[sample_control] ".end"
+    return [join $lines "\n"]
+}
+
+# The decomposition deck of one sample: a block of a yt_bias fed by ISS from
+# VDD and a VREF of VDD less 150 mV, as sign-off's fixture has it, biasing
+# one yt_buf_x1 and one yt_maj3_x1 that run every vector. Only the named
+# groups draw their mismatch, and the bias group is every device of yt_bias.
+# Sample k takes seed k + 1, and the solution starts from the VBN and VBP
+# that the measure's bias deck gives.
+#
+# Where Newton, gmin and source stepping fail, ngspice falls back on a
+# transient op, which it runs for 10 us unless told otherwise. At 100 pA
+# that is far short of the bias loops' settling: in trial runs it left VBN
+# at 45 mV in a deck of 30 blocks, where one block solves at 22 mV, and the
+# IREF node of one block 55 to 100 mV under VREF. The deck runs it for
+# 100 ms in steps of 10 us, which left the IREF node of those blocks within
+# 0.04 mV of the solution that a sweep reached without it. Each sample is a
+# run of its own, which converges more often than a deck of 30 blocks.
+#
+# The vectors are the steps of a DC sweep of VSEL from 0 to 8, each step
+# starting from the solution of the one before; in the deck of 30 blocks,
+# eight operating points from scratch took four times as long for the same
+# swings to the printed digits. The first step repeats the first vector and
+# is left out, so that Newton refines a transient op's state before a step
+# is read. Forward, step s takes the vector of code s - 1, and in reverse
+# code 8 - s.
+proc yt::sizing::decomposition_deck {candidate corner netlist mismatch sample bias
+                                     {direction forward}} {
+    variable seed
+    set lines [header "yt sizing study, decomposition, mismatch on [join $mismatch { }],\
+                       [dict get $corner name], sample $sample, $direction" \
+                   $candidate $corner $netlist mos_[dict get $corner process]_mismatch \
+                   "seed=[expr {$seed + $sample}]" $mismatch]
+    lappend lines ".nodeset v(vbn)=[dict get $bias vbn_v] v(vbp)=[dict get $bias vbp_v]"
+
+    # Inputs from the bits of the code, A the highest
+    switch -- $direction {
+        forward {set code "max(v(sel)-1,0)"}
+        reverse {set code "min(8-v(sel),7)"}
+        default {error "sizing: no sweep direction '$direction'"}
+    }
+    set bits [list \
+        "floor($code/4+0.1)" \
+        "(floor($code/2+0.1)-2*floor($code/4+0.1))" \
+        "(floor($code+0.1)-2*floor($code/2+0.1))"]
+    lappend lines ".include yt_bias.spice" "VREF vref 0 {vdd-0.15}" "VSEL sel 0 0"
+    foreach {true false} {a an b bn c cn} bit $bits {
+        lappend lines "B[string toupper $true] $true 0 V = {vdd} - 0.15 * (1 - $bit)" \
+                      "B[string toupper $false] $false 0 V = {vdd} - 0.15 * $bit"
+    }
+
+    # Block
+    lappend lines \
+        "IREF vdd iref {iss}" \
+        "XR iref vref vbn vbp vdd 0 yt_bias" \
+        "XB a an yb ynb vbn vbp vdd 0 yt_buf_x1" \
+        "XM a an b bn c cn ym ynm vbn vbp vdd 0 yt_maj3_x1"
+
+    # Swings in the sense each vector asks for, named as in the mismatch
+    # deck, and the distance of the IREF node from VREF
+    lappend lines "" ".control" "set noaskquit" "optran 1 1 1 10u 100m 0" "dc VSEL 0 8 1" \
+        "let maj3 = v(ym)-v(ynm)" "let buffer = v(yb)-v(ynb)" "let held = v(iref)-v(vref)"
+    set index 0
+    foreach vector [vectors] {
+        lassign $vector a b c high
+        set step [expr {$direction eq "forward" ? $index + 1 : 8 - $index}]
+        set sign [expr {$high ? "" : "-"}]
+        lappend lines "let m${index}_$sample = ${sign}maj3\[$step\]" "print m${index}_$sample" \
+                      "let iref${index}_$sample = held\[$step\]" "print iref${index}_$sample"
+        if {$index == 0 || $index == 7} {
+            set sign [expr {$a ? "" : "-"}]
+            lappend lines "let b${index}_$sample = ${sign}buffer\[$step\]" \
+                          "print b${index}_$sample"
+        }
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines "\n"]
+}
+
+# Input sources of the sampled cells, one pair an input of yt_maj3_x1; the
+# buffer takes A.
+proc yt::sizing::sample_sources {} {
+    return {
+        "VA a 0 {vdd}" "VAN an 0 {vdd-0.15}"
+        "VB b 0 {vdd}" "VBB bn 0 {vdd-0.15}"
+        "VC c 0 {vdd}" "VCN cn 0 {vdd-0.15}"
+    }
+}
+
+# Control lines of the sampled cells: every vector in turn, and the swing
+# of each maj3 copy in the sense the vector asks for, and of each buffer
+# copy at the vectors 0 and 7, where A is 0 and 1.
+proc yt::sizing::sample_control {} {
+    variable samples
+    variable vdd
+    variable swing
+    set lines [list "" ".control" "set noaskquit"]
     set index 0
     foreach vector [vectors] {
         lassign $vector a b c high
@@ -459,8 +585,8 @@ proc yt::sizing::mismatch_deck {candidate corner netlist vbn vbp} {
         }
         incr index
     }
-    lappend lines ".endc" ".end"
-    return [join $lines "\n"]
+    lappend lines ".endc"
+    return $lines
 }
 
 # ============================================================================
@@ -561,11 +687,11 @@ proc yt::sizing::spread_pct {currents iss} {
     return [greatest $distances]
 }
 
-# Mean less three sigma of the per-sample margins (sample standard deviation).
-proc yt::sizing::mean_less_3sigma {values} {
+# Mean and sample standard deviation of the per-sample values.
+proc yt::sizing::mean_sigma {values} {
     set count [llength $values]
     if {$count < 2} {
-        error "sizing: mean less three sigma needs two samples or more, not $count"
+        error "sizing: mean and sigma need two samples or more, not $count"
     }
     set sum 0.0
     foreach value $values {
@@ -576,7 +702,24 @@ proc yt::sizing::mean_less_3sigma {values} {
     foreach value $values {
         set squares [expr {$squares + ($value - $mean) ** 2}]
     }
-    return [expr {$mean - 3.0 * sqrt($squares / ($count - 1))}]
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+}
+
+# Mean less three sigma of the per-sample margins.
+proc yt::sizing::mean_less_3sigma {values} {
+    lassign [mean_sigma $values] mean sigma
+    return [expr {$mean - 3.0 * $sigma}]
+}
+
+proc yt::sizing::root_sum_squares {values} {
+    if {[llength $values] == 0} {
+        error "sizing: root sum of squares of no values"
+    }
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + $value ** 2}]
+    }
+    return [expr {sqrt($squares)}]
 }
 
 # ============================================================================
@@ -672,8 +815,9 @@ proc yt::sizing::reduce {raw corner} {
     return $result
 }
 
-# Per-sample least margin of the mismatch run, then mean less three sigma.
-proc yt::sizing::reduce_mismatch {output mark_mv} {
+# The least swing of the buffer and of the maj3 copy of each sample of a
+# mismatch or decomposition run, in mV, a pair a sample.
+proc yt::sizing::sample_swings {output} {
     variable samples
     set names [list]
     for {set sample 0} {$sample < $samples} {incr sample} {
@@ -683,15 +827,46 @@ proc yt::sizing::reduce_mismatch {output mark_mv} {
         lappend names b0_$sample b7_$sample
     }
     set raw [figures $output $names]
-    set margins [list]
+    set result [list]
     for {set sample 0} {$sample < $samples} {incr sample} {
-        set swings [list]
-        foreach name [list b0 b7 m0 m1 m2 m3 m4 m5 m6 m7] {
-            lappend swings [dict get $raw ${name}_$sample]
+        set pair [list]
+        foreach cell {{b0 b7} {m0 m1 m2 m3 m4 m5 m6 m7}} {
+            set swings [lmap name $cell {dict get $raw ${name}_$sample}]
+            lappend pair [expr {[least $swings] * 1000}]
         }
-        lappend margins [expr {[least $swings] * 1000 - $mark_mv}]
+        lappend result $pair
     }
+    return $result
+}
+
+# Per-sample least margin of the mismatch run, then mean less three sigma.
+proc yt::sizing::reduce_mismatch {output mark_mv} {
+    set margins [lmap pair [sample_swings $output] {
+        expr {[least $pair] - $mark_mv}
+    }]
     return [mean_less_3sigma $margins]
+}
+
+# Figures of one decomposition run, in mV: the sigma of each cell's least
+# swing over the samples, and the mean, sigma and mean less three sigma of
+# each sample's least margin.
+proc yt::sizing::reduce_part {output mark_mv} {
+    set buffers [list]
+    set maj3s [list]
+    set margins [list]
+    foreach pair [sample_swings $output] {
+        lassign $pair buffer maj3
+        lappend buffers $buffer
+        lappend maj3s $maj3
+        lappend margins [expr {[least $pair] - $mark_mv}]
+    }
+    lassign [mean_sigma $margins] mean sigma
+    return [dict create \
+                buf_sigma_mv    [lindex [mean_sigma $buffers] 1] \
+                maj3_sigma_mv   [lindex [mean_sigma $maj3s] 1] \
+                margin_mean_mv  $mean \
+                margin_sigma_mv $sigma \
+                margin_3sigma_mv [expr {$mean - 3.0 * $sigma}]]
 }
 
 # Inputs driven by the row's own cells: each run drives every input with the
@@ -791,19 +966,17 @@ proc yt::sizing::measure {name corner_name} {
     set raw [dict merge $raw [figures $output {delay_rise delay_fall crossing_gain}]]
     set result [reduce $raw $corner]
 
-    if {[dict get $corner process] eq "tt"} {
-        set output [run_deck $folder mismatch [mismatch_deck $candidate $corner $netlist \
-                       [dict get $result vbn_v] [dict get $result vbp_v]]]
-        dict set result mismatch_margin_mv \
-            [reduce_mismatch $output [dict get $result mark_mv]]
-    }
+    # Mismatch at every corner, where sign-off judges its tt corners only
+    set output [run_deck $folder mismatch [mismatch_deck $candidate $corner $netlist \
+                   [dict get $result vbn_v] [dict get $result vbp_v]]]
+    dict set result mismatch_margin_mv [reduce_mismatch $output [dict get $result mark_mv]]
 
     write_figures $folder $result
     return $result
 }
 
-proc yt::sizing::write_figures {folder result} {
-    set channel [open [file join $folder figures.txt] w]
+proc yt::sizing::write_figures {folder result {name figures.txt}} {
+    set channel [open [file join $folder $name] w]
     dict for {figure value} $result {
         if {[string is double -strict $value]} {
             set value [format %.6g $value]
@@ -811,6 +984,271 @@ proc yt::sizing::write_figures {folder result} {
         puts $channel [format "%-20s %s" $figure $value]
     }
     close $channel
+}
+
+# ============================================================================
+# Decomposition of the swing under mismatch by device group
+# ============================================================================
+
+# The netlist of one cell with mm_ok={mm_GROUP} appended to each device, its
+# group given by the gate net in a logic cell and the group bias for every
+# device of yt_bias. A device that no gate net places, a line that is no
+# kit MOS, a capacitor or a subcircuit bound, and a group left without a
+# device stop the study.
+proc yt::sizing::place_mismatch {text cell} {
+    variable placement
+    if {$cell eq "yt_bias"} {
+        set rules {}
+        set expected bias
+    } elseif {[dict exists $placement $cell]} {
+        set rules [dict get $placement $cell]
+        set expected [lsort -unique [dict values $rules]]
+    } else {
+        error "sizing: no mismatch groups for cell '$cell'"
+    }
+    set lines [list]
+    set found [dict create]
+    set subcircuits 0
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {[llength $words] == 0 || [string index $first 0] eq "*"} {
+            lappend lines $line
+            continue
+        }
+        switch -glob -- $first {
+            .subckt {
+                if {[lindex $words 1] ne $cell} {
+                    error "sizing: the netlist of $cell holds subcircuit '[lindex $words 1]'"
+                }
+                incr subcircuits
+            }
+            .ends - c* {}
+            x* {
+                set device [lindex $words 0]
+                if {[llength $words] < 6
+                        || [string tolower [lindex $words 5]] ni {sg13_lv_nmos sg13_lv_pmos}} {
+                    error "sizing: $device of $cell is no sg13_lv_nmos or sg13_lv_pmos"
+                }
+                if {[lsearch -nocase -glob $words mm_ok=*] >= 0} {
+                    error "sizing: $device of $cell has its mm_ok already"
+                }
+                set gate [string toupper [lindex $words 2]]
+                if {$cell eq "yt_bias"} {
+                    set group bias
+                } elseif {[dict exists $rules $gate]} {
+                    set group [dict get $rules $gate]
+                } else {
+                    error "sizing: cannot place $device of $cell, whose gate is on\
+                           [lindex $words 2], in a mismatch group"
+                }
+                dict incr found $group
+                append line " mm_ok={mm_$group}"
+            }
+            default {
+                error "sizing: cannot place line $number of $cell in a mismatch group: $line"
+            }
+        }
+        lappend lines $line
+    }
+    if {$subcircuits != 1} {
+        error "sizing: the netlist of $cell holds $subcircuits subcircuits of that name, not 1"
+    }
+    foreach group $expected {
+        if {![dict exists $found $group]} {
+            error "sizing: the netlist of $cell has no device of the group $group"
+        }
+    }
+    return [join $lines "\n"]
+}
+
+# Writes the netlist of a cell with its devices placed into the folder.
+proc yt::sizing::write_placed {source cell folder} {
+    if {![file readable $source]} {
+        error "sizing: $source is missing; run make netlists or make sizing first"
+    }
+    set text [place_mismatch [yt::post::read_text $source] $cell]
+    set channel [open [file join $folder $cell.spice] w]
+    puts $channel "* Written by study/sizing.tcl from $source, each device's mm_ok set"
+    puts $channel "* to the switch of its mismatch group; do not edit."
+    puts $channel $text
+    close $channel
+}
+
+# The netlists of a decomposition in its folder: the project netlists of
+# the drawn cells, or the schematic cells and the extraction of the
+# candidate's yt_bias; returns the kind of netlist and the candidate with
+# its junctions.
+proc yt::sizing::decomposition_netlists {name folder} {
+    variable root
+    variable cells
+    variable junctions
+    set candidate [candidate $name]
+    if {$name eq "drawn"} {
+        foreach cell [concat $cells yt_bias] {
+            write_placed [file join $root build netlist $cell.spice] $cell $folder
+        }
+        return [list extracted $candidate]
+    }
+    if {[string match "does not fit*" [read_area $name]]} {
+        error "sizing: '$name' does not fit, so it has no decomposition"
+    }
+    set record [read_junctions [file join $root build sizing $name junctions.txt]]
+    foreach {parameter cell} $junctions {
+        dict set candidate $parameter [dict get $record $cell]
+    }
+    file copy -force [file join $root study cells.sp] $folder
+    write_placed [file join $root build sizing $name yt_bias.spice] yt_bias $folder
+    return [list schematic $candidate]
+}
+
+# One decomposition run of a candidate at a corner in a folder, a deck a
+# sample: mismatch on the named part, a group or whole, from the ideal
+# replica's bias and under the pass mark of the measure's figures. Returns
+# its figures, the largest distance of the IREF node from VREF in mV and
+# the count of samples swept in reverse.
+#
+# A sample whose IREF node lies beyond held_limit from VREF at any vector
+# runs again with the sweep in reverse, and stops the study if it does so
+# again. Before the deck ran the transient op for long enough, samples at
+# ss_100p gave vectors with the IREF node 55 to 100 mV under VREF and VBN
+# at 81 mV, where a step at the same vector from another start gave the
+# node 6 mV over VREF and VBN at 66 mV. The regulating samples of the trial
+# runs lay within 20 mV of VREF.
+proc yt::sizing::decomposition_run {folder candidate corner netlist part figures} {
+    variable groups
+    variable samples
+    set mismatch [expr {$part eq "whole" ? $groups : [list $part]}]
+    set output ""
+    set distances [list]
+    set reversed 0
+    for {set sample 0} {$sample < $samples} {incr sample} {
+        set name ${part}_$sample
+        set text [run_deck $folder $name [decomposition_deck $candidate $corner $netlist \
+                                              $mismatch $sample $figures]]
+        set held [held_distances $text $sample]
+        if {[lindex $held 0] ne ""} {
+            incr reversed
+            set name ${part}_${sample}_reverse
+            set text [run_deck $folder $name [decomposition_deck $candidate $corner $netlist \
+                                                  $mismatch $sample $figures reverse]]
+            set held [held_distances $text $sample]
+            if {[lindex $held 0] ne ""} {
+                error [format "sizing: yt_bias of %s does not regulate: its IREF node lies\
+                               %.1f mV from VREF at vector %d" \
+                           $folder/$name.sp {*}[lindex $held 0]]
+            }
+        }
+        lappend distances {*}[lindex $held 1]
+        append output $text "\n"
+    }
+    return [dict merge [reduce_part $output [dict get $figures mark_mv]] \
+                [dict create iref_mv [greatest $distances] reversed $reversed]]
+}
+
+# The distance of the IREF node from VREF at each vector of one sample, in
+# mV; returns the first one beyond held_limit with its vector, or "", and
+# the distances.
+proc yt::sizing::held_distances {output sample} {
+    variable held_limit
+    set names [lmap index {0 1 2 3 4 5 6 7} {string cat iref $index _ $sample}]
+    set raw [figures $output $names]
+    set beyond ""
+    set distances [list]
+    foreach name $names index {0 1 2 3 4 5 6 7} {
+        set value [expr {[dict get $raw $name] * 1000}]
+        if {$beyond eq "" && abs($value) > $held_limit * 1000} {
+            set beyond [list $value $index]
+        }
+        lappend distances [expr {abs($value)}]
+    }
+    return [list $beyond $distances]
+}
+
+# Every part of a candidate at a corner, from the figures of its measure;
+# writes parts.txt, a figure a line named PART_FIGURE.
+proc yt::sizing::decompose {name corner_name} {
+    variable root
+    variable parts
+    set corner [corner $corner_name]
+    set figures [read_figures [file join $root build sizing $name $corner_name figures.txt]]
+    foreach {figure what} {mark_mv "pass mark" vbn_v VBN vbp_v VBP} {
+        if {![dict exists $figures $figure] || ![is_number [dict get $figures $figure]]} {
+            error "sizing: '$name' has no $what at $corner_name; run make sizing"
+        }
+    }
+    set folder [file join $root build sizing $name decomposition_$corner_name]
+    file delete -force $folder
+    file mkdir $folder
+    lassign [decomposition_netlists $name $folder] netlist candidate
+
+    set result [dict create]
+    foreach part $parts {
+        dict for {figure value} [decomposition_run $folder $candidate $corner $netlist $part \
+                                     $figures] {
+            dict set result ${part}_$figure $value
+        }
+    }
+    write_figures $folder $result parts.txt
+    return $result
+}
+
+# Markdown tables of the decomposition of each named candidate, a table a
+# candidate: each part at each corner with the count of its samples swept in
+# reverse, and the root sum of squares of the groups' sigmas beside the
+# whole.
+proc yt::sizing::decomposition_table {names} {
+    variable root
+    variable corners
+    variable parts
+    set sigmas {buf_sigma_mv maj3_sigma_mv margin_sigma_mv}
+    set columns {buf_sigma_mv maj3_sigma_mv margin_mean_mv margin_sigma_mv margin_3sigma_mv}
+    set lines [list]
+    foreach name $names {
+        lappend lines "The decomposition of candidate $name, in mV: sigma of each cell's least\
+            swing, and mean, sigma and mean less three sigma of the least margin, with the\
+            samples swept in reverse." "" \
+            "| corner | mismatch on | sigma yt_buf_x1 | sigma yt_maj3_x1 | mean margin |\
+            sigma margin | mean less 3 sigma | reverse sweeps |" \
+            "|---|---|---|---|---|---|---|---|"
+        foreach {corner process iss temp} $corners {
+            set path [file join $root build sizing $name decomposition_$corner parts.txt]
+            set figures [read_figures $path]
+            foreach part $parts {
+                foreach column [concat $columns reversed] {
+                    if {![dict exists $figures ${part}_$column]
+                            || ![is_number [dict get $figures ${part}_$column]]} {
+                        error "sizing: '$path' gives no number for ${part}_$column;\
+                               run make decomposition again"
+                    }
+                }
+            }
+            foreach part $parts {
+                if {$part eq "whole"} {
+                    set row "| $corner | groups, root sum of squares |"
+                    foreach column $sigmas {
+                        set values [lmap group [lrange $parts 0 end-1] {
+                            dict get $figures ${group}_$column
+                        }]
+                        set rss($column) [format " %.2f |" [root_sum_squares $values]]
+                    }
+                    append row $rss(buf_sigma_mv) $rss(maj3_sigma_mv) " |" \
+                        $rss(margin_sigma_mv) " | |"
+                    lappend lines $row
+                }
+                set row "| $corner | [expr {$part eq "whole" ? "every device" : $part}] |"
+                foreach column $columns {
+                    append row [format " %.2f |" [dict get $figures ${part}_$column]]
+                }
+                append row [format " %d |" [dict get $figures ${part}_reversed]]
+                lappend lines $row
+            }
+        }
+        lappend lines ""
+    }
+    return [join [lrange $lines 0 end-1] "\n"]
 }
 
 # ============================================================================
@@ -873,15 +1311,16 @@ proc yt::sizing::write_record {gds record} {
 
 # Width by height of each cell's LEF, in um2, drawn by the generator at the
 # candidate's sizes, and for a schematic candidate the junction record of
-# its output islands beside it; a drawing the template cannot hold gives
-# the generator's message.
+# its output islands and the extraction of its yt_bias beside it; a drawing
+# the template cannot hold gives the generator's message.
 proc yt::sizing::area {name} {
     variable root
     variable cells
     global env
     set folder [file join $root build sizing $name]
     file mkdir $folder
-    file delete [file join $folder area.txt] [file join $folder junctions.txt]
+    file delete [file join $folder area.txt] [file join $folder junctions.txt] \
+        [file join $folder yt_bias.spice]
     if {$name eq "drawn"} {
         set lef [file join $root lef]
     } else {
@@ -899,12 +1338,15 @@ proc yt::sizing::area {name} {
         }
         close $channel
 
-        # Drawing into a fresh views folder, so that no earlier drawing is read
+        # Drawing into a fresh views folder, so that no earlier drawing is
+        # read. yt_bias is drawn too, as the library draws it from the same
+        # parameters, so a candidate whose yt_bias the template cannot hold
+        # does not fit.
         set views [file join $folder views]
         file delete -force $views
         set env(YT_PARAMS) $params
         set env(YT_OUT) $views
-        set env(YT_CELLS) $cells
+        set env(YT_CELLS) [concat $cells yt_bias]
         set status [catch {exec magic -dnull -noconsole -rcfile [yt::sizing::rcfile] \
                                [file join $root gen yt.tcl] 2>@1} output]
         unset env(YT_PARAMS) env(YT_OUT) env(YT_CELLS)
@@ -923,6 +1365,7 @@ proc yt::sizing::area {name} {
         }
         set lef [file join $views lef]
         write_junctions $folder [drawn_junctions $folder $views]
+        extract_bias $folder [file join $views mag yt_bias.mag]
     }
     set result [dict create]
     foreach cell $cells {
@@ -930,6 +1373,36 @@ proc yt::sizing::area {name} {
     }
     write_area $folder $result
     return $result
+}
+
+# The candidate's yt_bias for the decomposition, as Magic extracts it from
+# the generator's drawing into yt_bias.spice. The extraction is taken where
+# the CDL could be, since only the generator knows which devices of yt_bias
+# copy a gate device at the candidate's sizes. Nets without a label keep
+# Magic's names, which ngspice reads, and the DC runs need no capacitance.
+proc yt::sizing::extract_bias {folder mag} {
+    if {![file exists $mag]} {
+        error "sizing: the generator wrote no $mag"
+    }
+    set work [file join $folder extraction]
+    file delete -force $work
+    file mkdir $work
+    set commands [join [list "crashbackups stop" "drc off" [list load $mag -silent] \
+                            "select top cell" "extract do local" "extract all" \
+                            "ext2spice lvs" "ext2spice hierarchy off" \
+                            "ext2spice subcircuit top on" "ext2spice cthresh infinite" \
+                            "ext2spice -o yt_bias.spice" "quit -noprompt"] "\n"]
+    set here [pwd]
+    cd $work
+    set status [catch {exec magic -dnull -noconsole -rcfile [rcfile] << $commands \
+                           >& extract.log} message]
+    cd $here
+    set netlist [file join $work yt_bias.spice]
+    if {$status || ![file exists $netlist]
+            || ![regexp -line {^\.subckt yt_bias\s} [yt::post::read_text $netlist]]} {
+        error "sizing: Magic did not extract $mag, see [file join $work extract.log]"
+    }
+    file copy -force $netlist [file join $folder yt_bias.spice]
 }
 
 # The output islands of each drawn cell: its GDS written by Magic from the
@@ -1080,9 +1553,10 @@ proc yt::sizing::read_figures {path} {
 # Whether a candidate holds the specification's marks at every corner, with
 # every tail of a row on the buffer replica's VBN: the swing margin with
 # ideal inputs and with inputs driven by the row's cells, the swing within
-# the spread of 150 mV, the output levels, the tail error and VBP clear of
-# both supplies; and apart, the margin under mismatch at the tt corners.
-# Returns the nominal and the mismatch verdict, each "holds" or the misses.
+# the spread of 150 mV, the output levels, the tail error, VBP clear of both
+# supplies and, at ss_10n, the tail V_DS of each cell; and apart, the margin
+# under mismatch at every corner. Returns the nominal and the mismatch
+# verdict, each "holds" or the misses.
 proc yt::sizing::verdict {results} {
     variable least_margin
     variable tail_limit
@@ -1091,6 +1565,8 @@ proc yt::sizing::verdict {results} {
     variable spread_limit
     variable level_zero
     variable level_one
+    variable tail_corner
+    variable tail_vds_ut
     set nominal [list]
     set mismatch [list]
     set needed {
@@ -1144,6 +1620,22 @@ proc yt::sizing::verdict {results} {
         set spread [dict get $figures spread_pct]
         if {$spread > $tail_limit} {
             lappend nominal [format "%s tail %.1f %%" $corner $spread]
+        }
+        if {$corner eq $tail_corner} {
+            set limit [expr {$tail_vds_ut * [thermal_voltage [dict get [corner $corner] temp]] \
+                                 * 1000}]
+            foreach {cell figure} {yt_buf_x1 buf_tail_vds_mv yt_maj3_x1 maj3_tail_vds_mv} {
+                if {![dict exists $figures $figure]} {
+                    error "sizing: the result of $corner lacks $figure; run make sizing again"
+                }
+                set vds [dict get $figures $figure]
+                if {![is_number $vds]} {
+                    error "sizing: the result of $corner gives $figure as '$vds', not a number"
+                }
+                if {$vds < $limit} {
+                    lappend nominal [format "%s %s tail V_DS %.1f mV" $corner $cell $vds]
+                }
+            }
         }
         if {[dict exists $figures mismatch_margin_mv]} {
             set margin [dict get $figures mismatch_margin_mv]
@@ -1343,8 +1835,23 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             puts $message
         }
+        decompose {
+            if {[catch {yt::sizing::decompose [lindex $argv 1] [lindex $argv 2]} message]} {
+                puts stderr $message
+                exit 1
+            }
+            puts "sizing: [lindex $argv 1] [lindex $argv 2] decomposed"
+        }
+        decomposition {
+            if {[catch {yt::sizing::decomposition_table [lrange $argv 1 end]} message]} {
+                puts stderr $message
+                exit 1
+            }
+            puts $message
+        }
         default {
-            puts stderr "usage: tclsh study/sizing.tcl measure CANDIDATE CORNER | area CANDIDATE | table"
+            puts stderr "usage: tclsh study/sizing.tcl measure CANDIDATE CORNER | area CANDIDATE\
+                         | table | decompose CANDIDATE CORNER | decomposition CANDIDATE ..."
             exit 2
         }
     }

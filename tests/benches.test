@@ -82,13 +82,17 @@ proc wrapped_bench {deck {changed {}}} {
         }
     }
     set cells [string map $sizes [read_bytes [file join $project study cells.sp]]]
+
+    # Mismatch switches of the cells, which the nominal models ignore
+    set switches ".param mm_tail = 1 mm_pair = 1 mm_level1 = 1 mm_level2 = 1 mm_level3 = 1\
+                  mm_load = 1"
     global junctions
     return [join [list "* benches.test wrapper of [file tail $deck]" \
                       ".lib cornerMOSlv.lib mos_tt" ".temp 25" \
                       ".param vdd = 0.4" ".param iss = 1e-7" \
                       [format ".param junction_buf = %g junction_maj3 = %g" \
                            [dict get $junctions junction_buf] [dict get $junctions junction_maj3]] \
-                      $cells {*}$kept] "\n"]
+                      $switches $cells {*}$kept] "\n"]
 }
 
 # Runs a deck in its own folder under build/tests; returns what ngspice printed.
