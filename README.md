@@ -46,6 +46,9 @@ sizes of study/candidates.txt and the drawn cells at the four corners in ngspice
 build/sizing/table.md. Each schematic candidate carries the junctions of its own drawn NWell
 islands. The yt sizing study reports its last run. It took 2 minutes with `make -j8 sizing`
 on eight cores and is not part of `make test`, which runs the study's unit tests.
+`make decomposition` splits the study's swing under mismatch into its device groups for the
+candidates `drawn` and `before`, each cell under a yt_bias with its own mismatch, and writes
+build/sizing/decomposition.md; it is not part of `make test` either.
 `make junction-table` writes the island and its junction at each load size of the study into
 build/junctions/table.md.
 

@@ -61,24 +61,34 @@ study/candidates.txt at tt_10n, tt_100p, ss_10n and ss_100p (25 °C, VDD = 0.40 
 netlists written from study/cells.sp, which holds the devices and nets of the cells' CDL with
 the candidate's sizes and the junction of each output's NWell island. The candidate `drawn`
 takes the sizes of gen/params.tcl and the project netlists that `make netlists` writes from the
-committed layout, which carry the junction of every island. Each candidate and corner is one
-folder under build/sizing with its decks and logs, each ngspice run has one thread, every deck
-sets gmin to 1e-15 S, and `make -j` shares the runs among the cores.
+committed layout, which carry the junction of every island. The candidate `before` holds the
+sizes that gen/params.tcl gave when the decomposition was added, those of `drawn` in the run of
+Section 6, so that its figures stay when the drawn cells are resized. Each candidate and corner
+is one folder under build/sizing with its decks and logs, each ngspice run has one thread,
+every deck sets gmin to 1e-15 S, and `make -j` shares the runs among the cores.
 
 Each schematic candidate carries the junction of its own drawn islands, so that its delay
-compares with that of the drawn cells. The area step draws both cells with the generator at
-the candidate's sizes, Magic writes the GDS of each, and klayout/islands.py reads its NWell
-islands. char/junctions.tcl gives the junction of each output island from the kit's diode
-ddnwpsub for an output that swings from 0.25 to 0.40 V, as in the project netlists (the yt cell
-template, Section 7). The two output islands of a cell must have equal area and perimeter, or
-the step stops. The step writes the junction of each cell into build/sizing/NAME/junctions.txt
-beside area.txt. The measure reads that record and writes it into every deck as the parameters
-junction_buf and junction_maj3, and study/cells.sp places each as a capacitor from each output
-of yt_buf_x1 and yt_maj3_x1 to VSS. A record that is missing or garbled stops the measure before
-any deck runs. The decks of the candidate `drawn` take neither parameter, since its netlists
-carry the junctions already. `make` runs the measures of a candidate after its area step.
+compares with that of the drawn cells. The area step draws both cells and yt_bias with the
+generator at the candidate's sizes, Magic writes the GDS of each logic cell, and
+klayout/islands.py reads its NWell islands. char/junctions.tcl gives the junction of each
+output island from the kit's diode ddnwpsub for an output that swings from 0.25 to 0.40 V, as
+in the project netlists (the yt cell template, Section 7). The two output islands of a cell
+must have equal area and perimeter, or the step stops. The step writes the junction of each
+cell into build/sizing/NAME/junctions.txt beside area.txt. The measure reads that record and
+writes it into every deck as the parameters junction_buf and junction_maj3, and study/cells.sp
+places each as a capacitor from each output of yt_buf_x1 and yt_maj3_x1 to VSS. A record that
+is missing or garbled stops the measure before any deck runs. The decks of the candidate
+`drawn` take neither parameter, since its netlists carry the junctions already. `make` runs
+the measures of a candidate after its area step.
 
-The junctions of the run of Section 6 are given below for each load size that the candidates
+The area step also writes Magic's extraction of the candidate's yt_bias into
+build/sizing/NAME/yt_bias.spice for the decomposition (item 8 below). The generator draws the
+copies of the tail, the pair and the load in yt_bias at the candidate's sizes, so the study
+takes the extraction of the drawing rather than the CDL, whose sizes are those of
+gen/params.tcl. A candidate whose yt_bias the template cannot hold does not fit. In the run of
+Section 6 the yt_bias of every candidate fitted.
+
+The junctions of the runs of Section 6 are given below for each load size that the candidates
 use. Each island has the area and perimeter that the yt cell template, Section 7.4, gives for
 its load size, where that table holds the size.
 
@@ -88,8 +98,24 @@ its load size, where that table holds the size.
 | 0.15/0.13 µm | 0.15 µm | chosen_min_load | 7.81 fF | 7.83 fF |
 | 0.50/1.00 µm | 1.15 µm | chosen_half_load | 8.75 fF | 8.89 fF |
 | 1.00/2.00 µm | 2.00 µm | first_load, narrow, graded_long, graded_short, wide_buffer, wide_levels, graded_tail4, small_tail, uniform, uniform_maj3_tail, chosen_even_load, large_pairs | 10.21 fF | 10.21 fF |
+| 1.00/2.00 µm | 2.25 µm | before | 10.21 fF | 10.45 fF |
 | 1.00/2.00 µm | 2.30 µm | short_pair, chosen_even_tail, chosen | 10.21 fF | 10.50 fF |
 | 1.00/4.00 µm | 4.60 µm | chosen_long_load | 12.14 fF | 12.72 fF |
+
+Every device of study/cells.sp takes its mismatch switch mm_ok from the deck parameter of its
+group, which is 1 for a device that draws its mismatch and 0 for a nominal one. The groups are
+given below. Every deck of the study defines all seven, and only the decomposition turns any
+of them off.
+
+| group | devices |
+|---|---|
+| tail | the tails of yt_buf_x1 and yt_maj3_x1 |
+| pair | the pair of yt_buf_x1 |
+| level1 | the A pair of yt_maj3_x1 |
+| level2 | both B pairs of yt_maj3_x1 |
+| level3 | the C pair of yt_maj3_x1 |
+| load | the loads of both cells |
+| bias | every device of yt_bias |
 
 Each run measures the quantities below.
 
@@ -114,21 +140,86 @@ Each run measures the quantities below.
    device of yt_buf_x1, as the nslope bench takes it from the drawn cell, and the mark is
    4·n_n·U_T. The margin is the least swing of both cells less the mark, with ideal and with
    driven inputs.
-5. Mismatch. At the tt corners, 30 copies of each cell under the nominal VBN and VBP, each copy
-   drawing its own mismatch from the kit's mismatch models with seed 1. The figure is the mean
-   less three sigma of each sample's least margin over every vector of both cells.
+5. Mismatch. At every corner, 30 copies of each cell under the nominal VBN and VBP, each copy
+   drawing its own mismatch from the kit's mismatch models of the corner's process
+   (mos_tt_mismatch or mos_ss_mismatch) with seed 1 and every group on. The figure is the mean
+   less three sigma of each sample's least margin over every vector of both cells. Sign-off
+   judges row swing_margin_mismatch at its tt corners only, and the study reports the ss
+   corners beside them.
 6. Speed. A buffer driven by a buffer and loaded by a third, from an ideal edge, gives the
    larger of the rising and falling differential delays, and a buffer swept through its
    crossing gives the gain there. Each output carries the junction of its island.
-7. Area. The generator draws both cells at the candidate's sizes, and the area is that of the
-   LEF outline. A candidate that the template cannot hold says so, has no islands and is not
-   measured, and the table gives it as not measured.
+7. Area. The generator draws both cells and yt_bias at the candidate's sizes, and the area is
+   that of the LEF outline of each logic cell. A candidate that the template cannot hold says
+   so, has no islands and is not measured, and the table gives it as not measured.
+8. Decomposition. `make decomposition` runs, for each candidate that DECOMPOSED names (`drawn`
+   and `before` unless given) and each corner, 30 samples of one block. The block is a yt_bias
+   fed by ISS from VDD with VREF at VDD − 150 mV, as sign-off's fixture has it, biasing one
+   yt_buf_x1 and one yt_maj3_x1 that run every vector. Sample k runs alone with seed k + 1,
+   once for each of the seven groups turned on alone and once with every device of the block
+   on, yt_bias's included. The decks of a schematic candidate take the cells of study/cells.sp
+   and the extraction of its yt_bias from the area step. The decks of the candidate `drawn`
+   take the project netlists, whose device lines the study places in the groups by the net on
+   the gate: VBN the tail, A or A_N of yt_buf_x1 the pair, A or A_N, B or B_N and C or C_N of
+   yt_maj3_x1 the levels, VBP the load, and every device of yt_bias the bias. Each placed line
+   takes mm_ok={mm_GROUP}, and a device that no net places stops the run, as does a line that
+   is no kit MOS, capacitor or subcircuit bound. For each part the study reports the sigma over
+   the samples of the least swing of each cell, and the mean, the sigma and the mean less three
+   sigma of each sample's least margin under the mark of item 4. Beside the run with every
+   device it gives the root sum of squares of the seven groups' sigmas.
+   build/sizing/decomposition.md holds the tables.
+
+The decomposition solves each sample as follows. The vectors are the steps of one DC sweep,
+each step starting from the solution of the step before, and the sweep starts from the ideal
+replica's VBN and VBP of item 1. Where Newton, gmin stepping and source stepping fail, ngspice
+falls back on a transient op, which it runs for 10 µs unless told otherwise. At 100 pA that is
+far short of the settling of the bias loops: in trial runs it left VBN at 45 mV in a deck of
+all 30 blocks, where one block solves at 22 mV, and the IREF node of single blocks at ss_100p
+55 to 100 mV under VREF. The decks therefore run the transient op for 100 ms in steps of
+10 µs, which left the IREF node of those blocks within 0.04 mV of the solution that a sweep
+reached without it, and run each sample alone, which converges more often than the deck of
+30 blocks. The first step of the sweep repeats the first vector and is left out, so that Newton
+refines a transient op's state before a step is read. Every kept step must find the IREF node
+of yt_bias within 40 mV of VREF, where a regulating yt_bias holds it, and the regulating samples
+of the trial runs lay within 20 mV. A sample that misses this runs again with the vectors in
+reverse order, and a sample that misses it again stops the run. The table gives the count of
+samples swept in reverse.
+
+The whole of the decomposition differs from item 5 in the bias: yt_bias sets VBN and VBP of
+each block with its own mismatch, where item 5 holds them at the ideal replica's values. Each
+part draws its samples from the seeds 1 to 30, but ngspice draws a device's mismatch only
+where its switch is on, so that a part's samples are not the whole's with the other groups
+turned off: with the tail and the pair on, the first sample's maj3 swing in one vector moved
+from 164.4 to 151.9 mV against the tail alone, at tt_10n on the drawn cells, though the pair
+is not in yt_maj3_x1. Each sigma therefore carries the error of 30 samples, about 13 %. The
+sigma of the least margin is no sum of parts, since each sample's least margin takes the least
+of both cells, and the mean margin of the whole falls below that of every part for the same
+reason.
 
 A candidate holds at the four corners when its margin with ideal and with driven inputs is
 0 mV or more (row swing_margin), every driven swing lies within 20 mV of 150 mV (row
 swing_spread), the driven levels settle and keep the output levels, every tail lies within
-10 % of ISS on the buffer replica's VBN (row bias_tail_error), and VBP lies 40 mV or more from
-both supplies (row bias_vbp_headroom). The mismatch verdict uses row swing_margin_mismatch.
+10 % of ISS on the buffer replica's VBN (row bias_tail_error), VBP lies 40 mV or more from
+both supplies (row bias_vbp_headroom), and at ss_10n the tail of each cell keeps a V_DS of
+4 U_T or more at the corner's temperature, 102.8 mV at 25 °C. The last is a condition of the
+study, not a row of the specification, and the verdict names the cell whose tail misses it.
+The mismatch verdict uses row swing_margin_mismatch at all four corners, where sign-off judges
+only its tt corners.
+
+tests/sizing.test checks the tail part of the decomposition by hand. The paper "Subthreshold
+Source-Coupled Logic Circuits for Ultra-Low-Power Applications", Section II-D, eq. (10), gives
+the swing's sensitivity to a tail current error as sigma(dV_SW) = U_T·n_p/(n_p − 1)·sigma(dI/I).
+The test takes sigma(dI/I) of the drawn tail, 0.60 by 8.00 µm, from the kit's delvto_mm and
+factuo_mm over the square root of W·L, the first times the tail's gm/I_D, and n_p as the
+slope factor 1 + gmb/gm of the load that carries the tail current, both read at tt_10n at the
+operating point of one block without mismatch. It compares the result with the tail part of
+yt_buf_x1 of the drawn cells at tt_10n within 30 %, and checks that twice and half the study's
+figure miss. In a run of the test the study gave 8.76 mV and the hand calculation 7.44 mV, a
+ratio of 1.18, from a gm/I_D of 27.9 per volt, a sigma(dI/I) of 5.0 % and an n_p of 1.21. The
+load carries 9.9 nA nearer moderate than weak inversion, where I_D/(gm·U_T) is 1.32 and no
+longer equals the slope factor. With that value as n_p the hand calculation gives 5.3 mV, 40 %
+under the study, since eq. (10) takes the load in weak inversion. The kit's dw_mm and dl_mm,
+which the test leaves out, would add about 1 % to sigma(dI/I).
 
 ## 3. Candidates
 
@@ -258,22 +349,53 @@ take the tails to 11.0 % at ss_10n, so the replica of yt_bias stays a buffer rep
 
 ## 6. Runs
 
-Every figure above was made by one `make -j8 sizing` run on this machine from the sources of
-this step, into an emptied build/sizing, in 2 min 2 s. The tables are copied from
-build/sizing/table.md, which the run writes, and the junctions of Section 2 from each
-candidate's junctions.txt.
+The step that added the decomposition, the mismatch at every corner, the tail V_DS condition
+and the candidate `before` ran on this machine with at most three ngspice runs at once, while
+other work shared its eight cores. It ran `make netlists` (4 s, at the start of the step), then
+`make -j3 sizing` into an emptied build/sizing (5 min 55 s), then `make -j3 decomposition` for
+`drawn` and `before` (42 min 1 s), and then `make unit` (2 min 15 s, 511 cases passed and none
+failed). Its tables are build/sizing/table.md and build/sizing/decomposition.md, and Sections
+1, 3, 4 and 5 do not yet carry them.
 
-A run of the sources before this step in a fresh clone, on the same project netlists
+Against the figures that Sections 1 and 3 give from the run of the fourth paragraph, the
+nominal figures and the mismatch margins at tt_10n and tt_100p are unchanged. The run adds the
+mismatch margins at ss_10n and ss_100p, and the least mismatch margin of 16 of the 21
+candidates now lies at ss_10n, that of `drawn` at −47.5 mV. The tail V_DS condition at ss_10n
+makes 18 of the 21 candidates miss, among them every candidate that held before (`short_pair`,
+`chosen`, `chosen_half_load` and `drawn`), whose tails keep 44.8 to 66.2 mV in yt_buf_x1 and
+38.7 to 47.5 mV in yt_maj3_x1 against 102.8 mV. `first`, `first_load` and `large_pairs` keep
+the tail V_DS and miss on other rows, so that no candidate holds at the four corners in this
+run.
+
+The decomposition of `before` at ss_100p took most of its time. 147 of its 240 decks reached a
+step only by the transient op of 100 ms, against 4 of the 240 decks of `drawn` there and none
+at the other corners, and no sample of either candidate needed the reverse sweep. The tail part
+of yt_buf_x1 of `drawn` at tt_10n is 8.76 mV, the figure that the hand check of Section 2 uses.
+
+The figures of Sections 1, 3, 4 and 5 were made by one `make -j8 sizing` run on this machine
+from the sources of the step that added the island junctions, into an emptied build/sizing, in
+2 min 2 s. Those tables are copied from build/sizing/table.md, which the run writes, and the
+junctions of Section 2 from each candidate's junctions.txt, which the run of this step gave
+again to the digits of that table.
+
+A run of the sources before that step in a fresh clone, on the same project netlists
 (`make -j6 sizing`, 2 min 5 s), wrote a table in which every figure of the schematic candidates
-equals the one that the earlier form of this document gave. Against that table the run of this
+equals the one that the earlier form of this document gave. Against that table the run of that
 step differs only in the delays of the schematic candidates, at every corner, since their
-outputs now carry the junctions. The verdicts and the chosen set are unchanged. The delays of
-the candidate `drawn` are equal in both runs, 214.0 ns at tt_10n. The earlier form of this
-document gave 87.1 ns, from a run on the netlists of `signoff extract`, before the project
+outputs then came to carry the junctions. The verdicts and the chosen set were unchanged. The
+delays of the candidate `drawn` are equal in both runs, 214.0 ns at tt_10n. The earlier form of
+this document gave 87.1 ns, from a run on the netlists of `signoff extract`, before the project
 netlists carried the junctions.
 
-`make sizing` is not part of `make test`. The tests of the study's code in tests/sizing.test
-are, and they compare the study's VBP, swing, gain at the crossing and delay at tt_10n with
-second simulations or with the replica's 150 mV. They also draw the chosen candidate and check
-its junction record, and check that a missing or garbled record, output islands that differ
-and a schematic deck without the junctions stop the study.
+`make sizing` and `make decomposition` are not part of `make test`. The tests of the study's
+code in tests/sizing.test are, and they compare the study's VBP, swing, gain at the crossing
+and delay at tt_10n with second simulations or with the replica's 150 mV, and the tail part of
+the decomposition with eq. (10) of the STSCL paper (Section 2). They also draw the chosen
+candidate and check its junction record and its extracted yt_bias, and check that a missing or
+garbled record, output islands that differ and a schematic deck without the junctions stop the
+study. For the decomposition they check the placing of each device in its group and each
+device that cannot be placed, the deck's inputs and senses at every step in both directions,
+the figures of one part against a hand calculation, a missing or garbled swing, the IREF limit
+just inside and just past 40 mV, and the reverse sweep and the stop on ngspice outputs that the
+case makes up. For the verdict they check a tail V_DS just past 4 U_T for each cell, the cell
+named in both orders and a mismatch margin just past 0 mV at ss_10n.
