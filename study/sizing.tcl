@@ -28,6 +28,11 @@ namespace eval yt::sizing {
         level2_l level3_w level3_l load_w load_l maj3_load_l
     }
 
+    # Fingers in series of each maj3 level, which study/cells.sp draws for
+    # one to three
+    variable series     {level1_series level2_series level3_series}
+    variable series_max 3
+
     # Deck parameter and cell of each output junction, in farads
     variable junctions {
         junction_buf   yt_buf_x1
@@ -77,9 +82,11 @@ namespace eval yt::sizing {
     namespace import ::yt::post::is_number
 }
 
-# One candidate a line: its name and the fourteen sizes in micrometres.
+# One candidate a line: its name, the fourteen sizes in micrometres and the
+# three levels' counts of fingers in series.
 proc yt::sizing::read_candidates {path} {
     variable sizes
+    variable series
     if {![file readable $path]} {
         error "sizing: cannot read candidates '$path'"
     }
@@ -96,9 +103,10 @@ proc yt::sizing::read_candidates {path} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $sizes] + 1} {
+        set expected [expr {[llength $sizes] + [llength $series] + 1}]
+        if {[llength $fields] != $expected} {
             error "sizing: line $number of '$path' has [llength $fields] fields,\
-                   not [expr {[llength $sizes] + 1}]"
+                   not $expected"
         }
         set name [lindex $fields 0]
         if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
@@ -108,11 +116,14 @@ proc yt::sizing::read_candidates {path} {
             error "sizing: line $number of '$path' repeats candidate '$name'"
         }
         set candidate [dict create]
-        foreach size $sizes value [lrange $fields 1 end] {
+        foreach size $sizes value [lrange $fields 1 [llength $sizes]] {
             if {![is_number $value] || $value <= 0} {
                 error "sizing: line $number of '$path': $size '$value' is not a size"
             }
             dict set candidate $size $value
+        }
+        foreach count $series value [lrange $fields [expr {[llength $sizes] + 1}] end] {
+            dict set candidate $count [series_count $value "line $number of '$path': $count"]
         }
         dict set result $name $candidate
     }
@@ -122,16 +133,30 @@ proc yt::sizing::read_candidates {path} {
     return $result
 }
 
+# A count of fingers in series that study/cells.sp draws: a whole number
+# from one to series_max.
+proc yt::sizing::series_count {value what} {
+    variable series_max
+    if {![regexp {^[1-9][0-9]*$} $value] || $value > $series_max} {
+        error "sizing: $what '$value' is no count of 1 to $series_max fingers"
+    }
+    return $value
+}
+
 # Sizes of the drawn cells, from the generator's parameter file.
 proc yt::sizing::drawn_sizes {} {
     variable root
     variable sizes
+    variable series
     uplevel #0 [list source [file join $root gen template.tcl]]
     uplevel #0 [list source [file join $root gen check.tcl]]
     set values [::yt::params::read_file [file join $root gen params.tcl]]
     set candidate [dict create]
     foreach size $sizes {
         dict set candidate $size [dict get $values $size]
+    }
+    foreach count $series {
+        dict set candidate $count [series_count [dict get $values $count] "gen/params.tcl: $count"]
     }
     return $candidate
 }
@@ -218,9 +243,13 @@ proc yt::sizing::parameters {candidate corner netlist {mismatch all}} {
     variable sizes
     variable junctions
     variable groups
+    variable series
     set params [list "iss=[dict get $corner iss]" "vdd=$vdd"]
     foreach size $sizes {
         lappend params "$size=[dict get $candidate $size]u"
+    }
+    foreach count $series {
+        lappend params "$count=[dict get $candidate $count]"
     }
     if {$mismatch eq "all"} {
         set mismatch $groups
@@ -275,8 +304,9 @@ proc yt::sizing::header {title candidate corner netlist library {options ""} {mi
 # The bias deck: a buffer replica and a maj3 replica (a load over the devices
 # held on, with an ideal sink of ISS) give VBP and their common-source
 # voltages; a reference tail held at each of those voltages gives VBN, as a
-# regulated mirror does; a lone pair device gives the slope factor in weak
-# inversion, at a tenth of ISS, as the nslope bench does.
+# regulated mirror does; a lone pair device and a lone finger of each level
+# give the slope factors in weak inversion, at a tenth of ISS, and the mark
+# takes the greatest, as the swing bench does.
 proc yt::sizing::bias_deck {candidate corner netlist} {
     variable vdd
     variable swing
@@ -291,9 +321,9 @@ proc yt::sizing::bias_deck {candidate corner netlist} {
         "XRP rout vdd rcs 0 sg13_lv_nmos w={pair_w} l={pair_l}" \
         "IRS rcs 0 {iss}" \
         "XQL qout vbp vdd qout sg13_lv_pmos w={load_w} l={maj3_load_l}" \
-        "XQC qout vdd q2 0 sg13_lv_nmos w={level3_w} l={level3_l}" \
-        "XQB q2 vdd q1 0 sg13_lv_nmos w={level2_w} l={level2_l}" \
-        "XQA q1 vdd qcs 0 sg13_lv_nmos w={level1_w} l={level1_l}" \
+        {*}[level_chain XQC qout q2 level3 $candidate] \
+        {*}[level_chain XQB q2 q1 level2 $candidate] \
+        {*}[level_chain XQA q1 qcs level1 $candidate] \
         "IQS qcs 0 {iss}" \
         "VBP vbp 0 0.2"
 
@@ -304,7 +334,10 @@ proc yt::sizing::bias_deck {candidate corner netlist} {
         "XQT qd vbnq 0 0 sg13_lv_nmos w={maj3_tail_w} l={tail_l}" \
         "VQD qd 0 0.1" "VBNQ vbnq 0 0.2" \
         "XNS nd ng 0 0 sg13_lv_nmos w={pair_w} l={pair_l}" \
-        "VND nd 0 0.2" "VNG ng 0 0.2"
+        "VND nd 0 0.2" "VNG ng 0 0.2" \
+        "XNS1 nd1 ng 0 0 sg13_lv_nmos w={level1_w} l={level1_l}" "VND1 nd1 0 0.2" \
+        "XNS2 nd2 ng 0 0 sg13_lv_nmos w={level2_w} l={level2_l}" "VND2 nd2 0 0.2" \
+        "XNS3 nd3 ng 0 0 sg13_lv_nmos w={level3_w} l={level3_l}" "VND3 nd3 0 0.2"
 
     # Each sweep's result is used before the next sweep starts a new plot
     lappend lines "" ".control" "set noaskquit" \
@@ -324,8 +357,31 @@ proc yt::sizing::bias_deck {candidate corner netlist} {
         "let drain = -i(VND)" \
         "let slope = deriv(ln(drain))" \
         "meas dc slope_weak find slope when drain=[expr {$iss / 10.0}]" \
+        "let drain = -i(VND1)" \
+        "let slope = deriv(ln(drain))" \
+        "meas dc slope_weak1 find slope when drain=[expr {$iss / 10.0}]" \
+        "let drain = -i(VND2)" \
+        "let slope = deriv(ln(drain))" \
+        "meas dc slope_weak2 find slope when drain=[expr {$iss / 10.0}]" \
+        "let drain = -i(VND3)" \
+        "let slope = deriv(ln(drain))" \
+        "meas dc slope_weak3 find slope when drain=[expr {$iss / 10.0}]" \
         ".endc" ".end"
     return [join $lines "\n"]
+}
+
+# One level device of the maj3 replica, held on, as the candidate's count of
+# fingers in series from drain to source.
+proc yt::sizing::level_chain {name drain source level candidate} {
+    set count [dict get $candidate ${level}_series]
+    set lines [list]
+    set from $drain
+    for {set finger 1} {$finger <= $count} {incr finger} {
+        set to [expr {$finger == $count ? $source : "${name}_$finger"}]
+        lappend lines "${name}$finger $from vdd $to 0 sg13_lv_nmos w={${level}_w} l={${level}_l}"
+        set from $to
+    }
+    return $lines
 }
 
 # Cell instances of the vectors deck, as name, input nets, output nets in the
@@ -727,7 +783,8 @@ proc yt::sizing::root_sum_squares {values} {
 # ============================================================================
 
 proc yt::sizing::bias_names {} {
-    return {vbp_solved rcs_solved qcs_solved vbn_solved vbnq_solved slope_weak}
+    return {vbp_solved rcs_solved qcs_solved vbn_solved vbnq_solved slope_weak slope_weak1
+            slope_weak2 slope_weak3}
 }
 
 # Cell sets of the vectors deck: under the buffer replica's VBN, and under
@@ -754,7 +811,15 @@ proc yt::sizing::vector_names {bias} {
 proc yt::sizing::reduce {raw corner} {
     set iss [dict get $corner iss]
     set ut [thermal_voltage [dict get $corner temp]]
-    set n [expr {1.0 / ($ut * [dict get $raw slope_weak])}]
+    # The greatest slope factor of the pair and the level fingers
+    set slopes [list]
+    foreach name {slope_weak slope_weak1 slope_weak2 slope_weak3} {
+        if {[dict get $raw $name] <= 0} {
+            error "sizing: the slope $name of [dict get $raw $name] gives no slope factor"
+        }
+        lappend slopes [dict get $raw $name]
+    }
+    set n [expr {1.0 / ($ut * [least $slopes])}]
     set mark [expr {4.0 * $n * $ut}]
 
     set result [dict create]
@@ -1332,7 +1397,8 @@ proc yt::sizing::area {name} {
         set channel [open $params w]
         foreach line $lines {
             if {[regexp {^([a-z0-9_]+)\s} $line -> key] && [dict exists $candidate $key]} {
-                set line [format "%-14s %.2f" $key [dict get $candidate $key]]
+                set format [expr {[string match *_series $key] ? "%-14s %d" : "%-14s %.2f"}]
+                set line [format $format $key [dict get $candidate $key]]
             }
             puts $channel $line
         }
@@ -1742,16 +1808,18 @@ proc yt::sizing::table {} {
     }
 
     set lines [list "| candidate | tail W/L | maj3 tail W | pair W/L | level 1 W/L |\
-        level 2 W/L | level 3 W/L | load W/L | maj3 load L | yt_buf_x1 um2 |\
-        yt_maj3_x1 um2 | four corners | mismatch |"\
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        level 2 W/L | level 3 W/L | fingers in series | load W/L | maj3 load L |\
+        yt_buf_x1 um2 | yt_maj3_x1 um2 | four corners | mismatch |"\
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach name $names {
         set candidate [candidate $name]
         set row "| $name | [dict get $candidate tail_w]/[dict get $candidate tail_l] |\
             [dict get $candidate maj3_tail_w] |"
-        foreach device {pair level1 level2 level3 load} {
+        foreach device {pair level1 level2 level3} {
             append row " [dict get $candidate ${device}_w]/[dict get $candidate ${device}_l] |"
         }
+        append row " [dict get $candidate level1_series]/[dict get $candidate level2_series]/[dict get $candidate level3_series] |"
+        append row " [dict get $candidate load_w]/[dict get $candidate load_l] |"
         append row " [dict get $candidate maj3_load_l] |"
         set area [read_area $name]
         set fits [expr {![string match "does not fit*" $area]}]

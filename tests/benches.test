@@ -85,7 +85,9 @@ proc wrapped_bench {deck {changed {}}} {
 
     # Mismatch switches of the cells, which the nominal models ignore
     set switches ".param mm_tail = 1 mm_pair = 1 mm_level1 = 1 mm_level2 = 1 mm_level3 = 1\
-                  mm_load = 1"
+                  mm_load = 1 level1_series = [dict get $values level1_series]\
+                  level2_series = [dict get $values level2_series]\
+                  level3_series = [dict get $values level3_series]"
     global junctions
     return [join [list "* benches.test wrapper of [file tail $deck]" \
                       ".lib cornerMOSlv.lib mos_tt" ".temp 25" \
