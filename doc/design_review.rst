@@ -1203,7 +1203,129 @@ figure of the table that comes from them says so.
    * - 8
      - The lone-ring operating point of tests/swing_sim.test, with .nodeset at the ring's state,
        lands on the zero-swing solution at the new sizes, while both transients agree with the
-       bench.
-     - low
+       bench. The review found that solution to be a stable state of that ring (Section 14,
+       finding 2).
+     - high, through Section 14, finding 2
      - Kept as a listed miss of tests/misses.txt, which tests/all.tcl prints without failing.
      - tests/swing_sim.test, ring-operating-point.
+
+14. Findings of the review of the mismatch sizing
+=================================================
+
+The resized cells went to one reviewer who had no part in the work, briefed with the mismatch
+sizing issue, the plan and the lead's account of what was done and why. The reviewer ran
+``signoff sim`` of the delay bench at the four corners on the cells before and after the step,
+of the swing bench with 30 samples at tt_100p, ss_10n and ss_100p, and ngspice decks of its
+own: a copy of the swing bench without the rings, decomposed by device group at tt_10n,
+tt_100p and ss_10n; the midpoint gain of the maj3 ring patterns; rings started at 10 mV; a
+critical charge search on a maj3 ring at tt_10n; the delay from each maj3 input; and the input
+gate current. It did not run ``make sizing``, a whole ``signoff run``, the unit tests, the
+generator at other sizes, a buffer pair drawn as fingers or a transient of the coupling into
+VBN. The table below carries its eleven findings with what this step did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The self-fed rings lose their state under mismatch: at tt_100p the maj3 ring with the
+       complement on B lost it in 6 of the 28 samples that solved (flipped to −131.8 and
+       −135.7 mV or collapsed to −26.6 to 4.3 mV), and at ss_10n in 6 of 30. No row judges
+       the rings over the samples.
+     - high
+     - None in this step. The loss stands on signoff/pending.
+     - ``unbuilt:review5:finding_6``.
+   * - 2
+     - The maj3 ring with the complement on B has a stable state at zero swing at every
+       corner, since its midpoint gain is 0.51, 0.40, 0.34 and 0.55 at tt_10n, tt_100p, ss_10n
+       and ss_100p; one started at 10 mV decays, where the buffer ring and the pattern on A
+       recover. The cells before the step behave the same. The bench starts every ring at its
+       full levels and cannot see it, and the listed miss of tests/swing_sim.test is this
+       state, not a solver fault.
+     - high
+     - None in this step. A check of the midpoint gain, or a ring started from about 10 mV,
+       and a regrading of the levels are still to be made. The reason of the listed miss now
+       names this state.
+     - ``unbuilt:review6:finding_2``; tests/misses.txt.
+   * - 3
+     - The margin under mismatch was given at tt_10n only, and the swing bench found no
+       operating point in 2 of 30 samples at tt_100p and at ss_100p, a failure that the
+       reviewer traced to the rings' holds, since a copy without rings solved every sample.
+       Sign-off's samples at the other corners give −17.2 mV at tt_100p (28 samples),
+       −23.6 mV at ss_10n and −18.8 mV at ss_100p (28 samples).
+     - high
+     - The yt sizing study, Sections 1 and 6, gives the figures of every corner, and the
+       pending row of swing_margin_mismatch names them. The rings are not yet solved in an
+       analysis of their own.
+     - ``yt:spec:swing_margin_mismatch``, ``unbuilt:review5:finding_7``.
+   * - 4
+     - yt_bias's own mismatch, not the tail, is the largest part of the spread at 10 nA: in
+       the reviewer's decomposition the sigma of the least margin was 6.26 mV from yt_bias,
+       5.38 mV from the tails, 3.93 mV from the loads, 2.92 mV from the buffer pair and
+       0.04 mV from the maj3 levels at tt_10n. The tail is held small for a start-up row that
+       passes at the committed tail only because the replica reaches VREF while the tails are
+       still 87.3 % low.
+     - medium
+     - The pending row of swing_margin_mismatch names yt_bias's part as the largest. The
+       start-up and the replica's matching belong to the bias issue.
+     - ``yt:spec:swing_margin_mismatch``, ``unbuilt:review3:finding_2``.
+   * - 5
+     - The buffer is the least cell in 18 of the 30 samples at tt_10n, and its pair could be
+       drawn as three 0.60 by 0.38 µm fingers in series, which need the V_GS of today's pair
+       at ss_10n, 12.9 mV more at tt_100p, and have 8.2 times its area.
+     - medium
+     - Not tried in this step; the generator draws fingers in series in the maj3 levels only.
+     - ``unbuilt:review6:finding_5``.
+   * - 6
+     - The delay and area cost is large: yt_buf_x1 is 24 to 34 % slower and yt_maj3_x1 47 to
+       57 % slower over the corners, yt_maj3_x1 is 93 % wider, and the delay bench does not
+       take the maj3's slowest input case, A with B at 0 and C at 1 (311 to 502 ns at tt_10n).
+     - medium
+     - The cost is given in the yt sizing study, Section 1. The characteriser of the
+       Liberty issue takes every arc of yt_maj3_x1.
+     - The yt sizing study, Section 1; ``unbuilt:view:characteriser``.
+   * - 7
+     - The sizing study did not describe the drawn cells: study/cells.sp drew each level as
+       one finger, doc/sizing.md gave the old sizes, and the decomposition of the issue's
+       first step was missing.
+     - medium
+     - Fixed: study/cells.sp draws the candidate's fingers in series, the study's mark takes
+       the greatest slope factor, and doc/sizing.md gives the new sizes and the
+       decomposition of the drawn cells. The scratch search stays outside the project and the
+       document says so.
+     - tests/sizing.test, candidates-series, cells-groups and reduce-greatest-slope; the
+       yt sizing study.
+   * - 8
+     - The tail V_DS condition is missed by yt_maj3_x1 (63.3 mV at ss_10n against 102.8 mV).
+       A size change moves V_GS by nearly the same amount at every corner, so that the tail's
+       V_DS at ss_10n and the levels' V_DS at tt_100p add to a nearly fixed 85.6 mV in the
+       maj3, and only a higher supply or shifted input levels would meet it.
+     - medium
+     - None in the template; the condition stands on signoff/pending.
+     - ``unbuilt:review5:finding_3``; the yt sizing study, Section 4.3.
+   * - 9
+     - The mark takes one level finger, not the drawn device of three fingers, whose slope
+       factor is up to 0.0048 higher at 10 nA, a mark up to 0.5 mV low, and no check makes a
+       future cell add its input device to the slope devices.
+     - low
+     - None in this step.
+     - ``unbuilt:review6:finding_9``.
+   * - 10
+     - The inner nodes of the fingers add collecting area but no lower critical charge at
+       tt_10n (11.4 to 21.2 fC against 9.6 fC on the output). Each inner net is two contacted
+       diffusions, where one shared diffusion between the gates would shorten the lower row
+       and cut the inner capacitance.
+     - low
+     - None in this step.
+     - The upset benches of the flip-flop issue (``unbuilt:bench:upset_dff``).
+   * - 11
+     - B_N couples 2.28 fF into VBN, 3.6 times as much as before, so that one edge on every
+       maj3 of a row could step VBN by about 13 mV by the reviewer's hand estimate.
+     - low
+     - None in this step.
+     - ``unbuilt:review6:finding_11``.

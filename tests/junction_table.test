@@ -23,11 +23,11 @@ proc table_case {name text} {
 
 # Sizes by value: beta repeats alpha's load and spells its maj3 length as
 # 2.3, gamma's maj3 load equals its load, and delta's load is alpha's maj3.
-set candidates_text {# name  tail W L  maj3 W  pair W L  level 1  level 2  level 3  load W L  maj3 L
-alpha   0.60 8.00  0.62  0.15 0.25  0.40 0.20  0.25 0.25  0.25 0.30  1.00 2.00  2.30
-beta    0.60 8.00  0.62  0.15 0.25  0.40 0.20  0.25 0.25  0.25 0.30  1.00 2.00  2.3
-gamma   0.60 8.00  0.62  0.15 0.25  0.40 0.20  0.25 0.25  0.25 0.30  0.15 0.13  0.13
-delta   0.60 8.00  0.62  0.15 0.25  0.40 0.20  0.25 0.25  0.25 0.30  1.00 2.30  4.60
+set candidates_text {# name  tail W L  maj3 W  pair W L  level 1  level 2  level 3  load W L  maj3 L  fingers
+alpha   0.60 8.00  0.62  0.15 0.25  0.40 0.20  0.25 0.25  0.25 0.30  1.00 2.00  2.30  1 1 1
+beta    0.60 8.00  0.62  0.15 0.25  0.40 0.20  0.25 0.25  0.25 0.30  1.00 2.00  2.3   1 1 1
+gamma   0.60 8.00  0.62  0.15 0.25  0.40 0.20  0.25 0.25  0.25 0.30  0.15 0.13  0.13  1 1 1
+delta   0.60 8.00  0.62  0.15 0.25  0.40 0.20  0.25 0.25  0.25 0.30  1.00 2.30  4.60  3 3 3
 }
 
 test sizes-distinct {each load size is read once, in rising W and then L} -body {

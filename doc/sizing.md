@@ -2,64 +2,106 @@
 
 ## 1. Chosen sizes
 
-The defaults of gen/params.tcl, which every committed cell is drawn at, are given below.
+The defaults of gen/params.tcl, which every committed cell is drawn at, are given below. Each
+device of a maj3 level is drawn as three fingers in series, and its W and L are those of one
+finger.
 
-| device | parameters | W | L |
-|---|---|---|---|
-| tail of yt_buf_x1 | tail_w, tail_l | 0.60 µm | 8.00 µm |
-| tail of yt_maj3_x1 | maj3_tail_w, tail_l | 0.62 µm | 8.00 µm |
-| pair of yt_buf_x1 | pair_w, pair_l | 0.15 µm | 0.25 µm |
-| A pair of yt_maj3_x1, first level over the tail | level1_w, level1_l | 0.40 µm | 0.20 µm |
-| both B pairs of yt_maj3_x1, second level | level2_w, level2_l | 0.25 µm | 0.25 µm |
-| C pair of yt_maj3_x1, third level | level3_w, level3_l | 0.25 µm | 0.30 µm |
-| loads of yt_buf_x1 | load_w, load_l | 1.00 µm | 2.00 µm |
-| loads of yt_maj3_x1 | load_w, maj3_load_l | 1.00 µm | 2.25 µm |
+| device | parameters | W | L | fingers in series |
+|---|---|---|---|---|
+| tail of yt_buf_x1 | tail_w, tail_l | 0.60 µm | 8.00 µm | 1 |
+| tail of yt_maj3_x1 | maj3_tail_w, tail_l | 0.62 µm | 8.00 µm | 1 |
+| pair of yt_buf_x1 | pair_w, pair_l | 0.22 µm | 0.38 µm | 1 |
+| A pair of yt_maj3_x1, first level over the tail | level1_w, level1_l, level1_series | 0.34 µm | 0.49 µm | 3 |
+| both B pairs of yt_maj3_x1, second level | level2_w, level2_l, level2_series | 0.15 µm | 0.69 µm | 3 |
+| C pair of yt_maj3_x1, third level | level3_w, level3_l, level3_series | 0.43 µm | 0.65 µm | 3 |
+| loads of yt_buf_x1 | load_w, load_l | 1.40 µm | 2.80 µm | 1 |
+| loads of yt_maj3_x1 | load_w, maj3_load_l | 1.40 µm | 3.11 µm | 1 |
 
-At these sizes yt_buf_x1 is 12.96 µm wide (97.98 µm²) and yt_maj3_x1 20.16 µm wide
-(152.41 µm²), and both are clean in drc, lvs, pex, lef and original of `signoff run
-signoff/yt.toml` and in klayout/wells.py.
+The table below compares the drawn cells with those before the mismatch sizing step (candidate
+`before`, the sizes the cells were drawn at until then). The widths and areas are those of
+the LEF outlines, and the delays those of the delay bench at a fanout of one, the larger of the
+rising and falling delays, from `signoff sim signoff/yt.toml delay --corner C` on the project
+netlists of each step's layout. Both cells stay clean in drc, lvs, pex, lef and original of
+`signoff run signoff/yt.toml` and in klayout/wells.py.
 
-The table below gives the swing figures of the drawn cells, measured by the study on the
-project netlists that `make netlists` writes from the committed layout, Magic's extraction
-with the junction of every NWell island (candidate `drawn`). The figures are those of the run
-of Section 6. The driven figures are those of cells whose inputs come from the row's own cells
-(Section 2). Every figure holds its mark at every corner, and the least driven margin is 3.5 mV
-at tt_100p. Under device mismatch the margin is negative at both tt corners, and Section 5
-gives the reason.
+| figure | before | drawn |
+|---|---|---|
+| width of yt_buf_x1 | 12.96 µm | 13.44 µm |
+| area of yt_buf_x1 | 97.98 µm² | 101.61 µm² |
+| width of yt_maj3_x1 | 20.16 µm | 38.88 µm |
+| area of yt_maj3_x1 | 152.41 µm² | 293.93 µm² |
+| width of yt_bias | 281.76 µm | 282.72 µm |
+| delay of yt_buf_x1, tt_10n | 215.3 ns | 287.2 ns |
+| delay of yt_maj3_x1, tt_10n | 307.2 ns | 481.8 ns |
+| delay of yt_buf_x1, tt_100p | 21.10 µs | 26.17 µs |
+| delay of yt_maj3_x1, tt_100p | 27.72 µs | 40.83 µs |
+| delay of yt_buf_x1, ss_10n | 220.3 ns | 286.9 ns |
+| delay of yt_maj3_x1, ss_10n | 328.0 ns | 500.3 ns |
+| delay of yt_buf_x1, ss_100p | 21.54 µs | 28.81 µs |
+| delay of yt_maj3_x1, ss_100p | 29.55 µs | 44.82 µs |
 
-| corner | mark 4·n_n·U_T | least yt_buf_x1 swing | least yt_maj3_x1 swing | least margin | least driven yt_buf_x1 swing | least driven yt_maj3_x1 swing | least driven margin | largest distance from 150 mV | lowest 1 | highest 0 | least margin under mismatch |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_10n | 127.6 mV | 147.7 mV | 156.4 mV | 20.1 mV | 147.0 mV | 154.2 mV | 19.4 mV | 16.4 mV | 0.3963 V | 0.2522 V | −17.6 mV |
-| tt_100p | 129.1 mV | 144.6 mV | 139.2 mV | 10.1 mV | 142.4 mV | 132.6 mV | 3.5 mV | 17.4 mV | 0.3868 V | 0.2550 V | −18.7 mV |
-| ss_10n | 124.1 mV | 148.2 mV | 144.4 mV | 20.3 mV | 145.5 mV | 138.2 mV | 14.1 mV | 11.8 mV | 0.3967 V | 0.2585 V | not run |
-| ss_100p | 125.1 mV | 148.0 mV | 158.3 mV | 22.9 mV | 147.4 mV | 156.5 mV | 22.2 mV | 16.4 mV | 0.3957 V | 0.2518 V | not run |
+yt_maj3_x1 nearly doubles, since each of its eight level devices is now three fingers, and the
+delays grow by about a third in yt_buf_x1 and by about a half in yt_maj3_x1, from the larger
+load islands (11.4 and 11.7 fF per output against 10.2 and 10.5 fF) and the larger gates.
 
-The bias, the headroom behind these figures and the speed of the same run are given below: the
-least V_DS of the top pair device that is on and of the tail over every input vector, the
-largest distance of a tail current from ISS on the buffer replica's VBN and on a maj3
-replica's, the small-signal gain of yt_buf_x1 where its output crosses, and its delay at a
-fanout of one.
+The margins below are those of the study's run of Section 7, with the mark of Section 2, item
+4, at each corner, nominal and under mismatch with a bias free of mismatch, and beside them
+sign-off's margin under mismatch with yt_bias's own mismatch, which sign-off runs at tt_10n
+only. The figures of `before` are those of its candidate in the same run and under the same
+mark, which is higher than the mark that the earlier form of this document used (Section 4).
 
-| corner | VBN | VBP | top device, yt_buf_x1 | top device, yt_maj3_x1 | tail, yt_buf_x1 | tail, yt_maj3_x1 | largest tail error | largest tail error, maj3 replica | gain at the crossing | delay at fanout 1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_10n | 0.173 V | 0.142 V | 106.9 mV | 79.9 mV | 144.7 mV | 110.7 mV | 0.9 % | 0.6 % | 2.42 | 214.0 ns |
-| tt_100p | 0.023 V | 0.290 V | 11.0 mV | 5.3 mV | 242.5 mV | 225.6 mV | 2.3 % | 1.3 % | 2.60 | 20.52 µs |
-| ss_10n | 0.220 V | 0.093 V | 185.1 mV | 155.6 mV | 66.2 mV | 47.5 mV | 7.9 % | 11.0 % | 1.48 | 216.0 ns |
-| ss_100p | 0.067 V | 0.240 V | 65.6 mV | 30.8 mV | 185.7 mV | 169.3 mV | 3.3 % | 2.7 % | 2.70 | 21.36 µs |
+| corner | margin, before | margin, drawn | margin under mismatch, before | margin under mismatch, drawn | sign-off margin under mismatch, before | sign-off margin under mismatch, drawn |
+|---|---|---|---|---|---|---|
+| tt_10n | 12.3 mV | 20.4 mV | −31.9 mV | −14.2 mV | −23.9 mV | −21.4 mV |
+| tt_100p | 1.5 mV | 8.1 mV | −29.1 mV | −12.7 mV | not run | not run |
+| ss_10n | 15.9 mV | 19.7 mV | −60.7 mV | −11.4 mV | not run | not run |
+| ss_100p | 17.9 mV | 21.3 mV | −22.2 mV | −10.9 mV | not run | not run |
 
-The delays are those of the project netlists, whose junction of 10.2 fF on each output of
-yt_buf_x1 more than doubles them (the yt cell template, Section 7.3). The swing, bias and gain
-figures do not depend on the junction. The chosen candidate, whose yt_buf_x1 has the sizes of
-the drawn one, gives 192.6 ns at tt_10n on the schematic cells with the same junction
-(Section 3). The remaining 21.4 ns, 11 %, come from what the extraction holds beyond the
-schematic cells, the wiring capacitance and the device diffusions.
+The sign-off figures are those of the `signoff run` of the step that added the island
+junctions (before) and of this step (drawn). The drawn cells hold the nominal margin at every
+corner and miss the margin under mismatch at every corner, so the row swing_margin_mismatch
+stays on signoff/pending. Section 5 gives the spread of each device group, and Section 4 why no
+larger device was taken.
+
+The table below gives the swing figures of the drawn cells at each corner from the study's run,
+on the project netlists. The driven figures are those of cells whose inputs come from the
+worst levels of the row's own cells (Section 2, item 3).
+
+| corner | mark 4·n_n·U_T | least yt_buf_x1 swing | least yt_maj3_x1 swing | least margin | least driven margin | largest distance from 150 mV | lowest 1 | highest 0 |
+|---|---|---|---|---|---|---|---|---|
+| tt_10n | 127.3 mV | 147.7 mV | 155.2 mV | 20.4 mV | 19.6 mV | 15.3 mV | 0.3963 V | 0.2522 V |
+| tt_100p | 128.8 mV | 139.7 mV | 136.9 mV | 8.1 mV | −2.4 mV | 23.6 mV | 0.3845 V | 0.2592 V |
+| ss_10n | 125.0 mV | 148.0 mV | 144.7 mV | 19.7 mV | 14.4 mV | 10.6 mV | 0.3963 V | 0.2569 V |
+| ss_100p | 126.2 mV | 147.6 mV | 155.6 mV | 21.3 mV | 20.6 mV | 13.3 mV | 0.3955 V | 0.2521 V |
+
+At tt_100p the driven levels miss by 2.4 mV of margin, 3.6 mV of spread and 0.5 mV of the
+lowest 1. That run feeds every cell the lowest 1 and the highest 0 of every cell at once. The
+swing bench's self-fed rings, where each gate is fed by its own kind, settle with a margin of
+1.6 mV there in sign-off (the yt replica bias, Section 5.1).
+
+The bias and the headroom behind these figures are given below: the least V_DS of the top pair
+device that is on and of the tail over every input vector, the largest distance of a tail
+current from ISS on the buffer replica's VBN, the small-signal gain of yt_buf_x1 at its
+crossing and its fanout-one delay in the study's own deck.
+
+| corner | VBN | VBP | top device, yt_buf_x1 | top device, yt_maj3_x1 | tail, yt_buf_x1 | tail, yt_maj3_x1 | largest tail error | gain at the crossing | delay at fanout 1 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_10n | 0.173 V | 0.142 V | 81.2 mV | 72.8 mV | 170.4 mV | 125.8 mV | 0.7 % | 2.42 | 285.8 ns |
+| tt_100p | 0.023 V | 0.290 V | 5.2 mV | 4.1 mV | 251.3 mV | 234.0 mV | 2.6 % | 2.49 | 25.56 µs |
+| ss_10n | 0.217 V | 0.094 V | 147.9 mV | 134.2 mV | 103.5 mV | 63.3 mV | 6.6 % | 2.16 | 284.5 ns |
+| ss_100p | 0.066 V | 0.241 V | 33.9 mV | 18.3 mV | 217.6 mV | 187.1 mV | 2.4 % | 2.66 | 28.48 µs |
+
+The tail of yt_buf_x1 keeps 103.5 mV at ss_10n, over the 102.8 mV of 4 U_T that the mismatch
+sizing issue asks, and the tail of yt_maj3_x1 keeps 63.3 mV, under it (Section 4).
 
 ## 2. Method
 
 The study is study/sizing.tcl, run by `make sizing`. It measures every candidate of
 study/candidates.txt at tt_10n, tt_100p, ss_10n and ss_100p (25 °C, VDD = 0.40 V) on schematic
 netlists written from study/cells.sp, which holds the devices and nets of the cells' CDL with
-the candidate's sizes and the junction of each output's NWell island. The candidate `drawn`
+the candidate's sizes and the junction of each output's NWell island. Each device of a maj3
+level stands in study/cells.sp as the candidate's count of fingers in series, one to three,
+each finger of the level's W and L, as cdl/yt_maj3_x1.cdl lists the drawn fingers. The candidate `drawn`
 takes the sizes of gen/params.tcl and the project netlists that `make netlists` writes from the
 committed layout, which carry the junction of every island. The candidate `before` holds the
 sizes that gen/params.tcl gave when the decomposition was added, those of `drawn` in the run of
@@ -101,6 +143,9 @@ its load size, where that table holds the size.
 | 1.00/2.00 µm | 2.25 µm | before | 10.21 fF | 10.45 fF |
 | 1.00/2.00 µm | 2.30 µm | short_pair, chosen_even_tail, chosen | 10.21 fF | 10.50 fF |
 | 1.00/4.00 µm | 4.60 µm | chosen_long_load | 12.14 fF | 12.72 fF |
+| 1.40/2.80 µm | 3.10 µm | series_first | 11.41 fF | 11.70 fF |
+| 1.40/2.80 µm | 3.11 µm | single_levels, series_two, series_mid_tail, series_large_tail, chosen_series | 11.41 fF | 11.71 fF |
+| 1.40/7.00 µm | 7.76 µm | series_long_load | 15.55 fF | 16.30 fF |
 
 Every device of study/cells.sp takes its mismatch switch mm_ok from the deck parameter of its
 group, which is 1 for a device that draws its mismatch and 0 for a nominal one. The groups are
@@ -136,10 +181,11 @@ Each run measures the quantities below.
    study reports the driven swings, their largest distance from 150 mV, and the lowest 1 and
    the highest 0, which the output levels of the specification bound at VDD − 15 mV and
    VDD − 130 mV.
-4. Pass mark. n_n is taken in weak inversion, at a tenth of ISS, from the slope of a lone pair
-   device of yt_buf_x1, as the nslope bench takes it from the drawn cell, and the mark is
-   4·n_n·U_T. The margin is the least swing of both cells less the mark, with ideal and with
-   driven inputs.
+4. Pass mark. n_n is taken in weak inversion, at a tenth of ISS, from the slopes of a lone
+   pair device of yt_buf_x1 and of a lone finger of each maj3 level, and the mark is 4·n_n·U_T
+   with the greatest of the four, since any output may drive any of these inputs. The swing
+   bench takes its mark the same way. The margin is the least swing of both cells less the
+   mark, with ideal and with driven inputs.
 5. Mismatch. At every corner, 30 copies of each cell under the nominal VBN and VBP, each copy
    drawing its own mismatch from the kit's mismatch models of the corner's process
    (mos_tt_mismatch or mos_ss_mismatch) with seed 1 and every group on. The figure is the mean
@@ -230,172 +276,167 @@ that the sizing issue gave. `wide_buffer`, `wide_levels`, `graded_tail4`, `small
 vectors under a similar replica bias, made with scratch scripts outside the project, and
 `uniform_maj3_tail` is a direction of the fresh review of this study (the yt design review
 table, Section 5). The rows named after `chosen` vary its tail and loads, and
-`chosen_min_load` puts the minimum-size load beside it. The areas and verdicts are those of
-the run of Section 6, and equal those of the run before this step. The misses of each candidate
-are listed in build/sizing/table.md.
+`chosen_min_load` puts the minimum-size load beside it. `before` holds the sizes that the cells
+were drawn at before the mismatch sizing step.
 
-| candidate | tail W/L | maj3 tail W | pair W/L | level 1 W/L | level 2 W/L | level 3 W/L | load W/L | maj3 load L | yt_buf_x1 µm² | yt_maj3_x1 µm² | four corners | mismatch |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| first | 0.60/1.00 | 0.60 | 0.60/0.50 | 0.60/0.50 | 0.60/0.50 | 0.60/0.50 | 0.15/0.13 | 0.13 | 54.43 | 94.35 | misses | misses |
-| first_load | 0.60/1.00 | 0.60 | 0.60/0.50 | 0.60/0.50 | 0.60/0.50 | 0.60/0.50 | 1.00/2.00 | 2.00 | 83.46 | 105.24 | misses | misses |
-| narrow | 0.60/1.00 | 0.60 | 0.15/0.18 | 0.15/0.18 | 0.15/0.18 | 0.15/0.18 | 1.00/2.00 | 2.00 | 83.46 | 97.98 | misses | misses |
-| graded_long | 0.60/1.00 | 0.60 | 0.15/0.25 | 0.15/0.25 | 0.15/0.25 | 0.15/0.35 | 1.00/2.00 | 2.00 | 83.46 | 101.61 | misses | misses |
-| graded_short | 0.60/1.00 | 0.60 | 0.15/0.18 | 0.15/0.18 | 0.15/0.20 | 0.15/0.25 | 1.00/2.00 | 2.00 | 83.46 | 97.98 | misses | misses |
-| wide_buffer | 0.15/4.00 | 0.15 | 0.50/0.13 | 0.15/0.20 | 0.30/0.20 | 0.20/0.25 | 1.00/2.00 | 2.00 | 83.46 | 119.75 | misses | misses |
-| wide_levels | 0.30/1.00 | 0.30 | 0.30/0.15 | 0.50/0.15 | 0.30/0.20 | 0.50/0.25 | 1.00/2.00 | 2.00 | 83.46 | 97.98 | misses | misses |
-| graded_tail4 | 0.60/4.00 | 0.60 | 0.15/0.25 | 0.15/0.30 | 0.25/0.25 | 0.20/0.35 | 1.00/2.00 | 2.00 | 83.46 | 123.38 | misses | misses |
-| small_tail | 0.15/2.00 | 0.15 | 0.15/0.30 | 0.15/0.30 | 0.25/0.30 | 0.25/0.30 | 1.00/2.00 | 2.00 | 83.46 | 108.86 | misses | misses |
-| uniform | 0.60/8.00 | 0.60 | 0.15/0.30 | 0.15/0.30 | 0.25/0.30 | 0.25/0.30 | 1.00/2.00 | 2.00 | 97.98 | 152.41 | misses | misses |
-| uniform_maj3_tail | 0.60/8.00 | 0.64 | 0.15/0.30 | 0.15/0.30 | 0.25/0.30 | 0.25/0.30 | 1.00/2.00 | 2.00 | 97.98 | 152.41 | misses | misses |
-| short_pair | 0.60/8.00 | 0.60 | 0.15/0.20 | 0.30/0.20 | 0.25/0.22 | 0.25/0.35 | 1.00/2.00 | 2.30 | 97.98 | 152.41 | holds | misses |
-| chosen_even_tail | 0.60/8.00 | 0.60 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1.00/2.00 | 2.30 | 97.98 | 152.41 | misses | misses |
-| chosen_even_load | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1.00/2.00 | 2.00 | 97.98 | 152.41 | misses | misses |
-| chosen | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1.00/2.00 | 2.30 | 97.98 | 152.41 | holds | misses |
-| chosen_min_load | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 0.15/0.13 | 0.15 | 97.98 | 137.89 | misses | misses |
-| chosen_half_load | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 0.50/1.00 | 1.15 | 97.98 | 145.15 | holds | misses |
-| chosen_long_load | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1.00/4.00 | 4.60 | 112.49 | 170.55 | misses | misses |
-| large_pairs | 0.60/8.00 | 0.60 | 0.60/1.00 | 0.60/1.00 | 0.60/1.00 | 0.60/1.00 | 1.00/2.00 | 2.00 | 108.86 | 174.18 | misses | misses |
-| drawn | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1.00/2.00 | 2.25 | 97.98 | 152.41 | holds | misses |
+The candidates from `single_levels` on belong to the mismatch sizing step. Their pair and level
+sizes come from a local search of scratch scripts outside the project, which scored the least
+margin under mismatch at the four corners with a bias free of mismatch, held the nominal
+margin, the swing spread, the VBP headroom and the buffer's tail V_DS at ss_10n, and from its
+second round on also the level at which a self-fed maj3 ring settles at tt_100p. `chosen_series`
+is the chosen set on the schematic cells and `drawn` the same set on the project netlists.
+`single_levels` and `series_two` draw its levels as one and as two fingers, `series_mid_tail`
+and `series_large_tail` give it larger tails, `series_long_load` a longer load at the same
+width, and `series_first` is the first set of that search, before the rings were scored. The
+areas and verdicts are those of the run of Section 7. The misses of each candidate are listed
+in build/sizing/table.md.
 
-The worst figure of each candidate over the four corners in the run of Section 6 is given
-below, with the corner that sets it. Against a run of the sources before this step, only the
-delays of the schematic candidates differ, since they now carry the junctions of their islands.
+| candidate | tail W/L | maj3 tail W | pair W/L | level 1 W/L | level 2 W/L | level 3 W/L | fingers in series | load W/L | maj3 load L | yt_buf_x1 µm² | yt_maj3_x1 µm² | four corners | mismatch |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| first | 0.60/1.00 | 0.60 | 0.60/0.50 | 0.60/0.50 | 0.60/0.50 | 0.60/0.50 | 1/1/1 | 0.15/0.13 | 0.13 | 54.43 | 94.35 | misses | misses |
+| first_load | 0.60/1.00 | 0.60 | 0.60/0.50 | 0.60/0.50 | 0.60/0.50 | 0.60/0.50 | 1/1/1 | 1.00/2.00 | 2.00 | 83.46 | 105.24 | misses | misses |
+| narrow | 0.60/1.00 | 0.60 | 0.15/0.18 | 0.15/0.18 | 0.15/0.18 | 0.15/0.18 | 1/1/1 | 1.00/2.00 | 2.00 | 83.46 | 97.98 | misses | misses |
+| graded_long | 0.60/1.00 | 0.60 | 0.15/0.25 | 0.15/0.25 | 0.15/0.25 | 0.15/0.35 | 1/1/1 | 1.00/2.00 | 2.00 | 83.46 | 101.61 | misses | misses |
+| graded_short | 0.60/1.00 | 0.60 | 0.15/0.18 | 0.15/0.18 | 0.15/0.20 | 0.15/0.25 | 1/1/1 | 1.00/2.00 | 2.00 | 83.46 | 97.98 | misses | misses |
+| wide_buffer | 0.15/4.00 | 0.15 | 0.50/0.13 | 0.15/0.20 | 0.30/0.20 | 0.20/0.25 | 1/1/1 | 1.00/2.00 | 2.00 | 83.46 | 119.75 | misses | misses |
+| wide_levels | 0.30/1.00 | 0.30 | 0.30/0.15 | 0.50/0.15 | 0.30/0.20 | 0.50/0.25 | 1/1/1 | 1.00/2.00 | 2.00 | 83.46 | 97.98 | misses | misses |
+| graded_tail4 | 0.60/4.00 | 0.60 | 0.15/0.25 | 0.15/0.30 | 0.25/0.25 | 0.20/0.35 | 1/1/1 | 1.00/2.00 | 2.00 | 83.46 | 123.38 | misses | misses |
+| small_tail | 0.15/2.00 | 0.15 | 0.15/0.30 | 0.15/0.30 | 0.25/0.30 | 0.25/0.30 | 1/1/1 | 1.00/2.00 | 2.00 | 83.46 | 108.86 | misses | misses |
+| uniform | 0.60/8.00 | 0.60 | 0.15/0.30 | 0.15/0.30 | 0.25/0.30 | 0.25/0.30 | 1/1/1 | 1.00/2.00 | 2.00 | 97.98 | 152.41 | misses | misses |
+| uniform_maj3_tail | 0.60/8.00 | 0.64 | 0.15/0.30 | 0.15/0.30 | 0.25/0.30 | 0.25/0.30 | 1/1/1 | 1.00/2.00 | 2.00 | 97.98 | 152.41 | misses | misses |
+| short_pair | 0.60/8.00 | 0.60 | 0.15/0.20 | 0.30/0.20 | 0.25/0.22 | 0.25/0.35 | 1/1/1 | 1.00/2.00 | 2.30 | 97.98 | 152.41 | misses | misses |
+| chosen_even_tail | 0.60/8.00 | 0.60 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1/1/1 | 1.00/2.00 | 2.30 | 97.98 | 152.41 | misses | misses |
+| chosen_even_load | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1/1/1 | 1.00/2.00 | 2.00 | 97.98 | 152.41 | misses | misses |
+| chosen | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1/1/1 | 1.00/2.00 | 2.30 | 97.98 | 152.41 | misses | misses |
+| chosen_min_load | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1/1/1 | 0.15/0.13 | 0.15 | 97.98 | 137.89 | misses | misses |
+| chosen_half_load | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1/1/1 | 0.50/1.00 | 1.15 | 97.98 | 145.15 | misses | misses |
+| chosen_long_load | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1/1/1 | 1.00/4.00 | 4.60 | 112.49 | 170.55 | misses | misses |
+| large_pairs | 0.60/8.00 | 0.60 | 0.60/1.00 | 0.60/1.00 | 0.60/1.00 | 0.60/1.00 | 1/1/1 | 1.00/2.00 | 2.00 | 108.86 | 174.18 | misses | misses |
+| before | 0.60/8.00 | 0.62 | 0.15/0.25 | 0.40/0.20 | 0.25/0.25 | 0.25/0.30 | 1/1/1 | 1.00/2.00 | 2.25 | 97.98 | 152.41 | misses | misses |
+| single_levels | 0.60/8.00 | 0.62 | 0.22/0.38 | 0.34/0.49 | 0.15/0.69 | 0.43/0.65 | 1/1/1 | 1.40/2.80 | 3.11 | 101.61 | 170.55 | misses | misses |
+| series_two | 0.60/8.00 | 0.62 | 0.22/0.38 | 0.34/0.49 | 0.15/0.69 | 0.43/0.65 | 2/2/2 | 1.40/2.80 | 3.11 | 101.61 | 224.99 | misses | misses |
+| series_mid_tail | 0.80/12.00 | 0.83 | 0.22/0.38 | 0.34/0.49 | 0.15/0.69 | 0.43/0.65 | 3/3/3 | 1.40/2.80 | 3.11 | 130.64 | 326.59 | misses | misses |
+| series_large_tail | 1.10/18.00 | 1.14 | 0.22/0.38 | 0.34/0.49 | 0.15/0.69 | 0.43/0.65 | 3/3/3 | 1.40/2.80 | 3.11 | 177.81 | 370.14 | misses | misses |
+| series_long_load | 0.60/8.00 | 0.62 | 0.22/0.38 | 0.34/0.49 | 0.15/0.69 | 0.43/0.65 | 3/3/3 | 1.40/7.00 | 7.76 | 159.67 | 301.19 | misses | misses |
+| series_first | 0.60/8.00 | 0.62 | 0.23/0.47 | 0.42/0.50 | 0.36/0.70 | 0.56/0.60 | 3/3/3 | 1.40/2.80 | 3.10 | 101.61 | 290.30 | misses | misses |
+| chosen_series | 0.60/8.00 | 0.62 | 0.22/0.38 | 0.34/0.49 | 0.15/0.69 | 0.43/0.65 | 3/3/3 | 1.40/2.80 | 3.11 | 101.61 | 293.93 | misses | misses |
+| drawn | 0.60/8.00 | 0.62 | 0.22/0.38 | 0.34/0.49 | 0.15/0.69 | 0.43/0.65 | 3/3/3 | 1.40/2.80 | 3.11 | 101.61 | 293.93 | misses | misses |
+
+The worst figure of each candidate over the four corners in the same run is given below, with
+the corner that sets it.
 
 | candidate | least yt_buf_x1 swing | least yt_maj3_x1 swing | least margin | least driven margin | largest distance from 150 mV | highest output 0 | largest tail error | largest tail error, maj3 replica | least mismatch margin | VBP span | delay at tt_10n |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| first | 128.1 mV tt_100p | 103.8 mV tt_100p | −26.5 mV tt_100p | −134.8 mV tt_100p | 154.5 mV tt_100p | 0.3335 V tt_100p | 3.7 % ss_10n | 4.1 % ss_10n | −170.7 mV tt_10n | −0.015 to 0.257 V | 121.1 ns |
-| first_load | 128.3 mV tt_100p | 104.8 mV tt_100p | −25.5 mV tt_100p | −134.5 mV tt_100p | 154.2 mV tt_100p | 0.3377 V tt_100p | 3.7 % ss_10n | 4.1 % ss_10n | −83.6 mV tt_10n | 0.093 to 0.290 V | 208.3 ns |
-| narrow | 146.3 mV tt_100p | 67.5 mV ss_10n | −58.7 mV ss_10n | −273.2 mV ss_10n | 297.0 mV ss_10n | 0.3999 V ss_10n | 40.0 % ss_10n | no VBN at ss_10n | −113.8 mV tt_10n | 0.093 to 0.290 V | 193.9 ns |
-| graded_long | 144.7 mV tt_100p | 120.0 mV ss_10n | −4.0 mV ss_10n | −52.2 mV ss_10n | 78.1 mV ss_10n | 0.3146 V ss_10n | 13.6 % ss_10n | 19.4 % ss_10n | −87.8 mV tt_10n | 0.093 to 0.290 V | 193.2 ns |
-| graded_short | 146.3 mV tt_100p | 95.9 mV ss_10n | −30.2 mV ss_10n | −147.3 mV ss_10n | 171.1 mV ss_10n | 0.3779 V ss_10n | 26.4 % ss_10n | 57.1 % ss_10n | −98.4 mV tt_10n | 0.093 to 0.290 V | 193.9 ns |
-| wide_buffer | 143.9 mV tt_100p | 134.9 mV tt_100p | −14.9 mV tt_100p | −26.4 mV tt_100p | 26.6 mV tt_100p | 0.2672 V tt_100p | 12.4 % ss_10n | 13.6 % ss_10n | −94.7 mV tt_100p | 0.093 to 0.290 V | 205.5 ns |
-| wide_levels | 145.2 mV tt_100p | 130.9 mV tt_100p | −12.8 mV tt_100p | −34.1 mV tt_100p | 40.3 mV tt_100p | 0.2760 V tt_100p | 3.1 % ss_10n | 6.7 % ss_10n | −118.1 mV tt_10n | 0.093 to 0.290 V | 198.8 ns |
-| graded_tail4 | 144.6 mV tt_100p | 128.9 mV tt_100p | −0.2 mV tt_100p | −35.3 mV tt_100p | 56.2 mV tt_100p | 0.2858 V tt_100p | 6.8 % ss_10n | 8.7 % ss_10n | −55.0 mV tt_10n | 0.093 to 0.290 V | 192.8 ns |
-| small_tail | 142.9 mV tt_100p | 127.8 mV tt_100p | 0.4 mV tt_100p | −45.8 mV tt_100p | 68.4 mV tt_100p | 0.2931 V tt_100p | 7.9 % ss_10n | 10.3 % ss_10n | −101.7 mV tt_10n | 0.093 to 0.290 V | 193.7 ns |
-| uniform | 143.0 mV tt_100p | 127.8 mV tt_100p | 0.4 mV tt_100p | −46.3 mV tt_100p | 68.9 mV tt_100p | 0.2934 V tt_100p | 8.3 % ss_10n | 10.8 % ss_10n | −42.4 mV tt_10n | 0.093 to 0.290 V | 192.8 ns |
-| uniform_maj3_tail | 143.0 mV tt_100p | 132.3 mV tt_100p | 4.8 mV tt_100p | −18.9 mV tt_100p | 41.4 mV tt_100p | 0.2731 V tt_100p | 7.2 % ss_100p | 6.1 % ss_100p | −34.7 mV tt_10n | 0.093 to 0.290 V | 192.8 ns |
-| short_pair | 145.9 mV tt_100p | 139.2 mV tt_100p | 7.1 mV tt_100p | 1.8 mV tt_100p | 16.1 mV tt_100p | 0.2543 V ss_10n | 6.8 % ss_10n | 9.0 % ss_10n | −31.0 mV tt_10n | 0.093 to 0.290 V | 192.8 ns |
-| chosen_even_tail | 144.5 mV tt_100p | 138.3 mV tt_100p | 9.2 mV tt_100p | 2.5 mV tt_100p | 18.4 mV tt_100p | 0.2608 V ss_10n | 10.6 % ss_10n | 14.6 % ss_10n | −25.8 mV tt_10n | 0.093 to 0.290 V | 192.6 ns |
-| chosen_even_load | 144.5 mV tt_100p | 128.9 mV ss_10n | 3.1 mV tt_100p | −17.9 mV ss_10n | 43.8 mV ss_10n | 0.2866 V ss_10n | 7.9 % ss_10n | 10.9 % ss_10n | −37.2 mV tt_10n | 0.093 to 0.290 V | 192.6 ns |
-| chosen | 144.5 mV tt_100p | 140.2 mV tt_100p | 11.1 mV tt_100p | 4.1 mV tt_100p | 19.4 mV tt_10n | 0.2551 V tt_100p | 8.0 % ss_10n | 11.0 % ss_10n | −23.7 mV tt_10n | 0.093 to 0.290 V | 192.6 ns |
-| chosen_min_load | 144.6 mV tt_100p | 51.9 mV ss_100p | −73.2 mV ss_100p | −273.1 mV ss_100p | 298.1 mV ss_10n | 0.4000 V ss_10n | 7.6 % ss_10n | 10.3 % ss_10n | −145.6 mV tt_10n | −0.015 to 0.257 V | 103.5 ns |
-| chosen_half_load | 144.5 mV tt_100p | 139.6 mV tt_100p | 10.5 mV tt_100p | 3.8 mV tt_100p | 17.1 mV tt_100p | 0.2602 V ss_10n | 7.9 % ss_10n | 11.0 % ss_10n | −45.1 mV tt_10n | 0.086 to 0.287 V | 130.7 ns |
-| chosen_long_load | 144.5 mV tt_100p | 140.8 mV tt_100p | 11.7 mV tt_100p | 4.5 mV tt_100p | 23.0 mV tt_10n | 0.2552 V tt_100p | 8.0 % ss_10n | 11.0 % ss_10n | −20.7 mV tt_100p | 0.071 to 0.270 V | 267.7 ns |
-| large_pairs | 123.3 mV tt_100p | 98.1 mV tt_100p | −29.9 mV tt_100p | −130.2 mV tt_100p | 152.2 mV tt_100p | 0.3373 V tt_100p | 1.8 % ss_10n | 2.0 % ss_10n | −43.0 mV tt_100p | 0.093 to 0.290 V | 214.6 ns |
-| drawn | 144.6 mV tt_100p | 139.2 mV tt_100p | 10.1 mV tt_100p | 3.5 mV tt_100p | 17.4 mV tt_100p | 0.2585 V ss_10n | 7.9 % ss_10n | 11.0 % ss_10n | −18.7 mV tt_100p | 0.093 to 0.290 V | 214.0 ns |
+| first | 128.1 mV tt_100p | 103.8 mV tt_100p | −26.5 mV tt_100p | −134.8 mV tt_100p | 154.5 mV tt_100p | 0.3335 V tt_100p | 3.7 % ss_10n | 4.1 % ss_10n | −164.5 mV ss_10n | −0.015 to 0.257 V | 121.1 ns |
+| first_load | 128.3 mV tt_100p | 104.8 mV tt_100p | −25.5 mV tt_100p | −134.5 mV tt_100p | 154.2 mV tt_100p | 0.3377 V tt_100p | 3.7 % ss_10n | 4.1 % ss_10n | −69.0 mV tt_10n | 0.093 to 0.290 V | 208.3 ns |
+| narrow | 146.3 mV tt_100p | 67.5 mV ss_10n | −58.7 mV ss_10n | −273.2 mV ss_10n | 297.0 mV ss_10n | 0.3999 V ss_10n | 40.0 % ss_10n | none ss_10n | −138.7 mV ss_10n | 0.093 to 0.290 V | 193.9 ns |
+| graded_long | 144.7 mV tt_100p | 120.0 mV ss_10n | −4.0 mV ss_10n | −52.2 mV ss_10n | 78.1 mV ss_10n | 0.3146 V ss_10n | 13.6 % ss_10n | 19.4 % ss_10n | −104.4 mV ss_10n | 0.093 to 0.290 V | 193.2 ns |
+| graded_short | 146.3 mV tt_100p | 95.9 mV ss_10n | −30.2 mV ss_10n | −147.3 mV ss_10n | 171.1 mV ss_10n | 0.3779 V ss_10n | 26.4 % ss_10n | 57.1 % ss_10n | −141.9 mV ss_10n | 0.093 to 0.290 V | 193.9 ns |
+| wide_buffer | 143.9 mV tt_100p | 134.9 mV tt_100p | −14.9 mV tt_100p | −26.4 mV tt_100p | 26.6 mV tt_100p | 0.2672 V tt_100p | 12.4 % ss_10n | 13.6 % ss_10n | −124.7 mV ss_10n | 0.093 to 0.290 V | 205.5 ns |
+| wide_levels | 145.2 mV tt_100p | 130.9 mV tt_100p | −13.9 mV tt_100p | −35.1 mV tt_100p | 40.3 mV tt_100p | 0.2760 V tt_100p | 3.1 % ss_10n | 6.7 % ss_10n | −121.6 mV ss_10n | 0.093 to 0.290 V | 198.8 ns |
+| graded_tail4 | 144.6 mV tt_100p | 128.9 mV tt_100p | −3.7 mV tt_100p | −38.8 mV tt_100p | 56.2 mV tt_100p | 0.2858 V tt_100p | 6.8 % ss_10n | 8.7 % ss_10n | −69.1 mV ss_10n | 0.093 to 0.290 V | 192.8 ns |
+| small_tail | 142.9 mV tt_100p | 127.8 mV tt_100p | −2.9 mV tt_100p | −49.1 mV tt_100p | 68.4 mV tt_100p | 0.2931 V tt_100p | 7.9 % ss_10n | 10.3 % ss_10n | −92.0 mV ss_10n | 0.093 to 0.290 V | 193.7 ns |
+| uniform | 143.0 mV tt_100p | 127.8 mV tt_100p | −2.9 mV tt_100p | −49.6 mV tt_100p | 68.9 mV tt_100p | 0.2934 V tt_100p | 8.3 % ss_10n | 10.8 % ss_10n | −54.8 mV ss_10n | 0.093 to 0.290 V | 192.8 ns |
+| uniform_maj3_tail | 143.0 mV tt_100p | 132.3 mV tt_100p | 1.5 mV tt_100p | −22.1 mV tt_100p | 41.4 mV tt_100p | 0.2731 V tt_100p | 7.2 % ss_100p | 6.1 % ss_100p | −49.6 mV ss_10n | 0.093 to 0.290 V | 192.8 ns |
+| short_pair | 145.9 mV tt_100p | 139.2 mV tt_100p | 2.5 mV tt_100p | −2.8 mV tt_100p | 16.1 mV tt_100p | 0.2543 V ss_10n | 6.8 % ss_10n | 9.0 % ss_10n | −100.2 mV ss_10n | 0.093 to 0.290 V | 192.8 ns |
+| chosen_even_tail | 144.5 mV tt_100p | 138.3 mV tt_100p | 0.6 mV tt_100p | −6.1 mV tt_100p | 18.4 mV tt_100p | 0.2608 V ss_10n | 10.6 % ss_10n | 14.6 % ss_10n | −60.8 mV ss_10n | 0.093 to 0.290 V | 192.6 ns |
+| chosen_even_load | 144.5 mV tt_100p | 128.9 mV ss_10n | −5.4 mV tt_100p | −25.0 mV tt_100p | 43.8 mV ss_10n | 0.2866 V ss_10n | 7.9 % ss_10n | 10.9 % ss_10n | −66.6 mV ss_10n | 0.093 to 0.290 V | 192.6 ns |
+| chosen | 144.5 mV tt_100p | 140.2 mV tt_100p | 2.5 mV tt_100p | −4.5 mV tt_100p | 19.4 mV tt_10n | 0.2551 V tt_100p | 8.0 % ss_10n | 11.0 % ss_10n | −60.0 mV ss_10n | 0.093 to 0.290 V | 192.6 ns |
+| chosen_min_load | 144.6 mV tt_100p | 51.9 mV ss_100p | −78.2 mV ss_100p | −281.5 mV tt_100p | 298.1 mV ss_10n | 0.4000 V ss_10n | 7.6 % ss_10n | 10.3 % ss_10n | −157.6 mV tt_10n | −0.015 to 0.257 V | 103.5 ns |
+| chosen_half_load | 144.5 mV tt_100p | 139.6 mV tt_100p | 1.9 mV tt_100p | −4.8 mV tt_100p | 17.1 mV tt_100p | 0.2602 V ss_10n | 7.9 % ss_10n | 11.0 % ss_10n | −71.2 mV ss_10n | 0.086 to 0.287 V | 130.7 ns |
+| chosen_long_load | 144.5 mV tt_100p | 140.8 mV tt_100p | 3.1 mV tt_100p | −4.1 mV tt_100p | 23.0 mV tt_10n | 0.2552 V tt_100p | 8.0 % ss_10n | 11.0 % ss_10n | −62.2 mV ss_10n | 0.071 to 0.270 V | 267.7 ns |
+| large_pairs | 123.3 mV tt_100p | 98.1 mV tt_100p | −29.9 mV tt_100p | −130.2 mV tt_100p | 152.2 mV tt_100p | 0.3373 V tt_100p | 1.8 % ss_10n | 2.0 % ss_10n | −39.3 mV tt_100p | 0.093 to 0.290 V | 214.6 ns |
+| before | 144.5 mV tt_100p | 139.2 mV tt_100p | 1.5 mV tt_100p | −5.1 mV tt_100p | 17.4 mV tt_100p | 0.2585 V ss_10n | 7.9 % ss_10n | 11.0 % ss_10n | −60.7 mV ss_10n | 0.093 to 0.290 V | 192.6 ns |
+| single_levels | 139.7 mV tt_100p | 114.4 mV tt_100p | −14.4 mV tt_100p | −132.8 mV tt_100p | 154.0 mV tt_100p | 0.3393 V tt_100p | 3.9 % ss_100p | 3.2 % ss_100p | −31.3 mV tt_100p | 0.094 to 0.290 V | 263.0 ns |
+| series_two | 139.7 mV tt_100p | 130.0 mV tt_100p | 1.2 mV tt_100p | −23.8 mV tt_100p | 44.9 mV tt_100p | 0.2700 V tt_100p | 3.0 % ss_100p | 2.8 % ss_10n | −15.2 mV tt_100p | 0.094 to 0.290 V | 263.0 ns |
+| series_mid_tail | 139.7 mV tt_100p | 137.3 mV tt_100p | 8.5 mV tt_100p | −2.3 mV tt_100p | 23.5 mV tt_100p | 0.2593 V tt_100p | 6.2 % ss_10n | 8.5 % ss_10n | −11.3 mV tt_100p | 0.094 to 0.290 V | 262.5 ns |
+| series_large_tail | 139.7 mV tt_100p | 137.5 mV tt_100p | 8.7 mV tt_100p | −2.2 mV tt_100p | 23.4 mV tt_100p | 0.2594 V tt_100p | 6.2 % ss_10n | 8.5 % ss_10n | −10.4 mV tt_100p | 0.094 to 0.290 V | 261.8 ns |
+| series_long_load | 139.7 mV tt_100p | 137.3 mV tt_100p | 8.5 mV tt_100p | −2.2 mV tt_100p | 23.4 mV tt_100p | 0.2594 V tt_100p | 6.6 % ss_10n | 9.0 % ss_10n | −12.9 mV ss_10n | 0.063 to 0.262 V | 465.4 ns |
+| series_first | 137.5 mV tt_100p | 133.0 mV tt_100p | 3.6 mV tt_100p | −13.2 mV tt_100p | 33.8 mV tt_100p | 0.2641 V tt_100p | 2.8 % ss_100p | 3.1 % ss_10n | −14.3 mV tt_100p | 0.094 to 0.290 V | 263.8 ns |
+| chosen_series | 139.7 mV tt_100p | 136.9 mV tt_100p | 8.1 mV tt_100p | −2.5 mV tt_100p | 23.6 mV tt_100p | 0.2592 V tt_100p | 6.6 % ss_10n | 9.0 % ss_10n | −14.2 mV ss_10n | 0.094 to 0.290 V | 263.0 ns |
+| drawn | 139.7 mV tt_100p | 136.9 mV tt_100p | 8.1 mV tt_100p | −2.4 mV tt_100p | 23.6 mV tt_100p | 0.2592 V tt_100p | 6.6 % ss_10n | 9.0 % ss_10n | −14.2 mV tt_10n | 0.094 to 0.290 V | 285.8 ns |
+
+No candidate holds at the four corners. Every candidate that kept the nominal rows before the
+mismatch sizing step misses the tail V_DS of 4 U_T at ss_10n, and under the mark of Section 2,
+item 4, `short_pair`, `chosen`, `chosen_half_load` and `before` also miss the driven margin at
+tt_100p by 2.8 to 5.1 mV.
 
 ## 4. Choice
 
-The on pair device's V_DS is its V_GS less the swing, and its V_GS falls by about 150 mV from
-ss_10n to tt_100p. A strong pair leaves the tail room at ss_10n and starves itself at tt_100p,
-as `first` shows with 2.4 mV of V_DS and a maj3 swing of 103.8 mV there. A weak pair does the
-opposite, and in yt_maj3_x1 the three levels stack their V_GS, so that `narrow` and
-`graded_short` drive the maj3 tail to 15 to 20 mV of V_DS at ss_10n, where the tail carries
-60 to 74 % of ISS. On this kit a 0.15 µm wide sg13_lv_nmos grows weaker as its length falls
-below about 1 µm, so the useful pairs are narrow and short.
+### 4.1 Levels of yt_maj3_x1
 
-Under ideal inputs `uniform`, with every pair 0.30 µm long, holds every corner by 0.4 mV, but
-its maj3 steers too little of the tail at tt_100p, where the top device that is on has 8 mV of
-V_DS. Driven by its own cells, the maj3 output 0 then climbs to 0.293 V and the driven swing
-falls to 81 mV after eight runs, still falling. The chosen set answers this in three ways. The
-maj3 loads are 2.30 µm long where the buffer's are 2.00 µm, so that on the common VBP a maj3
-output drops more for the same current and its swing holds where its stack steers less
-(`chosen_even_load` misses by 17.9 mV without it). The drawn cells take 2.25 µm: under yt_bias
-the swing bench put the maj3 swing at tt_10n 20.1 mV from 150 mV with 2.30 µm loads (the yt
-replica bias, Section 5), and at 2.25 µm the study gives 17.4 mV at worst for a least margin of
-10.1 mV at tt_100p, 1.0 mV less than the chosen candidate's. The maj3 tail is 0.62 µm wide where the
-buffer's is 0.60 µm, which lifts the maj3 current by a few percent and keeps its tail within 8.0
-% of ISS at ss_10n, while the wider 0.64 µm tail of `uniform_maj3_tail` alone still misses the
-driven margin by 18.9 mV. The levels are graded, 0.40 µm wide and 0.20 µm long at the A level
-down to 0.25 by 0.30 µm at the C level, and the buffer pair is 0.15 by 0.25 µm, where a 0.20 µm
-length (`short_pair`) also holds but gives a gain of 0.97 at the crossing at ss_10n against 1.48
-here.
+A short sg13_lv_nmos of this kit has a far higher threshold than a long one, so that a larger
+single device at the same W/L is a stronger one. A stronger level stack lifts the common source
+of yt_maj3_x1 at tt_100p until its top device has a few millivolts of V_DS, and the devices that
+should be off then leak enough to take the swing. `single_levels`, whose levels are one finger
+of the chosen size, loses its maj3 swing at tt_100p (114.4 mV, a driven margin of −132.8 mV).
+Three short fingers in series carry three times the area of one finger and, unlike one device
+three times as long, keep the high threshold of the short finger, so that the stack stays weak
+while the mismatch of a level falls with the root of its area. `series_two` loses the driven
+levels at tt_100p (a driven margin of −23.8 mV), and `chosen_series` misses the driven margin
+there by 2.5 mV. The level fingers are 0.34 by 0.49, 0.15 by 0.69 and 0.43 by 0.65
+µm, longer than the levels before, whose slope factor was larger: with the mark of Section 2,
+item 4, `before` had 1.5 mV of nominal margin at tt_100p.
 
-The tail's W/L sets VBN and its area sets how far each gate's current strays from ISS under
-mismatch. A tail of 0.60 by 8.00 µm has the W/L of the 0.15 by 2.00 µm tail of `small_tail`
-and sixteen times its area, and moves the mismatch margin at tt_10n from −101.7 mV to
-−42.4 mV (`uniform`). It costs 1.92 µm of width in yt_buf_x1 and 5.76 µm in yt_maj3_x1.
+### 4.2 Pair of yt_buf_x1
 
-The load's W/L sets VBP. The minimum-size load needs −0.015 V at ss_10n, beyond any amplifier on
-a 0.40 V supply, and loses the maj3 swing (`chosen_min_load`). A load of 1.00 by 2.00 µm moves
-the span to 0.093 to 0.290 V, 93 mV clear of VSS and 110 mV clear of VDD. A load of 0.50 by
-1.00 µm has the same W/L and about two thirds of the delay, 130.7 ns against 192.6 ns at
-tt_10n, and loses 21.4 mV of mismatch margin (`chosen_half_load`). A load of 1.00 by 4.00 µm
-gains 3 mV of mismatch margin, adds 39 % to the delay at 267.7 ns and takes the tt_10n swing
-23.0 mV from 150 mV (`chosen_long_load`). The junction of the load's island moves little with
-the load's size (the yt cell template, Section 7.4) and sets most of each delay. The load
-therefore moves the delay less than in the run before this step, whose schematic cells had no
-junction, and where the half load gave a third of the delay and the long load nearly doubled
-it. The chosen load is the 1.00 by 2.00 µm of the plan's risk R5.
+The pair of 0.22 by 0.38 µm is three times the area of the pair before, and strong enough that
+the buffer's tail keeps 103.5 mV of V_DS at ss_10n, over 4 U_T, where the pair before left it
+66.2 mV. Its V_T therefore no longer sets the buffer's tail current at ss_10n, and the pair's
+part of the spread there falls (Section 5).
 
-With one VBN from a buffer replica every tail stays within 8.0 % of ISS. A maj3 replica would
-take the tails to 11.0 % at ss_10n, so the replica of yt_bias stays a buffer replica.
+### 4.3 Tail of yt_maj3_x1 at ss_10n
 
-## 5. Open items
+The maj3 tail keeps 63.3 mV at ss_10n. On the path that conducts, every level's gate stands at
+VDD, so that the three levels act as one long device between the output and the tail. A stack
+weak enough to keep the maj3 swing and its rings at tt_100p leaves less than 4 U_T to the tail at
+ss_10n, and one that leaves the tail 4 U_T loses the swing at tt_100p: in the scratch search,
+stacks that gave the maj3 tail 99 to 132 mV at ss_10n gave maj3 swings of 84 to 111 mV at
+tt_100p with a bias free of mismatch. No set found meets both, and the condition stays open on
+signoff/pending as the third review finding of this step (the yt design review table, Section
+13).
 
-1. The swing margin under mismatch is −17.6 mV at tt_10n and −18.7 mV at tt_100p for the drawn
-   cells, and no candidate holds it. A longer load (`chosen_long_load`) gains about 3 mV, the
-   tail and the load cannot grow much further in the template's height, and the pairs large
-   enough to match well (`large_pairs`) lose the nominal swing at tt_100p by 29.9 mV. The row
-   swing_margin_mismatch stands on signoff/pending with these figures.
-2. The driven margin at tt_100p (3.5 mV) is thin. The swing bench judges the swing again under
-   yt_bias, whose figures the yt replica bias gives.
-3. The study's bias is ideal: the replica's sink is exactly ISS, the mirror holds its drain
-   exactly, and the bias carries no mismatch. The yt replica bias gives the amplifier's range
-   and the swing under yt_bias with its own mismatch.
-4. Only VDD = 0.40 V and 25 °C were run, as the specification names. VBN lies 23 mV above VSS at
-   tt_100p, which leaves a warmer die little room.
-5. The gain at the crossing and the delay were measured on yt_buf_x1 only.
+### 4.4 Loads
 
-## 6. Runs
+The loads stay at W/L 0.5, 1.40 by 2.80 µm, the largest width that the template holds at the
+length of the chosen W/L. A longer load at that width lowers VBP: `series_long_load`, at 1.40
+by 7.00 µm, gains 1.3 to 2.6 mV under mismatch over `chosen_series` at the four corners, but
+needs VBP at 0.063 V at ss_10n in the study, under the range of the bias amplifier, and the bias
+bench stopped on its sweep at ss_10n in a sign-off run of this step with a load of that size. Two loads in parallel in one
+island would double the load's area at the same W/L, and the generator does not draw that yet.
 
-The step that added the decomposition, the mismatch at every corner, the tail V_DS condition
-and the candidate `before` ran on this machine with at most three ngspice runs at once, while
-other work shared its eight cores. It ran `make netlists` (4 s, at the start of the step), then
-`make -j3 sizing` into an emptied build/sizing (5 min 55 s), then `make -j3 decomposition` for
-`drawn` and `before` (42 min 1 s), and then `make unit` (2 min 15 s, 511 cases passed and none
-failed). Its tables are build/sizing/table.md and build/sizing/decomposition.md, and Sections
-1, 3, 4 and 5 do not yet carry them.
+### 4.5 Tail
 
-Against the figures that Sections 1 and 3 give from the run of the fourth paragraph, the
-nominal figures and the mismatch margins at tt_10n and tt_100p are unchanged. The run adds the
-mismatch margins at ss_10n and ss_100p, and the least mismatch margin of 16 of the 21
-candidates now lies at ss_10n, that of `drawn` at −47.5 mV. The tail V_DS condition at ss_10n
-makes 18 of the 21 candidates miss, among them every candidate that held before (`short_pair`,
-`chosen`, `chosen_half_load` and `drawn`), whose tails keep 44.8 to 66.2 mV in yt_buf_x1 and
-38.7 to 47.5 mV in yt_maj3_x1 against 102.8 mV. `first`, `first_load` and `large_pairs` keep
-the tail V_DS and miss on other rows, so that no candidate holds at the four corners in this
-run.
+The tail dominates the spread at tt_10n (Section 5), and a larger tail gains margin under
+mismatch there: `series_mid_tail` and `series_large_tail` give −6.0 and −4.1 mV at tt_10n in
+the study against −9.3 mV for `chosen_series`. A larger tail also puts more gate capacitance on
+VBN, which every gate of a row shares, and yt_bias then starts up too slowly. With the other
+sizes of this step, `signoff sim` of the bias bench gave bias_startup 39.4 mV at ss_10n for a
+tail of 0.80 by 12.00 µm, and 8.4 and 61.1 mV at tt_10n and ss_10n for 1.10 by 18.00 µm, where
+the bias bench also found no operating point at ss_100p, against at most 5 mV. The swing bench
+gave −10.7 and −6.0 mV under mismatch at tt_10n for those tails. The tail therefore stays
+0.60 by 8.00 µm, which keeps every bias row that passed before the step, until the bias issue
+gives yt_bias a start-up that does not slow with the tails' capacitance.
 
-The decomposition of `before` at ss_100p took most of its time. 147 of its 240 decks reached a
-step only by the transient op of 100 ms, against 4 of the 240 decks of `drawn` there and none
-at the other corners, and no sample of either candidate needed the reverse sweep. The tail part
-of yt_buf_x1 of `drawn` at tt_10n is 8.76 mV, the figure that the hand check of Section 2 uses.
+## 5. Decomposition
 
-The figures of Sections 1, 3, 4 and 5 were made by one `make -j8 sizing` run on this machine
-from the sources of the step that added the island junctions, into an emptied build/sizing, in
-2 min 2 s. Those tables are copied from build/sizing/table.md, which the run writes, and the
-junctions of Section 2 from each candidate's junctions.txt, which the run of this step gave
-again to the digits of that table.
+DECOMPOSITION_PLACEHOLDER
 
-A run of the sources before that step in a fresh clone, on the same project netlists
-(`make -j6 sizing`, 2 min 5 s), wrote a table in which every figure of the schematic candidates
-equals the one that the earlier form of this document gave. Against that table the run of that
-step differs only in the delays of the schematic candidates, at every corner, since their
-outputs then came to carry the junctions. The verdicts and the chosen set were unchanged. The
-delays of the candidate `drawn` are equal in both runs, 214.0 ns at tt_10n. The earlier form of
-this document gave 87.1 ns, from a run on the netlists of `signoff extract`, before the project
-netlists carried the junctions.
+## 6. Open items
 
-`make sizing` and `make decomposition` are not part of `make test`. The tests of the study's
-code in tests/sizing.test are, and they compare the study's VBP, swing, gain at the crossing
-and delay at tt_10n with second simulations or with the replica's 150 mV, and the tail part of
-the decomposition with eq. (10) of the STSCL paper (Section 2). They also draw the chosen
-candidate and check its junction record and its extracted yt_bias, and check that a missing or
-garbled record, output islands that differ and a schematic deck without the junctions stop the
-study. For the decomposition they check the placing of each device in its group and each
-device that cannot be placed, the deck's inputs and senses at every step in both directions,
-the figures of one part against a hand calculation, a missing or garbled swing, the IREF limit
-just inside and just past 40 mV, and the reverse sweep and the stop on ngspice outputs that the
-case makes up. For the verdict they check a tail V_DS just past 4 U_T for each cell, the cell
-named in both orders and a mismatch margin just past 0 mV at ss_10n.
+1. The swing margin under mismatch misses at every corner: −14.2, −12.7, −11.4 and −10.9 mV in
+   the study and −21.4 mV in sign-off at tt_10n, where sign-off adds yt_bias's own mismatch.
+   The tail (Section 4.5) and the load (Section 4.4) are held by the bias, and the row
+   swing_margin_mismatch stays on signoff/pending.
+2. The tail of yt_maj3_x1 keeps 63.3 mV of V_DS at ss_10n, under 4 U_T (Section 4.3).
+3. The driven levels at tt_100p miss by 2.4 mV of margin and 3.6 mV of spread, while the
+   self-fed rings of the swing bench hold.
+4. The study's bias in its nominal and mismatch runs is ideal: the replica's sink is exactly
+   ISS and the mirror holds its drain exactly. The decomposition and sign-off run yt_bias.
+5. Only VDD = 0.40 V and 25 °C were run, as the specification names. VBN lies 23 mV above VSS
+   at tt_100p, which leaves a warmer die little room.
+6. The gain at the crossing and the study's delay were measured on yt_buf_x1 only.
+
+## 7. Runs
+
+RUNS_PLACEHOLDER
