@@ -246,6 +246,24 @@ its state. Each must give the bench's level within 1 mV. In the last run, in `ma
 this step, the ring with the complement on B in state 0 read 135.311 mV in the bench,
 135.311 mV in both transients and 135.312 mV in the operating point.
 
+The mismatch sizing step resized the cells and made the mark the greatest slope factor of the
+buffer pair and one finger of each maj3 level (the yt sizing study, Section 2). The table below
+gives the rings of the `signoff run signoff/yt.toml` of that step on the project netlists, each
+ring in state 0. The rings hold at every corner, the least by 1.6 mV at tt_100p.
+
+| corner | mark 4·n_n·U_T | yt_buf_x1 ring | maj3, complement on A | maj3, on B | maj3, on C | chain margin |
+|---|---|---|---|---|---|---|
+| tt_10n | 127.5 mV | 147.8 mV | 160.7 mV | 157.2 mV | 161.8 mV | 20.3 mV |
+| tt_100p | 128.6 mV | 138.5 mV | 145.2 mV | 130.2 mV | 137.5 mV | 1.6 mV |
+| ss_10n | 125.1 mV | 148.1 mV | 148.6 mV | 139.9 mV | 150.4 mV | 14.9 mV |
+| ss_100p | 126.4 mV | 147.9 mV | 162.3 mV | 158.5 mV | 160.5 mV | 21.5 mV |
+
+The review of that step found the zero-swing state of the ring with the complement on B at
+every corner, with a midpoint gain of 0.34 to 0.55, and the rings losing their state under
+mismatch at tt_100p and ss_10n (the yt design review table, Section 14, findings 1 and 2). At
+the new sizes the operating point with .nodeset of tests/swing_sim.test lands on that
+zero-swing state, and the case stays in as a listed miss of tests/misses.txt.
+
 ## 6. Figures
 
 The tables below give the figures of the last `signoff run signoff/yt.toml` of the step that

@@ -420,7 +420,71 @@ gives yt_bias a start-up that does not slow with the tails' capacitance.
 
 ## 5. Decomposition
 
-DECOMPOSITION_PLACEHOLDER
+The tables of this section come from `make decomposition` in the run of Section 7, on the
+candidates `drawn` and `before` (Section 2, item 8). Each part runs 30 samples of one yt_bias
+with one yt_buf_x1 and one yt_maj3_x1 under it, with mismatch on one device group, and the whole
+runs them with every device on, yt_bias's included. The figures are in mV. The table below gives
+the drawn cells.
+
+| corner | mismatch on | sigma of yt_buf_x1 swing | sigma of yt_maj3_x1 swing | mean margin | sigma of margin | mean less 3 sigma | reverse sweeps |
+|---|---|---|---|---|---|---|---|
+| tt_10n | tail | 8.72 | 7.27 | 17.79 | 6.21 | −0.86 | 0 |
+| tt_10n | pair | 2.81 | 0.00 | 17.50 | 2.81 | 9.06 | 0 |
+| tt_10n | level1 | 0.00 | 1.17 | 20.57 | 0.00 | 20.57 | 0 |
+| tt_10n | level2 | 0.00 | 0.58 | 20.57 | 0.00 | 20.57 | 0 |
+| tt_10n | level3 | 0.00 | 0.68 | 20.57 | 0.00 | 20.57 | 0 |
+| tt_10n | load | 4.58 | 3.86 | 17.69 | 4.27 | 4.89 | 0 |
+| tt_10n | bias | 6.28 | 6.12 | 21.42 | 6.28 | 2.58 | 0 |
+| tt_10n | groups, root sum of squares | 12.02 | 10.37 | | 10.21 | | |
+| tt_10n | every device | 12.88 | 10.39 | 16.31 | 10.97 | −16.61 | 0 |
+| tt_100p | tail | 6.21 | 3.46 | 4.85 | 3.60 | −5.96 | 0 |
+| tt_100p | pair | 4.44 | 0.00 | 5.56 | 3.24 | −4.18 | 0 |
+| tt_100p | level1 | 0.00 | 1.41 | 6.69 | 1.41 | 2.47 | 0 |
+| tt_100p | level2 | 0.00 | 1.30 | 6.67 | 1.30 | 2.78 | 0 |
+| tt_100p | level3 | 0.00 | 0.87 | 6.85 | 0.87 | 4.25 | 0 |
+| tt_100p | load | 2.92 | 1.51 | 5.79 | 1.59 | 1.00 | 0 |
+| tt_100p | bias | 4.26 | 2.04 | 7.60 | 2.09 | 1.34 | 0 |
+| tt_100p | groups, root sum of squares | 9.22 | 4.78 | | 5.90 | | |
+| tt_100p | every device | 8.39 | 4.05 | 2.45 | 4.90 | −12.25 | 0 |
+| ss_10n | tail | 8.56 | 6.34 | 15.58 | 5.39 | −0.60 | 0 |
+| ss_10n | pair | 3.94 | 0.00 | 18.03 | 3.23 | 8.33 | 0 |
+| ss_10n | level1 | 0.00 | 1.42 | 18.21 | 1.42 | 13.94 | 0 |
+| ss_10n | level2 | 0.00 | 2.34 | 17.32 | 2.34 | 10.28 | 0 |
+| ss_10n | level3 | 0.00 | 0.89 | 18.99 | 0.89 | 16.32 | 0 |
+| ss_10n | load | 4.61 | 3.95 | 16.13 | 3.40 | 5.93 | 0 |
+| ss_10n | bias | 6.48 | 6.58 | 20.77 | 6.58 | 1.04 | 0 |
+| ss_10n | groups, root sum of squares | 12.33 | 10.36 | | 10.13 | | |
+| ss_10n | every device | 13.64 | 10.51 | 11.83 | 10.36 | −19.25 | 0 |
+| ss_100p | tail | 8.39 | 6.65 | 18.93 | 6.27 | 0.11 | 0 |
+| ss_100p | pair | 2.43 | 0.00 | 18.52 | 2.43 | 11.23 | 0 |
+| ss_100p | level1 | 0.00 | 1.08 | 21.14 | 0.00 | 21.14 | 0 |
+| ss_100p | level2 | 0.00 | 0.69 | 21.14 | 0.00 | 21.14 | 0 |
+| ss_100p | level3 | 0.00 | 0.44 | 21.14 | 0.00 | 21.14 | 0 |
+| ss_100p | load | 4.10 | 3.24 | 18.75 | 3.99 | 6.79 | 0 |
+| ss_100p | bias | 6.19 | 5.52 | 22.00 | 6.19 | 3.44 | 0 |
+| ss_100p | groups, root sum of squares | 11.46 | 9.32 | | 9.97 | | |
+| ss_100p | every device | 12.02 | 9.50 | 17.73 | 10.22 | −12.93 | 0 |
+
+The largest parts are the tail, yt_bias's own devices and the load at every corner, and at
+tt_100p the buffer pair beside them. The levels of yt_maj3_x1, three fingers in series, take
+at most 2.34 mV of its swing's sigma, and the buffer pair, whose tail now keeps 4 U_T at ss_10n,
+3.94 mV there. The root sum of squares of the parts lies within 0.90 to 1.18 times the sigma of
+each cell's swing with every device on, 1.18 for yt_maj3_x1 at tt_100p, where each sigma carries
+the error of 30 samples, about 13 %.
+
+The table below compares the whole with the cells before the step, whose parts are in
+build/sizing/decomposition.md.
+
+BEFORE_TABLE
+
+The spread of the maj3 swing at ss_10n falls from 15.6 to 10.5 mV and at tt_100p from 8.2 to
+4.1 mV. The mean less three sigma of the whole, with yt_bias's mismatch, rises from −24.9 to
+−16.6 mV at tt_10n and from −52.5 to −19.3 mV at ss_10n, and stays negative at every corner.
+
+tests/sizing.test compares the tail part of yt_buf_x1 at tt_10n with eq. (10) of the STSCL
+paper (Section 2). In the `make unit` run of this step the study gave 8.72 mV and the hand
+calculation 7.42 mV, a ratio of 1.18, from a gm/I_D of 27.9 per volt, a sigma(dI/I) of 4.97 %
+and an n_p of 1.208.
 
 ## 6. Open items
 
