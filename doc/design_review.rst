@@ -46,7 +46,7 @@ the same item stands on signoff/pending as an ``unbuilt:`` row.
      - In part. The sizing study measures the margin under mismatch for every candidate: the
        chosen load of 1.00 by 2.00 µm and tail of 0.60 by 8.00 µm raise it to −17.6 mV at
        tt_10n on the drawn cells, from −170.7 mV at the first sizes, and the narrow pairs
-       keep it negative (the yt sizing study, Section 5). The swing bench runs
+       keep it negative (the yt sizing study, Section 6). The swing bench runs
        swing_margin_mismatch under yt_bias, whose own mismatch moves every gate of a row at
        once: four parallel replica half-gates and larger amplifier devices in yt_bias brought
        it to −25.9 mV at tt_10n on the schematic of yt_bias, from −43.7 mV, and it reads
@@ -451,7 +451,7 @@ failing cases are the reviewer's, at that first set.
      - The reason on signoff/pending names what the study measured. A tail or load that wide
        does not fit the template's height (the largest tail width that fits yt_maj3_x1 is
        1.14 µm and the largest load width 1.45 µm). The bias cell's own mismatch is not in
-       the study, which the yt sizing study, Section 5, states.
+       the study, which the yt sizing study, Section 6, states.
      - The mismatch column of ``make sizing``. The swing bench will run
        swing_margin_mismatch (``yt:spec:swing_margin_mismatch``).
    * - 7
@@ -1118,7 +1118,7 @@ set and at the two other parameter files that the row names.
 The failing cases below came up while the devices of yt_buf_x1 and yt_maj3_x1 were sized for
 the swing under mismatch. The sign-off figures are those of ``signoff run signoff/yt.toml``
 and ``signoff sim`` on the project netlists in this step, and the study figures those of the
-sizing study (the yt sizing study, Sections 5 and 6). Scratch scripts outside the project, which
+sizing study (the yt sizing study, Sections 1, 3 and 5). Scratch scripts outside the project, which
 searched the sizes with a bias free of mismatch, led to the candidates of the study; the one
 figure of the table that comes from them says so.
 
@@ -1161,7 +1161,7 @@ figure of the table that comes from them says so.
        loses the swing at tt_100p.
      - high
      - None found in the template and topology. The tail of yt_buf_x1 keeps its 4 U_T.
-     - The sizing study's tail figures and its verdict (the yt sizing study, Sections 3 and 5);
+     - The sizing study's tail figures and its verdict (the yt sizing study, Sections 1 and 4.3);
        ``unbuilt:review5:finding_3``.
    * - 4
      - The tail dominates the spread at tt_10n, but a larger tail puts more gate capacitance on
@@ -1259,7 +1259,7 @@ VBN. The table below carries its eleven findings with what this step did about e
        Sign-off's samples at the other corners give −17.2 mV at tt_100p (28 samples),
        −23.6 mV at ss_10n and −18.8 mV at ss_100p (28 samples).
      - high
-     - The yt sizing study, Sections 1 and 6, gives the figures of every corner, and the
+     - The yt sizing study, Section 1, gives the figures of every corner, and the
        pending row of swing_margin_mismatch names them. The rings are not yet solved in an
        analysis of their own.
      - ``yt:spec:swing_margin_mismatch``, ``unbuilt:review5:finding_7``.

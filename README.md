@@ -18,7 +18,9 @@ from the project's own ngspice runs and a one-page datasheet per cell are to fol
 `make` builds every cell and view at the defaults of gen/params.tcl and copies the views into
 mag/, lef/ and verilog/. `make test` runs the tests: the project netlists, the tcltest units in tests/, a fresh
 build into build/, the NWell spacing check klayout/wells.py on every committed cell, and
-`signoff run signoff/yt.toml`.
+`signoff run signoff/yt.toml`. A test case that fails and stays in as a listed miss is named
+with its reason in tests/misses.txt. tests/all.tcl prints it and does not count its failure,
+and fails the run when a listed case passes again.
 
 The generator runs as
 
@@ -44,8 +46,8 @@ compares the committed files with the built ones.
 `make sizing` runs the sizing study of study/sizing.tcl, which measures the candidate device
 sizes of study/candidates.txt and the drawn cells at the four corners in ngspice and writes
 build/sizing/table.md. Each schematic candidate carries the junctions of its own drawn NWell
-islands. The yt sizing study reports its last run. It took 2 minutes with `make -j8 sizing`
-on eight cores and is not part of `make test`, which runs the study's unit tests.
+islands. The yt sizing study reports its last run and its time. The study is not part of
+`make test`, which runs the study's unit tests.
 `make decomposition` splits the study's swing under mismatch into its device groups for the
 candidates `drawn` and `before`, each cell under a yt_bias with its own mismatch, and writes
 build/sizing/decomposition.md; it is not part of `make test` either.

@@ -53,12 +53,15 @@ mark, which is higher than the mark that the earlier form of this document used 
 | corner | margin, before | margin, drawn | margin under mismatch, before | margin under mismatch, drawn | sign-off margin under mismatch, before | sign-off margin under mismatch, drawn |
 |---|---|---|---|---|---|---|
 | tt_10n | 12.3 mV | 20.4 mV | −31.9 mV | −14.2 mV | −23.9 mV | −21.4 mV |
-| tt_100p | 1.5 mV | 8.1 mV | −29.1 mV | −12.7 mV | not run | not run |
-| ss_10n | 15.9 mV | 19.7 mV | −60.7 mV | −11.4 mV | not run | not run |
-| ss_100p | 17.9 mV | 21.3 mV | −22.2 mV | −10.9 mV | not run | not run |
+| tt_100p | 1.5 mV | 8.1 mV | −29.1 mV | −12.7 mV | not run | −17.2 mV |
+| ss_10n | 15.9 mV | 19.7 mV | −60.7 mV | −11.4 mV | not run | −23.6 mV |
+| ss_100p | 17.9 mV | 21.3 mV | −22.2 mV | −10.9 mV | not run | −18.8 mV |
 
-The sign-off figures are those of the `signoff run` of the step that added the island
-junctions (before) and of this step (drawn). The drawn cells hold the nominal margin at every
+The sign-off figures at tt_10n are those of the `signoff run` of the step that added the island
+junctions (before) and of this step (drawn). At the other corners they come from `signoff sim
+signoff/yt.toml swing --corner C` with its 30 samples on the drawn cells: at ss_10n from a run
+of this step, and at tt_100p and ss_100p from the review's runs (the yt design review table,
+Section 14), over the 28 samples that found an operating point. The drawn cells hold the nominal margin at every
 corner and miss the margin under mismatch at every corner, so the row swing_margin_mismatch
 stays on signoff/pending. Section 5 gives the spread of each device group, and Section 4 why no
 larger device was taken.
@@ -104,8 +107,8 @@ level stands in study/cells.sp as the candidate's count of fingers in series, on
 each finger of the level's W and L, as cdl/yt_maj3_x1.cdl lists the drawn fingers. The candidate `drawn`
 takes the sizes of gen/params.tcl and the project netlists that `make netlists` writes from the
 committed layout, which carry the junction of every island. The candidate `before` holds the
-sizes that gen/params.tcl gave when the decomposition was added, those of `drawn` in the run of
-Section 6, so that its figures stay when the drawn cells are resized. Each candidate and corner
+sizes that gen/params.tcl gave before the mismatch sizing step, so that its figures stay now
+that the drawn cells are resized. Each candidate and corner
 is one folder under build/sizing with its decks and logs, each ngspice run has one thread,
 every deck sets gmin to 1e-15 S, and `make -j` shares the runs among the cores.
 
@@ -128,9 +131,9 @@ build/sizing/NAME/yt_bias.spice for the decomposition (item 8 below). The genera
 copies of the tail, the pair and the load in yt_bias at the candidate's sizes, so the study
 takes the extraction of the drawing rather than the CDL, whose sizes are those of
 gen/params.tcl. A candidate whose yt_bias the template cannot hold does not fit. In the run of
-Section 6 the yt_bias of every candidate fitted.
+Section 7 the yt_bias of every candidate fitted.
 
-The junctions of the runs of Section 6 are given below for each load size that the candidates
+The junctions of the run of Section 7 are given below for each load size that the candidates
 use. Each island has the area and perimeter that the yt cell template, Section 7.4, gives for
 its load size, where that table holds the size.
 
