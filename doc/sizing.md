@@ -396,8 +396,7 @@ weak enough to keep the maj3 swing and its rings at tt_100p leaves less than 4 U
 ss_10n, and one that leaves the tail 4 U_T loses the swing at tt_100p: in the scratch search,
 stacks that gave the maj3 tail 99 to 132 mV at ss_10n gave maj3 swings of 84 to 111 mV at
 tt_100p with a bias free of mismatch. No set found meets both, and the condition stays open on
-signoff/pending as the third review finding of this step (the yt design review table, Section
-13).
+signoff/pending as finding 3 of the yt design review table, Section 13.
 
 ### 4.4 Loads
 
@@ -475,14 +474,23 @@ at most 2.34 mV of its swing's sigma, and the buffer pair, whose tail now keeps 
 each cell's swing with every device on, 1.18 for yt_maj3_x1 at tt_100p, where each sigma carries
 the error of 30 samples, about 13 %.
 
-The table below compares the whole with the cells before the step, whose parts are in
-build/sizing/decomposition.md.
+The table below compares the whole with the candidate `before` on the schematic cells, whose
+parts are in build/sizing/decomposition.md.
 
-BEFORE_TABLE
+| corner | sigma of yt_buf_x1 swing, before | drawn | sigma of yt_maj3_x1 swing, before | drawn | mean less 3 sigma, before | drawn |
+|---|---|---|---|---|---|---|
+| tt_10n | 11.30 | 12.88 | 9.84 | 10.39 | −30.81 | −16.61 |
+| tt_100p | 9.78 | 8.39 | 4.98 | 4.05 | −28.06 | −12.25 |
+| ss_10n | 20.36 | 13.64 | 14.32 | 10.51 | −56.74 | −19.25 |
+| ss_100p | 10.99 | 12.02 | 8.64 | 9.50 | −23.23 | −12.93 |
 
-The spread of the maj3 swing at ss_10n falls from 15.6 to 10.5 mV and at tt_100p from 8.2 to
-4.1 mV. The mean less three sigma of the whole, with yt_bias's mismatch, rises from −24.9 to
-−16.6 mV at tt_10n and from −52.5 to −19.3 mV at ss_10n, and stays negative at every corner.
+The spread of the maj3 swing at ss_10n falls from 14.3 to 10.5 mV and that of the buffer from
+20.4 to 13.6 mV, where the pair no longer sets the buffer's tail current. The mean less three
+sigma of the whole, with yt_bias's mismatch, rises from −30.8 to −16.6 mV at tt_10n and from
+−56.7 to −19.3 mV at ss_10n, and stays negative at every corner. At tt_10n and ss_100p the
+spread of the whole does not fall, since the tail and yt_bias, which set it there, kept their
+sizes, and the gain at tt_10n comes from the mean margin of the whole, 0.8 mV before against
+16.3 mV now.
 
 tests/sizing.test compares the tail part of yt_buf_x1 at tt_10n with eq. (10) of the STSCL
 paper (Section 2). In the `make unit` run of this step the study gave 8.72 mV and the hand
@@ -506,4 +514,41 @@ and an n_p of 1.208.
 
 ## 7. Runs
 
-RUNS_PLACEHOLDER
+The figures of Sections 1, 3, 4 and 5 come from the runs below on this machine, from the
+sources of the mismatch sizing step with the gates at their final sizes.
+
+1. `make -j8 sizing` into an emptied build/sizing, which wrote build/sizing/table.md. Its wall
+   time was not taken by a timer. By the times of its first and last files it took about
+   5 min 20 s, while tests/sizing.test ran beside it.
+2. `make -j8 decomposition` for `drawn` and `before`, which wrote build/sizing/decomposition.md
+   in 2323 s, most of it in the 240 decks of `before` at ss_100p, which ran one after another.
+   No sample needed the reverse sweep.
+3. `signoff run signoff/yt.toml` on the project netlists, and `signoff sim signoff/yt.toml`
+   of the swing, bias and delay benches at the corners that Sections 1 and 4 name, on the
+   drawn cells and on copies of the project with the tails of Section 4.5.
+4. The delay bench on the cells before the step ran in a clone at the commit of the island
+   junctions step.
+
+The tables of Sections 3 and 5 are copied from build/sizing/table.md and
+build/sizing/decomposition.md, with the misses of each candidate cut to the verdict, and the
+junctions of Section 2 from each candidate's junctions.txt. The earlier forms of this document
+gave the figures of the runs of the island junctions step and of the step that added the
+decomposition, under the mark of the buffer pair alone; against those runs the mark of Section
+2, item 4, raises the mark of the candidates before the mismatch sizing step by up to 8.6 mV at
+tt_100p, and their margins fall by as much.
+
+`make sizing` and `make decomposition` are not part of `make test`. The tests of the study's
+code in tests/sizing.test are, and they compare the study's VBP, swing, gain at the crossing
+and delay at tt_10n with second simulations or with the replica's 150 mV, and the tail part of
+the decomposition with eq. (10) of the STSCL paper (Section 5). They also draw the chosen
+candidate and check its junction record and its extracted yt_bias, and check that a missing or
+garbled record, output islands that differ and a schematic deck without the junctions stop the
+study. For the decomposition they check the placing of each device in its group and each
+device that cannot be placed, the deck's inputs and senses at every step in both directions,
+the figures of one part against a hand calculation, a missing or garbled swing, the IREF limit
+just inside and just past 40 mV, and the reverse sweep and the stop on ngspice outputs that the
+case makes up. For the verdict they check a tail V_DS just past 4 U_T for each cell, the cell
+named in both orders and a mismatch margin just past 0 mV at ss_10n. For the fingers in series
+they check counts of one to three and refuse zero, four, a fraction and a word, and for the
+mark they check that the greatest of two unequal slope factors is taken in either order and
+that a slope of zero stops the study.
