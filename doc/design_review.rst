@@ -1164,8 +1164,9 @@ figure of the table that comes from them says so.
      - The sizing study's tail figures and its verdict (the yt sizing study, Sections 1 and 4.3);
        ``unbuilt:review5:finding_3``.
    * - 4
-     - The tail dominates the spread at tt_10n, but a larger tail puts more gate capacitance on
-       VBN and breaks the start-up: with the other new sizes, a tail of 0.80 by 12.00 µm gave
+     - The tail is, with yt_bias's own devices, the largest part of the spread at tt_10n (the
+       yt sizing study, Section 5), but a larger tail puts more gate capacitance on VBN and
+       breaks the start-up: with the other new sizes, a tail of 0.80 by 12.00 µm gave
        -10.7 mV under mismatch at tt_10n and missed bias_startup at ss_10n by 39.4 mV, and one
        of 1.10 by 18.00 µm gave -6.0 mV, missed bias_startup at tt_10n and ss_10n, and left the
        bias bench without an operating point at ss_100p. The VBN loop's phase margin at tt_10n

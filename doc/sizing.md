@@ -409,8 +409,8 @@ island would double the load's area at the same W/L, and the generator does not 
 
 ### 4.5 Tail
 
-The tail dominates the spread at tt_10n (Section 5), and a larger tail gains margin under
-mismatch there: `series_mid_tail` and `series_large_tail` give −6.0 and −4.1 mV at tt_10n in
+The tail is, with yt_bias's own devices, the largest part of the spread at tt_10n (Section 5),
+and a larger tail gains margin under mismatch there: `series_mid_tail` and `series_large_tail` give −6.0 and −4.1 mV at tt_10n in
 the study against −9.3 mV for `chosen_series`. A larger tail also puts more gate capacitance on
 VBN, which every gate of a row shares, and yt_bias then starts up too slowly. With the other
 sizes of this step, `signoff sim` of the bias bench gave bias_startup 39.4 mV at ss_10n for a
