@@ -119,6 +119,8 @@ proc corner_values {corner} {
         tt_100p {return {tt 1e-10}}
         ss_10n  {return {ss 1e-08}}
         ss_100p {return {ss 1e-10}}
+        ff_10n  {return {ff 1e-08}}
+        ff_100p {return {ff 1e-10}}
     }
     error "helpers: no corner '$corner'"
 }
@@ -144,6 +146,37 @@ proc run_schematic {name body corner {cells {yt_bias yt_buf_x1 yt_maj3_x1}}} {
     close $channel
     set env(PDK) ihp-sg13g2
     exec sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1} sh $folder
+    return $folder
+}
+
+# Runs a deck body at a corner on the project netlists of build/netlist,
+# which make netlists writes, as run_schematic does on the schematic cells.
+# A missing netlist or an ngspice error stops the caller. Returns the folder.
+proc run_netlists {name body corner {cells {yt_bias yt_buf_x1 yt_maj3_x1}}} {
+    global env project
+    lassign [corner_values $corner] process iss
+    set folder [spice_folder $name]
+
+    # Cells, then the deck: models, corner, cells and body
+    set channel [open [file join $folder cells.spice] w]
+    foreach cell $cells {
+        set path [file join $project build netlist $cell.spice]
+        if {![file readable $path]} {
+            close $channel
+            error "helpers: cannot read $path, which make netlists writes"
+        }
+        puts $channel [read_bytes $path]
+    }
+    close $channel
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join [list "* $name at $corner" ".lib cornerMOSlv.lib mos_$process" \
+                             ".temp 25" ".param vdd=0.4" ".param iss=$iss" \
+                             ".include cells.spice" $body] "\n"]
+    close $channel
+    set env(PDK) ihp-sg13g2
+    if {[catch {exec sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1} sh $folder}]} {
+        error "helpers: ngspice failed on $name at $corner; see [file join $folder run.log]"
+    }
     return $folder
 }
 
