@@ -111,7 +111,8 @@ Section 9).
 
 ## 5. Benches
 
-Two benches judge the cell, each on the netlists that sign-off supplies.
+Two benches judge the cell, and a third measures its reference tail beside the tails of the
+logic cells, each on the netlists that sign-off supplies.
 
 1. benches/bias.sp places yt_bias under a row of 64 gates: yt_buf_x1 in both states and
    yt_maj3_x1 in all eight vectors on ammeters of their own, a chain of three yt_buf_x1, and 51
@@ -147,6 +148,8 @@ Two benches judge the cell, each on the netlists that sign-off supplies.
    takes at a drain of 0.2 V. benches/swing.tcl gives the least margin against 4·n_n·U_T, the
    distance of yt_buf_x1's swing from 150 mV and the largest such distance over every cell. The
    same bench runs as the 30-sample mismatch row.
+3. benches/tailleak.sp puts VBN on VSS and prints the current of each tail over ISS for the
+   stretch row tail_leak, which gates nothing (Section 5.2).
 
 tests/bias.test covers the scripts' readers, picks and the copy that breaks the VBP loop, and
 tests/bias_sim.test runs the bench on the schematic at ss_10n and compares three figures with
@@ -264,6 +267,62 @@ mismatch at tt_100p and ss_10n (the yt design review table, Section 14, findings
 the new sizes the operating point with .nodeset of tests/swing_sim.test lands on that
 zero-swing state, and the case stays in as a listed miss of tests/misses.txt.
 
+### 5.2 Tails with their gate on VSS
+
+A tail with its gate on VSS must carry less than ISS, or no VBN at or above VSS sets the tail
+current and the swing collapses. benches/tailleak.sp measures that current for the tail of
+yt_buf_x1, the tail of yt_maj3_x1 and the reference tail MT1 of yt_bias, with VBN on VSS in
+each. A logic cell has its input at 1, its inputs at VDD and VDD − 150 mV and its outputs held
+where its loads hold them, at VDD and VDD − 150 mV, and VBP on VDD, so that the loads are off
+and what they pass goes into the held outputs. Its tail current is its VSS current, since the
+tail is the only channel to VSS, and the bulk currents of the nMOS beside it were under 5 fA
+in either cell at ff_100p in tests/tailleak_sim.test. yt_bias has its IREF node held at VREF, as in operation, and VBP
+left to its own amplifier. IREF reaches MT1 only through MPR1, but the gate of MCF, 144 µm² of
+thin oxide over VBN, takes part of the IREF pin current as well, so the cell's figure is MT1's
+current with MCF's gate current, which together are what the IREF node sinks with VBN on VSS.
+The deck does not depend on the size of the tails or on the number of their fingers.
+
+The bench prints each tail's figure once under the row's figure tail_ratio and once under a
+name of its own, with the tail's drain voltage. Sign-off keeps all three values of a corner in
+the row, and its table gives the least and the greatest over tails and corners, while
+values.csv holds every value in the bench's order, yt_buf_x1, yt_maj3_x1 and yt_bias. A row
+without a limit has no worst, so the table's Worst column holds the value of yt_buf_x1 at the
+first corner. `signoff sim` prints every tail under its own name as well.
+
+The table below gives the figures of `signoff sim signoff/yt.toml tailleak --corner C` of the
+step that added the bench, on the project netlists at each corner. The bench sets no current,
+so each 10 nA corner gives the currents of its 100 pA corner, and a hundredth of its figures.
+The tails' drains sat at 244 to 250 mV at the typical and fast corners and at 233 to 243
+mV at the slow corners.
+
+| corner | yt_buf_x1 | yt_maj3_x1 | yt_bias, IREF pin |
+|---|---|---|---|
+| tt_10n | 0.0048 | 0.0049 | 0.0052 |
+| tt_100p | 0.480 | 0.493 | 0.517 |
+| ss_10n | 0.0012 | 0.0013 | 0.0013 |
+| ss_100p | 0.123 | 0.127 | 0.129 |
+| ff_10n | 0.0180 | 0.0182 | 0.0204 |
+| ff_100p | 1.795 | 1.823 | 2.040 |
+
+At ff_100p every tail carries 1.8 times ISS with its gate on VSS, so no VBN at or above VSS
+sets 100 pA there (Section 7). At tt_100p the tails carry about half of ISS at VBN = VSS. In
+runs of a copy of the CDL of yt_bias with MT1's source, MCF's gate and MSU's drain on
+ammeters of their own, made apart from the benches in this step, MT1 alone carried 0.480,
+0.123 and 1.795 ISS at tt_100p, ss_100p and ff_100p, and MCF's gate 0.045, 0.009 and 0.265 ISS.
+
+tests/tailleak_sim.test runs the bench on the project netlists at ff_100p. It compares the tail
+of yt_buf_x1 with a lone copy of the tail lines of its CDL, gate and source on VSS and drain
+at the bench's drain voltage, within 2 %. It compares the tail of yt_maj3_x1 with the current
+through the tail of a copy of its CDL whose tail source stands on an ammeter of its own, and
+requires the VSS pin to take under 10⁻³ of that tail beside it in either logic cell. It
+compares the IREF pin figure with MT1's current and MCF's gate current in a copy of the CDL of
+yt_bias, within 2 %, and requires MT1's current to be the larger. It also checks that the
+bench fails without the netlist of yt_bias and that its reader refuses a figure that is
+missing, garbled or repeated. In its run in `make unit` of this step the bench gave 1.7955
+ISS for the tail of yt_buf_x1 and the lone tail 1.7958 ISS at 249.5 mV, and the copy of
+yt_bias gave 2.0676 ISS at the IREF pin, of which MT1 1.7952, MCF's gate 0.2647 and MSU 0.0082
+ISS, against 2.0403 ISS from the bench.
+
 ## 6. Figures
 
 The tables below give the figures of the last `signoff run signoff/yt.toml` of the step that
@@ -377,5 +436,13 @@ The VBP range is limited on the side of large swings by the replica, whose pair 
 of drain voltage before the amplifier reaches its rail. At ss_100p the loop held R2 within 5 mV
 of VREF all the way to VREF = VDD, so the least VBP found there, 0.150 V, is where the sweep
 ended and not where the loop ran out.
+
+At ff_100p, a corner that the earlier tables of this datasheet do not hold, the logic cells'
+tails carry 1.80 and 1.82 times ISS with their gate on VSS, and the IREF node of yt_bias sinks
+2.04 ISS, MT1's 1.80 with MCF's gate current (Section 5.2). The tail regulator then cannot
+bring the IREF node down to VREF with VBN at or above VSS, no VBN sets 100 pA, and the swing
+collapses. The stretch row tail_leak shows the figure at every corner and gates nothing. The
+mend of the tails is still to be made, and MCF's gate current stays in the cell's figure after
+it, 0.26 ISS at ff_100p.
 
 Only 25 °C and VDD = 0.40 V were run, as the specification names.
