@@ -65,7 +65,7 @@ proc write_to {limits views cells} {
 test committed-corners {one file for each corner of the specification} -body {
     set out [write_to $limits_path $project {yt_buf_x1 yt_maj3_x1}]
     lsort [lmap path [glob -directory $out *.lib] {file tail $path}]
-} -result {yt_stscl_ss_100p.lib yt_stscl_ss_10n.lib yt_stscl_tt_100p.lib yt_stscl_tt_10n.lib}
+} -result {yt_stscl_ff_100p.lib yt_stscl_ff_10n.lib yt_stscl_ss_100p.lib yt_stscl_ss_10n.lib yt_stscl_tt_100p.lib yt_stscl_tt_10n.lib}
 
 test committed-header {the header holds the corner's conditions} -body {
     set out [write_to $limits_path $project yt_buf_x1]
