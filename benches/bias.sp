@@ -138,11 +138,12 @@ let error = 1000 * (v(xrng.r2) - v(vrng))
 let level = v(vbph)
 wrdata bias_range_up.txt error level
 
-* VBN loop: a test voltage on VREF, which the IREF node follows as
-* T / (1 + T) with T the return ratio at the regulator's input
+* VBN row: a test voltage on VREF moves VBN, and the current into the row
+* gives the row's capacitance on VBN; benches/bias.tcl breaks the VBN loop
+* itself at the regulator's input in a copy of the cell
 alter @vrac[acmag] = 1
 ac dec 10 1e-2 1e8
-wrdata bias_vbn.txt v(iref) v(vbn) i(vrown)
+wrdata bias_vbn.txt v(vbn) i(vrown)
 
 * VBP loop: a test current into VBP, split between the pin and the row
 alter @vrac[acmag] = 0

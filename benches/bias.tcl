@@ -119,38 +119,152 @@ proc yt::bias::broken_cells {text} {
 # The run's deck with the broken cell in place of XBIAS and a control block
 # of its own.
 proc yt::bias::broken_deck {text} {
+    return [copied_deck $text cells_broken.spice \
+                "XBIAS\\1brkp yt_bias_broken\nLBRK brkp vbp 1e15\nCBRK brkp vtest 1e6\nVBRK vtest 0 dc 0 ac 1" \
+                "op\nac dec 20 1e-2 1e8\nlet loop = -v(vbp) / v(brkp)\nwrdata broken_vbp.txt loop"]
+}
+
+# ============================================================================
+# VBN loop, broken at the gate of the regulator's input MN1
+# ============================================================================
+
+# The closed-loop response of the IREF node to VREF gives the loop gain as
+# H / (1 - H) only while MN2 is the one path from VREF to that node; MA2,
+# MSU and the VBP loop take VREF there too, and where H exceeds 1 the formula
+# turns a large loop gain negative. A copy of the run's deck therefore takes
+# yt_bias with the gate of MN1 on a port of its own, which keeps the DC of
+# the IREF node through a huge inductor and takes a test voltage through a
+# huge capacitor; T = -v(IREF) / v(BRKN), positive at low frequency.
+
+# The cells' text with a copy of yt_bias, yt_bias_vbn, whose regulator input
+# MN1 has its gate on BRKN. An extracted netlist numbers its devices afresh,
+# so MN1 is found by its terminals, as the one sg13_lv_nmos whose gate is on
+# IREF. A dummy of MN1 keeps its gate on IREF, with its drain and source on
+# copies of their nets from voltage sources, so that the IREF node still
+# carries MN1's gate capacitance and its Miller part.
+proc yt::bias::regulator_cells {text} {
+    set result [list]
+    set inside 0
+    set found 0
+    set inputs [list]
+
+    # Continuation lines joined, in the copy alone
+    foreach line [split [regsub -all {\n\+} $text " "] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside && [string equal -nocase [lindex $words 0] .subckt]
+                && [lindex $words 1] eq "yt_bias"} {
+            if {$found} {
+                error "bias: the cells hold the subcircuit yt_bias twice"
+            }
+            set inside 1
+            set found 1
+            lappend result [join [concat .subckt yt_bias_vbn [lrange $words 2 end] BRKN] " "]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[string equal -nocase [lindex $words 0] .ends]} {
+            set inside 0
+            set ends [lindex $words 0]
+            if {[llength $words] > 1} {
+                append ends " yt_bias_vbn"
+            }
+            continue
+        }
+        set model [lsearch -exact -nocase $words sg13_lv_nmos]
+        if {$model > 0} {
+            if {$model != 5 || ![string match -nocase {[xm]*} [lindex $words 0]]} {
+                error "bias: yt_bias holds a sg13_lv_nmos line that is not a device on four nets: '[string trim $line]'"
+            }
+            if {[string equal -nocase [lindex $words 2] IREF]} {
+                lappend inputs [llength $result] $words
+            }
+        }
+        lappend result $line
+    }
+    if {!$found} {
+        error "bias: the cells hold no subcircuit yt_bias"
+    }
+    if {$inside} {
+        error "bias: the subcircuit yt_bias has no .ends"
+    }
+    if {[llength $inputs] == 0} {
+        error "bias: yt_bias holds no regulator input MN1, a sg13_lv_nmos with its gate on IREF"
+    }
+    if {[llength $inputs] > 2} {
+        set names [lmap {index words} $inputs {lindex $words 0}]
+        error "bias: yt_bias holds [expr {[llength $inputs] / 2}] sg13_lv_nmos with their gate on IREF ([join $names {, }]), not one regulator input MN1"
+    }
+
+    # Input on BRKN, its dummy on IREF and copies of its drain and source
+    lassign $inputs index words
+    lset result $index [join [lreplace $words 2 2 BRKN] " "]
+    set copies [lsort -unique -dictionary [list [lindex $words 1] [lindex $words 3]]]
+    set dummy $words
+    foreach position {1 3 4} {
+        if {[lsearch -exact -nocase $copies [lindex $words $position]] >= 0} {
+            lset dummy $position "[lindex $words $position]_COPY"
+        }
+    }
+    lset dummy 0 "[lindex $words 0]_DUMMY"
+    lappend result [join $dummy " "]
+    foreach net $copies {
+        lappend result "E_${net}_COPY ${net}_COPY 0 $net 0 1"
+    }
+    lappend result $ends
+    return "$text\n* yt_bias with the gate of its regulator input on BRKN\n[join $result "\n"]\n"
+}
+
+# The run's deck with the copy in place of XBIAS, its IREF node feeding the
+# break, and a control block of its own.
+proc yt::bias::regulator_deck {text} {
+    if {![regexp -nocase -line {^XBIAS\s+(\S+)\s.*\syt_bias\s*$} $text -> iref]} {
+        error "bias: the deck has no instance XBIAS of yt_bias"
+    }
+    return [copied_deck $text cells_vbn.spice \
+                "XBIAS\\1brkn yt_bias_vbn\nLBRKN brkn $iref 1e15\nCBRKN brkn vtestn 1e6\nVBRKN vtestn 0 dc 0 ac 1" \
+                "op\nac dec 20 1e-2 1e8\nlet loop = -v($iref) / v(brkn)\nwrdata broken_vbn.txt loop"]
+}
+
+# ============================================================================
+# Copies of the run's deck and their runs
+# ============================================================================
+
+# The run's deck with the cells' include, the instance XBIAS and the control
+# block replaced; \1 in the instance stands for the nets of XBIAS.
+proc yt::bias::copied_deck {text cells instance control} {
     set start [string first ".control" $text]
     if {$start < 0} {
         error "bias: the deck has no .control block"
     }
     set deck [string range $text 0 [expr {$start - 1}]]
-    if {![regsub -nocase -line {^(\.include\s+)cells\.spice\s*$} $deck {\1cells_broken.spice} deck]} {
+    if {![regsub -nocase -line {^(\.include\s+)cells\.spice\s*$} $deck "\\1$cells" deck]} {
         error "bias: the deck does not include cells.spice"
     }
-    set break "XBIAS\\1brkp yt_bias_broken\nLBRK brkp vbp 1e15\nCBRK brkp vtest 1e6\nVBRK vtest 0 dc 0 ac 1"
-    if {[regsub -nocase -line {^XBIAS(\s.*\s)yt_bias\s*$} $deck $break deck] != 1} {
+    if {[regsub -nocase -line {^XBIAS(\s.*\s)yt_bias\s*$} $deck $instance deck] != 1} {
         error "bias: the deck has no instance XBIAS of yt_bias"
     }
-    return "$deck.control\nop\nac dec 20 1e-2 1e8\nlet loop = -v(vbp) / v(brkp)\nwrdata broken_vbp.txt loop\n.endc\n.end\n"
+    return "$deck.control\n$control\n.endc\n.end\n"
 }
 
-# Runs the broken loop in the run folder, on one thread, into
-# broken_vbp.txt; its log is broken.log.
-proc yt::bias::break_loop {folder} {
-    set cells [yt::post::read_text [file join $folder cells.spice]]
-    set deck  [yt::post::read_text [file join $folder run.sp]]
-    foreach {name text} [list cells_broken.spice [broken_cells $cells] \
-                              broken.sp [broken_deck $deck]] {
+# Runs one broken loop in the run folder, on one thread: writes its cells
+# and deck, runs ngspice into the log and leaves the table that the deck
+# writes.
+proc yt::bias::run_broken {folder loop cells cells_text deck deck_text log table} {
+    # Cells and deck
+    foreach {name text} [list $cells $cells_text $deck $deck_text] {
         set channel [open [file join $folder $name] w]
         puts -nonewline $channel $text
         close $channel
     }
+
     # The kit's start-up file loads its device models; a folder that has a
     # start-up file of its own keeps it.
     set init [file join $folder .spiceinit]
     if {![file exists $init]} {
         if {![info exists ::env(PDK_ROOT)]} {
-            error "bias: PDK_ROOT is not set, so the broken VBP loop has no device models"
+            error "bias: PDK_ROOT is not set, so the broken $loop loop has no device models"
         }
         set kit [yt::post::read_text \
                      [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
@@ -158,12 +272,30 @@ proc yt::bias::break_loop {folder} {
         puts $channel "$kit\nset num_threads=1"
         close $channel
     }
-    file delete -force [file join $folder broken_vbp.txt]
+
+    # Run on one thread, the table of an earlier run removed first
+    file delete -force [file join $folder $table]
     if {[catch {exec env PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$folder \
-                    sh -c {cd "$1" && ngspice -b broken.sp > broken.log 2>&1} sh $folder} message]} {
-        error "bias: ngspice on the broken VBP loop failed: $message"
+                    sh -c {cd "$1" && ngspice -b "$2" > "$3" 2>&1} sh $folder $deck $log} message]} {
+        error "bias: ngspice on the broken $loop loop failed: $message"
     }
-    yt::post::read_log [file join $folder broken.log]
+    yt::post::read_log [file join $folder $log]
+}
+
+# The VBP loop into broken_vbp.txt, its log broken.log.
+proc yt::bias::break_vbp {folder} {
+    set cells [yt::post::read_text [file join $folder cells.spice]]
+    set deck  [yt::post::read_text [file join $folder run.sp]]
+    run_broken $folder VBP cells_broken.spice [broken_cells $cells] \
+        broken.sp [broken_deck $deck] broken.log broken_vbp.txt
+}
+
+# The VBN loop into broken_vbn.txt, its log broken_vbn.log.
+proc yt::bias::break_vbn {folder} {
+    set cells [yt::post::read_text [file join $folder cells.spice]]
+    set deck  [yt::post::read_text [file join $folder run.sp]]
+    run_broken $folder VBN cells_vbn.spice [regulator_cells $cells] \
+        broken_vbn.sp [regulator_deck $deck] broken_vbn.log broken_vbn.txt
 }
 
 # ============================================================================
@@ -219,15 +351,10 @@ proc yt::bias::figures {folder} {
     # Tails, each cell once
     dict set result tail_error_pct [greatest_tail_error $log bias_tail $iref]
 
-    # Loops: the VBN loop from the IREF node's response to VREF, whose first
-    # point must show a negative feedback over 1
-    set vbn_points [yt::post::table [file join $folder bias_vbn.txt] 9]
-    set closed [list]
-    foreach row $vbn_points {
-        lassign $row frequency real imaginary
-        lappend closed [list $frequency $real $imaginary]
-    }
-    lassign [loop_margin VBN [yt::post::loop_from_closed $closed]] vbn_margin vbn_crossing
+    # Loops, each broken inside a copy of the cell, whose first point must
+    # show a negative feedback over 1, and the split at the VBP pin
+    lassign [loop_margin VBN [yt::post::table [file join $folder broken_vbn.txt] 3]] \
+        vbn_margin vbn_crossing
 
     set vbp_points [yt::post::table [file join $folder bias_vbp.txt] 9]
     set split [list]
@@ -241,9 +368,10 @@ proc yt::bias::figures {folder} {
     lassign [loop_margin VBP [yt::post::table [file join $folder broken_vbp.txt] 3]] \
         vbp_margin vbp_crossing
 
+    # Row on each track at its loop's crossing
     set vbn_branch [list]
-    foreach row $vbn_points {
-        lassign $row frequency - - - vr vi - ir ii
+    foreach row [yt::post::table [file join $folder bias_vbn.txt] 6] {
+        lassign $row frequency vr vi - ir ii
         lappend vbn_branch [list $frequency $vr $vi $ir $ii]
     }
     dict set result phase_margin_deg     [expr {min($vbn_margin, $vbp_margin)}]
@@ -284,9 +412,10 @@ proc yt::bias::figures {folder} {
 # Entry
 # ============================================================================
 
-# The broken VBP loop first, then every figure of the folder.
+# The broken loops first, then every figure of the folder.
 proc yt::bias::post {folder} {
-    break_loop $folder
+    break_vbp $folder
+    break_vbn $folder
     return [figures $folder]
 }
 

@@ -191,6 +191,14 @@ test margin-least-both-orders {the least of two crossings, in either order} -bod
     set result
 } -result {30.0 5.0 30.0 2.0}
 
+test loop-sense-limit {a first point of real part 1.001 passes, 1.0 and a large negative one stop the script} -body {
+    set result [list]
+    foreach first {1.001 1.0 -414.0} {
+        lappend result [catch {yt::bias::loop_margin VBN [list [list 0.01 $first 0.0] {10 0.1 -0.5}]} message]
+    }
+    lappend result [string match {*VBN loop gain is -414.0 at 0.01 Hz, not a negative feedback over 1*} $message]
+} -result {0 1 1 1}
+
 test closed-loop-recovers {T from H = T / (1 + T) gives the margin of T itself} -body {
     set closed [list]
     foreach point [loop_points 1e5 {2e5} 1 1e-3 1e8] {
@@ -301,6 +309,21 @@ test bias-table-missing {a missing AC table stops the script} -body {
 test bias-broken-missing {a missing broken-loop table stops the script} -body {
     yt::bias::figures [case_with $bias_case broken_vbp.txt "" 1]
 } -returnCodes error -match glob -result {*cannot read*broken_vbp.txt*}
+
+test bias-broken-vbn-missing {a missing broken VBN loop table stops the script} -body {
+    yt::bias::figures [case_with $bias_case broken_vbn.txt "" 1]
+} -returnCodes error -match glob -result {*cannot read*broken_vbn.txt*}
+
+test bias-vbn-row-old {a VBN row table of the old nine columns stops the script} -body {
+    set rows [list]
+    foreach line [split [read_bytes [file join $bias_case bias_vbn.txt]] "\n"] {
+        if {[regexp {^\s*(\S+)(.*)$} $line -> frequency rest] && [string index $frequency 0] ne "#"} {
+            set line " $frequency 1.0 0.0 $frequency $rest"
+        }
+        lappend rows $line
+    }
+    yt::bias::figures [case_with $bias_case bias_vbn.txt [join $rows "\n"]]
+} -returnCodes error -match glob -result {*bias_vbn.txt has a row of 9 columns, not 6*}
 
 # ============================================================================
 # VBP range sweeps
@@ -419,6 +442,111 @@ test broken-deck-no-control {a deck without a control block stops the script} -b
     yt::bias::broken_deck [string map {.control .ctl} $broken_deck_text]
 } -returnCodes error -match glob -result {*no .control block*}
 
+# ============================================================================
+# VBN loop broken at the gate of the regulator's input
+# ============================================================================
+
+# Devices as an extraction numbers them: MN1 is X11, with its drain and
+# source in the order that the extraction chose; an nMOS with its drain on
+# IREF, a pMOS with its gate on IREF and an nMOS of another cell with its
+# gate on a net IREF are no regulator input.
+set regulator_cells_text {* cells
+.subckt yt_buf_x1 IREF A_N Y Y_N VBN VBP VDD VSS
+X1 cs IREF Y VSS sg13_lv_nmos w=0.22u l=0.38u
+.ends
+.subckt yt_bias IREF VREF VBN VBP VDD VSS
+X3 IREF VDD c1 VSS sg13_lv_nmos w=0.22u l=0.38u
+X11 tn IREF p1 VSS sg13_lv_nmos w=0.15u l=16u
+X12 p2 VREF tn VSS sg13_lv_nmos w=0.15u l=16u
+X13 VBN IREF VDD VDD sg13_lv_pmos w=0.15u l=2u
+X7 IREF VBN IREF IREF sg13_lv_pmos w=1.5u l=12u
+.ends yt_bias
+}
+
+test regulator-cells-input {only the nMOS of yt_bias with its gate on IREF moves to BRKN, in a copy} -body {
+    set text [yt::bias::regulator_cells $regulator_cells_text]
+    set copy [string range $text [string length $regulator_cells_text] end]
+    list [string first $regulator_cells_text $text] [regexp -all -line {^X\S* .*BRKN} $copy] \
+         [regexp -line {^\.subckt yt_bias_vbn IREF VREF VBN VBP VDD VSS BRKN$} $copy] \
+         [regexp -line {^X11 tn BRKN p1 VSS sg13_lv_nmos w=0.15u l=16u$} $copy] \
+         [regexp -line {^X12 p2 VREF tn VSS } $copy] [regexp -line {^X13 VBN IREF VDD VDD } $copy] \
+         [regexp -line {^X3 IREF VDD c1 VSS } $copy] [regexp -line {^\.ends yt_bias_vbn$} $copy] \
+         [regexp -line {^X1 } $copy]
+} -result {0 1 1 1 1 1 1 1 0}
+
+test regulator-cells-dummy {a dummy of MN1 stays on IREF with its drain and source on copies of theirs} -body {
+    set text [yt::bias::regulator_cells $regulator_cells_text]
+    list [regexp -line {^X11_DUMMY tn_COPY IREF p1_COPY VSS sg13_lv_nmos w=0.15u l=16u$} $text] \
+         [regexp {\nE_p1_COPY p1_COPY 0 p1 0 1\nE_tn_COPY tn_COPY 0 tn 0 1\n\.ends yt_bias_vbn\n} $text]
+} -result {1 1}
+
+test regulator-cells-case {names of other case, as a schematic writes them, are found too} -body {
+    set text [string map {X11 XMN1 tn TN p1 P1 .subckt .SUBCKT .ends .ENDS sg13_lv_nmos SG13_LV_NMOS} \
+                  $regulator_cells_text]
+    regexp -all -line {^XMN1 TN BRKN P1 VSS } [yt::bias::regulator_cells $text]
+} -result 1
+
+test regulator-cells-continuation {a device line continued on a + line is read whole} -body {
+    set text [string map {"X11 tn IREF p1 VSS sg13_lv_nmos " "X11 tn IREF\n+ p1 VSS sg13_lv_nmos\n+ "} \
+                  $regulator_cells_text]
+    regexp -line {^X11 tn BRKN p1 VSS sg13_lv_nmos +w=0.15u l=16u$} [yt::bias::regulator_cells $text]
+} -result 1
+
+test regulator-cells-none {a yt_bias with no nMOS whose gate is on IREF stops the script} -body {
+    yt::bias::regulator_cells [regsub -line {^X11 .*$} $regulator_cells_text ""]
+} -returnCodes error -match glob -result {*no regulator input MN1*}
+
+test regulator-cells-two {two nMOS with their gate on IREF stop the script, named} -body {
+    yt::bias::regulator_cells [regsub -line {^(X11 .*)$} $regulator_cells_text \
+                                   "\\1\nX14 tn IREF p1 VSS sg13_lv_nmos w=0.15u l=16u"]
+} -returnCodes error -match glob -result {*2 sg13_lv_nmos with their gate on IREF (X11, X14)*}
+
+test regulator-cells-garbled {an nMOS line of yt_bias with a net missing stops the script} -body {
+    yt::bias::regulator_cells [string map {"X11 tn IREF p1 VSS" "X11 tn IREF p1"} $regulator_cells_text]
+} -returnCodes error -match glob -result {*not a device on four nets: 'X11 tn IREF p1 sg13_lv_nmos*}
+
+test regulator-cells-no-end {a yt_bias without .ends stops the script} -body {
+    yt::bias::regulator_cells [string range $regulator_cells_text 0 \
+                                   [expr {[string last ".ends" $regulator_cells_text] - 1}]]
+} -returnCodes error -match glob -result {*no .ends*}
+
+test regulator-cells-no-cell {cells without yt_bias stop the script} -body {
+    yt::bias::regulator_cells [string map {yt_bias yt_other} $regulator_cells_text]
+} -returnCodes error -match glob -result {*no subcircuit yt_bias*}
+
+test regulator-cells-twice {cells with yt_bias twice stop the script} -body {
+    yt::bias::regulator_cells "$regulator_cells_text[string range $regulator_cells_text \
+                                   [string first ".subckt yt_bias " $regulator_cells_text] end]"
+} -returnCodes error -match glob -result {*yt_bias twice*}
+
+test regulator-deck {the deck takes the copy, the break from the IREF node and a control block of its own} -body {
+    set text [yt::bias::regulator_deck $broken_deck_text]
+    list [regexp -line {^\.include cells_vbn\.spice$} $text] \
+         [regexp -line {^XBIAS iref  vref  vbn   vbpb  vddb  0     brkn yt_bias_vbn$} $text] \
+         [regexp -line {^XRNG .* yt_bias$} $text] [regexp -line {^LBRKN brkn iref 1e15$} $text] \
+         [regexp -line {^CBRKN brkn vtestn 1e6$} $text] [regexp -line {^VBRKN vtestn 0 dc 0 ac 1$} $text] \
+         [regexp {let loop = -v\(iref\) / v\(brkn\)\nwrdata broken_vbn\.txt loop} $text] \
+         [regexp -all {\.control} $text]
+} -result {1 1 1 1 1 1 1 1}
+
+test regulator-deck-net {the break takes the net that XBIAS has on IREF} -body {
+    set text [yt::bias::regulator_deck [string map {"XBIAS iref " "XBIAS irefx "} $broken_deck_text]]
+    list [regexp -line {^LBRKN brkn irefx 1e15$} $text] [regexp {let loop = -v\(irefx\) / v\(brkn\)} $text]
+} -result {1 1}
+
+test regulator-deck-no-instance {a deck without XBIAS stops the script} -body {
+    yt::bias::regulator_deck [regsub -line {^XBIAS .*$} $broken_deck_text ""]
+} -returnCodes error -match glob -result {*no instance XBIAS*}
+
+test regulator-run-failed {a broken VBN run whose ngspice log shows a failed analysis stops the script} -body {
+    set folder [file join [temporary_folder] failed_run]
+    file delete -force $folder
+    file mkdir $folder
+    yt::bias::run_broken $folder VBN cells_vbn.spice "* none\n" broken_vbn.sp \
+        "* failed run\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"Warning: source stepping failed\"\n.endc\n.end\n" \
+        broken_vbn.log broken_vbn.txt
+} -returnCodes error -match glob -result {*broken_vbn.log shows a failed analysis*}
+
 test bias-startup-short {a start-up run that ends before 1000 delays stops the script} -body {
     set stop [yt::post::single [read_bytes [file join $bias_case run.log]] bias_settled_s]
     set short [log_with $bias_case {^bias_stop_s .*$} "bias_stop_s [expr {$stop * (1 - 1e-9)}]"]
@@ -427,18 +555,18 @@ test bias-startup-short {a start-up run that ends before 1000 delays stops the s
          [catch {yt::bias::figures [case_with $bias_case run.log $equal]}]
 } -result {1 0}
 
-test bias-vbn-sense {an IREF node that moves against VREF stops the script} -body {
+test bias-vbn-sense {a broken VBN loop that returns in phase stops the script} -body {
     set rows [list]
-    foreach line [split [read_bytes [file join $bias_case bias_vbn.txt]] "\n"] {
+    foreach line [split [read_bytes [file join $bias_case broken_vbn.txt]] "\n"] {
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 9} {
+        if {[llength $words] == 3 && [string index [lindex $words 0] 0] ne "#"} {
             lset words 1 [expr {-[lindex $words 1]}]
             lset words 2 [expr {-[lindex $words 2]}]
         }
         lappend rows [join $words " "]
     }
-    yt::bias::figures [case_with $bias_case bias_vbn.txt [join $rows "\n"]]
-} -returnCodes error -match glob -result {*not a negative feedback over 1*}
+    yt::bias::figures [case_with $bias_case broken_vbn.txt [join $rows "\n"]]
+} -returnCodes error -match glob -result {*VBN loop gain is -*not a negative feedback over 1*}
 
 test bias-garbled-replica {a replica line that is no number stops the script} -body {
     yt::bias::figures [case_with $bias_case run.log \

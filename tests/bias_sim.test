@@ -2,8 +2,9 @@
 # bias_sim.test  Bias bench figures against second simulations at ss_10n
 # ============================================================================
 #
-# The bench runs once on the schematic cells. Its VBN margin is compared
-# with the loop broken at the gate that closes it, its VBP margin, which the
+# The bench runs once on the schematic cells. Its VBN margin, which the
+# bench takes from the loop broken at the gate of MN1, is compared with the
+# closed-loop response of the IREF node to VREF, its VBP margin, which the
 # bench takes from the loop broken at the replica loads' gates, with the
 # split of a test current at VBP that counts the VBP capacitor MCP with the
 # row, and its largest tail error with the current through that cell's tail
@@ -21,19 +22,6 @@ set bench_figures [yt::bias::post $folder]
 # ============================================================================
 # Modified copies of the cells
 # ============================================================================
-
-# yt_bias with the gate of the tail regulator's input device MN1 on port
-# BRKN.
-proc broken_bias {} {
-    set text [schematic_cells yt_bias]
-    set text [string map {
-        ".SUBCKT yt_bias IREF VREF VBN VBP VDD VSS" ".SUBCKT yt_bias_broken IREF VREF VBN VBP VDD VSS BRKN"
-        ".ENDS yt_bias" ".ENDS yt_bias_broken"} $text]
-    if {![regsub -line {^(XMN1\s+P1\s+)IREF(\s)} $text {\1BRKN\2} text]} {
-        error "bias_sim: the regulator input of cdl/yt_bias.cdl has moved"
-    }
-    return $text
-}
 
 # yt_bias with the gate of the VBP capacitor MCP on port CAPG.
 proc capped_bias {} {
@@ -71,28 +59,24 @@ proc bench_netlist {control} {
 # Phase margins against second simulations
 # ============================================================================
 
-# The VBN loop is broken at MN1's gate, which keeps its DC through a huge
-# inductor from the IREF node and takes the test voltage through a huge
-# capacitor; T = -v(iref) / v(brkn).
+# The VBN loop from the closed-loop response H of the IREF node to a test
+# voltage on VREF, T = H / (1 - H). At ss_10n VREF reaches the IREF node
+# through MN2 alone closely enough for the formula; at ff_10n it does not.
 set netlist [bench_netlist {
 .control
 set noaskquit
 op
-alter @vtn[acmag] = 1
+alter @vrac[acmag] = 1
 ac dec 20 1e-2 1e8
-let loop = -v(iref) / v(brkn)
-wrdata broken_vbn.txt loop
+wrdata closed_vbn.txt v(iref)
 .endc
 }]
-set count [regsub -line {^XBIAS(\s.*\s)yt_bias\s*$} $netlist \
-               "XBIAS\\1brkn yt_bias_broken\nLBN brkn iref 1e15\nCBN brkn testn 1e6\nVTN testn 0 dc 0 ac 0" \
-               netlist]
-if {$count != 1} {
-    error "bias_sim: no XBIAS line in benches/bias.sp"
+set closed_folder [run_schematic closed_$corner $netlist $corner]
+set closed [yt::post::loop_from_closed [yt::post::table [file join $closed_folder closed_vbn.txt] 3]]
+if {[lindex $closed 0 1] <= 1.0} {
+    error "bias_sim: the closed-loop VBN loop gain is [lindex $closed 0 1] at its first point"
 }
-set broken [run_schematic broken_$corner "[broken_bias]\n$netlist" $corner]
-set direct(vbn) [lindex [yt::post::phase_margin \
-                             [yt::post::table [file join $broken broken_vbn.txt] 3]] 0]
+lassign [yt::post::phase_margin $closed] direct(vbn) direct_crossing(vbn)
 
 # The VBP loop from the bench's test current into VBP, split between the
 # cell's pin and the row with MCP fed through an ammeter of its own and
@@ -123,14 +107,17 @@ foreach loop {vbp vbn} {
     puts [format "bias_sim: %s margin %.1f deg from the bench, %.1f deg from the second simulation" \
               $loop [dict get $bench_figures phase_margin_${loop}_deg] $direct($loop)]
 }
+puts [format "bias_sim: vbn crossing %.0f Hz from the bench, %.0f Hz from the closed loop" \
+          [dict get $bench_figures crossing_vbn_hz] $direct_crossing(vbn)]
 
 test margin-vbp-split {the VBP margin within 3 degrees of the split that counts MCP with the row} -body {
     expr {abs([dict get $bench_figures phase_margin_vbp_deg] - $direct(vbp)) <= 3.0}
 } -result 1
 
-test margin-vbn-broken {the VBN margin within 3 degrees of the broken loop} -body {
-    expr {abs([dict get $bench_figures phase_margin_vbn_deg] - $direct(vbn)) <= 3.0}
-} -result 1
+test margin-vbn-closed {the VBN margin within 3 degrees of the closed loop, its crossing within 10 %} -body {
+    list [expr {abs([dict get $bench_figures phase_margin_vbn_deg] - $direct(vbn)) <= 3.0}] \
+         [expr {abs([dict get $bench_figures crossing_vbn_hz] / $direct_crossing(vbn) - 1) <= 0.1}]
+} -result {1 1}
 
 # ============================================================================
 # Tail error against the tail device's own current
