@@ -75,7 +75,7 @@ signoff/pending holds a row.
 | char/ | liberty.tcl, the Liberty writer of the characteriser, and junctions.tcl, the writer of the project netlists |
 | lib/ | generated Liberty, one file per corner, with a header that names its writer |
 | signoff/ | yt.toml, the locked yt.limits.toml, and pending |
-| benches/ | SPICE benches of the specification rows (nslope, gain, bias and swing), the fanout-one delay bench of yt_buf_x1 and yt_maj3_x1 (run by `signoff sim`, since no row gates it), and the Tcl scripts that turn the bias and swing runs into figures; the bias script also runs the VBP loop broken inside a copy of yt_bias |
+| benches/ | SPICE benches of the specification rows (nslope, gain, bias and swing), the fanout-one delay bench of yt_buf_x1 and yt_maj3_x1 (run by `signoff sim`, since no row gates it), and the Tcl scripts that turn the bias and swing runs into figures; the bias script also runs the VBP and VBN loops, each broken inside a copy of yt_bias |
 | study/ | the sizing study, its schematic cells and its candidates |
 | doc/ | the template datasheet, the sizing study, the replica bias, the cell list and the project's design review table |
 | tests/ | tcltest units, their inputs in tests/cases/, and the planted fault patches of the [[fault]] entries in tests/faults/ |

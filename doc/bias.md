@@ -117,9 +117,7 @@ Two benches judge the cell, each on the netlists that sign-off supplies.
    yt_maj3_x1 in all eight vectors on ammeters of their own, a chain of three yt_buf_x1, and 51
    more yt_maj3_x1 as eight instances of six or nine parallel copies. It prints the replica
    error R2 − VREF, each measured cell's supply current, which is its tail current, the cell's
-   own supply current, and VBN and VBP. The VBN loop gain T comes from the closed-loop response
-   H of the IREF node to a test voltage on VREF, as T = H / (1 − H), which is the return ratio
-   at the gate of MN1.
+   own supply current, and VBN and VBP.
    The VBP loop closes inside the cell, so benches/bias.tcl breaks it there: it copies the run's
    deck and cells, moves the gates of the replica loads (the pMOS from R2 with their gate on
    VBP) to a port of their own in a copy of yt_bias, feeds that port the DC of VBP through a
@@ -130,7 +128,32 @@ Two benches judge the cell, each on the netlists that sign-off supplies.
    step's runs. The bench's own test current into VBP gives the
    split T = −i_pin / i_row at the pin as well, which counts MCP with the amplifier and reads
    the margin 5 to 7° high. It is printed as phase_margin_pin_deg and gives the row's
-   capacitance on VBP. The VBP range is the span of VBP over which the loop holds R2 within 5 mV of
+   capacitance on VBP.
+   The VBN loop closes inside the cell as well, and benches/bias.tcl breaks it in the same way
+   at the gate of MN1, the regulator's input on the IREF node. An extracted netlist numbers its
+   devices afresh, so the script finds MN1 by its terminals, as the one sg13_lv_nmos of yt_bias
+   whose gate is on IREF. It stops if it finds none or more than one, or a line of that model
+   that is not a device on four nets. The copy of yt_bias takes the gate of MN1 on a port of its
+   own, fed with the DC of the IREF node through a huge inductor and with a test voltage
+   through a huge capacitor, and the script takes T = −v(IREF) / v(break), which is positive at
+   low frequency and crosses 1 once (Section 4). A dummy of MN1 keeps its gate on the IREF
+   node, with its drain and source on copies of their nets from voltage sources, so that the
+   node keeps MN1's gate capacitance. Without the dummy the margin read 0.3° higher at ff_10n
+   in this step's runs. The bench's own test voltage on VREF now gives only the row's
+   capacitance on VBN at the loop's crossing. The bench took the VBN loop gain from that test
+   voltage before, as T = H / (1 − H) with H the closed-loop response of the IREF node, which
+   holds only while MN2 is the one path from VREF to that node. MA2, MSU and the VBP loop take
+   VREF there as well, and at ff_10n on the project netlists H was 1.0024 at low frequency,
+   where the broken loop gives a loop gain of about 630, so that the formula gave −414 and the
+   script stopped. In runs of this step made apart from the benches, on the run folders of
+   `signoff sim signoff/yt.toml bias --corner C`, a Middlebrook double injection at the gate of
+   MN1, which breaks nothing, agreed with the broken loop within 0.1° in margin and 0.1 % in
+   crossing at tt_10n, tt_100p, ss_10n, ss_100p and ff_10n. Where the loop cannot be measured,
+   the broken loop's gain lies under 1 at its first point and the script stops with that
+   figure, so that sign-off reports the bias rows of that corner unmeasured. At ff_100p, where
+   the tails leak more than ISS with VBN at 3 mV and the regulator stands at its rail, it was
+   1.4·10⁻⁴ at 0.01 Hz in those runs.
+   The VBP range is the span of VBP over which the loop holds R2 within 5 mV of
    VREF when VREF of a second yt_bias, whose VBN is held, is swept from VDD − 150 mV down to
    0 V and up to VDD; each sweep starts where the cell's operating point lies. The delay of
    the middle buffer of the chain at a fanout of one sets the time unit. The start-up run ramps
@@ -148,14 +171,20 @@ Two benches judge the cell, each on the netlists that sign-off supplies.
    distance of yt_buf_x1's swing from 150 mV and the largest such distance over every cell. The
    same bench runs as the 30-sample mismatch row.
 
-tests/bias.test covers the scripts' readers, picks and the copy that breaks the VBP loop, and
-tests/bias_sim.test runs the bench on the schematic at ss_10n and compares three figures with
-second simulations. The VBN margin is compared with the loop broken at the gate of MN1 in a
-copy of the CDL, and the VBP margin with the split of the test current at VBP in a copy of the
-CDL whose MCP takes its gate through an ammeter of its own, so that MCP counts with the row,
-T = −i_pin / (i_row + i_MCP); each must agree within 3°. The largest tail error is compared with
-the current through that cell's own tail device, within 0.2 points. In its last run the VBP
-margin read 69.4° from the bench and 69.0° from the split, and the VBN margin 71.8° and 72.3°.
+tests/bias.test covers the scripts' readers, picks and the copies that break the two loops.
+The copy of the VBN loop must stop on a yt_bias with no nMOS whose gate is on IREF, with two,
+and with an nMOS line that lacks a net. Its case, tests/cases/bias_tt_10n, is written by
+tests/make_bias_case.tcl from a run of the bench at tt_10n on the schematic cells and its two
+broken loops. tests/bias_sim.test runs the bench on the schematic at ss_10n and compares three
+figures with second simulations. The VBN margin is compared with T = H / (1 − H) from the
+closed-loop response of the IREF node to VREF in a run of its own, which is sound at ss_10n,
+and its crossing must agree within 10 %. The VBP margin is compared with the split of the test
+current at VBP in a copy of the CDL whose MCP takes its gate through an ammeter of its own, so
+that MCP counts with the row, T = −i_pin / (i_row + i_MCP). Each margin must agree within 3°.
+The largest tail error is compared with the current through that cell's own tail device,
+within 0.2 points. In its run in this step the VBP margin read 79.6° from the bench and 79.1°
+from the split, and the VBN margin 74.7° from the bench and 74.5° from the closed loop, with
+crossings at 5.80 and 5.73 kHz.
 
 ### 5.1 Self-fed rings
 
