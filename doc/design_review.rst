@@ -1330,3 +1330,24 @@ VBN. The table below carries its eleven findings with what this step did about e
      - low
      - None in this step.
      - ``unbuilt:review6:finding_11``.
+
+15. Findings of the fast corners
+================================
+
+The failing case below came up when the specification added the fast corners ff_10n and
+ff_100p.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - ff_100p: tails leak 1.8 ISS at VBN = VSS, least swing 101.0 mV against 128.9 mV.
+     - high
+     - None: lower tail W/L, then weaker pairs, each lost ff_100p or ss_10n.
+     - ``yt:spec:swing_margin``; row tail_leak.

@@ -7,6 +7,12 @@ replica bias sets the load gates so that the output swing stays at 150 mV. The l
 for sensor nodes that hold digital state near detector electronics, where single-event upsets
 matter.
 
+The cells hold their swing on typical, slow and fast transistors at 10 nA and on typical and
+slow transistors at 100 pA. At 100 pA on fast transistors they fail: the tails carry about
+twice the tail current and the swing falls short of its pass mark, and no one set of device
+sizes serves that corner and 10 nA on slow transistors at 0.40 V (the yt replica bias,
+Section 7).
+
 The generator draws every cell from Magic's device generators (sg13_lv_nmos, sg13_lv_pmos)
 and writes its layout (.mag), a LEF abstract of CLASS BLOCK and a Verilog functional model.
 The CDL of each cell is written by hand. char/liberty.tcl writes one Liberty file per corner

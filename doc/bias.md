@@ -466,12 +466,19 @@ of drain voltage before the amplifier reaches its rail. At ss_100p the loop held
 of VREF all the way to VREF = VDD, so the least VBP found there, 0.150 V, is where the sweep
 ended and not where the loop ran out.
 
-At ff_100p, a corner that the earlier tables of this datasheet do not hold, the logic cells'
-tails carry 1.80 and 1.82 times ISS with their gate on VSS, and the IREF node of yt_bias sinks
-2.04 ISS, MT1's 1.80 with MCF's gate current (Section 5.2). The tail regulator then cannot
-bring the IREF node down to VREF with VBN at or above VSS, no VBN sets 100 pA, and the swing
-collapses. The stretch row tail_leak shows the figure at every corner and gates nothing. The
-mend of the tails is still to be made, and MCF's gate current stays in the cell's figure after
-it, 0.26 ISS at ff_100p.
+At ff_100p the library fails. The logic cells' tails carry 1.80 and 1.82 times ISS with their
+gate on VSS, and the IREF node of yt_bias sinks 2.04 ISS, MT1's 1.80 with MCF's gate current
+(Section 5.2). The tail regulator cannot bring the IREF node down to VREF with VBN at or above
+VSS, so VBN stands at 3 mV, the tails carry about twice ISS, the VBN loop has no gain and the
+bias bench stops there. In the sign-off run of the step that added the fast corners the least
+swing at ff_100p was 101.0 mV against a mark of 128.9 mV, and the self-fed rings settled at no
+swing. A tail of lower W/L does not mend it. With the tails at ISS the pair's gate-source
+voltage at ISS on the fast models is so small that the common source lies within a few
+millivolts of the low output, and a gate cannot swing further than that voltage, so the swing
+falls further. A pair weak enough to restore the buffer's swing at ff_100p leaves its tail at
+ss_10n with 40 mV of drain voltage or less. No one set of sizes serves 100 pA on fast transistors and 10 nA
+on slow ones at VDD = 0.40 V (the yt design review table, Section 15). The stretch row
+tail_leak shows the tails' figure at every corner and gates nothing, and MCF's gate current is
+part of the cell's figure, 0.26 ISS at ff_100p.
 
 Only 25 °C and VDD = 0.40 V were run, as the specification names.
