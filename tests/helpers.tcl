@@ -131,33 +131,19 @@ proc corner_values {corner} {
 # The cells stand in cells.spice, which the deck includes, as sign-off
 # lays out a run folder. Returns the folder.
 proc run_schematic {name body corner {cells {yt_bias yt_buf_x1 yt_maj3_x1}}} {
-    global env
-    lassign [corner_values $corner] process iss
     set folder [spice_folder $name]
-
-    # Cells, then the deck: models, corner, cells and body
     set channel [open [file join $folder cells.spice] w]
     puts $channel [schematic_cells $cells]
     close $channel
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join [list "* $name at $corner" ".lib cornerMOSlv.lib mos_$process" \
-                             ".temp 25" ".param vdd=0.4" ".param iss=$iss" \
-                             ".include cells.spice" $body] "\n"]
-    close $channel
-    set env(PDK) ihp-sg13g2
-    exec sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1} sh $folder
-    return $folder
+    return [run_deck $name $folder $body $corner]
 }
 
 # Runs a deck body at a corner on the project netlists of build/netlist,
 # which make netlists writes, as run_schematic does on the schematic cells.
 # A missing netlist or an ngspice error stops the caller. Returns the folder.
 proc run_netlists {name body corner {cells {yt_bias yt_buf_x1 yt_maj3_x1}}} {
-    global env project
-    lassign [corner_values $corner] process iss
+    global project
     set folder [spice_folder $name]
-
-    # Cells, then the deck: models, corner, cells and body
     set channel [open [file join $folder cells.spice] w]
     foreach cell $cells {
         set path [file join $project build netlist $cell.spice]
@@ -168,6 +154,14 @@ proc run_netlists {name body corner {cells {yt_bias yt_buf_x1 yt_maj3_x1}}} {
         puts $channel [read_bytes $path]
     }
     close $channel
+    return [run_deck $name $folder $body $corner]
+}
+
+# Writes run.sp in a folder that holds cells.spice, models, corner, cells
+# and body, and runs it. An ngspice error stops the caller.
+proc run_deck {name folder body corner} {
+    global env
+    lassign [corner_values $corner] process iss
     set channel [open [file join $folder run.sp] w]
     puts $channel [join [list "* $name at $corner" ".lib cornerMOSlv.lib mos_$process" \
                              ".temp 25" ".param vdd=0.4" ".param iss=$iss" \
