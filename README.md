@@ -2,10 +2,10 @@
 
 yt is a library of subthreshold source-coupled logic (STSCL) cells for the IHP SG13G2 process,
 drawn by a Tcl generator that runs in Magic 8.3 with the kit's tech file. Every signal is a
-differential pair, each gate steers a tail current of 10 nA or 100 pA at VDD = 0.40 V, and a
-replica bias sets the load gates so that the output swing stays at 150 mV. The library is made
-for sensor nodes that hold digital state near detector electronics, where single-event upsets
-matter.
+differential pair, each gate steers a tail current of 10 nA or 100 pA at VDD = 0.40 V and at
+25 °C, the only temperature run, and a replica bias sets the load gates so that the output
+swing stays at 150 mV. The library is made for sensor nodes that hold digital state near detector
+electronics, where single-event upsets matter.
 
 The cells hold their swing on typical, slow and fast transistors at 10 nA and on typical and
 slow transistors at 100 pA. At 100 pA on fast transistors they fail: the tails carry about

@@ -84,7 +84,7 @@ that is where the margin is read.
 
 The VBP loop runs from VBP through the replica's load to R2, through the amplifier and back to
 VBP. The row's load gates on VBP, with the Miller effect of their outputs, make VBP the
-dominant pole, 2.5 to 2.8 pF at the loop's crossing for the bench's row of 64 gates, and the
+dominant pole, 4.5 to 5.1 pF at the loop's crossing for the bench's row of 64 gates (Section 6), and the
 amplifier's inner nodes are diodes or folding nodes of low impedance. With few gates on
 the tracks that pole moves up and the margin falls. Without MCP the loop oscillated at tt_10n
 in sign-off's logic check of yt_buf_x1, a single gate on the tracks: the buffer's low output
@@ -355,72 +355,76 @@ ISS, against 2.0403 ISS from the bench.
 ## 6. Figures
 
 The tables below give the figures of the last `signoff run signoff/yt.toml` of the step that
-added the island junctions, on the project netlists of yt_bias, yt_buf_x1 and yt_maj3_x1:
-Magic's extraction of each layout with the junction of every NWell island to the substrate
-(the yt cell template, Section 7). The first table gives the DC figures of the bias bench,
-from the run on Magic's netlists alone of the same step, since the junctions move none of
-them by more than 0.0012 mV (the yt cell template, Section 7.5). The largest tail error is
-over yt_buf_x1 in both states and yt_maj3_x1 in all eight vectors, and the own current counts
-IREF.
+added the fast corners, on the project netlists of the drawn yt_bias, yt_buf_x1 and yt_maj3_x1
+of the mismatch sizing step: Magic's extraction of each layout with the junction of every
+NWell island to the substrate (the yt cell template, Section 7). At ff_100p the bias bench
+gives no figure, since its VBN loop cannot be measured there (Section 7). The first table gives
+the DC figures of the bias bench. The largest tail error is over yt_buf_x1 in both states and
+yt_maj3_x1 in all eight vectors, and the own current counts IREF.
 
 | corner | VBN | VBP | replica error | largest tail error | VBP headroom | VBP held | own current / ISS |
 |---|---|---|---|---|---|---|---|
-| tt_10n | 0.173 V | 0.142 V | 0.31 mV | 0.88 % | 141.7 mV | 0.079 to 0.175 V | 11.9 |
-| tt_100p | 0.022 V | 0.291 V | 1.27 mV | 2.55 % | 109.3 mV | 0.235 to 0.328 V | 13.0 |
-| ss_10n | 0.220 V | 0.093 V | 0.27 mV | 7.96 % | 92.6 mV | 0.064 to 0.108 V | 12.5 |
-| ss_100p | 0.066 V | 0.240 V | 0.33 mV | 2.96 % | 159.8 mV | 0.152 to 0.299 V (sweep end) | 13.2 |
+| tt_10n | 0.173 V | 0.142 V | 0.36 mV | 0.68 % | 142.0 mV | 0.079 to 0.176 V | 11.8 |
+| tt_100p | 0.022 V | 0.291 V | 1.97 mV | 2.40 % | 109.0 mV | 0.242 to 0.328 V | 12.9 |
+| ss_10n | 0.217 V | 0.094 V | 0.41 mV | 6.65 % | 93.7 mV | 0.066 to 0.111 V | 11.9 |
+| ss_100p | 0.066 V | 0.241 V | 0.58 mV | 1.99 % | 158.7 mV | 0.153 to 0.300 V (sweep end) | 13.0 |
+| ff_10n | 0.130 V | 0.193 V | 0.80 mV | 0.62 % | 193.2 mV | 0.082 to 0.238 V (sweep end) | 11.4 |
 
-The next table gives the two loops: the margin and crossing of each, the margin of the split at
-the VBP pin beside them, the capacitance that the row puts on each track at the crossing, and
-the gate delay that sets the start-up run's length.
+The next table gives the two loops with 64 gates on the tracks: the margin and crossing of
+each, the margin of the split at the VBP pin beside them, the capacitance that the row puts on
+each track at the crossing, and the gate delay that sets the start-up run's length, that of the
+middle buffer of the bench's chain at a fanout of one.
 
 | corner | VBN loop margin | VBN crossing | VBP loop margin | VBP crossing | split at the VBP pin | row on VBN | row on VBP | gate delay, fanout 1 |
 |---|---|---|---|---|---|---|---|---|
-| tt_10n | 54.7° | 8.5 kHz | 65.2° | 54.0 kHz | 71.4° | 1.32 pF | 2.78 pF | 214.5 ns |
-| tt_100p | 90.7° | 62 Hz | 77.1° | 620 Hz | 84.4° | 1.09 pF | 2.47 pF | 21.2 µs |
-| ss_10n | 61.7° | 5.1 kHz | 65.4° | 59.1 kHz | 70.8° | 1.53 pF | 2.72 pF | 217.0 ns |
-| ss_100p | 73.3° | 52 Hz | 70.7° | 836 Hz | 77.0° | 1.01 pF | 2.54 pF | 21.5 µs |
+| tt_10n | 51.7° | 8.6 kHz | 77.1° | 31.5 kHz | 81.8° | 1.51 pF | 5.13 pF | 286.6 ns |
+| tt_100p | 90.4° | 63 Hz | 85.4° | 355 Hz | 90.3° | 1.35 pF | 4.51 pF | 26.4 µs |
+| ss_10n | 62.6° | 5.2 kHz | 77.5° | 33.1 kHz | 81.1° | 1.65 pF | 5.07 pF | 285.5 ns |
+| ss_100p | 72.8° | 53 Hz | 81.2° | 472 Hz | 86.5° | 1.29 pF | 4.63 pF | 28.7 µs |
+| ff_10n | 42.5° | 12.2 kHz | 79.1° | 25.9 kHz | 84.3° | 1.49 pF | 5.06 pF | 285.6 ns |
 
-The junctions of the two MCF islands put 120 fF on the IREF node, which lowers the VBN
-margin by 2 to 5°: on Magic's netlists alone it was 59.6°, 92.8°, 65.7° and 76.0°, and the
-VBP margin moved by less than 0.4°. The gate delay grew 2.5 times (87.5 ns and 8.90 µs at the
-typical corners on Magic's netlists), and with it the length of the start-up run.
+The VBN loop misses 45° at ff_10n with these 64 gates, and the row bias_phase_margin stands on
+signoff/pending.
 
 The start-up run's figures 1000 delays after the ramp's end are given below. The row
-bias_startup judges the replica error alone. It now passes at every corner, but at ss_10n VBN
-and the tails have not started (Section 7).
+bias_startup judges the replica error alone. It passes at the five corners where it is
+measured, but at ss_10n VBN and the tails have not started (Section 7).
 
 | corner | replica error | VBN against the operating point | largest tail error against ISS |
 |---|---|---|---|
-| tt_10n | 0.003 mV | −0.7 mV | 1.9 % |
-| tt_100p | 1.26 mV | −0.1 mV | 2.9 % |
-| ss_10n | 1.71 mV | −88.7 mV | 92.3 % |
-| ss_100p | 0.32 mV | −0.1 mV | 2.6 % |
+| tt_10n | 0.34 mV | −0.1 mV | 0.3 % |
+| tt_100p | 1.98 mV | −0.1 mV | 2.7 % |
+| ss_10n | 3.20 mV | −70.1 mV | 87.3 % |
+| ss_100p | 0.56 mV | −0.1 mV | 1.6 % |
+| ff_10n | 0.80 mV | −0.1 mV | 0.9 % |
 
-The last table gives the swing bench. Under 30 samples of device mismatch at tt_10n the least
-margin has a mean less three standard deviations of −23.9 mV, so the row
+The last table gives the swing bench at all six corners. Under 30 samples of device mismatch
+at tt_10n the least margin has a mean less three standard deviations of −21.4 mV, so the row
 swing_margin_mismatch is missed (Section 7).
 
 | corner | mark 4·n_n·U_T | least swing | least margin | swing of yt_buf_x1 | largest distance from 150 mV |
 |---|---|---|---|---|---|
-| tt_10n | 127.7 mV | 148.0 mV | 20.3 mV | 148.0 mV | 17.2 mV |
-| tt_100p | 129.0 mV | 139.3 mV | 10.3 mV | 145.5 mV | 10.7 mV |
-| ss_10n | 124.0 mV | 144.6 mV | 20.6 mV | 148.4 mV | 9.9 mV |
-| ss_100p | 125.2 mV | 148.3 mV | 23.1 mV | 148.3 mV | 17.0 mV |
+| tt_10n | 127.5 mV | 148.0 mV | 20.5 mV | 148.0 mV | 16.0 mV |
+| tt_100p | 128.6 mV | 137.1 mV | 8.6 mV | 140.9 mV | 12.9 mV |
+| ss_10n | 125.1 mV | 145.1 mV | 20.1 mV | 148.4 mV | 8.4 mV |
+| ss_100p | 126.4 mV | 148.1 mV | 21.7 mV | 148.1 mV | 14.2 mV |
+| ff_10n | 128.5 mV | 147.4 mV | 18.8 mV | 147.4 mV | 12.7 mV |
+| ff_100p | 128.9 mV | 101.0 mV | −28.0 mV | 117.9 mV | 49.0 mV |
 
 Sign-off's logic check runs yt_buf_x1 with a yt_bias around it as a fixture, IREF = ISS and
-VREF = VDD − 0.15 V, and a single gate on the tracks, and it passes at all four corners.
+VREF = VDD − 0.15 V, and a single gate on the tracks. It passes at five corners and fails at
+ff_100p, where the low output settles at 0.271 V against at most 0.27 V.
 
 ## 7. Special cases
 
 Start-up depends on the reference source. With an IREF that falls as its node nears VDD, as a
 pMOS source does, the IREF node cannot rise the pMOS threshold above VREF that MSU needs, so
 the start-up path stays off, and the tail regulator raises VBN at a twentieth of ISS into the
-row's 1.0 to 1.5 pF. At ss_10n VBN is still 88.7 mV low and the tails 92.3 % low 1000 delays
-after the ramp. On Magic's netlists alone the replica error then was 89.4 mV and the row
+row's 1.3 to 1.7 pF. At ss_10n VBN is still 70.1 mV low and the tails 87.3 % low 1000 delays
+after the ramp (Section 6). On Magic's netlists alone the replica error then was 89.4 mV and the row
 bias_startup missed. With the island junctions the 1000 delays last 2.5 times longer, long
 enough for the VBP loop to bring the replica to VREF at the starved tail current, so the
-replica error reads 1.71 mV and the row passes while the fault stands. A run of the bias bench
+replica error reads 3.20 mV and the row passes while the fault stands. A run of the bias bench
 at ss_10n on project netlists without the junctions of the MCF islands gave 1.76 mV, VBN
 88.4 mV low and the tails 92.2 % low, so the IREF node's junctions play no part in this. On
 the schematic without MCP the miss at ss_10n was 43.0 mV, and on the first layout without MCP
