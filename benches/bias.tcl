@@ -59,36 +59,55 @@ proc yt::bias::loop_margin {name loop} {
 # port of their own, which keeps the DC of VBP through a huge inductor and
 # takes a test voltage through a huge capacitor; T = -v(vbp) / v(brkp).
 
-# The cells' text with a copy of yt_bias, yt_bias_broken, whose replica
-# loads (pMOS on VBP with a drain or source on R2) have their gate on BRKP.
-# A dummy of each load keeps its gate on VBP, with its drain and well on a
-# copy of R2 from a voltage source, so that VBP still carries the loads' gate
-# capacitance and its Miller part.
-proc yt::bias::broken_cells {text} {
-    set result [list]
+# The subcircuit yt_bias of the cells' text, with continuation lines joined,
+# as its .subckt words, its body lines and its .ends words. Cells without
+# yt_bias, with two of them or without the .ends stop the script.
+proc yt::bias::bias_subckt {text} {
+    set header {}
+    set body [list]
+    set ends {}
     set inside 0
-    set found 0
-    set count 0
-    foreach line [split $text "\n"] {
+    foreach line [split [regsub -all {\n\+} $text " "] "\n"] {
         set words [regexp -all -inline {\S+} $line]
         if {!$inside && [string equal -nocase [lindex $words 0] .subckt]
                 && [lindex $words 1] eq "yt_bias"} {
+            if {$header ne ""} {
+                error "bias: the cells hold the subcircuit yt_bias twice"
+            }
+            set header $words
             set inside 1
-            set found 1
-            lappend result [join [concat .subckt yt_bias_broken [lrange $words 2 end] BRKP] " "]
             continue
         }
         if {!$inside} {
             continue
         }
         if {[string equal -nocase [lindex $words 0] .ends]} {
-            if {$count > 0} {
-                lappend result "E_R2_COPY R2_COPY 0 R2 0 1"
-            }
-            lappend result $line
+            set ends $words
             set inside 0
             continue
         }
+        lappend body $line
+    }
+    if {$header eq ""} {
+        error "bias: the cells hold no subcircuit yt_bias"
+    }
+    if {$inside} {
+        error "bias: the subcircuit yt_bias has no .ends"
+    }
+    return [list $header $body $ends]
+}
+
+# The cells' text with a copy of yt_bias, yt_bias_broken, whose replica
+# loads (pMOS on VBP with a drain or source on R2) have their gate on BRKP.
+# A dummy of each load keeps its gate on VBP, with its drain and well on a
+# copy of R2 from a voltage source, so that VBP still carries the loads' gate
+# capacitance and its Miller part.
+proc yt::bias::broken_cells {text} {
+    lassign [bias_subckt $text] header body ends
+    set result [list [join [concat .subckt yt_bias_broken [lrange $header 2 end] BRKP] " "]]
+    set count 0
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
         if {[llength $words] >= 6
                 && [string equal -nocase [lindex $words 5] sg13_lv_pmos]
                 && [string equal -nocase [lindex $words 2] VBP]
@@ -104,15 +123,10 @@ proc yt::bias::broken_cells {text} {
         }
         lappend result $line
     }
-    if {!$found} {
-        error "bias: the cells hold no subcircuit yt_bias"
-    }
-    if {$inside} {
-        error "bias: the subcircuit yt_bias has no .ends"
-    }
     if {$count == 0} {
         error "bias: yt_bias holds no replica load, a pMOS from R2 with its gate on VBP"
     }
+    lappend result "E_R2_COPY R2_COPY 0 R2 0 1" [join $ends " "]
     return "$text\n* yt_bias with its replica loads' gates on BRKP\n[join $result "\n"]\n"
 }
 
@@ -143,35 +157,11 @@ proc yt::bias::broken_deck {text} {
 # copies of their nets from voltage sources, so that the IREF node still
 # carries MN1's gate capacitance and its Miller part.
 proc yt::bias::regulator_cells {text} {
-    set result [list]
-    set inside 0
-    set found 0
+    lassign [bias_subckt $text] header body ends
+    set result [list [join [concat .subckt yt_bias_vbn [lrange $header 2 end] BRKN] " "]]
     set inputs [list]
-
-    # Continuation lines joined, in the copy alone
-    foreach line [split [regsub -all {\n\+} $text " "] "\n"] {
+    foreach line $body {
         set words [regexp -all -inline {\S+} $line]
-        if {!$inside && [string equal -nocase [lindex $words 0] .subckt]
-                && [lindex $words 1] eq "yt_bias"} {
-            if {$found} {
-                error "bias: the cells hold the subcircuit yt_bias twice"
-            }
-            set inside 1
-            set found 1
-            lappend result [join [concat .subckt yt_bias_vbn [lrange $words 2 end] BRKN] " "]
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[string equal -nocase [lindex $words 0] .ends]} {
-            set inside 0
-            set ends [lindex $words 0]
-            if {[llength $words] > 1} {
-                append ends " yt_bias_vbn"
-            }
-            continue
-        }
         set model [lsearch -exact -nocase $words sg13_lv_nmos]
         if {$model > 0} {
             if {$model != 5 || ![string match -nocase {[xm]*} [lindex $words 0]]} {
@@ -182,12 +172,6 @@ proc yt::bias::regulator_cells {text} {
             }
         }
         lappend result $line
-    }
-    if {!$found} {
-        error "bias: the cells hold no subcircuit yt_bias"
-    }
-    if {$inside} {
-        error "bias: the subcircuit yt_bias has no .ends"
     }
     if {[llength $inputs] == 0} {
         error "bias: yt_bias holds no regulator input MN1, a sg13_lv_nmos with its gate on IREF"
@@ -212,7 +196,10 @@ proc yt::bias::regulator_cells {text} {
     foreach net $copies {
         lappend result "E_${net}_COPY ${net}_COPY 0 $net 0 1"
     }
-    lappend result $ends
+    if {[llength $ends] > 1} {
+        set ends [list [lindex $ends 0] yt_bias_vbn]
+    }
+    lappend result [join $ends " "]
     return "$text\n* yt_bias with the gate of its regulator input on BRKN\n[join $result "\n"]\n"
 }
 

@@ -412,6 +412,11 @@ test broken-cells-no-end {a yt_bias without .ends stops the script} -body {
                                 [expr {[string last ".ends" $broken_cells_text] - 1}]]
 } -returnCodes error -match glob -result {*no .ends*}
 
+test broken-cells-twice {cells with yt_bias twice stop the script} -body {
+    yt::bias::broken_cells "$broken_cells_text[string range $broken_cells_text \
+                                [string first ".subckt yt_bias " $broken_cells_text] end]"
+} -returnCodes error -match glob -result {*yt_bias twice*}
+
 set broken_deck_text {* bench
 .include cells.spice
 XBIAS iref  vref  vbn   vbpb  vddb  0     yt_bias
